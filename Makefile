@@ -1,0 +1,78 @@
+# ============================================================================
+# Makefile    kresram build, benches and tests
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+JOBS      ?= 8
+CORNER    ?= tt_27C_1v80
+
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK_ROOT
+
+.PHONY: all netlists patterns test pytest signoff pending run clean
+
+all: netlists patterns
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when several start together and HOME has no
+# .xschem folder, so the folder is made first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Stimulus of the macro testbenches
+# ----------------------------------------------------------------------------
+
+PATTERNS := build/benches/macro_stimulus.inc build/benches/macro_start.inc \
+            build/benches/read_stimulus.inc
+
+patterns: $(PATTERNS)
+
+$(PATTERNS) &: python/kresram/pattern.py
+	$(PYTHON) python/kresram/pattern.py build/benches
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole. Only SIGNOFF FAIL or ERROR stops the build,
+# because an open item is already listed in signoff/pending.
+signoff: all
+	@set -e; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Main job: the macro pattern at one corner
+# ----------------------------------------------------------------------------
+
+run: all
+	$(PYTHON) tools/run_pattern.py --corner $(CORNER)
+
+clean:
+	rm -rf build

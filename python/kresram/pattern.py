@@ -1,0 +1,242 @@
+# ============================================================================
+# pattern.py    stimulus and expected data of the macro testbenches
+# ============================================================================
+"""Cycle lists of the macro and read testbenches, and their PWL stimulus.
+
+Run as a script to write the stimulus includes that the decks read:
+
+    python3 python/kresram/pattern.py build/benches
+"""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+WIDTH = 16
+MASK = (1 << WIDTH) - 1
+
+# ----------------------------------------------------------------------------
+# Macro pattern
+# ----------------------------------------------------------------------------
+
+# Each address bit toggles across these rows, and each bit has a pair of rows
+# that differ in it alone, so a decoder slip lands on a row that is read back.
+MACRO_ROWS = (0, 1, 2, 4, 8, 15, 7, 11)
+
+# Every read returns a word that differs in at least 9 columns from the word
+# written just before it, and in at least 6 columns from every other row then
+# stored. A read that returns the latest write or a wrong row fails.
+MACRO_WORDS = (0x17EB, 0x6545, 0x547A, 0xD000, 0xCCAC, 0xA7A5, 0x115F, 0x42B3)
+
+# Reads trail the writes by three items, so no read returns the word just
+# written and charge left on the bitlines favours the wrong answer.
+MACRO_LAG = 3
+
+MACRO_PERIOD_NS = 20.0
+MACRO_HIGH_NS = 10.0
+
+# ----------------------------------------------------------------------------
+# Read pattern
+# ----------------------------------------------------------------------------
+
+READ_NEAR = 0
+READ_FAR = 15
+READ_WORD = 0x5555
+
+# Least CLK high time: the slower of read and write completion at the worst
+# corner plus 30 %. The read testbench at 1.5 V gave 3.18 ns to Q and 2.97 ns
+# to the last written cell at ss_n40C_1v50, and 1.79 ns to the last written
+# cell at fs_105C_1v95, so 1.3 x 3.18 ns is rounded up to 4.2 ns.
+READ_HIGH_NS = 4.2
+READ_PERIOD_NS = 10.0
+
+# ----------------------------------------------------------------------------
+# Timing of the stimulus
+# ----------------------------------------------------------------------------
+
+START_NS = 10.0        # first rising edge, after a precharge phase
+CHANGE_NS = 1.0        # inputs change this long after a rising edge
+EDGE_NS = 0.05         # source edge, sharpened again by the kit buffers
+SAMPLE_BEFORE_NS = 0.2  # Q is sampled this long before the next rising edge
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str        # "write" or "read"
+    address: int
+    data: int      # written, or expected on Q
+
+
+def macro_cycles():
+    """Eight words in both polarities, alternating writes and trailing reads."""
+    items = [(row, word) for row, word in zip(MACRO_ROWS, MACRO_WORDS)]
+    items += [(row, word ^ MASK) for row, word in zip(MACRO_ROWS, MACRO_WORDS)]
+    cycles = []
+    for k, (row, word) in enumerate(items):
+        cycles.append(Cycle("write", row, word))
+        if k >= MACRO_LAG:
+            cycles.append(Cycle("read", *items[k - MACRO_LAG]))
+
+    # One more write, so that the last word written is not read straight after
+    # its own write.
+    cycles.append(Cycle("write", MACRO_ROWS[0], MACRO_WORDS[0]))
+    for row, word in items[len(items) - MACRO_LAG:]:
+        cycles.append(Cycle("read", row, word))
+    return cycles
+
+
+def read_contents():
+    """Array contents at time zero: the near row against a full background."""
+    contents = {row: READ_WORD ^ MASK for row in range(16)}
+    contents[READ_NEAR] = READ_WORD
+    return contents
+
+
+def read_cycles():
+    """Near row and far row, each read against a background of opposite data."""
+    return [
+        Cycle("read", READ_NEAR, READ_WORD),
+        Cycle("write", READ_NEAR, READ_WORD ^ MASK),
+        Cycle("write", READ_FAR, READ_WORD),
+        Cycle("read", READ_NEAR, READ_WORD ^ MASK),
+        Cycle("read", READ_FAR, READ_WORD),
+    ]
+
+
+def check_cycles(cycles, contents=None):
+    """Replays a cycle list on an ideal memory; returns the expected reads."""
+    memory = dict(contents or {})
+    expected = []
+    for cycle in cycles:
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            if memory.get(cycle.address) != cycle.data:
+                raise ValueError("read of row %d expects data never written there" % cycle.address)
+            expected.append(cycle.data)
+        else:
+            raise ValueError("unknown operation %r" % cycle.op)
+    return expected
+
+
+# ----------------------------------------------------------------------------
+# Times
+# ----------------------------------------------------------------------------
+
+def rising_edges(cycles, period_ns):
+    return [START_NS + n * period_ns for n in range(len(cycles))]
+
+
+def sample_times(cycles, period_ns):
+    """Times at which Q is read for each read cycle."""
+    return [edge + period_ns - SAMPLE_BEFORE_NS
+            for edge, cycle in zip(rising_edges(cycles, period_ns), cycles)
+            if cycle.op == "read"]
+
+
+def stop_ns(cycles, period_ns):
+    return START_NS + len(cycles) * period_ns + 1.0
+
+
+# ----------------------------------------------------------------------------
+# PWL stimulus
+# ----------------------------------------------------------------------------
+
+def _pwl(levels, times):
+    """A PWL source from (time, level) steps, levels 0 or 1 scaled by vdd."""
+    points = ["0 %s" % ("{vdd}" if levels[0] else "0")]
+    previous = levels[0]
+    for time, level in zip(times[1:], levels[1:]):
+        if level == previous:
+            continue
+        points.append("%gn %s" % (time, "{vdd}" if previous else "0"))
+        points.append("%gn %s" % (time + EDGE_NS, "{vdd}" if level else "0"))
+        previous = level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stimulus(cycles, period_ns, high_ns):
+    """SPICE lines of the bench sources, named as the macro pins with an s_ prefix."""
+    edges = rising_edges(cycles, period_ns)
+    lines = []
+
+    clock = ["0 0"]
+    for edge in edges:
+        clock.append("%gn 0" % edge)
+        clock.append("%gn {vdd}" % (edge + EDGE_NS))
+        clock.append("%gn {vdd}" % (edge + high_ns))
+        clock.append("%gn 0" % (edge + high_ns + EDGE_NS))
+    lines.append("vs_clk s_clk 0 pwl(" + " ".join(clock) + ")")
+    lines.append("vs_cen s_cen 0 0")
+
+    # Inputs of cycle n change while CLK is high in cycle n - 1, just after
+    # the hold time, as a processor's flops would change them.
+    change = [0.0] + [edge + CHANGE_NS for edge in edges[:-1]]
+    last_data = 0
+    write_enable, address_bits, data_bits = [], [[] for _ in range(4)], [[] for _ in range(WIDTH)]
+    for cycle in cycles:
+        write_enable.append(0 if cycle.op == "write" else 1)
+        for bit in range(4):
+            address_bits[bit].append((cycle.address >> bit) & 1)
+        if cycle.op == "write":
+            last_data = cycle.data
+        for bit in range(WIDTH):
+            data_bits[bit].append((last_data >> bit) & 1)
+
+    lines.append("vs_wen s_wen 0 " + _pwl(write_enable, change))
+    for bit in range(4):
+        lines.append("vs_a%d s_a%d 0 %s" % (bit, bit, _pwl(address_bits[bit], change)))
+    for bit in range(WIDTH):
+        lines.append("vs_d%d s_d%d 0 %s" % (bit, bit, _pwl(data_bits[bit], change)))
+    return lines
+
+
+def initial_conditions(contents):
+    """.ic lines for the bitcells of the macro instance xdut."""
+    lines = []
+    for row, word in sorted(contents.items()):
+        for column in range(WIDTH):
+            bit = (word >> column) & 1
+            high, low = ("q", "qb") if bit else ("qb", "q")
+            lines.append(".ic v(xdut.xcol%d.xcell%d.%s)={vdd} v(xdut.xcol%d.xcell%d.%s)=0"
+                         % (column, row, high, column, row, low))
+    return lines
+
+
+def output_conditions(word):
+    """.ic lines that set the output latches of xdut to hold word."""
+    lines = []
+    for bit in range(WIDTH):
+        one = (word >> bit) & 1
+        lines.append(".ic v(xdut.xout%d.state)=%s v(xdut.xout%d.stateb)=%s v(q%d)=%s"
+                     % (bit, "{vdd}" if one else "0", bit, "0" if one else "{vdd}",
+                        bit, "{vdd}" if one else "0"))
+    return lines
+
+
+def write_includes(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    banner = "* Written by python/kresram/pattern.py; edit that file, not this one.\n"
+
+    macro = macro_cycles()
+    check_cycles(macro)
+    text = banner + "\n".join(stimulus(macro, MACRO_PERIOD_NS, MACRO_HIGH_NS))
+    text += "\n.param t_stop=%gn\n" % stop_ns(macro, MACRO_PERIOD_NS)
+    (folder / "macro_stimulus.inc").write_text(text)
+    start = initial_conditions({row: 0 for row in range(16)}) + output_conditions(0)
+    (folder / "macro_start.inc").write_text(banner + "\n".join(start) + "\n")
+
+    read = read_cycles()
+    check_cycles(read, read_contents())
+    text = banner + "\n".join(stimulus(read, READ_PERIOD_NS, READ_HIGH_NS))
+    text += "\n" + "\n".join(initial_conditions(read_contents()))
+    text += "\n" + "\n".join(output_conditions(READ_WORD ^ MASK))
+    text += "\n.param t_stop=%gn\n" % stop_ns(read, READ_PERIOD_NS)
+    (folder / "read_stimulus.inc").write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: pattern.py FOLDER")
+    write_includes(sys.argv[1])

@@ -1,0 +1,249 @@
+# ============================================================================
+# readback.py    figures of the macro and read testbenches
+# ============================================================================
+"""Reads the waveforms that the macro and read decks write and prints figures.
+
+    python3 python/kresram/readback.py macro|read [FILE]
+
+FILE defaults to $SIGNOFF_DIR/macro_waves.txt or read_waves.txt. The decks
+write it with wrdata under wr_singlescale and wr_vecnames.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kresram import pattern  # noqa: E402
+
+WIDTH = pattern.WIDTH
+
+
+class WaveformError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+def load(path):
+    """Returns {name: array} from a wrdata file with a header of vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError("no waveform file %s" % path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveformError("empty waveform file %s" % path)
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveformError("unreadable number in %s: %s" % (path, error))
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise WaveformError("%s has %s values for %d names" % (path, data.shape, len(names)))
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time runs backwards in %s" % path)
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def signal(waves, name):
+    for key in (name, "v(%s)" % name, "v(xdut.%s)" % name):
+        if key in waves:
+            return waves[key]
+    raise WaveformError("no vector %s in the waveform file" % name)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def crossing(time, values, level, start, stop, rising=None):
+    """First time in [start, stop] at which values cross level, or None."""
+    above = values >= level
+    for i in range(1, len(time)):
+        if time[i] < start or time[i - 1] > stop:
+            continue
+        if above[i] == above[i - 1]:
+            continue
+        if rising is not None and above[i] != rising:
+            continue
+        fraction = (level - values[i - 1]) / (values[i] - values[i - 1])
+        when = time[i - 1] + fraction * (time[i] - time[i - 1])
+        if start <= when <= stop:
+            return when
+    return None
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise WaveformError("sample at %g s lies outside the run" % when)
+    return float(np.interp(when, time, values))
+
+
+def supply(waves):
+    vdd = signal(waves, "vdd")
+    return float(np.median(vdd))
+
+
+def read_words(waves, times_ns):
+    """Q sampled at each time, as words, against half the supply."""
+    time = signal(waves, "time")
+    half = supply(waves) / 2
+    words = []
+    for when in times_ns:
+        word = 0
+        for bit in range(WIDTH):
+            if value_at(time, signal(waves, "q%d" % bit), when * 1e-9) > half:
+                word |= 1 << bit
+        words.append(word)
+    return words
+
+
+def correct_bits(read, expected):
+    if len(read) != len(expected):
+        raise WaveformError("%d words read for %d expected" % (len(read), len(expected)))
+    wrong = sum(bin((a ^ b) & pattern.MASK).count("1") for a, b in zip(read, expected))
+    return WIDTH * len(expected) - wrong
+
+
+def read_timing(waves, cycles, period_ns, expected_before):
+    """Clock to Q and signed bitline split for each read cycle.
+
+    The split is BL - BLB for a 1 and BLB - BL for a 0, taken as SAE crosses
+    half the supply. Clock to Q runs from CLK crossing half the supply to the
+    last Q bit that crosses it, and every bit of a read must change.
+    """
+    time = signal(waves, "time")
+    half = supply(waves) / 2
+    results = []
+    previous = expected_before
+    for edge, cycle in zip(pattern.rising_edges(cycles, period_ns), cycles):
+        if cycle.op != "read":
+            continue
+        start, stop = edge * 1e-9 - 0.5e-9, (edge + period_ns) * 1e-9
+        clock = crossing(time, signal(waves, "clk"), half, start, stop, rising=True)
+        sense = crossing(time, signal(waves, "sae"), half, start, stop, rising=True)
+        if clock is None or sense is None:
+            raise WaveformError("no CLK or SAE edge in the read at %g ns" % edge)
+        splits, arrivals = [], []
+        for bit in range(WIDTH):
+            one = (cycle.data >> bit) & 1
+            bl = value_at(time, signal(waves, "bl%d" % bit), sense)
+            blb = value_at(time, signal(waves, "blb%d" % bit), sense)
+            splits.append((bl - blb) if one else (blb - bl))
+            if one != (previous >> bit) & 1:
+                arrival = crossing(time, signal(waves, "q%d" % bit), half, clock, stop, rising=bool(one))
+                arrivals.append(arrival)
+        results.append({
+            "edge_ns": edge,
+            "splits_mv": [1e3 * s for s in splits],
+            "clk_to_q_ns": None if (not arrivals or None in arrivals)
+            else 1e9 * (max(arrivals) - clock),
+            "missing": sum(1 for a in arrivals if a is None),
+        })
+        previous = cycle.data
+    return results
+
+
+def write_times(waves, cycles, period_ns, contents):
+    """Write completion of each write cycle, in ns from CLK crossing half the supply.
+
+    A write is complete when the last written cell that changes state has
+    crossed half the supply. Cells are probed as xcolC.xcellR.q.
+    """
+    time = signal(waves, "time")
+    half = supply(waves) / 2
+    memory = dict(contents)
+    results = []
+    for edge, cycle in zip(pattern.rising_edges(cycles, period_ns), cycles):
+        if cycle.op != "write":
+            continue
+        start, stop = edge * 1e-9 - 0.5e-9, (edge + period_ns) * 1e-9
+        clock = crossing(time, signal(waves, "clk"), half, start, stop, rising=True)
+        if clock is None:
+            raise WaveformError("no CLK edge in the write at %g ns" % edge)
+        old = memory.get(cycle.address, 0)
+        flips = []
+        for bit in range(WIDTH):
+            one = (cycle.data >> bit) & 1
+            if one == (old >> bit) & 1:
+                continue
+            node = signal(waves, "xcol%d.xcell%d.q" % (bit, cycle.address))
+            flips.append(crossing(time, node, half, clock, stop, rising=bool(one)))
+        memory[cycle.address] = cycle.data
+        if None in flips:
+            raise WaveformError("%d cells were not written in the write at %g ns"
+                                % (flips.count(None), edge))
+        if flips:
+            results.append(1e9 * (max(flips) - clock))
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+def report_macro(waves):
+    cycles = pattern.macro_cycles()
+    expected = pattern.check_cycles(cycles)
+    read = read_words(waves, pattern.sample_times(cycles, pattern.MACRO_PERIOD_NS))
+    position = 0
+    for cycle in cycles:
+        if cycle.op == "write":
+            print("write  row %2d  %04x" % (cycle.address, cycle.data))
+        else:
+            got = read[position]
+            mark = "" if got == cycle.data else "  wrong in %d bits" % bin(got ^ cycle.data).count("1")
+            print("read   row %2d  %04x  expected %04x%s" % (cycle.address, got, cycle.data, mark))
+            position += 1
+    print("correct_bits = %d" % correct_bits(read, expected))
+
+
+def report_read(waves):
+    cycles = pattern.read_cycles()
+    expected = pattern.check_cycles(cycles, pattern.read_contents())
+    read = read_words(waves, pattern.sample_times(cycles, pattern.READ_PERIOD_NS))
+    print("read testbench: %d of %d bits right" % (correct_bits(read, expected), WIDTH * len(expected)))
+    results = read_timing(waves, cycles, pattern.READ_PERIOD_NS, pattern.READ_WORD ^ pattern.MASK)
+    for write_ns in write_times(waves, cycles, pattern.READ_PERIOD_NS, pattern.read_contents()):
+        print("write_done_ns = %.4f" % write_ns)
+    for result in results:
+        if result["clk_to_q_ns"] is None:
+            raise WaveformError("%d Q bits did not change in the read at %g ns"
+                                % (result["missing"], result["edge_ns"]))
+        print("read at %g ns: split from %.1f mV to %.1f mV" % (
+            result["edge_ns"], min(result["splits_mv"]), max(result["splits_mv"])))
+        print("clk_to_q_ns = %.4f" % result["clk_to_q_ns"])
+        print("split_mv = %.2f" % min(result["splits_mv"]))
+        print("split_mv = %.2f" % max(result["splits_mv"]))
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("macro", "read"):
+        print("usage: readback.py macro|read [FILE]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("readback.py: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "%s_waves.txt" % bench)
+    try:
+        waves = load(path)
+        (report_macro if bench == "macro" else report_read)(waves)
+    except WaveformError as error:
+        print("readback.py: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

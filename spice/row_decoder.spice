@@ -1,0 +1,71 @@
+* ============================================================================
+* row_decoder.spice    address predecode and 16 wordline drivers
+* ============================================================================
+
+.subckt row_decoder A0 A1 A2 A3 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDD VSS
+
+* ----------------------------------------------------------------------------
+* Predecode
+* ----------------------------------------------------------------------------
+
+xlow   A0 A1 PL0 PL1 PL2 PL3 VDD VSS predecoder
+xhigh  A2 A3 PH0 PH1 PH2 PH3 VDD VSS predecoder
+
+* ----------------------------------------------------------------------------
+* Wordline drivers
+* ----------------------------------------------------------------------------
+
+xwl0   PL0 PH0 WLEN WL0   VDD VSS wl_driver
+xwl1   PL1 PH0 WLEN WL1   VDD VSS wl_driver
+xwl2   PL2 PH0 WLEN WL2   VDD VSS wl_driver
+xwl3   PL3 PH0 WLEN WL3   VDD VSS wl_driver
+xwl4   PL0 PH1 WLEN WL4   VDD VSS wl_driver
+xwl5   PL1 PH1 WLEN WL5   VDD VSS wl_driver
+xwl6   PL2 PH1 WLEN WL6   VDD VSS wl_driver
+xwl7   PL3 PH1 WLEN WL7   VDD VSS wl_driver
+xwl8   PL0 PH2 WLEN WL8   VDD VSS wl_driver
+xwl9   PL1 PH2 WLEN WL9   VDD VSS wl_driver
+xwl10  PL2 PH2 WLEN WL10  VDD VSS wl_driver
+xwl11  PL3 PH2 WLEN WL11  VDD VSS wl_driver
+xwl12  PL0 PH3 WLEN WL12  VDD VSS wl_driver
+xwl13  PL1 PH3 WLEN WL13  VDD VSS wl_driver
+xwl14  PL2 PH3 WLEN WL14  VDD VSS wl_driver
+xwl15  PL3 PH3 WLEN WL15  VDD VSS wl_driver
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* Metal at 0.2 fF/um. A wordline crosses 16 columns of 4 um (64 um), and
+* each predecoded line and WLEN runs along 16 rows of 3.5 um (56 um).
+
+cwire_wl0    WL0   VSS 12.8f
+cwire_wl1    WL1   VSS 12.8f
+cwire_wl2    WL2   VSS 12.8f
+cwire_wl3    WL3   VSS 12.8f
+cwire_wl4    WL4   VSS 12.8f
+cwire_wl5    WL5   VSS 12.8f
+cwire_wl6    WL6   VSS 12.8f
+cwire_wl7    WL7   VSS 12.8f
+cwire_wl8    WL8   VSS 12.8f
+cwire_wl9    WL9   VSS 12.8f
+cwire_wl10   WL10  VSS 12.8f
+cwire_wl11   WL11  VSS 12.8f
+cwire_wl12   WL12  VSS 12.8f
+cwire_wl13   WL13  VSS 12.8f
+cwire_wl14   WL14  VSS 12.8f
+cwire_wl15   WL15  VSS 12.8f
+
+cwire_pl0    PL0   VSS 11.2f
+cwire_pl1    PL1   VSS 11.2f
+cwire_pl2    PL2   VSS 11.2f
+cwire_pl3    PL3   VSS 11.2f
+cwire_ph0    PH0   VSS 11.2f
+cwire_ph1    PH1   VSS 11.2f
+cwire_ph2    PH2   VSS 11.2f
+cwire_ph3    PH3   VSS 11.2f
+cwire_wlen   WLEN  VSS 11.2f
+
+.ends row_decoder

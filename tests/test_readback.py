@@ -1,0 +1,173 @@
+# ============================================================================
+# test_readback.py    figures of the macro and read testbenches
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from kresram import pattern, readback
+
+VDD = 1.5
+
+
+def _ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5):
+    """Synthetic read testbench: every read develops split_mv by SAE."""
+    cycles = pattern.read_cycles()
+    period = pattern.READ_PERIOD_NS
+    time = np.linspace(0, pattern.stop_ns(cycles, period) * 1e-9, 20001)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    clk = np.zeros_like(time)
+    sae = np.zeros_like(time)
+    bl = [np.full_like(time, VDD) for _ in range(16)]
+    blb = [np.full_like(time, VDD) for _ in range(16)]
+    old = pattern.READ_WORD ^ pattern.MASK
+    q = [np.full_like(time, VDD if (old >> b) & 1 else 0.0) for b in range(16)]
+    memory = dict(pattern.read_contents())
+    cells = {}
+    for row in (pattern.READ_NEAR, pattern.READ_FAR):
+        for b in range(16):
+            cells[(row, b)] = np.full_like(time, VDD if (memory[row] >> b) & 1 else 0.0)
+    for edge, cycle in zip(pattern.rising_edges(cycles, period), cycles):
+        t0 = edge * 1e-9
+        window = (time >= t0) & (time < t0 + pattern.READ_HIGH_NS * 1e-9)
+        clk[window] = VDD
+        if cycle.op == "write":
+            for b in range(16):
+                level = VDD if (cycle.data >> b) & 1 else 0.0
+                flip = t0 + write_ns * 1e-9 + 0.02e-9 * b
+                old = cells[(cycle.address, b)]
+                cells[(cycle.address, b)] = np.where(time >= flip, level, old)
+        if cycle.op != "read":
+            continue
+        sense = t0 + 1.0e-9
+        sae[(time >= sense) & (time < t0 + pattern.READ_HIGH_NS * 1e-9)] = VDD
+        for b in range(16):
+            one = (cycle.data >> b) & 1
+            if flip_last_column and b == 15:
+                one ^= 1
+            falling = _ramp(time, t0, sense, VDD, VDD - split_mv * 1e-3)
+            falling = np.where(time > t0 + 2e-9, VDD, falling)
+            if one:
+                blb[b] = np.where(window, np.minimum(blb[b], falling), blb[b])
+            else:
+                bl[b] = np.where(window, np.minimum(bl[b], falling), bl[b])
+            arrive = t0 + q_delay_ns * 1e-9 + 0.01e-9 * b
+            level = VDD if (cycle.data >> b) & 1 else 0.0
+            q[b] = np.where(time >= arrive, level, q[b])
+    waves["v(clk)"] = clk
+    waves["v(xdut.sae)"] = sae
+    for (row, b), node in cells.items():
+        waves["v(xdut.xcol%d.xcell%d.q)" % (b, row)] = node
+    for b in range(16):
+        waves["v(xdut.bl%d)" % b] = bl[b]
+        waves["v(xdut.blb%d)" % b] = blb[b]
+        waves["v(q%d)" % b] = q[b]
+    return waves
+
+
+def _write(path, waves):
+    names = list(waves)
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in zip(*(waves[n] for n in names)):
+            out.write(" ".join("%.9e" % v for v in row) + "\n")
+
+
+def test_split_and_clock_to_q_known_answer():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    cycles = pattern.read_cycles()
+    results = readback.read_timing(waves, cycles, pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    assert len(results) == 3
+    for result in results:
+        assert min(result["splits_mv"]) == pytest.approx(150.0, abs=1.0)
+        assert max(result["splits_mv"]) == pytest.approx(150.0, abs=1.0)
+        # last bit arrives 0.15 ns after the first
+        assert result["clk_to_q_ns"] == pytest.approx(3.15, abs=0.01)
+
+
+def test_split_is_signed():
+    waves = _read_waves(split_mv=120.0, q_delay_ns=3.0, flip_last_column=True)
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    for result in results:
+        assert min(result["splits_mv"]) == pytest.approx(-120.0, abs=1.0)
+        assert max(result["splits_mv"]) == pytest.approx(120.0, abs=1.0)
+
+
+def test_unchanged_q_bit_has_no_clock_to_q():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    waves["v(q3)"] = np.full_like(waves["time"], waves["v(q3)"][0])
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    assert results[0]["clk_to_q_ns"] is None and results[0]["missing"] == 1
+
+
+def test_write_completion_known_answer():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, write_ns=1.2)
+    times = readback.write_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                 pattern.read_contents())
+    # two writes; the last of 16 cells flips 0.3 ns after the first
+    assert times == [pytest.approx(1.5, abs=0.01), pytest.approx(1.5, abs=0.01)]
+
+
+def test_unwritten_cell_fails():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    node = "v(xdut.xcol4.xcell15.q)"
+    waves[node] = np.full_like(waves["time"], waves[node][0])
+    with pytest.raises(readback.WaveformError):
+        readback.write_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                             pattern.read_contents())
+
+
+def test_crossing_picks_the_asked_edge():
+    time = np.linspace(0, 4, 401)
+    values = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 1, 0, 0])
+    assert readback.crossing(time, values, 0.5, 0, 4, rising=True) == pytest.approx(0.5)
+    assert readback.crossing(time, values, 0.5, 0, 4, rising=False) == pytest.approx(2.5)
+    assert readback.crossing(time, values, 0.5, 0.6, 2.4) is None
+
+
+def test_correct_bits_counts_wrong_bits_either_order():
+    assert readback.correct_bits([0x00FF, 0x1234], [0x00FF, 0x1234]) == 32
+    assert readback.correct_bits([0x00FE, 0x1234], [0x00FF, 0x1230]) == 30
+    assert readback.correct_bits([0x00FF, 0x1230], [0x00FE, 0x1234]) == 30
+    with pytest.raises(readback.WaveformError):
+        readback.correct_bits([0x00FF], [0x00FF, 0x1234])
+
+
+def test_report_read_prints_figures(tmp_path, capsys):
+    path = tmp_path / "read_waves.txt"
+    _write(path, _read_waves(split_mv=140.0, q_delay_ns=2.5))
+    assert readback.main(["readback.py", "read", str(path)]) == 0
+    out = capsys.readouterr().out
+    splits = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("split_mv")]
+    delays = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("clk_to_q_ns")]
+    assert len(splits) == 6 and all(abs(s - 140.0) < 1.5 for s in splits)
+    assert len(delays) == 3 and all(abs(d - 2.65) < 0.02 for d in delays)
+
+
+def test_missing_file_fails(tmp_path):
+    assert readback.main(["readback.py", "macro", str(tmp_path / "none.txt")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "macro_waves.txt"
+    path.write_text("time v(q0)\n0 0.1\n1e-9 abc\n")
+    assert readback.main(["readback.py", "macro", str(path)]) == 1
+    path.write_text("time v(q0)\n0 0.1 0.2\n1e-9 0.3\n")
+    assert readback.main(["readback.py", "macro", str(path)]) == 1
+
+
+def test_truncated_macro_run_fails(tmp_path):
+    path = tmp_path / "macro_waves.txt"
+    names = ["time", "v(vdd)"] + ["v(q%d)" % b for b in range(16)]
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for t in (0.0, 50e-9):
+            out.write(" ".join(["%g" % t, "1.8"] + ["0"] * 16) + "\n")
+    assert readback.main(["readback.py", "macro", str(path)]) == 1
