@@ -59,8 +59,10 @@ pytest:
 # because an open item is already listed in signoff/pending.
 signoff: all
 	@set -e; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) | tee build/$$name.signoff.log; \
+	  $(PYTHON) tools/run_times.py build/signoff/$$name || true; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
 pending:

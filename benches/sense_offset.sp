@@ -31,9 +31,10 @@ vblb blb_drive 0 dc {vdd}
 * Sense enable
 * ----------------------------------------------------------------------------
 
-* Kit buffer loaded as the macro's SAE net, by 15 more amplifiers and wire
+* Kit x16 buffer, the drive of the macro's SAE inverter, loaded as the macro's
+* SAE net by 15 more amplifiers and wire
 vsae_in sae_in 0 pwl(0 0 1n 0 1.1n {vdd})
-xsae_buffer sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
+xsae_buffer sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
 xload1  vdd vdd sae load_s1  load_sb1  vdd vss sense_amp
 xload2  vdd vdd sae load_s2  load_sb2  vdd vss sense_amp
 xload3  vdd vdd sae load_s3  load_sb3  vdd vss sense_amp

@@ -13,7 +13,8 @@ The plan was reviewed before circuit work by reading and hand calculation,
 and the second set of cases came from a later reading of the plan and the
 specification. No finding was simulated by the reviewers. The table below
 lists each finding with its failing case, its severity, the fix or the reason
-for none, and the test or run that covers it in this project.
+for none, and the test or run that covers it in this project. Measured
+figures come from the whole sign-off run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ for none, and the test or run that covers it in this project.
      - serious
      - Near-minimum access length. The bitline is slowed by the bitline_load
        capacitor on BL, BLB and RBL.
-     - read testbench, signed split_mv at every corner and both supply ends
-       (section 2)
+     - read testbench, signed split_mv at every corner and both supply
+       ends. The split is positive at every point, but outside 90 mV to
+       220 mV at three of ten (signoff/pending)
    * - 1.2
      - With the weak access device a write at the slow-NMOS corner needs 3 ns
        to 10 ns and the cell reverts when the wordline falls.
@@ -40,8 +42,10 @@ for none, and the test or run that covers it in this project.
      - Write time budgeted by charge at fs_105C_1v95 run at 1.5 V. The least
        CLK high time is set from measured read and write completion plus
        30 %.
-     - write completion run of section 2, read testbench at the least CLK
-       high time
+     - read testbench, write_done_ns. At 1.5 V the last written cell
+       flipped 1.79 ns after CLK at fs_105C_1v95 and 2.97 ns at
+       ss_n40C_1v50, and Q settled 3.18 ns after CLK there, so the read
+       testbench runs at a CLK high time of 4.2 ns
    * - 1.3
      - A flop and the decoder after the clock edge put clock to Q at 4.8 ns
        to 7.0 ns at ss_n40C and 1.5 V.
@@ -96,7 +100,9 @@ for none, and the test or run that covers it in this project.
      - moderate
      - Near-minimum access, no replica wordline on writes, C_BL of 100 fF
        or less.
-     - macro testbench, idd_ua at the typical corner
+     - macro testbench, idd_ua at the typical corner (239.6 uA, within the
+       300 uA limit but over the 150 uA target, because the read current
+       of the cell is about twice the plan's)
    * - 2.5
      - About 600 ngspice runs and unmeasured whole-macro runs put CI near
        30 minutes on 8 cores.
@@ -112,7 +118,8 @@ for none, and the test or run that covers it in this project.
      - The address, data and WEN latches open on PCB, which falls only after
        a dummy wordline driven by WLEN is low. The testbenches change A, D
        and WEN just after the hold time while CLK is high.
-     - macro and read testbenches
+     - macro and read testbenches, which change A, D and WEN 1 ns after
+       the rising edge
    * - R2.2
      - The trim search keeps the fastest passing code without margin codes,
        or a code too slow for clock to Q and the split ceiling.
@@ -127,7 +134,11 @@ for none, and the test or run that covers it in this project.
      - serious
      - Crossing runs at 1.5 V: read SNM and Qcrit at sf, 105 C, and write
        margin and write time at fs, -40 C.
-     - crossing rows of signoff/kresram.toml
+     - rows read_snm_crossing, qcrit_crossing, write_margin_crossing and
+       write_time_crossing. The case held: read SNM at sf, 105 C is
+       154 mV against 183 mV at sf_n40C_1v50, and write margin at fs,
+       -40 C is 318 mV against 332 mV at fs_105C_1v95, both still within
+       their limits
    * - R2.4
      - A pattern that reads back the word just written passes with a dead
        row decoder.

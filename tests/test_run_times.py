@@ -1,0 +1,34 @@
+# ============================================================================
+# test_run_times.py    testbench CPU times from a run folder
+# ============================================================================
+
+import importlib.util
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("run_times", ROOT / "tools" / "run_times.py")
+run_times = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run_times)
+
+
+def _run(folder, bench, corner, start, stop, log="run.log"):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("*\n")
+    (run / log).write_text("\n")
+    os.utime(run / "run.sp", (start, start))
+    os.utime(run / log, (stop, stop))
+
+
+def test_times_add_up_per_bench(tmp_path):
+    _run(tmp_path, "macro", "tt", 1000.0, 1600.0)
+    _run(tmp_path, "macro", "ss", 1000.0, 1900.0, log="post.log")
+    _run(tmp_path, "read", "tt", 2000.0, 2060.0)
+    times = run_times.bench_times(tmp_path)
+    assert times == {"macro": (2, 1500.0), "read": (1, 60.0)}
+
+
+def test_empty_folder_fails(tmp_path, capsys):
+    assert run_times.main(["run_times.py", str(tmp_path)]) == 1
+    assert run_times.main(["run_times.py"]) == 2
