@@ -34,7 +34,9 @@ figures come from the whole sign-off run recorded in the README.
        capacitor on BL, BLB and RBL.
      - read testbench, signed split_mv at every corner and both supply
        ends. The split is positive at every point, but outside 90 mV to
-       220 mV at three of ten (signoff/pending)
+       220 mV at three of ten (signoff/pending). The design note on the
+       bitlines at the wordline edge shows a common-mode kick of 5 mV to
+       20 mV
    * - 1.2
      - With the weak access device a write at the slow-NMOS corner needs 3 ns
        to 10 ns and the cell reverts when the wordline falls.

@@ -50,9 +50,35 @@ The trim code is provisional. Every timing testbench takes it from `benches/kept
 
 ## 3. Results
 
-The table below holds the figures of the last whole run of `signoff run signoff/kresram.toml -j 8` on this machine. Every figure comes from a schematic simulation. Rows that the specification holds on the extracted column (clock to Q, bitline split, sense offset) are judged on the schematic until the column is drawn, and stay open in `signoff/pending` until then.
+The figures below come from the run of `.ci/run` on a clean clone on this machine (`signoff run signoff/kresram.toml -j 8`, SIGNOFF OPEN). Every figure is from the schematic, with junction areas and estimated wire loads. Rows that the specification holds on the extracted column (clock to Q, bitline split, sense offset) are judged on the schematic until the column is drawn, and stay open in `signoff/pending` until then.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| Clock to Q, 1.5 V, TRIM = 11 | at most 5 ns | 3.19 ns | ss_n40C_1v50 | met |
+| Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | met |
+| Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | met |
+| Bitline split at SAE, TRIM = 11 | 90 mV to 220 mV | 84.6 mV and 255.2 mV | ff_105C_1v95 at 1.5 V, ss_n40C_1v50 at 1.95 V | missed, in pending |
+| Sense offset sigma, 30 samples | at most 15 mV | 5.92 mV | tt_27C_1v80 | met |
+| Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 239.6 uA | tt_27C_1v80 | met |
+| Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | met |
+| Read SNM crossing, 1.5 V | at least 70 mV | 154.1 mV | sf, 105 C | met |
+| Least Qcrit crossing, 1.5 V | at least 8 fC | 18.54 fC | sf, 105 C | met |
+| Write margin crossing, 1.5 V | at least 200 mV | 318.2 mV | fs, -40 C | met |
+| Cell write time crossing, 1.5 V | at most 1 ns | 215 ps | fs, -40 C | met |
+| Model split, BIST bench, reset, route and slacks | | | | not built, in pending |
+
+The read testbench gave the figures below at TRIM = 11 in the same run.
+
+| Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) |
+|--------|--------------------------|---------------------|----------------------|
+| tt_27C_1v80 | 2.27 | 144 to 152 | 188 to 193 |
+| ss_n40C_1v50 | 3.19 | 179 to 188 | 248 to 255 |
+| ff_105C_1v95 | 1.80 | 85 to 88 | 120 to 122 |
+| sf_n40C_1v50 | 3.04 | 105 to 133 | 225 to 229 |
+| fs_105C_1v95 | 2.22 | 121 to 125 | 146 to 147 |
+
+The split is positive at every point, but no single trim code can hold it inside 90 mV to 220 mV, because the bitline slews at 0.76 mV/ps to 1.43 mV/ps at 1.5 V, more than the 0.6 mV/ps that the sense-timing plan assumed. The split then follows the difference between the detector delay and the wordline lead more than the replica ratio.
 
 A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`).
 
@@ -88,7 +114,18 @@ The least CLK high time is the slower of read and write completion at the worst 
 
 ## 6. Run times
 
-RUN_TIMES
+The run of `.ci/run` on a clean clone with an empty HOME took 23 min 38 s of wall time on 8 cores and 146 CPU-minutes of simulation, which `tools/run_times.py` counts from each run's folder as below.
+
+| Testbench | Runs | CPU minutes | Per run |
+|-----------|------|-------------|---------|
+| macro | 6 | 95.2 | 15.9 min |
+| read | 10 | 25.7 | 2.6 min |
+| sense_offset | 30 | 15.1 | 30 s |
+| bitcell_write | 331 | 6.3 | 1.1 s |
+| bitcell_snm | 180 | 3.6 | 1.2 s |
+| bitcell_qcrit | 6 | 0.3 | 3 s |
+
+CI is within its 25-minute target. One whole-macro run takes about 16 minutes on one thread, over the 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run of the whole macro loads for about 14 s and holds 2.4 GB (a 0.2 ns copy of the read testbench at tt_27C_1v80). The rest is the 671 ns transient, in which every time point solves all devices, with `trtol=1` because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). During the CI run, with the six macro runs at once, about 14 GB of the machine's 24 GB was in use.
 
 ## 7. Documents
 
