@@ -33,10 +33,8 @@ figures come from the whole sign-off run recorded in the README.
      - Near-minimum access length. The bitline is slowed by the bitline_load
        capacitor on BL, BLB and RBL.
      - read testbench, signed split_mv at every corner and both supply
-       ends. The split is positive at every point, but outside 90 mV to
-       220 mV at three of ten (signoff/pending). The design note on the
-       bitlines at the wordline edge shows a common-mode kick of 5 mV to
-       20 mV
+       ends, 93 mV to 217 mV. The design note on the bitlines at the
+       wordline edge shows a common-mode kick of 5 mV to 20 mV
    * - 1.2
      - With the weak access device a write at the slow-NMOS corner needs 3 ns
        to 10 ns and the cell reverts when the wordline falls.
@@ -61,7 +59,9 @@ figures come from the whole sign-off run recorded in the README.
      - serious
      - Bitline load capacitor, data wordline lagging the replica wordline by a
        copy of the detector and SAE buffer, and a detector that trips a fixed
-       drop below VDD.
+       drop below VDD. The detector is a PMOS on RBL into a node cleared
+       while CLK is low and held by a weak keeper, because a static skewed
+       inverter tripped further below VDD at 1.95 V.
      - read testbench at every corner and both supply ends
    * - 1.5
      - A single detector delay per corner misses the 15 mV model agreement at

@@ -30,8 +30,9 @@ xrc14 RBL RWL4 VDD VSS replica_cell
 xrc15 RBL RWL4 VDD VSS replica_cell
 
 * Dummy wordline loads
-* Each segment drives the rest of a data wordline's 16 cells and wire as a kit
-* capacitor, so its edge matches the data wordline's.
+* Each segment drives the rest of a data wordline's 16 cells (about 1.5 fF of
+* access gates each) and 13 fF of wire as a kit capacitor, so its edge
+* matches the data wordline's.
 xcdum0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xcdum1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xcdum2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
@@ -39,10 +40,9 @@ xcdum3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
 xcdum4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 * RBL precharge and load
+* One bitline_load with both capacitors on RBL sets the split at TRIM = 11.
 xpre RBL RBL PCB VDD precharge
 xload0 RBL RBL VSS bitline_load
-xload1 RBL RBL VSS bitline_load
-xload2 RBL VSS VSS bitline_load
 
 * Estimated wire load, removed once drawn
 cwire_rbl RBL VSS 12f

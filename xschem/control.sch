@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {control.sch    clock, input latches and access timing} -400 -400 0 0 0.3 0.3 {}
+T {============================================================} -400 -400 0 0 0.3 0.3 {}
+T {control.sch    clock, input latches and access timing} -400 -370 0 0 0.3 0.3 {}
+T {============================================================} -400 -340 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=CEN}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=WEN}

@@ -12,4 +12,14 @@ The split is set by three things that were tried in turn, each with the read tes
 2. Three bitline_load cells on RBL: 199 mV to 242 mV, over the 220 mV limit at 1.95 V.
 3. Two and a half (one capacitor of the third cell on RBL): 143 mV to 193 mV.
 
-At the other corners the third setting gives 85 mV to 88 mV at ff_105C_1v95 run at 1.5 V and up to 251 mV at ss_n40C_1v50 run at 1.95 V, so the bitline_split row is still missed at both ends. The cause is the bitline slew, 0.76 mV/ps to 1.43 mV/ps at 1.5 V against the plan's 0.15 mV/ps to 0.6 mV/ps. With the replica bitline reaching its trip point 0.1 ns to 0.15 ns after its wordline, the split is set mostly by the difference between the detector delay and the lead, which are gate delays that do not track the cell current. Meeting the window needs a lower cell read current or a larger bitline load, which the supply-current row (239.6 uA of 300 uA at tt) leaves little room for.
+At the other corners the third setting gave 85 mV to 88 mV at ff_105C_1v95 run at 1.5 V and up to 255 mV at ss_n40C_1v50 run at 1.95 V (whole sign-off run on a clean clone), so the row was still missed at both ends, with a spread of 2.9 times against the window's 2.4. The bitline slews at 0.76 mV/ps to 1.43 mV/ps at 1.5 V, against the plan's 0.15 mV/ps to 0.6 mV/ps, so the difference between the detector delay and the lead weighs heavily.
+
+Most of the spread came from supply. The detector was a skewed static inverter whose NMOS grew stronger with VDD, so it tripped further below VDD at 1.95 V. The detector node is now cleared by an NMOS while CLK is low and held only by a weak keeper (0.42/4) from DONEB, with the same change in the lead copy, so it trips close to one PMOS threshold below VDD at either supply. The remaining settings were then found with the read testbench at all five corners and both supplies:
+
+4. New detector with a 0.42/2 keeper, lead copy of four inverters, two and a half bitline_load cells, TRIM = 11: 143 mV to 336 mV, a spread of 2.35 times.
+5. Lead copy cut to two inverters, two bitline_load cells, TRIM = 15: 134 mV to 302 mV.
+6. One bitline_load cell, TRIM = 12: 79 mV to 201 mV.
+7. One bitline_load cell, TRIM = 11: 90.0 mV to 222.5 mV.
+8. Keeper lengthened to 4 um: 93.2 mV (ff_105C_1v95, 1.5 V) to 217.3 mV (sf_n40C_1v50, 1.95 V), inside the window at every point with about 3 mV to spare at each end.
+
+The margin is thin, so the split must be checked again once the column is drawn and its capacitances replace the estimates. A slower bitline, from a lower cell read current or a larger bitline load within the supply-current row, would widen it.
