@@ -43,8 +43,8 @@ figures come from the whole sign-off run recorded in the README.
        CLK high time is set from measured read and write completion plus
        30 %.
      - read testbench, write_done_ns. At 1.5 V the last written cell
-       flipped 1.79 ns after CLK at fs_105C_1v95 and 2.97 ns at
-       ss_n40C_1v50, and Q settled 3.18 ns after CLK there, so the read
+       flipped 1.82 ns after CLK at fs_105C_1v95 and 3.01 ns at
+       ss_n40C_1v50, and Q settled 3.21 ns after CLK there, so the read
        testbench runs at a CLK high time of 4.2 ns
    * - 1.3
      - A flop and the decoder after the clock edge put clock to Q at 4.8 ns
@@ -102,7 +102,7 @@ figures come from the whole sign-off run recorded in the README.
      - moderate
      - Near-minimum access, no replica wordline on writes, C_BL of 100 fF
        or less.
-     - macro testbench, idd_ua at the typical corner (239.6 uA, within the
+     - macro testbench, idd_ua at the typical corner (235.3 uA, within the
        300 uA limit but over the 150 uA target, because the read current
        of the cell is about twice the plan's)
    * - 2.5

@@ -54,13 +54,13 @@ The figures below come from the run of `.ci/run` on a clean clone on this machin
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| Clock to Q, 1.5 V, TRIM = 11 | at most 5 ns | 3.19 ns | ss_n40C_1v50 | met |
+| Clock to Q, 1.5 V, TRIM = 11 | at most 5 ns | 3.21 ns | ss_n40C_1v50 | met |
 | Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | met |
 | Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | met |
-| Bitline split at SAE, TRIM = 11 | 90 mV to 220 mV | 84.6 mV and 255.2 mV | ff_105C_1v95 at 1.5 V, ss_n40C_1v50 at 1.95 V | missed, in pending |
+| Bitline split at SAE, TRIM = 11 | 90 mV to 220 mV | 93.2 mV and 217.3 mV | ff_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 5.92 mV | tt_27C_1v80 | met |
 | Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 239.6 uA | tt_27C_1v80 | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 235.3 uA | tt_27C_1v80 | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | met |
 | Read SNM crossing, 1.5 V | at least 70 mV | 154.1 mV | sf, 105 C | met |
 | Least Qcrit crossing, 1.5 V | at least 8 fC | 18.54 fC | sf, 105 C | met |
@@ -72,13 +72,13 @@ The read testbench gave the figures below at TRIM = 11 in the same run.
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) |
 |--------|--------------------------|---------------------|----------------------|
-| tt_27C_1v80 | 2.27 | 144 to 152 | 188 to 193 |
-| ss_n40C_1v50 | 3.19 | 179 to 188 | 248 to 255 |
-| ff_105C_1v95 | 1.80 | 85 to 88 | 120 to 122 |
-| sf_n40C_1v50 | 3.04 | 105 to 133 | 225 to 229 |
-| fs_105C_1v95 | 2.22 | 121 to 125 | 146 to 147 |
+| tt_27C_1v80 | 2.31 | 117 to 122 | 166 to 167 |
+| ss_n40C_1v50 | 3.21 | 122 to 126 | 190 |
+| ff_105C_1v95 | 1.83 | 93 to 97 | 146 to 148 |
+| sf_n40C_1v50 | 2.97 | 119 to 129 | 216 to 217 |
+| fs_105C_1v95 | 2.24 | 98 to 99 | 132 to 135 |
 
-The split is positive at every point, but no single trim code can hold it inside 90 mV to 220 mV, because the bitline slews at 0.76 mV/ps to 1.43 mV/ps at 1.5 V, more than the 0.6 mV/ps that the sense-timing plan assumed. The split then follows the difference between the detector delay and the wordline lead more than the replica ratio.
+The split lies inside its window at every point, but with only about 3 mV to spare at each end. The bitline slews at 0.76 mV/ps to 1.43 mV/ps at 1.5 V, more than the 0.6 mV/ps that the sense-timing plan assumed, so the split follows the difference between the detector delay and the wordline lead almost as much as the replica ratio. It must be checked again once the column is drawn.
 
 A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`).
 
@@ -110,22 +110,22 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. The read testbench at 1.5 V gave 3.18 ns from CLK to Q and 2.97 ns from CLK to the last written cell at ss_n40C_1v50, and 1.79 ns to the last written cell at fs_105C_1v95 (`signoff sim signoff/kresram.toml read --corner fs_105C_1v95,ss_n40C_1v50 --at vdd=1.5`), so the read testbench runs at 4.2 ns.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.21 ns from CLK to Q and 3.01 ns from CLK to the last written cell at ss_n40C_1v50, and 1.82 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.21 ns, taken as 4.2 ns.
 
 ## 6. Run times
 
-The run of `.ci/run` on a clean clone with an empty HOME took 23 min 38 s of wall time on 8 cores and 146 CPU-minutes of simulation, which `tools/run_times.py` counts from each run's folder as below.
+The run of `.ci/run` on a clean clone with an empty HOME took 21 min 33 s of wall time on 8 cores and 134 CPU-minutes of simulation, which `tools/run_times.py` counts from each run's folder as below.
 
 | Testbench | Runs | CPU minutes | Per run |
 |-----------|------|-------------|---------|
-| macro | 6 | 95.2 | 15.9 min |
-| read | 10 | 25.7 | 2.6 min |
+| macro | 6 | 82.6 | 13.8 min |
+| read | 10 | 26.6 | 2.7 min |
 | sense_offset | 30 | 15.1 | 30 s |
-| bitcell_write | 331 | 6.3 | 1.1 s |
-| bitcell_snm | 180 | 3.6 | 1.2 s |
-| bitcell_qcrit | 6 | 0.3 | 3 s |
+| bitcell_write | 331 | 5.8 | 1.1 s |
+| bitcell_snm | 180 | 3.5 | 1.2 s |
+| bitcell_qcrit | 6 | 0.4 | 4 s |
 
-CI is within its 25-minute target. One whole-macro run takes about 16 minutes on one thread, over the 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run of the whole macro loads for about 14 s and holds 2.4 GB (a 0.2 ns copy of the read testbench at tt_27C_1v80). The rest is the 671 ns transient, in which every time point solves all devices, with `trtol=1` because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). During the CI run, with the six macro runs at once, about 14 GB of the machine's 24 GB was in use.
+CI is within its 25-minute target. One whole-macro run takes about 14 minutes on one thread, over the 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run of the whole macro loads for about 14 s and holds 2.4 GB (a 0.2 ns copy of the read testbench at tt_27C_1v80). The rest is the 671 ns transient, in which every time point solves all devices, with `trtol=1` because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). With the six macro runs at once, about 14 GB of the machine's 24 GB was in use in a whole sign-off run.
 
 ## 7. Documents
 
