@@ -74,6 +74,7 @@ C {lab_pin.sym} 2180 200 0 0 {name=l35 sig_type=std_logic lab=LDONEB}
 C {lab_pin.sym} 2220 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 200 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/inv_1.sym} 200 400 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {two stages set the lead against the detector delay (read testbench)} 100 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 160 400 0 0 {name=l38 sig_type=std_logic lab=LDET}
 C {lab_pin.sym} 240 400 0 0 {name=l39 sig_type=std_logic lab=LDONEB}
 C {sky130_stdcells/inv_1.sym} 600 400 0 0 {name=xlead2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
