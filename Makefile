@@ -5,7 +5,8 @@
 PDK_ROOT  ?= /opt/pdk
 PDK       ?= sky130A
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-PYTHON    ?= python3
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
 JOBS      ?= 8
 CORNER    ?= tt_27C_1v80
 
@@ -16,9 +17,21 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK_ROOT
 
-.PHONY: all netlists patterns test pytest signoff pending run clean
+.PHONY: all venv netlists patterns test pytest signoff pending run clean
 
-all: netlists patterns
+all: venv netlists patterns
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+# Every Python step, the sign-off post scripts included, runs in this venv.
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -43,7 +56,7 @@ PATTERNS := build/benches/macro_stimulus.inc build/benches/macro_start.inc \
 
 patterns: $(PATTERNS)
 
-$(PATTERNS) &: python/kresram/pattern.py
+$(PATTERNS) &: python/kresram/pattern.py $(VENV)/ready
 	$(PYTHON) python/kresram/pattern.py build/benches
 
 # ----------------------------------------------------------------------------
@@ -52,7 +65,7 @@ $(PATTERNS) &: python/kresram/pattern.py
 
 test: all pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. Only SIGNOFF FAIL or ERROR stops the build,

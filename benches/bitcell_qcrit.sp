@@ -48,6 +48,7 @@ let vh = v(vdd)
 set supply = $&vh
 
 set results = ( )
+set bracketed = 1
 foreach state 1 0
   alterparam state = $state
   reset
@@ -67,6 +68,28 @@ foreach state 1 0
       set step_time = $&step
       set low = 1
       set high = 400
+
+      * the ends must bracket the flip: the cell holds at low and flips at high
+      foreach charge $low $high
+        alter vcharge_$node dc = $charge
+        tran $step_time $stop_time
+        let last = length(time) - 1
+        let held = (v(xdut.q)[last] - v(xdut.qb)[last]) * (v(xdut.q)[0] - v(xdut.qb)[0])
+        set held = $&held
+        destroy all
+        if $charge = $low
+          if $held le 0
+            echo bitcell_qcrit: $node tf $fall ps flips at $low fC, the lower end
+            set bracketed = 0
+          end
+        else
+          if $held gt 0
+            echo bitcell_qcrit: $node tf $fall ps holds at $high fC, the upper end
+            set bracketed = 0
+          end
+        end
+      end
+
       let ratio = $high / $low
       while ratio gt 1.01
         let mid = sqrt($low * $high)
@@ -98,7 +121,11 @@ let qcrit_qb_low_fc = $results[2]
 let qcrit_q_low_fc = $results[3]
 let qcrit_qb_high_fc = $results[4]
 let qcrit_fc = min(min(qcrit_q_high_fc, qcrit_q_low_fc), min(qcrit_qb_high_fc, qcrit_qb_low_fc))
-print qcrit_q_high_fc qcrit_q_low_fc qcrit_qb_high_fc qcrit_qb_low_fc qcrit_fc
+
+* a bound is no answer, so nothing is printed unless every search bracketed
+if $bracketed = 1
+  print qcrit_q_high_fc qcrit_q_low_fc qcrit_qb_high_fc qcrit_qb_low_fc qcrit_fc
+end
 .endc
 
 .end

@@ -55,7 +55,8 @@ set sweep_low = $&vlow
 * zero where the high state vanishes, and its zero is bisected. A DC sweep
 * that follows one branch of the latch is not used, because in HSPICE
 * compatibility mode ngspice solves every sweep point afresh and lands on
-* either state. A cell that no level in the bracket writes reads -500 mV.
+* either state.
+set bracketed = 1
 foreach side q qb
   alter rforce_$side = 1
 
@@ -69,6 +70,16 @@ foreach side q qb
   dc vforce_$side $sweep_low $supply 10m
   let peak = vecmax(i(vforce_$side))
   set push_high = $&peak
+
+  * the ends must bracket the flip: written at the lower, held at the upper
+  if $push_low gt 0
+    echo bitcell_write: $side is not written with its bitline at $level_low V
+    set bracketed = 0
+  end
+  if $push_high le 0
+    echo bitcell_write: $side does not hold with its bitline at $level_high V
+    set bracketed = 0
+  end
 
   let width = $level_high - $level_low
   while width gt 0.5m
@@ -93,8 +104,10 @@ foreach side q qb
   alter rforce_$side = 1e12
 end
 
-let write_margin_mv = 1e3 * min($flip_q, $flip_qb)
-print write_margin_mv
+if $bracketed = 1
+  let write_margin_mv = 1e3 * min($flip_q, $flip_qb)
+  print write_margin_mv
+end
 
 * ---------------------------------------------------------------------------
 * Write time
