@@ -17,9 +17,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK_ROOT
 
-.PHONY: all venv netlists patterns test pytest signoff pending run clean
+.PHONY: all venv netlists layout extract patterns test pytest signoff pending run clean
 
-all: venv netlists patterns
+all: venv netlists layout extract patterns
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -46,6 +46,34 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Column slice: layout, schematic for LVS, extraction, replica loads
+# ----------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+COLUMN    := bitcell bitline_load precharge write_driver sense_amp
+
+layout: build/layout/column.mag
+
+build/layout/column.mag: $(wildcard layout/*.tcl)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl \
+	  </dev/null >magic.log 2>&1
+	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no column"; exit 1; }
+
+# LVS compares the drawn slice with spice/column.spice and its leaf cells.
+build/spice/column.spice: spice/column.spice $(COLUMN:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(COLUMN:%=build/xschem/%.spice) spice/column.spice >$@
+
+extract: build/spice/rbl_wire.inc
+
+build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
+	signoff extract signoff/column.toml column
+
+build/spice/rbl_wire.inc: build/extracted/column.spice python/kresram/extracted_loads.py $(VENV)/ready
+	$(PYTHON) python/kresram/extracted_loads.py $< $@
 
 # ----------------------------------------------------------------------------
 # Stimulus of the macro testbenches

@@ -3,7 +3,8 @@ sense_offset testbench: column sense-amplifier offset by bisection
 * sense_offset.sp    sense-amplifier offset of one column
 * ============================================================================
 
-.include ../spice/column.spice
+.include ../build/spice/column.spice
+.include ../build/xschem/out_latch.spice
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -31,10 +32,12 @@ vblb blb_drive 0 dc {vdd}
 * Sense enable
 * ----------------------------------------------------------------------------
 
-* Kit x16 buffer, the drive of the macro's SAE inverter, loaded as the macro's
-* SAE net by 15 more amplifiers and wire
+* Three kit x16 buffers, the drive of the macro's three SAE inverters, loaded
+* as the macro's SAE net by 15 more amplifiers and their wire
 vsae_in sae_in 0 pwl(0 0 1n 0 1.1n {vdd})
-xsae_buffer sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
+xsae_buffer1 sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
+xsae_buffer2 sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
+xsae_buffer3 sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_16
 xload1  vdd vdd sae load_s1  load_sb1  vdd vss sense_amp
 xload2  vdd vdd sae load_s2  load_sb2  vdd vss sense_amp
 xload3  vdd vdd sae load_s3  load_sb3  vdd vss sense_amp
@@ -51,8 +54,8 @@ xload13 vdd vdd sae load_s13 load_sb13 vdd vss sense_amp
 xload14 vdd vdd sae load_s14 load_sb14 vdd vss sense_amp
 xload15 vdd vdd sae load_s15 load_sb15 vdd vss sense_amp
 
-* Estimated wire load, 16 columns of about 4 um at about 0.2 fF/um
-cwire_sae sae vss 13f
+* Wire of the other 15 columns, 7.6 fF each in the extracted column
+cwire_sae sae vss 114f
 
 * ----------------------------------------------------------------------------
 * Output latch

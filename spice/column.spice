@@ -28,9 +28,4 @@ xprecharge BL BLB PCB VDD               precharge
 xwrite     BL BLB WDE D VDD VSS         write_driver
 xsense     BL BLB SAE S SB VDD VSS      sense_amp
 
-* Estimated wire loads, removed once the column is drawn
-* 16 cells of about 3.5 um is 56 um of bitline at about 0.2 fF/um.
-cwire_bl  BL  VSS 11.2f
-cwire_blb BLB VSS 11.2f
-
 .ends column

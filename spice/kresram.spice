@@ -55,11 +55,6 @@ xout13 S13 SB13 Q13 VDD VSS out_latch
 xout14 S14 SB14 Q14 VDD VSS out_latch
 xout15 S15 SB15 Q15 VDD VSS out_latch
 
-* Estimated wire loads, removed once the array is drawn
-* SAE, WDE and PCB cross 16 columns of about 4 um at about 0.2 fF/um. The
-* wordline and WLEN wire loads are in row_decoder.spice.
-cwire_sae SAE VSS 13f
-cwire_wde WDE VSS 13f
-cwire_pcb PCB VSS 13f
+* SAE, WDE, PCB and the wordlines carry their wire in the extracted columns.
 
 .ends kresram

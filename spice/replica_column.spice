@@ -30,21 +30,49 @@ xrc14 RBL RWL4 VDD VSS replica_cell
 xrc15 RBL RWL4 VDD VSS replica_cell
 
 * Dummy wordline loads
-* Each segment drives the rest of a data wordline's 16 cells (about 1.5 fF of
-* access gates each) and 13 fF of wire as a kit capacitor, so its edge
-* matches the data wordline's.
-xcdum0 RWL0 VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xcdum1 RWL1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xcdum2 RWL2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12
-xcdum3 RWL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
-xcdum4 RWL4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+* A data wordline carries 32 access gates and its wire. Each segment carries
+* the gates of its own cells, one NMOS gate for the rest, and the extracted
+* wire of a data wordline (rbl_wire.inc).
+xgate0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xgate1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xgate2 VSS RWL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xgate3 VSS RWL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgate4 VSS RWL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* RBL precharge and load
-* One bitline_load with both capacitors on RBL sets the split at TRIM = 11.
-xpre RBL RBL PCB VDD precharge
-xload0 RBL RBL VSS bitline_load
+* ----------------------------------------------------------------------------
+* RBL load: twice a data bitline's, part for part
+* ----------------------------------------------------------------------------
 
-* Estimated wire load, removed once drawn
-cwire_rbl RBL VSS 12f
+* RBL carries the same mix of MIM, junction and wire as BL, so that
+* C_RBL / C_BL holds when the MIM corner moves apart from the MOS corner.
+* The precharge and bitline_load have both sides on RBL. The write drivers
+* and sense amplifiers are held off with their other side at VDD.
+xpre   RBL RBL PCB VDD                 precharge
+xload  RBL RBL VSS                     bitline_load
+xwd0   RBL VDD VSS VSS VDD VSS         write_driver
+xwd1   RBL VDD VSS VSS VDD VSS         write_driver
+xsa0   RBL VDD VSS sa_s0 sa_sb0 VDD VSS sense_amp
+xsa1   RBL VDD VSS sa_s1 sa_sb1 VDD VSS sense_amp
+
+* Access junctions of 16 more cells, wordlines off
+xoff0  RBL VSS VDD VSS replica_cell
+xoff1  RBL VSS VDD VSS replica_cell
+xoff2  RBL VSS VDD VSS replica_cell
+xoff3  RBL VSS VDD VSS replica_cell
+xoff4  RBL VSS VDD VSS replica_cell
+xoff5  RBL VSS VDD VSS replica_cell
+xoff6  RBL VSS VDD VSS replica_cell
+xoff7  RBL VSS VDD VSS replica_cell
+xoff8  RBL VSS VDD VSS replica_cell
+xoff9  RBL VSS VDD VSS replica_cell
+xoff10 RBL VSS VDD VSS replica_cell
+xoff11 RBL VSS VDD VSS replica_cell
+xoff12 RBL VSS VDD VSS replica_cell
+xoff13 RBL VSS VDD VSS replica_cell
+xoff14 RBL VSS VDD VSS replica_cell
+xoff15 RBL VSS VDD VSS replica_cell
+
+* Wire on RBL and the replica wordlines, from the drawn column
+.include ../build/spice/rbl_wire.inc
 
 .ends replica_column

@@ -38,34 +38,18 @@ xwl15  PL3 PH3 WLEN WL15  VDD VSS wl_driver
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-* Metal at 0.2 fF/um. A wordline crosses 16 columns of 4 um (64 um), and
-* each predecoded line and WLEN runs along 16 rows of 3.5 um (56 um).
+* Metal at 0.2 fF/um. Each predecoded line and WLEN runs along 16 rows of
+* 4.25 um (68 um). The wordlines' own wire is in the extracted columns.
 
-cwire_wl0    WL0   VSS 12.8f
-cwire_wl1    WL1   VSS 12.8f
-cwire_wl2    WL2   VSS 12.8f
-cwire_wl3    WL3   VSS 12.8f
-cwire_wl4    WL4   VSS 12.8f
-cwire_wl5    WL5   VSS 12.8f
-cwire_wl6    WL6   VSS 12.8f
-cwire_wl7    WL7   VSS 12.8f
-cwire_wl8    WL8   VSS 12.8f
-cwire_wl9    WL9   VSS 12.8f
-cwire_wl10   WL10  VSS 12.8f
-cwire_wl11   WL11  VSS 12.8f
-cwire_wl12   WL12  VSS 12.8f
-cwire_wl13   WL13  VSS 12.8f
-cwire_wl14   WL14  VSS 12.8f
-cwire_wl15   WL15  VSS 12.8f
 
-cwire_pl0    PL0   VSS 11.2f
-cwire_pl1    PL1   VSS 11.2f
-cwire_pl2    PL2   VSS 11.2f
-cwire_pl3    PL3   VSS 11.2f
-cwire_ph0    PH0   VSS 11.2f
-cwire_ph1    PH1   VSS 11.2f
-cwire_ph2    PH2   VSS 11.2f
-cwire_ph3    PH3   VSS 11.2f
-cwire_wlen   WLEN  VSS 11.2f
+cwire_pl0    PL0   VSS 13.6f
+cwire_pl1    PL1   VSS 13.6f
+cwire_pl2    PL2   VSS 13.6f
+cwire_pl3    PL3   VSS 13.6f
+cwire_ph0    PH0   VSS 13.6f
+cwire_ph1    PH1   VSS 13.6f
+cwire_ph2    PH2   VSS 13.6f
+cwire_ph3    PH3   VSS 13.6f
+cwire_wlen   WLEN  VSS 13.6f
 
 .ends row_decoder

@@ -61,7 +61,7 @@ def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5):
     waves["v(clk)"] = clk
     waves["v(xdut.sae)"] = sae
     for (row, b), node in cells.items():
-        waves["v(xdut.xcol%d.xcell%d.q)" % (b, row)] = node
+        waves["v(%s)" % pattern.cell_node(b, row, "q")] = node
     for b in range(16):
         waves["v(xdut.bl%d)" % b] = bl[b]
         waves["v(xdut.blb%d)" % b] = blb[b]
@@ -117,7 +117,7 @@ def test_write_completion_known_answer():
 
 def test_unwritten_cell_fails():
     waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
-    node = "v(xdut.xcol4.xcell15.q)"
+    node = "v(%s)" % pattern.cell_node(4, 15, "q")
     waves[node] = np.full_like(waves["time"], waves[node][0])
     with pytest.raises(readback.WaveformError):
         readback.write_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,

@@ -15,64 +15,37 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=DONEB}
 C {opin.sym} -300 200 0 0 {name=p6 lab=WLRD}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MDETP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {wide, trips about one threshold below VDD} 100 60 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MDETP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3:1 with MDETN, trips near half the supply} 100 60 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_stdcells/inv_1.sym} 600 0 0 0 {name=xactb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 0 0 0 {name=l5 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=ACTB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MDETR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {clears DET while CLK is low} 900 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 980 0 0 0 {name=l8 sig_type=std_logic lab=ACTB}
-C {lab_pin.sym} 1020 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDETK W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {weak keeper, so the trip stays near one PMOS threshold below VDD} 1300 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1420 -30 0 0 {name=l11 sig_type=std_logic lab=DET}
-C {lab_pin.sym} 1380 0 0 0 {name=l12 sig_type=std_logic lab=DONEB}
-C {lab_pin.sym} 1420 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/inv_1.sym} 1800 0 0 0 {name=xdet1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1760 0 0 0 {name=l15 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1840 0 0 0 {name=l16 sig_type=std_logic lab=DONEB}
 C {sky130_stdcells/inv_2.sym} 2200 0 0 0 {name=xdet2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2160 0 0 0 {name=l17 sig_type=std_logic lab=DONEB}
 C {lab_pin.sym} 2240 0 0 0 {name=l18 sig_type=std_logic lab=DONE}
-C {sky130_stdcells/nand2_4.sym} 200 200 0 0 {name=xsaen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_8.sym} 200 200 0 0 {name=xsaen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {SAE falls with CLK} 100 260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 140 180 0 0 {name=l19 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 140 220 0 0 {name=l20 sig_type=std_logic lab=ACT}
 C {lab_pin.sym} 260 200 0 0 {name=l21 sig_type=std_logic lab=SAEB}
 C {sky130_stdcells/inv_16.sym} 600 200 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {about 220 fF of sense-amplifier gates and wire} 500 260 0 0 0.2 0.2 {layer=8}
+T {three in parallel for about 270 fF of sense-amplifier gates and extracted wire} 500 260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 560 200 0 0 {name=l22 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 640 200 0 0 {name=l23 sig_type=std_logic lab=SAE}
 C {sky130_stdcells/inv_1.sym} 1000 200 0 0 {name=xleadin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {gives the copy a falling input like RBL} 900 260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 200 0 0 {name=l24 sig_type=std_logic lab=RWLEN}
 C {lab_pin.sym} 1040 200 0 0 {name=l25 sig_type=std_logic lab=RWLENB}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MLEADP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MLEADP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {copy of MDETP} 1300 260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1420 230 0 0 {name=l26 sig_type=std_logic lab=LDET}
 C {lab_pin.sym} 1380 200 0 0 {name=l27 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 1420 170 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 200 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MLEADR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {copy of MDETR} 1700 260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1820 170 0 0 {name=l30 sig_type=std_logic lab=LDET}
-C {lab_pin.sym} 1780 200 0 0 {name=l31 sig_type=std_logic lab=ACTB}
-C {lab_pin.sym} 1820 230 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MLEADK W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {copy of MDETK} 2100 260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 2220 170 0 0 {name=l34 sig_type=std_logic lab=LDET}
-C {lab_pin.sym} 2180 200 0 0 {name=l35 sig_type=std_logic lab=LDONEB}
-C {lab_pin.sym} 2220 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 200 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/inv_1.sym} 200 400 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {two stages set the lead against the detector delay (read testbench)} 100 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 160 400 0 0 {name=l38 sig_type=std_logic lab=LDET}
@@ -85,3 +58,21 @@ T {ends the data wordline with the detector} 900 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 940 380 0 0 {name=l42 sig_type=std_logic lab=LDONE}
 C {lab_pin.sym} 940 420 0 0 {name=l43 sig_type=std_logic lab=DONEB}
 C {lab_pin.sym} 1060 400 0 0 {name=l44 sig_type=std_logic lab=WLRD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MDETN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {detector inverter, NMOS half} 900 60 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 980 0 0 0 {name=l8 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1020 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MLEADN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {copy of MDETN} 1700 260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1820 170 0 0 {name=l30 sig_type=std_logic lab=LDET}
+C {lab_pin.sym} 1780 200 0 0 {name=l31 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 1820 230 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 200 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_16.sym} 600 600 0 0 {name=xsae2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 600 0 0 {name=l45 sig_type=std_logic lab=SAEB}
+C {lab_pin.sym} 640 600 0 0 {name=l46 sig_type=std_logic lab=SAE}
+C {sky130_stdcells/inv_16.sym} 1000 600 0 0 {name=xsae3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 960 600 0 0 {name=l47 sig_type=std_logic lab=SAEB}
+C {lab_pin.sym} 1040 600 0 0 {name=l48 sig_type=std_logic lab=SAE}

@@ -191,6 +191,15 @@ def stimulus(cycles, period_ns, high_ns):
     return lines
 
 
+def cell_node(column, row, node):
+    """A storage node of the macro instance xdut, as ngspice names it.
+
+    The column is simulated as its extracted netlist, which is flat, so the
+    cell's node q becomes xcellR_q inside each column instance.
+    """
+    return "xdut.xcol%d.xcell%d_%s" % (column, row, node)
+
+
 def initial_conditions(contents):
     """.ic lines for the bitcells of the macro instance xdut."""
     lines = []
@@ -198,8 +207,8 @@ def initial_conditions(contents):
         for column in range(WIDTH):
             bit = (word >> column) & 1
             high, low = ("q", "qb") if bit else ("qb", "q")
-            lines.append(".ic v(xdut.xcol%d.xcell%d.%s)={vdd} v(xdut.xcol%d.xcell%d.%s)=0"
-                         % (column, row, high, column, row, low))
+            lines.append(".ic v(%s)={vdd} v(%s)=0"
+                         % (cell_node(column, row, high), cell_node(column, row, low)))
     return lines
 
 

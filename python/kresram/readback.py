@@ -154,7 +154,7 @@ def write_times(waves, cycles, period_ns, contents):
     """Write completion of each write cycle, in ns from CLK crossing half the supply.
 
     A write is complete when the last written cell that changes state has
-    crossed half the supply. Cells are probed as xcolC.xcellR.q.
+    crossed half the supply. Cells are probed as pattern.cell_node names them.
     """
     time = signal(waves, "time")
     half = supply(waves) / 2
@@ -173,7 +173,7 @@ def write_times(waves, cycles, period_ns, contents):
             one = (cycle.data >> bit) & 1
             if one == (old >> bit) & 1:
                 continue
-            node = signal(waves, "xcol%d.xcell%d.q" % (bit, cycle.address))
+            node = signal(waves, pattern.cell_node(bit, cycle.address, "q"))
             flips.append(crossing(time, node, half, clock, stop, rising=bool(one)))
         memory[cycle.address] = cycle.data
         if None in flips:
