@@ -17,7 +17,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK_ROOT
 
-.PHONY: all venv netlists layout extract patterns test pytest signoff pending run clean
+.PHONY: all venv netlists layout extract patterns png test pytest signoff pending run clean
 
 all: venv netlists layout extract patterns
 
@@ -75,6 +75,10 @@ build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 build/spice/rbl_wire.inc: build/extracted/column.spice python/kresram/extracted_loads.py $(VENV)/ready
 	$(PYTHON) python/kresram/extracted_loads.py $< $@
 
+# Picture of the drawn column for the README (committed)
+png: build/extracted/column.spice
+	klayout -b -r tools/layout_png.py -rd gds=build/extracted/column.gds -rd png=doc/column_layout.png
+
 # ----------------------------------------------------------------------------
 # Stimulus of the macro testbenches
 # ----------------------------------------------------------------------------
@@ -96,15 +100,23 @@ test: all pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole. Only SIGNOFF FAIL or ERROR stops the build,
-# because an open item is already listed in signoff/pending.
+# Every configuration is run whole, side by side, since each one's tail is a
+# few long runs. The macro runs hold about 2.4 GB each, so the macro
+# configuration gets JOBS less two cores and the others one each. Only
+# SIGNOFF FAIL or ERROR stops the build, because an open item is already
+# listed in signoff/pending.
 signoff: all
-	@set -e; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(JOBS) | tee build/$$name.signoff.log; \
+	  jobs=1; [ $$name = kresram ] && jobs=$$(( $(JOBS) > 3 ? $(JOBS) - 2 : 1 )); \
+	  signoff run $$config -j $$jobs >build/$$name.signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
 	  $(PYTHON) tools/run_times.py build/signoff/$$name || true; \
-	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -73,9 +73,11 @@ figures come from the whole sign-off run recorded in the README.
      - Rows held on the extracted column pass on the schematic before any
        layout exists.
      - serious
-     - clock_to_q, bitline_split, sense_offset and model_split stay under the
-       pending item column-layout until the slice is drawn.
-     - signoff/pending, item column-layout
+     - clock_to_q, bitline_split, sense_offset and model_split stayed under
+       a pending item until the slice was drawn. The column now has its
+       layout key in kresram.toml and its own configuration of kind analog.
+     - signoff/column.toml (DRC, LVS, extraction, sense_offset on the
+       extracted column) and the planted layout fault in it
    * - 2.1
      - In this kit sf is fast NMOS with slow PMOS, and fs the reverse. The
        plan had the skews swapped.
@@ -136,8 +138,8 @@ figures come from the whole sign-off run recorded in the README.
      - serious
      - Crossing runs at 1.5 V: read SNM and Qcrit at sf, 105 C, and write
        margin and write time at fs, -40 C.
-     - rows read_snm_crossing, qcrit_crossing, write_margin_crossing and
-       write_time_crossing. The case held: read SNM at sf, 105 C is
+     - rows read_snm, qcrit, write_margin and write_time of
+       signoff/crossings.toml. The case held: read SNM at sf, 105 C is
        154 mV against 183 mV at sf_n40C_1v50, and write margin at fs,
        -40 C is 318 mV against 332 mV at fs_105C_1v95, both still within
        their limits
@@ -149,3 +151,70 @@ figures come from the whole sign-off run recorded in the README.
        writes after its own write and against data opposite in at least 9
        columns.
      - macro testbench and tests/test_pattern.py
+   * - 4.1
+     - With the MIM corner crossed against the MOS corner the split left its
+       window (81.1 mV at fs, 105 C, 1.5 V, low capacitance, 245.8 mV at sf,
+       -40 C, 1.95 V, high capacitance), because RBL carried twice BL's MIM
+       against a similar junction and wire part.
+     - serious
+     - RBL carries twice each part of BL's load, its wire taken from the
+       extracted BL, and the replica wordlines carry gates and extracted
+       wire. C_RBL / C_BL is 1.91 by a charge run.
+     - row bitline_split of signoff/crossings.toml at four corners that
+       cross capacitors and resistors against transistors, and
+       benches/bitline_cap.sp
+   * - 4.2
+     - The split window was used up: 93.2 mV to 217.3 mV at TRIM = 11, a
+       spread of 2.33 against the window's 2.44.
+     - serious
+     - Inverter detector that trips near half the supply, SAE driven by a
+       nand2_8 into three inv_16, TRIM = 15. The spread is 2.08 on the
+       extracted column, inside 90 mV to 220 mV but not inside 105 mV to
+       205 mV, after three recorded attempts.
+     - read testbench at every corner and both supply ends, crossings.toml,
+       pending item kept-code, design note on the bitline split over corners
+   * - 4.3
+     - make test stopped with "No module named pytest" in a clean clone,
+       because only .ci/run made the Python environment.
+     - serious
+     - The Makefile makes build/venv from requirements.txt, and every Python
+       step, the sign-off post scripts included, runs in it.
+     - make test and make run in a clean clone
+   * - 4.4
+     - bitcell_qcrit printed its upper search bound as Qcrit when its ends
+       did not bracket the flip.
+     - moderate
+     - bitcell_qcrit and bitcell_write run both ends first and print no
+       figure unless they bracket. sense_offset already did.
+     - bitcell_qcrit and bitcell_write at every corner
+   * - 5.1
+     - Probes into the flat extracted column lost their nodes, and an .ic
+       that ngspice skipped would leave the cells at 0 V.
+     - serious
+     - pattern.cell_node names the extracted nodes (xdut.xcolC.xcellR_q) for
+       every .ic, .save and waveform probe.
+     - tests/test_column_probes.py against build/extracted/column.spice
+   * - 5.2
+     - The slice's total wiring is not BL's, and the drawn cells' junctions
+       differ from the schematic replica's.
+     - serious
+     - python/kresram/extracted_loads.py sums the capacitors on BL in the
+       extracted column for RBL. The drawn access junction on BL is
+       0.1425 um2 and 1.57 um against 0.145 um2 and 1.58 um in the replica
+       cell, so the replica cell was left as it is.
+     - tests/test_extracted_loads.py and benches/bitline_cap.sp
+   * - 5.3
+     - The kept code was not the code at which the margins were closed.
+     - serious
+     - benches/kept_trim.inc holds TRIM = 15, the fastest code whose split
+       is at least 105 mV at every point of the first read. The read of
+       row 15 after a read reaches 101.9 mV at sf_n40C_1v50, 1.5 V.
+     - read testbench and crossings.toml at TRIM = 15, pending item
+       kept-code
+   * - 5.5
+     - A fault in a characterised block cannot fail model_split, and CI was
+       estimated past 30 minutes.
+     - serious
+     - The circuit fault exchanges the bitcell's pull-down and access widths
+       and fails spec:read_snm. The configurations run side by side.
+     - [[fault]] entries of kresram.toml and column.toml, README run times

@@ -2,7 +2,7 @@
 
 kresram is a 16-word by 16-bit single-port synchronous SRAM hard macro in SKY130, the scratchpad of a radiation-tolerant payload processor. Each row of the array is one word, so every access reads or writes all 16 columns. The bitcell is a 6T cell of nfet_01v8 and pfet_01v8 with a kit MIM capacitor between its storage nodes, which raises the critical charge without strengthening the pull-up. Sense enable comes from a replica bitline whose discharge is set by a 4-bit trim code.
 
-Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. Nothing is drawn yet.
+Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The column slice (16 bitcells, bitline load, precharge, write driver and sense amplifier) is drawn in Magic Tcl in `layout/`, and its extracted netlist takes the place of the column schematic in every macro testbench.
 
 ## 1. Block diagram
 
@@ -30,6 +30,7 @@ The macro is built as shown below. The address, data and WEN latches are kit sky
 |-------|------|------|
 | bitcell, replica_cell, bitline_load, precharge, write_driver, sense_amp, out_latch, predecoder, wl_driver, replica_timing, control | xschem | `xschem/NAME.sch` |
 | column, replica_column, row_decoder, kresram | SPICE | `spice/NAME.spice` |
+| column slice, drawn | Magic Tcl | `layout/column.tcl`, which places the cells of `layout/NAME.tcl` |
 
 ## 2. Ports
 
@@ -46,56 +47,67 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one, static while CLK is high |
 | VDD, VSS | supply | | 1.5 V to 1.95 V |
 
-The trim code is provisional. Every timing testbench takes it from `benches/kept_trim.inc` (TRIM = 11, 12 replica cells) until the BIST keeps one.
+Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing.
 
 ## 3. Results
 
-The figures below come from the run of `.ci/run` on a clean clone on this machine (`signoff run signoff/kresram.toml -j 8`, SIGNOFF OPEN). Every figure is from the schematic, with junction areas and estimated wire loads. Rows that the specification holds on the extracted column (clock to Q, bitline split, sense offset) are judged on the schematic until the column is drawn, and stay open in `signoff/pending` until then.
+The figures below come from a whole sign-off run of the three configurations on this machine (`signoff run signoff/kresram.toml -j 6`, `signoff/column.toml` and `signoff/crossings.toml`), at TRIM = 15 with the least CLK high time of 4.2 ns. kresram.toml ended SIGNOFF OPEN, with only the items of `signoff/pending` failing, and column.toml and crossings.toml ended SIGNOFF PASS. Each figure is marked extracted where the column slice was its extracted netlist, and schematic where the bench simulates leaf cells alone.
 
-| Row | Limit | Worst figure | Where | Status |
-|-----|-------|--------------|-------|--------|
-| Clock to Q, 1.5 V, TRIM = 11 | at most 5 ns | 3.21 ns | ss_n40C_1v50 | met |
-| Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | met |
-| Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | met |
-| Bitline split at SAE, TRIM = 11 | 90 mV to 220 mV | 93.2 mV and 217.3 mV | ff_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | met |
-| Sense offset sigma, 30 samples | at most 15 mV | 5.92 mV | tt_27C_1v80 | met |
-| Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 235.3 uA | tt_27C_1v80 | met |
-| Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | met |
-| Read SNM crossing, 1.5 V | at least 70 mV | 154.1 mV | sf, 105 C | met |
-| Least Qcrit crossing, 1.5 V | at least 8 fC | 18.54 fC | sf, 105 C | met |
-| Write margin crossing, 1.5 V | at least 200 mV | 318.2 mV | fs, -40 C | met |
-| Cell write time crossing, 1.5 V | at most 1 ns | 215 ps | fs, -40 C | met |
-| Model split, BIST bench, reset, route and slacks | | | | not built, in pending |
+| Row | Limit | Worst figure | Where | View | Status |
+|-----|-------|--------------|-------|------|--------|
+| Clock to Q, 1.5 V | at most 5 ns | 3.28 ns | ss_n40C_1v50 | extracted | met |
+| Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | schematic | met |
+| Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | schematic | met |
+| Bitline split at SAE | 90 mV to 220 mV | 101.9 mV and 211.5 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
+| Sense offset sigma, 30 samples | at most 15 mV | 8.24 mV | tt_27C_1v80 | extracted | met |
+| Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | schematic | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 287.5 uA | tt_27C_1v80 | extracted | met |
+| Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | extracted | met |
+| Column slice alone: DRC, LVS, sense offset sigma | zero, match, at most 15 mV | clean, match, 8.23 mV | tt_27C_1v80 | extracted | met |
+| Crossings: read SNM, Qcrit at sf, 105 C, 1.5 V | at least 70 mV, 8 fC | 154.1 mV, 18.54 fC | crossings.toml | schematic | met |
+| Crossings: write margin, write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV, 215 ps | crossings.toml | schematic | met |
+| Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | sf, -40 C, 1.95 V, high | extracted | met |
+| Crossings: clock to Q at 1.5 V | at most 5 ns | 2.30 ns | fs, 105 C, low | extracted | met |
+| Model split, BIST bench, reset, route and slacks | | | | | not built, in pending |
 
-The read testbench gave the figures below at TRIM = 11 in the same run.
+The read testbench gave the figures below in the same run. The lower split at each point is the read of row 15 that follows a read.
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) |
 |--------|--------------------------|---------------------|----------------------|
-| tt_27C_1v80 | 2.31 | 117 to 122 | 166 to 167 |
-| ss_n40C_1v50 | 3.21 | 122 to 126 | 190 |
-| ff_105C_1v95 | 1.83 | 93 to 97 | 146 to 148 |
-| sf_n40C_1v50 | 2.97 | 119 to 129 | 216 to 217 |
-| fs_105C_1v95 | 2.24 | 98 to 99 | 132 to 135 |
+| tt_27C_1v80 | 2.36 | 145 to 147 | 178 to 188 |
+| ss_n40C_1v50 | 3.28 | 121 to 126 | 182 to 186 |
+| ff_105C_1v95 | 1.90 | 124 to 130 | 171 to 176 |
+| sf_n40C_1v50 | 2.87 | 102 to 134 | 202 to 211 |
+| fs_105C_1v95 | 2.31 | 123 to 128 | 158 to 161 |
 
-The split lies inside its window at every point, but with only about 3 mV to spare at each end. The bitline slews at 0.76 mV/ps to 1.43 mV/ps at 1.5 V, more than the 0.6 mV/ps that the sense-timing plan assumed, so the split follows the difference between the detector delay and the wordline lead almost as much as the replica ratio. It must be checked again once the column is drawn.
+The split holds the specification's window with 12 mV to spare at the bottom and 8.5 mV at the top. It does not hold the 105 mV to 205 mV that the trim search needs for the model's 15 mV agreement, so the item kept-code stays in `signoff/pending` (design note on the bitline split over corners). The charge run `signoff sim benches/extra_runs.toml bitline_cap --corner tt_27C_1v80` gives C_BL = 109.8 fF and C_RBL = 210.1 fF, a ratio of 1.91. The supply current rose from 235.3 uA on the schematic to 287.5 uA, mostly from the extracted wire on SAE, WDE and the wordlines and the larger SAE driver.
 
-A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`).
+The sense amplifier of the extracted column was also fired once at each crossing corner of `signoff/crossings.toml` with no mismatch (`signoff sim` of sense_offset with those corners), and resolved at every one with a systematic offset of 4.6 mV to 7.9 mV.
 
-## 4. Use
+A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV in the first cut (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`), which has not been run again with the extracted column.
 
-The project needs these tools on the machine: the `signoff` sign-off command, ngspice, xschem, the SKY130 kit under PDK_ROOT (sky130A), GNU make and Python 3.11 with numpy, scipy and pytest. `signoff` judges the project's own benches against the locked limits in `signoff/kresram.limits.toml`. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds every row not met and every part of the specification not built yet.
+## 4. Layout
+
+The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 5.0 um by 4.25 um (21.25 um2). From the bottom, the slice holds the sense amplifier (12.75 um), the write driver (12.25 um), the bitline load (24.3 um), the precharge (6.0 um), a 0.7 um spacer and the 16 bitcells, with odd rows mirrored. VSS, BL, VDD and BLB run the whole height on met2 at x = 0, 1.25, 2.5 and 3.75 um (VSS shared with the next column at x = 5.0 um), each cell's MIM sits on met3 and met4 over it, and the bitline load's MIM uses met4 and met5. The picture below is written by `make png` (`tools/layout_png.py`).
+
+![Column slice](doc/column_layout.png)
+
+`make layout` runs `layout/column.tcl` in Magic, and `make extract` runs `signoff extract signoff/column.toml column`, which writes `build/extracted/column.spice`. `python/kresram/extracted_loads.py` then takes twice the capacitance on BL and 16 times the wordline's for the replica column (`build/spice/rbl_wire.inc`). The extraction gives BL 29.1 fF of wire and each wordline 1.4 fF per column.
+
+## 5. Use
+
+The project needs these tools on the machine: the `signoff` sign-off command, ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT (sky130A), GNU make and Python 3.11 with venv. The Makefile makes `build/venv` with numpy, scipy and pytest, and every Python step runs in it. `signoff` judges the project's own benches against the locked limits in `signoff/kresram.limits.toml`. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 
 Two commands set everything up and run:
 
 | Command | What it does |
 |---------|--------------|
-| `make run CORNER=tt_27C_1v80` | Netlists the cells, runs the macro pattern at one corner and prints every word written and read (about 15 minutes) |
-| `make test` | Netlists the cells, runs pytest, runs `signoff run` whole on each configuration in `signoff/` with `-j 8`, and prints `signoff/pending` |
+| `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the column, runs the macro pattern at one corner and prints every word written and read (about 10 minutes) |
+| `make test` | Does the same set-up, runs pytest, runs `signoff run` whole on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it needs (the Python ones into `build/venv`) and then calls `make test`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
+CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
 
-## 5. Testbenches
+## 6. Testbenches
 
 Each testbench is a plain ngspice deck in `benches/`. The macro and read testbenches feed every input through kit buffers, load each Q with 20 fF, and change A, D and WEN 1 ns after the rising edge, while CLK is high.
 
@@ -105,14 +117,17 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | bitcell_write | one bitcell, bisection on the bitline level where the stored high node loses its state | write_margin_mv, write_time_ps |
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
-| read | whole macro at the least CLK high time (4.2 ns), row 0 and row 15 each read against 15 rows of opposite data | clk_to_q_ns, split_mv, write_done_ns |
+| read | whole macro at the least CLK high time (4.4 ns), row 0 and row 15 each read against 15 rows of opposite data | clk_to_q_ns, split_mv, write_done_ns |
 | macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write | correct_bits, idd_ua |
+| bitline_cap | column and replica column as at sensing, BL and RBL pulled down over their swings by a source whose charge is integrated (`benches/extra_runs.toml`) | c_bl_ff, c_rbl_ff, ratio |
+
+Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (`xdut.xcol0.xcell0_q`), and `tests/test_column_probes.py` checks that each one exists in `build/extracted/column.spice`. `signoff/crossings.toml` runs the bitcell testbenches and the read testbench at corners that cross the locked ones: sf at 105 C and fs at -40 C, and the MIM and resistor corners against the MOS corner, all inside the specified ranges.
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.21 ns from CLK to Q and 3.01 ns from CLK to the last written cell at ss_n40C_1v50, and 1.82 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.21 ns, taken as 4.2 ns.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.28 ns from CLK to Q and 3.39 ns from CLK to the last written cell at ss_n40C_1v50, and 2.05 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.39 ns, taken as 4.4 ns. That run still used 4.2 ns, and the read testbench now runs at 4.4 ns.
 
-## 6. Run times
+## 7. Run times
 
 The run of `.ci/run` on a clean clone with an empty HOME took 21 min 33 s of wall time on 8 cores and 134 CPU-minutes of simulation, which `tools/run_times.py` counts from each run's folder as below.
 
@@ -127,6 +142,6 @@ The run of `.ci/run` on a clean clone with an empty HOME took 21 min 33 s of wal
 
 CI is within its 25-minute target. One whole-macro run takes about 14 minutes on one thread, over the 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run of the whole macro loads for about 14 s and holds 2.4 GB (a 0.2 ns copy of the read testbench at tt_27C_1v80). The rest is the 671 ns transient, in which every time point solves all devices, with `trtol=1` because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). With the six macro runs at once, about 14 GB of the machine's 24 GB was in use in a whole sign-off run.
 
-## 7. Documents
+## 8. Documents
 
 `doc/design_review.rst` lists the findings against the plan and where each is covered. `doc/notes/` holds a short note for each design failure met, with its cause and fix.

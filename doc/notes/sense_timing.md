@@ -23,3 +23,21 @@ Most of the spread came from supply. The detector was a skewed static inverter w
 8. Keeper lengthened to 4 um: 93.2 mV (ff_105C_1v95, 1.5 V) to 217.3 mV (sf_n40C_1v50, 1.95 V), inside the window at every point with about 3 mV to spare at each end.
 
 The margin is thin, so the split must be checked again once the column is drawn and its capacitances replace the estimates. A slower bitline, from a lower cell read current or a larger bitline load within the supply-current row, would widen it.
+
+# Bitline split with the capacitor corner crossed
+
+The settings above put RBL on both capacitors of a bitline_load, so C_RBL carried about twice the MIM of BL against a similar junction and wire part, and the replica wordlines' dummy loads were MIM. With the MIM corner crossed against the MOS corner the read testbench gave 81.1 mV (fs, 105 C, 1.5 V, low capacitance) and 245.8 mV (sf, -40 C, 1.95 V, high capacitance). RBL now carries exactly twice each part of BL's load: one bitline_load with both sides on RBL, one precharge with both sides, two write drivers and two sense amplifiers held off with their other side at VDD, 16 more replica cells with their wordline low, and twice the extracted wire of BL. Each replica wordline segment carries one NMOS gate for the access gates of the data wordline that it lacks and the extracted wordline wire. The charge run (`signoff sim benches/extra_runs.toml bitline_cap`, tt_27C_1v80) gives C_BL = 109.8 fF over a 0.25 V swing and C_RBL = 210.1 fF down to half the supply, a ratio of 1.91.
+
+The detector is now a CMOS inverter (1.26/0.15 PMOS, 0.42/0.15 NMOS) that trips near half the supply, with the same inverter in the lead copy. On the schematic at TRIM = 11 this gave 121 mV to 152 mV at 1.5 V at every corner and crossing, against 93 mV to 129 mV before, but 167 mV to 244 mV at 1.95 V.
+
+# Bitline split on the extracted column
+
+The extracted column carries 29.1 fF of wire on BL (the estimate was 11.2 fF) and 7.6 fF on SAE in every column, so SAE fired later behind its single inv_16 and the window between the data wordline and SAE grew. The attempts below were made with `signoff sim` of a copy of the read testbench cut to its first read (row 0), at the five locked corners at 1.5 V and 1.95 V and at four crossings (fs 105 C 1.5 V and ff 105 C 1.5 V with low and high capacitance, sf -40 C 1.95 V and ss -40 C 1.95 V with high and low), extracted column. The target is a split between 105 mV and 205 mV at one code everywhere.
+
+1. Inverter detector and single inv_16 SAE driver, as on the schematic: TRIM = 15 gave 124.6 mV (fs, 1.5 V) to 340 mV (sf, 1.95 V). At high codes the split hardly moves with the code, because the difference between the SAE chain and the wordline chain dominates the window, and a slow PMOS delays SAE most.
+2. RWL started through a copy of the AND and OR gates that start WLEN, and the lead copy extended by a copy of the SAE NAND and a quarter-size SAE inverter into four sense amplifiers' gates: TRIM = 11 gave 107 mV to 306 mV. The copy tracks the gates, but not the detector's trip at slow PMOS.
+3. SAE driven by a nand2_8 into three inv_16 in parallel, lead as before: TRIM = 15 gave 124.3 mV to 211.2 mV on the first read, a spread of 1.70. The whole read testbench at the locked corners (`signoff sim signoff/kresram.toml read`) gave 101.9 mV to 211.5 mV. The low figure is the read of row 15 that follows a read at sf_n40C_1v50, 1.5 V, where the lead copy's output came 40 ps later than in the read after a write and WL15 rose 41 ps later than WL0 had, against 20 ps for SAE.
+
+Other settings were tried along the way and dropped. A detector of 0.42/0.42 or 3/0.42 moved the whole spread rather than narrowing it (2.08 and 2.35). Two more inverters or an 8 fF load in the lead cut the split by 65 mV to 130 mV at 1.5 V, which makes the lead too sensitive to tune. An RC delay in the lead loaded the copy inverter so much that the wordline pulse vanished. Firing SAE only after the dummy wordline falls, so that the split is set by the wordline pulse, gave 300 mV to 860 mV, because the wordline turns off about 600 ps after DONEB.
+
+Setting 3 is kept at TRIM = 15, which meets the specification's 90 mV to 220 mV at every corner, supply end and crossing. No code holds 105 mV to 205 mV everywhere: TRIM = 14 reached 226 mV at sf, 1.95 V. This is listed in signoff/pending as kept-code. The remaining spread comes from the detector's trip, which moves down when the PMOS is slow, and from the lead copy, which is a chain of gates that does not follow the detector's slow input.
