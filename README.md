@@ -51,38 +51,48 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from a whole sign-off run of the three configurations on this machine (`signoff run signoff/kresram.toml -j 6`, `signoff/column.toml` and `signoff/crossings.toml`), at TRIM = 15 with the least CLK high time of 4.2 ns. kresram.toml ended SIGNOFF OPEN, with only the items of `signoff/pending` failing, and column.toml and crossings.toml ended SIGNOFF PASS. Each figure is marked extracted where the column slice was its extracted netlist, and schematic where the bench simulates leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit e8c1f31 on this machine, with an empty HOME, which ran the three configurations side by side. kresram.toml ended SIGNOFF OPEN, with only the items of `signoff/pending` failing, and column.toml and crossings.toml ended SIGNOFF PASS. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
 | Clock to Q, 1.5 V | at most 5 ns | 3.28 ns | ss_n40C_1v50 | extracted | met |
 | Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | schematic | met |
 | Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | schematic | met |
-| Bitline split at SAE | 90 mV to 220 mV | 101.9 mV and 211.5 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV | 101.8 mV and 211.2 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 8.24 mV | tt_27C_1v80 | extracted | met |
 | Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | schematic | met |
 | Supply current, 50 MHz, 1.8 V | at most 300 uA | 287.5 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | extracted | met |
 | Column slice alone: DRC, LVS, sense offset sigma | zero, match, at most 15 mV | clean, match, 8.23 mV | tt_27C_1v80 | extracted | met |
-| Crossings: read SNM, Qcrit at sf, 105 C, 1.5 V | at least 70 mV, 8 fC | 154.1 mV, 18.54 fC | crossings.toml | schematic | met |
-| Crossings: write margin, write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV, 215 ps | crossings.toml | schematic | met |
-| Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | sf, -40 C, 1.95 V, high | extracted | met |
+| Crossings: read SNM and Qcrit at sf, 105 C, 1.5 V | at least 70 mV and 8 fC | 154.1 mV and 18.54 fC | crossings.toml | schematic | met |
+| Crossings: write margin and write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV and 215 ps | crossings.toml | schematic | met |
+| Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | ff, 105 C, 1.5 V, high, and sf, -40 C, 1.95 V, high | extracted | met |
 | Crossings: clock to Q at 1.5 V | at most 5 ns | 2.30 ns | fs, 105 C, low | extracted | met |
 | Model split, BIST bench, reset, route and slacks | | | | | not built, in pending |
 
-The read testbench gave the figures below in the same run. The lower split at each point is the read of row 15 that follows a read.
+The read testbench gave the figures below in the same run. The lowest split at each point is the read of row 15 that follows a read.
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) |
 |--------|--------------------------|---------------------|----------------------|
-| tt_27C_1v80 | 2.36 | 145 to 147 | 178 to 188 |
+| tt_27C_1v80 | 2.36 | 145 to 147 | 178 to 180 |
 | ss_n40C_1v50 | 3.28 | 121 to 126 | 182 to 186 |
-| ff_105C_1v95 | 1.90 | 124 to 130 | 171 to 176 |
-| sf_n40C_1v50 | 2.87 | 102 to 134 | 202 to 211 |
-| fs_105C_1v95 | 2.31 | 123 to 128 | 158 to 161 |
+| ff_105C_1v95 | 1.90 | 124 to 130 | 171 to 177 |
+| sf_n40C_1v50 | 2.87 | 102 to 134 | 207 to 211 |
+| fs_105C_1v95 | 2.32 | 123 to 128 | 158 to 161 |
 
-The split holds the specification's window with 12 mV to spare at the bottom and 8.5 mV at the top. It does not hold the 105 mV to 205 mV that the trim search needs for the model's 15 mV agreement, so the item kept-code stays in `signoff/pending` (design note on the bitline split over corners). The charge run `signoff sim benches/extra_runs.toml bitline_cap --corner tt_27C_1v80` gives C_BL = 109.8 fF and C_RBL = 210.1 fF, a ratio of 1.91. The supply current rose from 235.3 uA on the schematic to 287.5 uA, mostly from the extracted wire on SAE, WDE and the wordlines and the larger SAE driver.
+The split holds the specification's window with 11.8 mV to spare at the bottom and 8.8 mV at the top. It does not hold the 105 mV to 205 mV that the trim search needs for the model's 15 mV agreement, so the item kept-code stays in `signoff/pending` (design note on the bitline split over corners). The supply current rose from 235.3 uA on the schematic to 287.5 uA, mostly from the extracted wire on SAE, WDE and the wordlines and the larger SAE driver.
 
-The sense amplifier of the extracted column was also fired once at each crossing corner of `signoff/crossings.toml` with no mismatch (`signoff sim` of sense_offset with those corners), and resolved at every one with a systematic offset of 4.6 mV to 7.9 mV.
+The charge run `signoff sim benches/extra_runs.toml bitline_cap` gave the effective capacitances below. BL is pulled down by 0.25 V and RBL to half the supply, each from VDD at the corner's own supply.
+
+| Corner | C_BL (fF) | C_RBL (fF) | C_RBL / C_BL |
+|--------|-----------|------------|--------------|
+| tt_27C_1v80 | 109.8 | 210.1 | 1.91 |
+| ss_n40C_1v50 | 118.1 | 219.7 | 1.86 |
+| ff_105C_1v95 | 98.1 | 199.0 | 2.03 |
+| sf_n40C_1v50 | 107.9 | 198.0 | 1.83 |
+| fs_105C_1v95 | 111.0 | 216.9 | 1.95 |
+
+Each block's shortest testbench was also run once at every corner of `signoff/crossings.toml` (design note on the crossings). Nothing failed, and the sense amplifier of the extracted column resolved at each with a systematic offset of 4.6 mV to 7.9 mV.
 
 A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV in the first cut (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`), which has not been run again with the extracted column.
 
@@ -125,22 +135,25 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.28 ns from CLK to Q and 3.39 ns from CLK to the last written cell at ss_n40C_1v50, and 2.05 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.39 ns, taken as 4.4 ns. That run still used 4.2 ns, and the read testbench now runs at 4.4 ns.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.28 ns from CLK to Q and 3.39 ns from CLK to the last written cell at ss_n40C_1v50, and 2.05 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.39 ns, taken as 4.4 ns.
 
 ## 7. Run times
 
-The run of `.ci/run` on a clean clone with an empty HOME took 21 min 33 s of wall time on 8 cores and 134 CPU-minutes of simulation, which `tools/run_times.py` counts from each run's folder as below.
+The run of `.ci/run` in section 3 took 14 min 9 s of wall time on 8 cores. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
 
-| Testbench | Runs | CPU minutes | Per run |
-|-----------|------|-------------|---------|
-| macro | 6 | 82.6 | 13.8 min |
-| read | 10 | 26.6 | 2.7 min |
-| sense_offset | 30 | 15.1 | 30 s |
-| bitcell_write | 331 | 5.8 | 1.1 s |
-| bitcell_snm | 180 | 3.5 | 1.2 s |
-| bitcell_qcrit | 6 | 0.4 | 4 s |
+| Configuration | Testbench | Runs | CPU minutes | Per run |
+|---------------|-----------|------|-------------|---------|
+| kresram | macro | 6 | 52.8 | 8.8 min |
+| kresram | read | 10 | 14.9 | 1.5 min |
+| kresram | sense_offset | 30 | 5.8 | 12 s |
+| kresram | bitcell_write | 300 | 2.6 | 0.5 s |
+| kresram | bitcell_snm | 150 | 1.3 | 0.5 s |
+| kresram | bitcell_qcrit | 5 | 0.1 | 1 s |
+| column | sense_offset | 30 | 11.4 | 23 s |
+| crossings | read | 4 | 10.3 | 2.6 min |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 1.1 | 1 s |
 
-CI is within its 25-minute target. One whole-macro run takes about 14 minutes on one thread, over the 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run of the whole macro loads for about 14 s and holds 2.4 GB (a 0.2 ns copy of the read testbench at tt_27C_1v80). The rest is the 671 ns transient, in which every time point solves all devices, with `trtol=1` because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). With the six macro runs at once, about 14 GB of the machine's 24 GB was in use in a whole sign-off run.
+CI is within its 30-minute target, and one whole-macro run is within its 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run holds about 2.4 GB, and the six macro runs at once took about 16 GB of the machine's 24 GB. The macro and read testbenches use `trtol=1`, because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). The fault of kresram.toml reruns read_snm at every corner, and the fault of column.toml reruns LVS, which together took under 20 s.
 
 ## 8. Documents
 
