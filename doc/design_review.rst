@@ -59,9 +59,9 @@ figures come from the whole sign-off run recorded in the README.
      - serious
      - Bitline load capacitor, data wordline lagging the replica wordline by a
        copy of the detector and SAE buffer, and a detector that trips a fixed
-       drop below VDD. The detector is a PMOS on RBL into a node cleared
-       while CLK is low and held by a weak keeper, because a static skewed
-       inverter tripped further below VDD at 1.95 V.
+       drop below VDD. The first cut's detector was a PMOS on RBL into a node
+       cleared while CLK is low. With RBL carrying BL's mix of capacitance it
+       is now a CMOS inverter that trips near half the supply (finding 4.2).
      - read testbench at every corner and both supply ends
    * - 1.5
      - A single detector delay per corner misses the 15 mV model agreement at

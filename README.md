@@ -94,7 +94,7 @@ The charge run `signoff sim benches/extra_runs.toml bitline_cap` gave the effect
 
 Each block's shortest testbench was also run once at every corner of `signoff/crossings.toml` (design note on the crossings). Nothing failed, and the sense amplifier of the extracted column resolved at each with a systematic offset of 4.6 mV to 7.9 mV.
 
-A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 80.5 mV in the first cut (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`), which has not been run again with the extracted column.
+A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 142.5 mV with the extracted column (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`), against 80.5 mV on the first cut's schematic, and far below the access devices' threshold.
 
 ## 4. Layout
 
@@ -115,7 +115,7 @@ Two commands set everything up and run:
 | `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the column, runs the macro pattern at one corner and prints every word written and read (about 10 minutes) |
 | `make test` | Does the same set-up, runs pytest, runs `signoff run` whole on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
+CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.4 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
 
 ## 6. Testbenches
 
