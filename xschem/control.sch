@@ -7,195 +7,253 @@ E {}
 T {============================================================} -400 -400 0 0 0.3 0.3 {}
 T {control.sch    clock, input latches and access timing} -400 -370 0 0 0.3 0.3 {}
 T {============================================================} -400 -340 0 0 0.3 0.3 {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=CLK}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=CEN}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=WEN}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=A0}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=A1}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=A2}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=A3}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=D0}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=D1}
-C {ipin.sym} -300 360 0 0 {name=p10 lab=D2}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=D3}
-C {ipin.sym} -300 440 0 0 {name=p12 lab=D4}
-C {ipin.sym} -300 480 0 0 {name=p13 lab=D5}
-C {ipin.sym} -300 520 0 0 {name=p14 lab=D6}
-C {ipin.sym} -300 560 0 0 {name=p15 lab=D7}
-C {ipin.sym} -300 600 0 0 {name=p16 lab=D8}
-C {ipin.sym} -300 640 0 0 {name=p17 lab=D9}
-C {ipin.sym} -300 680 0 0 {name=p18 lab=D10}
-C {ipin.sym} -300 720 0 0 {name=p19 lab=D11}
-C {ipin.sym} -300 760 0 0 {name=p20 lab=D12}
-C {ipin.sym} -300 800 0 0 {name=p21 lab=D13}
-C {ipin.sym} -300 840 0 0 {name=p22 lab=D14}
-C {ipin.sym} -300 880 0 0 {name=p23 lab=D15}
-C {ipin.sym} -300 920 0 0 {name=p24 lab=WLDUM}
-C {ipin.sym} -300 960 0 0 {name=p25 lab=DONEB}
-C {ipin.sym} -300 1000 0 0 {name=p26 lab=WLRD}
-C {opin.sym} -300 1040 0 0 {name=p27 lab=AL0}
-C {opin.sym} -300 1080 0 0 {name=p28 lab=AL1}
-C {opin.sym} -300 1120 0 0 {name=p29 lab=AL2}
-C {opin.sym} -300 1160 0 0 {name=p30 lab=AL3}
-C {opin.sym} -300 1200 0 0 {name=p31 lab=DL0}
-C {opin.sym} -300 1240 0 0 {name=p32 lab=DL1}
-C {opin.sym} -300 1280 0 0 {name=p33 lab=DL2}
-C {opin.sym} -300 1320 0 0 {name=p34 lab=DL3}
-C {opin.sym} -300 1360 0 0 {name=p35 lab=DL4}
-C {opin.sym} -300 1400 0 0 {name=p36 lab=DL5}
-C {opin.sym} -300 1440 0 0 {name=p37 lab=DL6}
-C {opin.sym} -300 1480 0 0 {name=p38 lab=DL7}
-C {opin.sym} -300 1520 0 0 {name=p39 lab=DL8}
-C {opin.sym} -300 1560 0 0 {name=p40 lab=DL9}
-C {opin.sym} -300 1600 0 0 {name=p41 lab=DL10}
-C {opin.sym} -300 1640 0 0 {name=p42 lab=DL11}
-C {opin.sym} -300 1680 0 0 {name=p43 lab=DL12}
-C {opin.sym} -300 1720 0 0 {name=p44 lab=DL13}
-C {opin.sym} -300 1760 0 0 {name=p45 lab=DL14}
-C {opin.sym} -300 1800 0 0 {name=p46 lab=DL15}
-C {opin.sym} -300 1840 0 0 {name=p47 lab=PCB}
-C {opin.sym} -300 1880 0 0 {name=p48 lab=ACT}
-C {opin.sym} -300 1920 0 0 {name=p49 lab=WLEN}
-C {opin.sym} -300 1960 0 0 {name=p50 lab=RWLEN}
-C {opin.sym} -300 2000 0 0 {name=p51 lab=WDE}
-C {iopin.sym} -300 2040 0 0 {name=p52 lab=VDD}
-C {iopin.sym} -300 2080 0 0 {name=p53 lab=VSS}
-C {sky130_stdcells/clkbuf_1.sym} 200 0 0 0 {name=xclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {clock buffer, light load} 100 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 160 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 240 0 0 0 {name=l2 sig_type=std_logic lab=CLKI}
-C {sky130_stdcells/dlxtn_1.sym} 600 0 0 0 {name=xcen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {CEN held from the rising edge} 500 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 510 -10 0 0 {name=l3 sig_type=std_logic lab=CEN}
-C {lab_pin.sym} 510 10 0 0 {name=l4 sig_type=std_logic lab=CLKI}
-C {lab_pin.sym} 690 -10 0 0 {name=l5 sig_type=std_logic lab=CENL}
-C {sky130_stdcells/inv_1.sym} 1000 0 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 0 0 0 {name=l6 sig_type=std_logic lab=CLKI}
-C {lab_pin.sym} 1040 0 0 0 {name=l7 sig_type=std_logic lab=CLKB}
-C {sky130_stdcells/nor2_2.sym} 1400 0 0 0 {name=xact VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {ACT fans out to five gates} 1300 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1340 -20 0 0 {name=l8 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 1340 20 0 0 {name=l9 sig_type=std_logic lab=CENL}
-C {lab_pin.sym} 1460 0 0 0 {name=l10 sig_type=std_logic lab=ACT}
-C {sky130_stdcells/or2_1.sym} 1800 0 0 0 {name=xpcbor VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {precharge waits for the dummy wordline} 1700 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1740 -20 0 0 {name=l11 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 1740 20 0 0 {name=l12 sig_type=std_logic lab=WLDUM}
-C {lab_pin.sym} 1860 0 0 0 {name=l13 sig_type=std_logic lab=PCBI}
-C {sky130_stdcells/buf_8.sym} 2200 0 0 0 {name=xpcb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {16 precharge stages, RBL precharge and wire} 2100 60 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 2160 0 0 0 {name=l14 sig_type=std_logic lab=PCBI}
-C {lab_pin.sym} 2240 0 0 0 {name=l15 sig_type=std_logic lab=PCB}
-C {sky130_stdcells/or2_4.sym} 200 200 0 0 {name=xlatch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {closes on CLK for a short hold, opens on PCB, 21 latch gates} 100 260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 140 180 0 0 {name=l16 sig_type=std_logic lab=CLKI}
-C {lab_pin.sym} 140 220 0 0 {name=l17 sig_type=std_logic lab=PCB}
-C {lab_pin.sym} 260 200 0 0 {name=l18 sig_type=std_logic lab=LATCHN}
-C {sky130_stdcells/dlxtn_1.sym} 600 200 0 0 {name=xwen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {opens only once CLK is low and the wordlines are low} 500 260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 510 190 0 0 {name=l19 sig_type=std_logic lab=WEN}
-C {lab_pin.sym} 510 210 0 0 {name=l20 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 690 190 0 0 {name=l21 sig_type=std_logic lab=WENL}
-C {sky130_stdcells/dlxtn_1.sym} 1000 200 0 0 {name=xa0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 190 0 0 {name=l22 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 910 210 0 0 {name=l23 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1090 190 0 0 {name=l24 sig_type=std_logic lab=AL0}
-C {sky130_stdcells/dlxtn_1.sym} 1400 200 0 0 {name=xa1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1310 190 0 0 {name=l25 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1310 210 0 0 {name=l26 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1490 190 0 0 {name=l27 sig_type=std_logic lab=AL1}
-C {sky130_stdcells/dlxtn_1.sym} 1800 200 0 0 {name=xa2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 190 0 0 {name=l28 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1710 210 0 0 {name=l29 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1890 190 0 0 {name=l30 sig_type=std_logic lab=AL2}
-C {sky130_stdcells/dlxtn_1.sym} 2200 200 0 0 {name=xa3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2110 190 0 0 {name=l31 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 2110 210 0 0 {name=l32 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 2290 190 0 0 {name=l33 sig_type=std_logic lab=AL3}
-C {sky130_stdcells/dlxtn_1.sym} 200 400 0 0 {name=xd0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 110 390 0 0 {name=l34 sig_type=std_logic lab=D0}
-C {lab_pin.sym} 110 410 0 0 {name=l35 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 290 390 0 0 {name=l36 sig_type=std_logic lab=DL0}
-C {sky130_stdcells/dlxtn_1.sym} 600 400 0 0 {name=xd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 390 0 0 {name=l37 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 510 410 0 0 {name=l38 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 690 390 0 0 {name=l39 sig_type=std_logic lab=DL1}
-C {sky130_stdcells/dlxtn_1.sym} 1000 400 0 0 {name=xd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 390 0 0 {name=l40 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 910 410 0 0 {name=l41 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1090 390 0 0 {name=l42 sig_type=std_logic lab=DL2}
-C {sky130_stdcells/dlxtn_1.sym} 1400 400 0 0 {name=xd3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1310 390 0 0 {name=l43 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 1310 410 0 0 {name=l44 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1490 390 0 0 {name=l45 sig_type=std_logic lab=DL3}
-C {sky130_stdcells/dlxtn_1.sym} 1800 400 0 0 {name=xd4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 390 0 0 {name=l46 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 1710 410 0 0 {name=l47 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1890 390 0 0 {name=l48 sig_type=std_logic lab=DL4}
-C {sky130_stdcells/dlxtn_1.sym} 2200 400 0 0 {name=xd5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2110 390 0 0 {name=l49 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 2110 410 0 0 {name=l50 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 2290 390 0 0 {name=l51 sig_type=std_logic lab=DL5}
-C {sky130_stdcells/dlxtn_1.sym} 200 600 0 0 {name=xd6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 110 590 0 0 {name=l52 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 110 610 0 0 {name=l53 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 290 590 0 0 {name=l54 sig_type=std_logic lab=DL6}
-C {sky130_stdcells/dlxtn_1.sym} 600 600 0 0 {name=xd7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 590 0 0 {name=l55 sig_type=std_logic lab=D7}
-C {lab_pin.sym} 510 610 0 0 {name=l56 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 690 590 0 0 {name=l57 sig_type=std_logic lab=DL7}
-C {sky130_stdcells/dlxtn_1.sym} 1000 600 0 0 {name=xd8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 590 0 0 {name=l58 sig_type=std_logic lab=D8}
-C {lab_pin.sym} 910 610 0 0 {name=l59 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1090 590 0 0 {name=l60 sig_type=std_logic lab=DL8}
-C {sky130_stdcells/dlxtn_1.sym} 1400 600 0 0 {name=xd9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1310 590 0 0 {name=l61 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 1310 610 0 0 {name=l62 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1490 590 0 0 {name=l63 sig_type=std_logic lab=DL9}
-C {sky130_stdcells/dlxtn_1.sym} 1800 600 0 0 {name=xd10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 590 0 0 {name=l64 sig_type=std_logic lab=D10}
-C {lab_pin.sym} 1710 610 0 0 {name=l65 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1890 590 0 0 {name=l66 sig_type=std_logic lab=DL10}
-C {sky130_stdcells/dlxtn_1.sym} 2200 600 0 0 {name=xd11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2110 590 0 0 {name=l67 sig_type=std_logic lab=D11}
-C {lab_pin.sym} 2110 610 0 0 {name=l68 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 2290 590 0 0 {name=l69 sig_type=std_logic lab=DL11}
-C {sky130_stdcells/dlxtn_1.sym} 200 800 0 0 {name=xd12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 110 790 0 0 {name=l70 sig_type=std_logic lab=D12}
-C {lab_pin.sym} 110 810 0 0 {name=l71 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 290 790 0 0 {name=l72 sig_type=std_logic lab=DL12}
-C {sky130_stdcells/dlxtn_1.sym} 600 800 0 0 {name=xd13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 790 0 0 {name=l73 sig_type=std_logic lab=D13}
-C {lab_pin.sym} 510 810 0 0 {name=l74 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 690 790 0 0 {name=l75 sig_type=std_logic lab=DL13}
-C {sky130_stdcells/dlxtn_1.sym} 1000 800 0 0 {name=xd14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 790 0 0 {name=l76 sig_type=std_logic lab=D14}
-C {lab_pin.sym} 910 810 0 0 {name=l77 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1090 790 0 0 {name=l78 sig_type=std_logic lab=DL14}
-C {sky130_stdcells/dlxtn_1.sym} 1400 800 0 0 {name=xd15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1310 790 0 0 {name=l79 sig_type=std_logic lab=D15}
-C {lab_pin.sym} 1310 810 0 0 {name=l80 sig_type=std_logic lab=LATCHN}
-C {lab_pin.sym} 1490 790 0 0 {name=l81 sig_type=std_logic lab=DL15}
-C {sky130_stdcells/inv_1.sym} 1800 800 0 0 {name=xactb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 800 0 0 {name=l82 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 1840 800 0 0 {name=l83 sig_type=std_logic lab=ACTB}
-C {sky130_stdcells/nor2_1.sym} 2200 800 0 0 {name=xwr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {write while CLK is high} 2100 860 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 2140 780 0 0 {name=l84 sig_type=std_logic lab=ACTB}
-C {lab_pin.sym} 2140 820 0 0 {name=l85 sig_type=std_logic lab=WENL}
-C {lab_pin.sym} 2260 800 0 0 {name=l86 sig_type=std_logic lab=WR}
-C {sky130_stdcells/buf_4.sym} 200 1000 0 0 {name=xwde VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {16 write drivers and wire} 100 1060 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 160 1000 0 0 {name=l87 sig_type=std_logic lab=WR}
-C {lab_pin.sym} 240 1000 0 0 {name=l88 sig_type=std_logic lab=WDE}
-C {sky130_stdcells/and3_2.sym} 600 1000 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {five replica segment drivers and the lead copy} 500 1060 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 540 960 0 0 {name=l89 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 540 1000 0 0 {name=l90 sig_type=std_logic lab=WENL}
-C {lab_pin.sym} 540 1040 0 0 {name=l91 sig_type=std_logic lab=DONEB}
-C {lab_pin.sym} 660 1000 0 0 {name=l92 sig_type=std_logic lab=RWLEN}
-C {sky130_stdcells/or2_4.sym} 1000 1000 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {17 wordline drivers and wire} 900 1060 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 940 980 0 0 {name=l93 sig_type=std_logic lab=WR}
-C {lab_pin.sym} 940 1020 0 0 {name=l94 sig_type=std_logic lab=WLRD}
-C {lab_pin.sym} 1060 1000 0 0 {name=l95 sig_type=std_logic lab=WLEN}
+N -400 120 -240 120 {lab=CLK}
+N -160 120 -100 120 {lab=CLKI}
+N -100 120 -20 120 {lab=CLKI}
+N -20 -260 -20 -80 {lab=CLKI}
+N -20 -80 -20 70 {lab=CLKI}
+N -20 70 -20 120 {lab=CLKI}
+N -20 70 10 70 {lab=CLKI}
+N -20 -80 60 -80 {lab=CLKI}
+N -400 50 10 50 {lab=CEN}
+N 140 -80 220 -80 {lab=CLKB}
+N 220 -80 300 -80 {lab=CLKB}
+N 300 -80 300 -40 {lab=CLKB}
+N 300 -40 340 -40 {lab=CLKB}
+N 190 50 250 50 {lab=CENL}
+N 250 50 320 50 {lab=CENL}
+N 320 50 320 0 {lab=CENL}
+N 320 0 340 0 {lab=CENL}
+N 460 -20 480 -20 {lab=ACT}
+N 480 -140 480 -20 {lab=ACT}
+N 480 -20 480 20 {lab=ACT}
+N 480 20 480 100 {lab=ACT}
+N 480 100 480 400 {lab=ACT}
+N 480 20 540 20 {lab=ACT}
+N 480 -140 640 -140 {lab=ACT}
+N 600 -100 640 -100 {lab=WLDUM}
+N 760 -120 840 -120 {lab=PCBI}
+N 840 -120 910 -120 {lab=PCBI}
+N 990 -120 1100 -120 {lab=PCB}
+N 1100 -120 1100 -60 {lab=PCB}
+N 1100 -60 1190 -60 {lab=PCB}
+N 1100 -120 1100 -170 {lab=PCB}
+N 1100 -170 1060 -170 {lab=PCB}
+N -20 -260 1160 -260 {lab=CLKI}
+N 1160 -260 1160 -100 {lab=CLKI}
+N 1160 -100 1190 -100 {lab=CLKI}
+N 1310 -80 1550 -80 {lab=LATCHN}
+N 1550 -80 1800 -80 {lab=LATCHN}
+N 1800 -80 1800 660 {lab=LATCHN}
+N 480 100 760 100 {lab=ACT}
+N 840 100 920 100 {lab=ACTB}
+N 920 100 990 100 {lab=ACTB}
+N 660 310 710 310 {lab=WEN}
+N 680 660 680 330 {lab=LATCHN}
+N 680 330 710 330 {lab=LATCHN}
+N 890 310 950 310 {lab=WENL}
+N 950 310 950 220 {lab=WENL}
+N 950 220 950 140 {lab=WENL}
+N 950 140 990 140 {lab=WENL}
+N 950 310 950 440 {lab=WENL}
+N 950 440 1290 440 {lab=WENL}
+N 1110 120 1180 120 {lab=WR}
+N 1180 120 1250 120 {lab=WR}
+N 1250 120 1310 120 {lab=WR}
+N 1250 120 1250 240 {lab=WR}
+N 1250 240 1290 240 {lab=WR}
+N 1220 280 1290 280 {lab=WLRD}
+N 480 400 1290 400 {lab=ACT}
+N 1220 480 1290 480 {lab=DONEB}
+N 1390 120 1500 120 {lab=WDE}
+N 1410 260 1500 260 {lab=WLEN}
+N 1410 440 1500 440 {lab=RWLEN}
+N 300 660 680 660 {lab=LATCHN}
+N 680 660 800 660 {lab=LATCHN}
+N 800 660 1300 660 {lab=LATCHN}
+N 1300 660 1800 660 {lab=LATCHN}
+N 370 750 410 750 {lab=A0}
+N 300 770 410 770 {lab=LATCHN}
+N 590 750 630 750 {lab=AL0}
+N 370 850 410 850 {lab=A1}
+N 300 870 410 870 {lab=LATCHN}
+N 590 850 630 850 {lab=AL1}
+N 370 950 410 950 {lab=A2}
+N 300 970 410 970 {lab=LATCHN}
+N 590 950 630 950 {lab=AL2}
+N 370 1050 410 1050 {lab=A3}
+N 300 1070 410 1070 {lab=LATCHN}
+N 590 1050 630 1050 {lab=AL3}
+N 370 1150 410 1150 {lab=D0}
+N 300 1170 410 1170 {lab=LATCHN}
+N 590 1150 630 1150 {lab=DL0}
+N 300 660 300 770 {lab=LATCHN}
+N 300 770 300 870 {lab=LATCHN}
+N 300 870 300 970 {lab=LATCHN}
+N 300 970 300 1070 {lab=LATCHN}
+N 300 1070 300 1170 {lab=LATCHN}
+N 870 750 910 750 {lab=D1}
+N 800 770 910 770 {lab=LATCHN}
+N 1090 750 1130 750 {lab=DL1}
+N 870 850 910 850 {lab=D2}
+N 800 870 910 870 {lab=LATCHN}
+N 1090 850 1130 850 {lab=DL2}
+N 870 950 910 950 {lab=D3}
+N 800 970 910 970 {lab=LATCHN}
+N 1090 950 1130 950 {lab=DL3}
+N 870 1050 910 1050 {lab=D4}
+N 800 1070 910 1070 {lab=LATCHN}
+N 1090 1050 1130 1050 {lab=DL4}
+N 870 1150 910 1150 {lab=D5}
+N 800 1170 910 1170 {lab=LATCHN}
+N 1090 1150 1130 1150 {lab=DL5}
+N 800 660 800 770 {lab=LATCHN}
+N 800 770 800 870 {lab=LATCHN}
+N 800 870 800 970 {lab=LATCHN}
+N 800 970 800 1070 {lab=LATCHN}
+N 800 1070 800 1170 {lab=LATCHN}
+N 1370 750 1410 750 {lab=D6}
+N 1300 770 1410 770 {lab=LATCHN}
+N 1590 750 1630 750 {lab=DL6}
+N 1370 850 1410 850 {lab=D7}
+N 1300 870 1410 870 {lab=LATCHN}
+N 1590 850 1630 850 {lab=DL7}
+N 1370 950 1410 950 {lab=D8}
+N 1300 970 1410 970 {lab=LATCHN}
+N 1590 950 1630 950 {lab=DL8}
+N 1370 1050 1410 1050 {lab=D9}
+N 1300 1070 1410 1070 {lab=LATCHN}
+N 1590 1050 1630 1050 {lab=DL9}
+N 1370 1150 1410 1150 {lab=D10}
+N 1300 1170 1410 1170 {lab=LATCHN}
+N 1590 1150 1630 1150 {lab=DL10}
+N 1300 660 1300 770 {lab=LATCHN}
+N 1300 770 1300 870 {lab=LATCHN}
+N 1300 870 1300 970 {lab=LATCHN}
+N 1300 970 1300 1070 {lab=LATCHN}
+N 1300 1070 1300 1170 {lab=LATCHN}
+N 1870 750 1910 750 {lab=D11}
+N 1800 770 1910 770 {lab=LATCHN}
+N 2090 750 2130 750 {lab=DL11}
+N 1870 850 1910 850 {lab=D12}
+N 1800 870 1910 870 {lab=LATCHN}
+N 2090 850 2130 850 {lab=DL12}
+N 1870 950 1910 950 {lab=D13}
+N 1800 970 1910 970 {lab=LATCHN}
+N 2090 950 2130 950 {lab=DL13}
+N 1870 1050 1910 1050 {lab=D14}
+N 1800 1070 1910 1070 {lab=LATCHN}
+N 2090 1050 2130 1050 {lab=DL14}
+N 1870 1150 1910 1150 {lab=D15}
+N 1800 1170 1910 1170 {lab=LATCHN}
+N 2090 1150 2130 1150 {lab=DL15}
+N 1800 660 1800 770 {lab=LATCHN}
+N 1800 770 1800 870 {lab=LATCHN}
+N 1800 870 1800 970 {lab=LATCHN}
+N 1800 970 1800 1070 {lab=LATCHN}
+N 1800 1070 1800 1170 {lab=LATCHN}
+C {ipin.sym} -400 120 0 0 {name=p1 lab=CLK}
+C {ipin.sym} -400 50 0 0 {name=p2 lab=CEN}
+C {ipin.sym} 660 310 0 0 {name=p3 lab=WEN}
+C {ipin.sym} 370 750 0 0 {name=p4 lab=A0}
+C {ipin.sym} 370 850 0 0 {name=p5 lab=A1}
+C {ipin.sym} 370 950 0 0 {name=p6 lab=A2}
+C {ipin.sym} 370 1050 0 0 {name=p7 lab=A3}
+C {ipin.sym} 370 1150 0 0 {name=p8 lab=D0}
+C {ipin.sym} 870 750 0 0 {name=p9 lab=D1}
+C {ipin.sym} 870 850 0 0 {name=p10 lab=D2}
+C {ipin.sym} 870 950 0 0 {name=p11 lab=D3}
+C {ipin.sym} 870 1050 0 0 {name=p12 lab=D4}
+C {ipin.sym} 870 1150 0 0 {name=p13 lab=D5}
+C {ipin.sym} 1370 750 0 0 {name=p14 lab=D6}
+C {ipin.sym} 1370 850 0 0 {name=p15 lab=D7}
+C {ipin.sym} 1370 950 0 0 {name=p16 lab=D8}
+C {ipin.sym} 1370 1050 0 0 {name=p17 lab=D9}
+C {ipin.sym} 1370 1150 0 0 {name=p18 lab=D10}
+C {ipin.sym} 1870 750 0 0 {name=p19 lab=D11}
+C {ipin.sym} 1870 850 0 0 {name=p20 lab=D12}
+C {ipin.sym} 1870 950 0 0 {name=p21 lab=D13}
+C {ipin.sym} 1870 1050 0 0 {name=p22 lab=D14}
+C {ipin.sym} 1870 1150 0 0 {name=p23 lab=D15}
+C {ipin.sym} 600 -100 0 0 {name=p24 lab=WLDUM}
+C {ipin.sym} 1220 480 0 0 {name=p25 lab=DONEB}
+C {ipin.sym} 1220 280 0 0 {name=p26 lab=WLRD}
+C {opin.sym} 630 750 0 0 {name=p27 lab=AL0}
+C {opin.sym} 630 850 0 0 {name=p28 lab=AL1}
+C {opin.sym} 630 950 0 0 {name=p29 lab=AL2}
+C {opin.sym} 630 1050 0 0 {name=p30 lab=AL3}
+C {opin.sym} 630 1150 0 0 {name=p31 lab=DL0}
+C {opin.sym} 1130 750 0 0 {name=p32 lab=DL1}
+C {opin.sym} 1130 850 0 0 {name=p33 lab=DL2}
+C {opin.sym} 1130 950 0 0 {name=p34 lab=DL3}
+C {opin.sym} 1130 1050 0 0 {name=p35 lab=DL4}
+C {opin.sym} 1130 1150 0 0 {name=p36 lab=DL5}
+C {opin.sym} 1630 750 0 0 {name=p37 lab=DL6}
+C {opin.sym} 1630 850 0 0 {name=p38 lab=DL7}
+C {opin.sym} 1630 950 0 0 {name=p39 lab=DL8}
+C {opin.sym} 1630 1050 0 0 {name=p40 lab=DL9}
+C {opin.sym} 1630 1150 0 0 {name=p41 lab=DL10}
+C {opin.sym} 2130 750 0 0 {name=p42 lab=DL11}
+C {opin.sym} 2130 850 0 0 {name=p43 lab=DL12}
+C {opin.sym} 2130 950 0 0 {name=p44 lab=DL13}
+C {opin.sym} 2130 1050 0 0 {name=p45 lab=DL14}
+C {opin.sym} 2130 1150 0 0 {name=p46 lab=DL15}
+C {opin.sym} 1060 -170 0 1 {name=p47 lab=PCB}
+C {opin.sym} 540 20 0 0 {name=p48 lab=ACT}
+C {opin.sym} 1500 260 0 0 {name=p49 lab=WLEN}
+C {opin.sym} 1500 440 0 0 {name=p50 lab=RWLEN}
+C {opin.sym} 1500 120 0 0 {name=p51 lab=WDE}
+C {iopin.sym} -400 720 0 1 {name=p52 lab=VDD}
+C {iopin.sym} -400 760 0 1 {name=p53 lab=VSS}
+C {sky130_stdcells/clkbuf_1.sym} -200 120 0 0 {name=xclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {clock buffer, light load} -260 160 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/dlxtn_1.sym} 100 60 0 0 {name=xcen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {CEN held from the rising edge} 20 100 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/inv_1.sym} 100 -80 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_2.sym} 400 -20 0 0 {name=xact VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {ACT fans out to five gates} 340 40 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/or2_1.sym} 700 -120 0 0 {name=xpcbor VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {precharge waits for the dummy wordline} 620 -200 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/buf_8.sym} 950 -120 0 0 {name=xpcb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {16 precharge stages, RBL precharge and wire} 890 -80 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/or2_4.sym} 1250 -80 0 0 {name=xlatch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {closes on CLK for a short hold, opens on PCB, 21 latch gates} 1190 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/dlxtn_1.sym} 800 320 0 0 {name=xwen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {opens only once CLK is low and the wordlines are low} 720 360 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/dlxtn_1.sym} 500 760 0 0 {name=xa0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 500 860 0 0 {name=xa1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 500 960 0 0 {name=xa2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 500 1060 0 0 {name=xa3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 500 1160 0 0 {name=xd0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1000 760 0 0 {name=xd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1000 860 0 0 {name=xd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1000 960 0 0 {name=xd3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1000 1060 0 0 {name=xd4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1000 1160 0 0 {name=xd5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1500 760 0 0 {name=xd6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1500 860 0 0 {name=xd7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1500 960 0 0 {name=xd8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1500 1060 0 0 {name=xd9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 1500 1160 0 0 {name=xd10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 2000 760 0 0 {name=xd11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 2000 860 0 0 {name=xd12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 2000 960 0 0 {name=xd13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 2000 1060 0 0 {name=xd14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlxtn_1.sym} 2000 1160 0 0 {name=xd15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 800 100 0 0 {name=xactb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 1050 120 0 0 {name=xwr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {write while CLK is high} 990 160 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/buf_4.sym} 1350 120 0 0 {name=xwde VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {16 write drivers and wire} 1300 70 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/and3_2.sym} 1350 440 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {five replica segment drivers and the lead copy} 1290 520 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/or2_4.sym} 1350 260 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {17 wordline drivers and wire} 1300 310 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} -100 120 0 0 {name=l1 sig_type=std_logic lab=CLKI}
+C {lab_wire.sym} 220 -80 0 0 {name=l2 sig_type=std_logic lab=CLKB}
+C {lab_wire.sym} 250 50 0 0 {name=l3 sig_type=std_logic lab=CENL}
+C {lab_wire.sym} 840 -120 0 0 {name=l4 sig_type=std_logic lab=PCBI}
+C {lab_wire.sym} 1550 -80 0 0 {name=l5 sig_type=std_logic lab=LATCHN}
+C {lab_wire.sym} 920 100 0 0 {name=l6 sig_type=std_logic lab=ACTB}
+C {lab_wire.sym} 950 220 0 1 {name=l7 sig_type=std_logic lab=WENL}
+C {lab_wire.sym} 1180 120 0 0 {name=l8 sig_type=std_logic lab=WR}

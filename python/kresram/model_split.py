@@ -1,0 +1,649 @@
+# ============================================================================
+# model_split.py    model split against the extracted column, per code
+# ============================================================================
+"""The model_split command bench.
+
+It runs the block simulations that the split model takes its parameters
+from, evaluates the model at both supply ends, then reads the macro with the
+extracted column once at each of the 16 trim codes and prints the worst
+difference. Everything runs in $SIGNOFF_DIR at the corner that signoff sets.
+
+    python3 python/kresram/model_split.py [--model-only]
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kresram import extracted_loads, pattern, readback, split_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+SUPPLY_ENDS = (1.5, 1.95)
+CODES = range(16)
+
+# ----------------------------------------------------------------------------
+# Reference read: row 0 against an opposite background, code stepped
+# ----------------------------------------------------------------------------
+
+REFERENCE_ROW = 0
+REFERENCE_WORD = 0x5555
+REFERENCE_HIGH_NS = 4.5       # CLK high at code 15, with room for SAE at ss_n40C_1v50
+REFERENCE_RBL_NS = 10.0       # added as 10 ns / (code + 1), the RBL discharge
+REFERENCE_LOW_NS = 6.0
+REFERENCE_STEP_NS = 0.05
+TRIM_CHANGE_NS = 2.0          # after the falling edge, so TRIM is static while CLK is high
+
+# ----------------------------------------------------------------------------
+# Block simulation settings
+# ----------------------------------------------------------------------------
+
+IV_STEP_V = 0.025             # bitline and wordline grid of the current tables
+# The ramp is as fast as a read's bitline (about 1 mV/ps). A slow ramp lets the
+# sense amplifier's inner nodes follow BL below the isolation PMOS threshold,
+# which a read does not, and overstates C_BL there.
+RAMP_NS = 2.0
+DETECTOR_FALLS_NS = (0.08, 0.13, 0.22, 0.36, 0.6, 1.0, 1.7, 2.9, 5.0, 8.5)
+DETECTOR_GAP_NS = 1.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def macro_netlist(path):
+    """The macro's SPICE levels with their includes resolved, less the column.
+
+    The column comes from $SIGNOFF_NETLIST (extracted), so the schematic
+    copy that kresram.spice includes is left out.
+    """
+    text = []
+    for name in ("row_decoder.spice", "replica_column.spice"):
+        body = (ROOT / "spice" / name).read_text()
+        wire = (ROOT / "build" / "spice" / "rbl_wire.inc")
+        if ".include ../build/spice/rbl_wire.inc" in body:
+            if not wire.is_file():
+                raise BenchError("no %s: run make extract" % wire)
+            body = body.replace(".include ../build/spice/rbl_wire.inc", wire.read_text())
+        text.append(body)
+    top = (ROOT / "spice" / "kresram.spice").read_text()
+    top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
+    text.append(top)
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def kit_cell(name, netlist):
+    """A kit cell's subcircuit, unless the netlist already defines it."""
+    if re.search(r"^\.subckt\s+%s\s" % name, Path(netlist).read_text(), re.M | re.I):
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / KIT_CELLS
+    match = re.search(r"^\.subckt %s .*?^\.ends" % name, library.read_text(), re.M | re.S)
+    if not match:
+        raise BenchError("no %s in %s" % (name, library))
+    return match.group(0) + "\n"
+
+
+def deck_head(title, env, extra=""):
+    return "%s\n.include %s\n.include %s\n%s" % (
+        title, env["header"], env["netlist"], extra)
+
+
+def run_ngspice(folder, deck_name, text):
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    body = log.read_text()
+    if status != 0 or re.search(r"^\s*error|simulation\(s\) aborted|no such vector|"
+                                r"timestep too small|singular matrix", body, re.M | re.I):
+        raise BenchError("ngspice failed on %s (see %s)" % (deck_name, log))
+    return body
+
+
+def column_pins(wordlines, pcb, wde, d, sae, s, sb, bl, blb, vdd="vdd", vss="0"):
+    return " ".join(list(wordlines) + [pcb, wde, d, sae, s, sb, bl, blb, vdd, vss])
+
+
+# ----------------------------------------------------------------------------
+# Block simulation: cell and replica cell read current
+# ----------------------------------------------------------------------------
+
+def wordline_grid(vdd):
+    """Wordline levels of the current tables, finer where the cell conducts.
+
+    Each level is its own DC sweep: a nested sweep took minutes under the
+    simulator's HSPICE mode, and below about 0.45 V the current is leakage.
+    """
+    levels = {0.0, 0.2, 0.35, round(vdd, 4)}
+    levels |= {round(v, 4) for v in np.arange(0.45, vdd, 0.05)}
+    return np.array(sorted(levels))
+
+
+def bitline_grid(vdd):
+    return np.round(np.arange(0, vdd + IV_STEP_V / 2, IV_STEP_V), 6)
+
+
+def sweep_lines(bitline_source, wordline_source, vdd, path, vectors):
+    lines = ["set appendwrite"]
+    for level in wordline_grid(vdd):
+        lines += ["alter %s dc = %g" % (wordline_source, level),
+                  "dc %s 0 %g %g" % (bitline_source, vdd + IV_STEP_V / 2, IV_STEP_V),
+                  "wrdata %s %s" % (path, vectors),
+                  "destroy all"]
+    return lines
+
+
+def cell_current_deck(env, vdd):
+    """I(V_BL, V_WL) of cell 0 in the extracted column, and of a replica cell."""
+    wordlines = ["wl0"] + ["0"] * 15
+    lines = [deck_head("cell read current tables", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xcol %s column" % column_pins(wordlines, "vdd", "0", "0", "0", "s", "sb", "bl", "blb"))
+    lines.append("vbl bl 0 %g" % vdd)
+    lines.append("vblb blb 0 %g" % vdd)
+    lines.append("vwl wl0 0 %g" % vdd)
+    lines.append("xrc rbl rwl vdd 0 replica_cell")
+    lines.append("vrbl rbl 0 %g" % vdd)
+    lines.append("vrwl rwl 0 %g" % vdd)
+
+    # Cell 0 holds the 0 that discharges BL, and the other rows hold 1 as in
+    # the reference read.
+    nodes = []
+    for row in range(16):
+        low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
+        nodes.append("v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
+    lines.append(".nodeset " + " ".join(nodes))
+    lines.append(".option klu")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += sweep_lines("vbl", "vwl", vdd, "cell_iv.txt", "i(vbl) v(xcol.xcell%d_q)" % REFERENCE_ROW)
+    lines += sweep_lines("vrbl", "vrwl", vdd, "replica_iv.txt", "i(vrbl)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_sweep(path):
+    """The blocks of a wrdata file written once per DC sweep, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError("no sweep file %s" % path)
+    blocks, names, rows = [], None, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            if rows:
+                blocks.append(np.array(rows))
+            names, rows = [f.lower() for f in fields], []
+            continue
+        if names is None or len(rows[-1]) != len(names):
+            raise BenchError("unreadable line in %s: %s" % (path, line))
+    if rows:
+        blocks.append(np.array(rows))
+    if not blocks:
+        raise BenchError("no table in %s" % path)
+    return names, blocks
+
+
+def sweep_table(path):
+    """A single DC sweep as {vector: array}."""
+    names, blocks = load_sweep(path)
+    if len(blocks) != 1:
+        raise BenchError("%s holds %d sweeps, not one" % (path, len(blocks)))
+    return {name: blocks[0][:, i] for i, name in enumerate(names)}
+
+
+def read_grid_table(path, name, vdd):
+    """The per-wordline sweeps as a [bitline, wordline] array."""
+    names, blocks = load_sweep(path)
+    bitlines, wordlines = bitline_grid(vdd), wordline_grid(vdd)
+    if name not in names:
+        raise BenchError("no %s in %s" % (name, path))
+    if len(blocks) != wordlines.size or any(b.shape[0] != bitlines.size for b in blocks):
+        raise BenchError("%s does not hold %d sweeps of %d points" % (path, wordlines.size, bitlines.size))
+    column = names.index(name)
+    return bitlines, wordlines, np.array([b[:, column] for b in blocks]).T
+
+
+# ----------------------------------------------------------------------------
+# Block simulation: effective bitline and replica bitline charge
+# ----------------------------------------------------------------------------
+
+def charge_deck(env, vdd):
+    """Charge drawn from BL and RBL as each is ramped from VDD to 0.
+
+    Every device on the line is included, held as during a read before the
+    wordline rises: precharge and write driver off, sense amplifier isolation
+    on, every wordline low.
+    """
+    wordlines = ["0"] * 16
+    ramp = "pwl(0 %g 1n %g %gn 0)" % (vdd, vdd, 1 + RAMP_NS)
+    lines = [deck_head("bitline and replica bitline charge", env, ".include macro.spice\n")]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xcol %s column" % column_pins(wordlines, "vdd", "0", "0", "0", "s", "sb", "bl", "blb"))
+    lines.append("vbl bl 0 " + ramp)
+    lines.append("vblb blb 0 %g" % vdd)
+    lines.append("xrep 0 vdd vdd vdd vdd vdd rbl vdd 0 replica_column")
+    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("vrbl rbl 0 " + ramp)
+    lines.append("csae sae 0 1f")
+    for row in range(16):
+        low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
+        lines.append(".ic v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
+    lines.append(".option klu")
+    lines += [
+        ".tran 2p %gn" % (1 + RAMP_NS),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata charge.txt v(bl) i(vbl) v(rbl) i(vrbl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def charge_curve(time, voltage, current):
+    """Charge removed from a line against its voltage, on the falling ramp.
+
+    The source current is positive as the line gives up charge into it.
+    """
+    removed = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    falling = time >= 1e-9
+    start = np.interp(1e-9, time, removed)
+    return split_model.ChargeCurve(voltage[falling], removed[falling] - start)
+
+
+# ----------------------------------------------------------------------------
+# Block simulation: detector trip and delay against slope, SAE buffer
+# ----------------------------------------------------------------------------
+
+def detector_deck(env, vdd):
+    """Replica timing driven by RBL ramps of many slopes, SAE loaded as in the macro."""
+    points = ["0 %g" % vdd]
+    time = DETECTOR_GAP_NS
+    starts = []
+    for fall in DETECTOR_FALLS_NS:
+        starts.append(time)
+        points.append("%gn %g" % (time, vdd))
+        points.append("%gn 0" % (time + fall))
+        time += fall + DETECTOR_GAP_NS
+        points.append("%gn 0" % time)
+        points.append("%gn %g" % (time + 0.2, vdd))
+        time += 0.2 + DETECTOR_GAP_NS
+    lines = [deck_head("detector and SAE buffer", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("vrbl rbl 0 pwl(%s)" % " ".join(points))
+    # Each column loads SAE with its sense amplifier and its drawn SAE wire.
+    # The bitlines sit at VDD, where they are when SAE rises.
+    for column in range(16):
+        lines.append("xsa%d vdd vdd sae s%d sb%d vdd 0 sense_amp" % (column, column, column))
+    lines.append("csae_wire sae 0 %.4gf" % (16 * 1e15 * sae_wire(env["netlist"])))
+    lines.append(".option klu")
+    lines += [
+        ".tran 10p %gn" % time,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata detector.txt v(rbl) v(doneb) v(sae)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", starts
+
+
+def sae_wire(netlist):
+    """Capacitance of the SAE wire in the extracted column, in farads."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt column .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("no column subcircuit in %s" % netlist)
+    totals = extracted_loads.net_capacitance(match.group(0))
+    if totals.get("SAE", 0.0) <= 0:
+        raise BenchError("the column netlist has no wire on SAE")
+    return totals["SAE"]
+
+
+def trip_deck(env, vdd):
+    """DC transfer of the detector alone."""
+    lines = [deck_head("detector trip", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("vrbl rbl 0 %g" % vdd)
+    lines.append("csae sae 0 1f")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "dc vrbl 0 %g 0.002" % vdd,
+        "wrdata detector_dc.txt v(xrt.det)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def detector_table(waves, starts, dc_waves, vdd):
+    """V_trip from the DC transfer, and t_det and t_sae against RBL slope."""
+    rbl_dc = readback.signal(dc_waves, "v-sweep") if "v-sweep" in dc_waves else None
+    if rbl_dc is None:
+        rbl_dc = dc_waves[next(iter(dc_waves))]
+    det = readback.signal(dc_waves, "xrt.det")
+    half = vdd / 2
+    below = np.nonzero(det < half)[0]
+    if det[0] < half or below.size == 0:
+        raise BenchError("the detector does not switch in its DC sweep")
+    k = below[0]
+    trip = rbl_dc[k - 1] + (half - det[k - 1]) * (rbl_dc[k] - rbl_dc[k - 1]) / (det[k] - det[k - 1])
+
+    time = readback.signal(waves, "time")
+    rbl = readback.signal(waves, "rbl")
+    doneb = readback.signal(waves, "doneb")
+    sae = readback.signal(waves, "sae")
+    slopes, t_det, t_sae = [], [], []
+    for start, fall in zip(starts, DETECTOR_FALLS_NS):
+        t0, t1 = start * 1e-9, (start + fall + DETECTOR_GAP_NS) * 1e-9
+        cross = readback.crossing(time, rbl, trip, t0, t1, rising=False)
+        done = readback.crossing(time, doneb, half, t0, t1, rising=False)
+        sense = readback.crossing(time, sae, half, t0, t1, rising=True)
+        if None in (cross, done, sense):
+            raise BenchError("no detector edge on the %g ns ramp" % fall)
+        slopes.append(vdd / (fall * 1e-9))
+        t_det.append(done - cross)
+        t_sae.append(sense - done)
+    return split_model.Detector(trip, np.array(slopes), np.array(t_det), np.array(t_sae))
+
+
+# ----------------------------------------------------------------------------
+# Block simulation: wordline edges with RBL held high
+# ----------------------------------------------------------------------------
+
+BUFFERED = ["clk", "cen", "wen", "a0", "a1", "a2", "a3"] + ["d%d" % b for b in range(16)]
+
+
+def macro_bench_lines(env, vdd, trim_sources):
+    lines = ["vdd vdd 0 %g" % vdd, "vddb vddb 0 %g" % vdd, "vss vss 0 0"]
+    for name in BUFFERED:
+        cell = "sky130_fd_sc_hd__buf_4" if name == "clk" else "sky130_fd_sc_hd__buf_2"
+        lines.append("xb_%s s_%s vss vss vddb vddb %s %s" % (name, name, name, cell))
+    lines.append("xdut clk cen wen a0 a1 a2 a3 %s trim0 trim1 trim2 trim3 %s vdd vss kresram" % (
+        " ".join("d%d" % b for b in range(16)), " ".join("q%d" % b for b in range(16))))
+    for bit in range(16):
+        lines.append("cq%d q%d 0 20f" % (bit, bit))
+    lines += trim_sources
+    return lines
+
+
+def reference_contents():
+    contents = {row: REFERENCE_WORD ^ pattern.MASK for row in range(16)}
+    contents[REFERENCE_ROW] = REFERENCE_WORD
+    return contents
+
+
+def vdd_param(lines, vdd):
+    return [line.replace("{vdd}", "%g" % vdd) for line in lines]
+
+
+def wordline_deck(env, vdd):
+    """One read at TRIM = 15 with RBL held at VDD, so the wordlines stay up."""
+    trims = ["vtrim%d trim%d 0 %g" % (bit, bit, vdd) for bit in range(4)]
+    sources, _, _ = reference_sources(vdd)
+    lines = [deck_head("wordline edges with RBL held", env, kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
+    lines.append(".include macro.spice")
+    lines += macro_bench_lines(env, vdd, trims)
+    lines.append("vhold xdut.rbl 0 %g" % vdd)
+    lines += sources
+    lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
+    lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
+    stop = pattern.START_NS + 6.0
+    lines.append(".option klu trtol=1")
+    lines.append(".save v(clk) v(xdut.wl0) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1) v(xdut.xrep.rwl2)"
+                 " v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.pcb)")
+    lines += [
+        ".tran 0.05n %gn uic" % stop,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata wordline.txt v(clk) v(xdut.wl0) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1)"
+        " v(xdut.xrep.rwl2) v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.pcb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def wordline_edges(waves, vdd):
+    time = readback.signal(waves, "time")
+    clock = readback.crossing(time, readback.signal(waves, "clk"), vdd / 2, 0, time[-1], rising=True)
+    if clock is None:
+        raise BenchError("no CLK edge in the wordline run")
+    keep = time >= clock
+    t = time[keep] - clock
+    data = readback.signal(waves, "xdut.wl0")[keep]
+    replica = [readback.signal(waves, "xdut.xrep.rwl%d" % k)[keep] for k in range(5)]
+    return split_model.Wordlines(t, data, np.array(replica))
+
+
+# ----------------------------------------------------------------------------
+# Model parameters at one supply
+# ----------------------------------------------------------------------------
+
+def block_parameters(folder, env, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    macro_netlist(folder / "macro.spice")
+
+    run_ngspice(folder, "cell_iv.sp", cell_current_deck(env, vdd))
+    bitline_levels, wordline_levels, cell = read_grid_table(folder / "cell_iv.txt", "i(vbl)", vdd)
+    _, _, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
+
+    run_ngspice(folder, "charge.sp", charge_deck(env, vdd))
+    waves = readback.load(folder / "charge.txt")
+    time = readback.signal(waves, "time")
+    bitline = charge_curve(time, readback.signal(waves, "bl"), readback.signal(waves, "i(vbl)"))
+    replica_line = charge_curve(time, readback.signal(waves, "rbl"), readback.signal(waves, "i(vrbl)"))
+
+    text, starts = detector_deck(env, vdd)
+    run_ngspice(folder, "detector.sp", text)
+    run_ngspice(folder, "trip.sp", trip_deck(env, vdd))
+    detector = detector_table(readback.load(folder / "detector.txt"), starts,
+                              sweep_table(folder / "detector_dc.txt"), vdd)
+
+    run_ngspice(folder, "wordline.sp", wordline_deck(env, vdd))
+    wordlines = wordline_edges(readback.load(folder / "wordline.txt"), vdd)
+
+    return split_model.Parameters(
+        vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=-cell, replica_current=-replica,
+        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=wordlines)
+
+
+# ----------------------------------------------------------------------------
+# Transistor reference
+# ----------------------------------------------------------------------------
+
+def reference_clock():
+    """Rising edges and CLK high times, one read for each code."""
+    edges, highs = [], []
+    time = pattern.START_NS
+    for code in CODES:
+        high = REFERENCE_HIGH_NS + REFERENCE_RBL_NS / (code + 1)
+        edges.append(time)
+        highs.append(high)
+        time += high + REFERENCE_LOW_NS
+    return edges, highs, time
+
+
+def reference_sources(vdd):
+    """CLK, TRIM and the static inputs. TRIM moves in the CLK low phase."""
+    edges, highs, stop = reference_clock()
+    clock = ["0 0"]
+    for edge, high in zip(edges, highs):
+        clock += ["%gn 0" % edge, "%gn %g" % (edge + pattern.EDGE_NS, vdd),
+                  "%gn %g" % (edge + high, vdd), "%gn 0" % (edge + high + pattern.EDGE_NS)]
+    lines = ["vs_clk s_clk 0 pwl(%s)" % " ".join(clock), "vs_cen s_cen 0 0",
+             "vs_wen s_wen 0 %g" % vdd]
+    lines += ["vs_a%d s_a%d 0 %g" % (bit, bit, vdd * ((REFERENCE_ROW >> bit) & 1)) for bit in range(4)]
+    lines += ["vs_d%d s_d%d 0 0" % (bit, bit) for bit in range(16)]
+
+    trims = []
+    for bit in range(4):
+        points, level = ["0 0"], 0
+        for code, (edge, high) in enumerate(zip(edges, highs)):
+            new = (code >> bit) & 1
+            if new != level:
+                when = edge - REFERENCE_LOW_NS + TRIM_CHANGE_NS
+                points += ["%gn %g" % (when, level * vdd), "%gn %g" % (when + pattern.EDGE_NS, new * vdd)]
+                level = new
+        trims.append("vtrim%d trim%d 0 pwl(%s)" % (bit, bit, " ".join(points)))
+    return lines, trims, stop + 1.0
+
+
+def reference_deck(env, vdd):
+    sources, trims, stop = reference_sources(vdd)
+    lines = [deck_head("model_split reference: row 0 read at every code", env,
+                       kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
+    lines.append(".include macro.spice")
+    lines += macro_bench_lines(env, vdd, trims)
+    lines += sources
+    lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
+    lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
+    saved = ["v(clk)", "v(vdd)", "v(xdut.sae)"]
+    saved += ["v(xdut.bl%d) v(xdut.blb%d)" % (b, b) for b in range(16)]
+    lines.append(".option klu trtol=1")
+    lines.append(".save " + " ".join(saved))
+    # The split is read where SAE crosses half the supply, so the step is
+    # held short enough to place SAE's edge within a few picoseconds.
+    lines += [
+        ".tran %gn %gn uic" % (REFERENCE_STEP_NS, stop),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata reference.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def reference_splits(waves):
+    """Mean, least and largest over the 16 columns of the signed split at each code, in volts.
+
+    The split is BL - BLB for a stored 1 and BLB - BL for a 0, where SAE
+    crosses half the supply.
+    """
+    time = readback.signal(waves, "time")
+    half = readback.supply(waves) / 2
+    edges, highs, _ = reference_clock()
+    splits = []
+    for code, (edge, high) in enumerate(zip(edges, highs)):
+        start, stop = (edge - 0.5) * 1e-9, (edge + high + 0.5) * 1e-9
+        sense = readback.crossing(time, readback.signal(waves, "sae"), half, start, stop, rising=True)
+        if sense is None:
+            raise BenchError("SAE did not fire in the read at code %d" % code)
+        row = []
+        for bit in range(16):
+            bl = readback.value_at(time, readback.signal(waves, "bl%d" % bit), sense)
+            blb = readback.value_at(time, readback.signal(waves, "blb%d" % bit), sense)
+            row.append((bl - blb) if (REFERENCE_WORD >> bit) & 1 else (blb - bl))
+        splits.append(row)
+    splits = np.array(splits)
+    return splits.mean(axis=1), splits.min(axis=1), splits.max(axis=1)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR",
+             "vdd": "SIGNOFF_VDD", "corner": "SIGNOFF_CORNER"}
+    env = {}
+    for key, name in names.items():
+        if not os.environ.get(name):
+            raise BenchError("%s is not set" % name)
+        env[key] = os.environ[name]
+    env["vdd"] = float(env["vdd"])
+    return env
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model-only", action="store_true",
+                        help="block simulations and model at both supply ends, no reference")
+    args = parser.parse_args(argv)
+    env = environment()
+    folder = Path(env["dir"])
+
+    supplies = sorted(set(SUPPLY_ENDS) | ({env["vdd"]} if not args.model_only else set()))
+    rows = []
+    models = {}
+    for vdd in supplies:
+        parameters = block_parameters(folder / ("blocks_%gV" % vdd), env, vdd)
+        models[vdd] = [split_model.split(parameters, code) for code in CODES]
+        for code, result in zip(CODES, models[vdd]):
+            rows.append({"corner": env["corner"], "vdd": vdd, "code": code,
+                         "model_split_mv": 1e3 * result.split,
+                         "model_sae_ns": 1e9 * result.t_sae,
+                         "transistor_split_mv": "", "transistor_min_mv": "", "transistor_max_mv": ""})
+
+    if not args.model_only:
+        vdd = env["vdd"]
+        macro_netlist(folder / "macro.spice")
+        run_ngspice(folder, "reference.sp", reference_deck(env, vdd))
+        mean, low, high = reference_splits(readback.load(folder / "reference.txt"))
+        errors = []
+        for row in rows:
+            if row["vdd"] != vdd:
+                continue
+            code = row["code"]
+            row["transistor_split_mv"] = 1e3 * mean[code]
+            row["transistor_min_mv"] = 1e3 * low[code]
+            row["transistor_max_mv"] = 1e3 * high[code]
+            errors.append(split_model.worst_error([row["model_split_mv"]], [row["transistor_split_mv"]]))
+            print("code %2d: model %7.1f mV, transistors %7.1f mV (columns %.1f to %.1f mV)" % (
+                code, row["model_split_mv"], row["transistor_split_mv"],
+                row["transistor_min_mv"], row["transistor_max_mv"]))
+
+    with open(folder / "model_split.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+    for vdd in supplies:
+        splits = ", ".join("%.0f" % (1e3 * r.split) for r in models[vdd])
+        print("model at %g V, codes 0 to 15: %s mV" % (vdd, splits))
+    if not args.model_only:
+        model = [r["model_split_mv"] for r in rows if r["vdd"] == env["vdd"]]
+        measured = [r["transistor_split_mv"] for r in rows if r["vdd"] == env["vdd"]]
+        print("split_error_mv = %.2f" % split_model.worst_error(model, measured))
+    else:
+        print("model_codes = %d" % len(rows))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, readback.WaveformError, split_model.ModelError) as error:
+        print("model_split: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,184 @@
+# ============================================================================
+# test_split_model.py    split model, read errors, bench parsing
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from kresram import model_split, read_errors, split_model
+
+VDD = 1.5
+TRIP = 0.75
+C_BL = 100e-15
+C_RBL = 200e-15
+I_CELL = 50e-6
+I_REPLICA = 40e-6
+T_LEAD = 0.2e-9
+T_DELAY = 0.3e-9
+
+
+# ----------------------------------------------------------------------------
+# Parameters with a closed-form answer
+# ----------------------------------------------------------------------------
+
+def linear_line(capacitance):
+    voltage = np.linspace(0, VDD, 61)
+    return split_model.ChargeCurve(voltage, capacitance * (VDD - voltage))
+
+
+def constant_parameters(cell=I_CELL):
+    """Step wordlines, constant currents above 0.1 V, linear charge curves."""
+    grid = np.linspace(0, VDD, 61)
+    on = (grid[None, :] > 0.5 * VDD) & (grid[:, None] > 0.05)
+    time = np.linspace(0, 20e-9, 20001)
+    data = np.where(time >= T_LEAD, VDD, 0.0)
+    replica = np.tile(np.where(time > 0, VDD, 0.0), (5, 1))
+    return split_model.Parameters(
+        vdd=VDD, bitline_levels=grid, wordline_levels=grid,
+        cell_current=np.where(on, cell, 0.0),
+        replica_current=np.where(on, I_REPLICA, 0.0),
+        bitline=linear_line(C_BL), replica_line=linear_line(C_RBL),
+        detector=split_model.Detector(TRIP, np.array([1e8, 1e11]), np.array([0.2e-9, 0.2e-9]),
+                                      np.array([0.1e-9, 0.1e-9])),
+        wordlines=split_model.Wordlines(time, data, replica))
+
+
+def expected_split(code, cell=I_CELL):
+    t_trip = C_RBL * (VDD - TRIP) / ((code + 1) * I_REPLICA)
+    return cell * (t_trip + T_DELAY - T_LEAD) / C_BL
+
+
+@pytest.mark.parametrize("code", [3, 7, 15])
+def test_split_matches_closed_form(code):
+    result = split_model.split(constant_parameters(), code)
+    assert result.split == pytest.approx(expected_split(code), rel=2e-3, abs=1e-3)
+
+
+def test_code_15_split_and_time():
+    result = split_model.split(constant_parameters(), 15)
+    # 200 fF x 0.75 V / (16 x 40 uA) = 234.4 ps, plus 300 ps, less 200 ps
+    assert result.split == pytest.approx(0.1672, abs=1e-3)
+    assert result.t_sae == pytest.approx(0.5344e-9, abs=2e-12)
+
+
+def test_split_grows_as_code_falls():
+    p = constant_parameters()
+    splits = [split_model.split(p, code).split for code in (15, 8, 3)]
+    assert splits[0] < splits[1] < splits[2]
+
+
+def test_factor_of_two_in_cell_current_is_seen():
+    p = constant_parameters(cell=2 * I_CELL)
+    result = split_model.split(p, 15)
+    assert result.split == pytest.approx(2 * expected_split(15), rel=5e-3)
+    assert abs(result.split - expected_split(15)) > 0.1
+
+
+def test_split_is_positive_when_bitline_falls():
+    # A swapped sign would report V_BL - VDD, which is negative.
+    assert split_model.split(constant_parameters(), 15).split > 0
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(split_model.ModelError):
+        split_model.split(constant_parameters(), 16)
+
+
+def test_segments_give_code_plus_one_cells():
+    for code in range(16):
+        assert split_model.segment_cells(code).sum() == code + 1
+
+
+def test_detector_delay_interpolates_in_log_slope():
+    detector = split_model.Detector(0.7, np.array([1e9, 1e10]), np.array([0.3e-9, 0.1e-9]),
+                                    np.array([0.1e-9, 0.1e-9]))
+    assert detector.delay(math.sqrt(1e19)) == pytest.approx(0.3e-9, rel=1e-6)
+
+
+def test_effective_capacitance_of_linear_line():
+    assert linear_line(C_BL).capacitance(VDD, VDD - 0.2) == pytest.approx(C_BL, rel=1e-9)
+
+
+def test_charge_curve_must_be_monotonic():
+    with pytest.raises(split_model.ModelError):
+        split_model.ChargeCurve(np.array([0.0, 0.5, 1.0]), np.array([1.0, 2.0, 0.0]))
+
+
+# ----------------------------------------------------------------------------
+# Worst difference
+# ----------------------------------------------------------------------------
+
+def test_worst_error_in_both_orders():
+    assert split_model.worst_error([100, 200, 300], [103, 190, 301]) == pytest.approx(10)
+    assert split_model.worst_error([300, 200, 100], [301, 190, 103]) == pytest.approx(10)
+    assert split_model.worst_error([100, 200], [120, 200]) == pytest.approx(20)
+    assert split_model.worst_error([200, 100], [200, 120]) == pytest.approx(20)
+
+
+def test_worst_error_rejects_missing_values():
+    with pytest.raises(split_model.ModelError):
+        split_model.worst_error([1, 2], [1])
+    with pytest.raises(split_model.ModelError):
+        split_model.worst_error([1, float("nan")], [1, 2])
+
+
+# ----------------------------------------------------------------------------
+# Read errors
+# ----------------------------------------------------------------------------
+
+def test_column_error_at_one_sigma():
+    assert read_errors.column_error(0.01, 0.0, 0.01, 0.0) == pytest.approx(0.31731, abs=1e-5)
+
+
+def test_column_error_counts_both_sides_of_a_mean():
+    # 20 mV split, 10 mV sigma, mean +10 mV: P(x > 20 mV) + P(x < -20 mV)
+    expected = 0.5 * math.erfc(1 / math.sqrt(2)) + 0.5 * math.erfc(3 / math.sqrt(2))
+    assert read_errors.column_error(0.02, 0.01, 0.01, 0.0) == pytest.approx(expected, rel=1e-9)
+    assert read_errors.column_error(0.02, -0.01, 0.01, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_cell_sigma_adds_in_quadrature():
+    assert read_errors.column_error(0.1, 0.0, 0.03, 0.4) == pytest.approx(
+        read_errors.column_error(0.1, 0.0, 0.05, 0.0), rel=1e-9)
+
+
+def test_die_yield_of_sixteen_columns():
+    p = read_errors.column_error(0.03, 0.0, 0.01, 0.0)
+    assert read_errors.die_yield(0.03, 0.0, 0.01, 0.0) == pytest.approx((1 - p) ** 16)
+    assert read_errors.die_yield(0.03, 0.0, 0.01, 0.0) < 1 - p
+
+
+def test_negative_split_is_refused():
+    with pytest.raises(ValueError):
+        read_errors.column_error(-0.01, 0.0, 0.01, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench inputs
+# ----------------------------------------------------------------------------
+
+def test_sweep_file_missing_fails(tmp_path):
+    with pytest.raises(model_split.BenchError):
+        model_split.load_sweep(tmp_path / "none.txt")
+
+
+def test_sweep_file_garbled_fails(tmp_path):
+    path = tmp_path / "cell_iv.txt"
+    path.write_text(" v-sweep i(vbl)\n 0.0 1e-6\n 0.025 1.2e-6 7\n")
+    with pytest.raises(model_split.BenchError):
+        model_split.load_sweep(path)
+
+
+def test_grid_of_wrong_size_fails(tmp_path):
+    path = tmp_path / "cell_iv.txt"
+    path.write_text(" v-sweep i(vbl)\n" + "".join(" %g 1e-6\n" % (0.025 * k) for k in range(61)))
+    with pytest.raises(model_split.BenchError):
+        model_split.read_grid_table(path, "i(vbl)", 1.5)
+
+
+def test_environment_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(model_split.BenchError):
+        model_split.environment()
