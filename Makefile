@@ -17,7 +17,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK_ROOT
 
-.PHONY: all venv netlists layout extract patterns png test pytest signoff pending run clean
+.PHONY: all venv netlists layout extract patterns png test pytest signoff pending run kept-code datasheet clean
 
 all: venv netlists layout extract patterns
 
@@ -102,13 +102,15 @@ pytest: venv
 
 # Every configuration is run whole, side by side, since each one's tail is a
 # few long runs. The macro runs hold about 2.4 GB each, so the macro
-# configuration gets JOBS less two cores and the others one each. Only
+# configuration gets JOBS less three cores, the crossings two for their model
+# runs, and the column one. Only
 # SIGNOFF FAIL or ERROR stops the build, because an open item is already
 # listed in signoff/pending.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=1; [ $$name = kresram ] && jobs=$$(( $(JOBS) > 3 ? $(JOBS) - 2 : 1 )); \
+	  jobs=1; [ $$name = kresram ] && jobs=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
+	  [ $$name = crossings ] && [ $(JOBS) -gt 4 ] && jobs=2; \
 	  signoff run $$config -j $$jobs >build/$$name.signoff.log 2>&1 & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
@@ -128,6 +130,20 @@ pending:
 
 run: all
 	$(PYTHON) tools/run_pattern.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Kept code and datasheet plots from the last sign-off run (committed results)
+# ----------------------------------------------------------------------------
+
+RUN ?= the last make signoff
+
+kept-code: venv
+	$(PYTHON) python/kresram/kept_code.py "$(RUN)" \
+	  build/signoff/kresram/spec/model_split/*/model_split.csv \
+	  build/signoff/crossings/spec/model_corners/*/model_split.csv
+
+datasheet: venv
+	$(PYTHON) tools/datasheet.py build/signoff/kresram
 
 clean:
 	rm -rf build

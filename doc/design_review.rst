@@ -67,8 +67,11 @@ figures come from the whole sign-off run recorded in the README.
      - A single detector delay per corner misses the 15 mV model agreement at
        codes 0 and 15.
      - serious
-     - The model takes the detector delay as a table against RBL slope.
-     - not built yet: the model (pending item model)
+     - The model takes the detector and SAE buffer delay as a table against
+       RBL slope, measured on ten ramps at each corner and supply.
+     - model_split at every corner, codes 0 to 15. The model still misses
+       by more than 15 mV (pending row model_split, design note on the
+       split model against the extracted column)
    * - 1.6
      - Rows held on the extracted column pass on the schematic before any
        layout exists.
@@ -89,15 +92,20 @@ figures come from the whole sign-off run recorded in the README.
      - The BIST search stops at TRIM = 15 on almost every die, so its
        stepping path never runs.
      - moderate
-     - The kept code is the slower of the fastest passing code and
-       FLOOR_CODE, and the BIST bench runs dies drawn with large offsets.
-     - not built yet: the BIST (pending item bist)
+     - The kept code is the fastest passing code less the margin codes
+       (15 - FLOOR_CODE), and the BIST bench runs dies drawn with large
+       offsets, a weak cell, one that steps past the margin and one on which
+       no code passes.
+     - bist_bench, whose large-offset, weak-cell and margin dies each step
+       the search
    * - 2.3
      - The flow's printed names did not match the locked rows.
      - moderate
      - The flow script prints route_violations, setup_slack_ns and
-       hold_slack_ns.
-     - not built yet: the BIST flow (pending item bist-flow)
+       hold_slack_ns, each slack the worse of the slow and fast corners with
+       the 5 % derate.
+     - bist_flow (flow/bist_flow.sh), rows bist_route, bist_setup_slack and
+       bist_hold_slack
    * - 2.4
      - Long access devices put the supply current near 200 uA against a
        150 uA target.
@@ -129,9 +137,13 @@ figures come from the whole sign-off run recorded in the README.
        or a code too slow for clock to Q and the split ceiling.
      - serious
      - The kept code adds the margin codes to the fastest passing code, and a
-       die whose result is slower than the slowest code that holds 220 mV
-       and 5 ns at every corner is flagged.
-     - not built yet: the BIST (pending item bist)
+       die whose result is slower than CEIL_CODE, the slowest code whose
+       model split holds 205 mV and whose SAE stays within 5 ns at every
+       corner, is flagged. Both codes come from the model's splits by
+       python/kresram/kept_code.py.
+     - bist_bench against rtl/kept_code.svh. The nominal die keeps
+       FLOOR_CODE, which differs from TRIM = 15 of the timing testbenches
+       (pending rows bist_bench and kept-code)
    * - R2.3
      - sf is run only cold and fs only hot, so read SNM at sf hot and write
        margin at fs cold are never seen.
@@ -187,6 +199,20 @@ figures come from the whole sign-off run recorded in the README.
      - bitcell_qcrit and bitcell_write run both ends first and print no
        figure unless they bracket. sense_offset already did.
      - bitcell_qcrit and bitcell_write at every corner
+   * - 4.5
+     - The data wordline stays on about 0.5 ns past SAE at ss_n40C_1v50, so
+       the low bitline falls to about 0.9 V and the precharge restores more
+       charge than the sense needs.
+     - moderate
+     - Not fixed. The read is right because the sense amplifier isolates
+       the bitlines at SAE, and the supply current row is met.
+     - read testbench waveforms; macro testbench, idd_ua
+   * - 4.6
+     - Every schematic joined its devices by labels alone.
+     - moderate, style
+     - The eleven leaf schematics are redrawn with wires, their netlists
+       unchanged line for line.
+     - make netlists and LVS of the column slice (signoff/column.toml)
    * - 5.1
      - Probes into the flat extracted column lost their nodes, and an .ic
        that ngspice skipped would leave the cells at 0 V.
@@ -209,12 +235,26 @@ figures come from the whole sign-off run recorded in the README.
      - benches/kept_trim.inc holds TRIM = 15, the fastest code whose split
        is at least 105 mV at every point of the first read. The read of
        row 15 after a read reaches 101.9 mV at sf_n40C_1v50, 1.5 V.
-     - read testbench and crossings.toml at TRIM = 15, pending item
-       kept-code
+     - read testbench and crossings.toml at TRIM = 15. bist_bench fails
+       when the BIST's result on the nominal die differs from
+       benches/kept_trim.inc, which it does (pending rows bist_bench and
+       kept-code)
+   * - 5.4
+     - Capacitances summed from a netlist leave out the devices, about 9 %
+       of C_BL.
+     - serious
+     - The model takes each line's charge curve from a simulation that
+       pulls BL and RBL down through every device on them, at a read's
+       slope. The reference lets SAE fire at code 0.
+     - model_split at every corner (blocks_*/charge.sp in each run folder)
    * - 5.5
      - A fault in a characterised block cannot fail model_split, and CI was
        estimated past 30 minutes.
      - serious
      - The circuit fault exchanges the bitcell's pull-down and access widths
-       and fails spec:read_snm. The configurations run side by side.
+       and fails spec:read_snm. The model-moving fault enters the bitcell
+       MIM a decade small, which takes Qcrit to 6.9 fC at tt_27C_1v80 and
+       raises the cross section at 1.83 MeV.cm2/mg from 0.031 um2 to
+       0.57 um2, and fails spec:qcrit. The upset model is the post script
+       of bitcell_qcrit. The configurations run side by side.
      - [[fault]] entries of kresram.toml and column.toml, README run times

@@ -10,6 +10,9 @@ from kresram import bist_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests" / "cases" / "bist" / "dies_example.txt"
+
+# The example dies were written for these codes, whatever the model gives.
+EXAMPLE_CODES = {"FLOOR_CODE": 15, "CEIL_CODE": 12}
 NO_FAIL = " ".join(["0000"] * 16)
 
 
@@ -23,7 +26,7 @@ def _expected(path):
 
 
 def test_example_dies_pass(tmp_path):
-    result = bist_sim.run(EXAMPLE, tmp_path)
+    result = bist_sim.run(EXAMPLE, tmp_path, EXAMPLE_CODES)
     assert result["failures"] == 0
     assert result["dies"] == _expected(EXAMPLE)
     assert result["cycles"]["nominal"] < result["cycles"]["slow_13"] < result["cycles"]["dead"]
@@ -33,7 +36,7 @@ def test_wrong_expected_code_is_one_failure(tmp_path):
     text = EXAMPLE.read_text().replace("die slow_13 13 0", "die slow_13 12 0")
     dies = tmp_path / "dies.txt"
     dies.write_text(text)
-    result = bist_sim.run(dies, tmp_path / "work")
+    result = bist_sim.run(dies, tmp_path / "work", EXAMPLE_CODES)
     assert result["failures"] == 1
     assert result["messages"] == ["FAIL slow_13: kept code 13, expected 12"]
 

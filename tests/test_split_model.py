@@ -182,3 +182,30 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model_split.BenchError):
         model_split.environment()
+
+
+def test_flipped_points_are_filled(tmp_path):
+    grid = model_split.bitline_grid(1.5)
+    levels = model_split.wordline_grid(1.5)
+    lines = []
+    for level in levels:
+        lines.append(" v-sweep i(vbl) v(q)")
+        for k, bitline in enumerate(grid):
+            flipped = k == 36 and level == levels[-1]
+            lines.append(" %g %g %g" % (bitline, 0 if flipped else -1e-6 * bitline, 1.5 if flipped else 0.0))
+    path = tmp_path / "cell_iv.txt"
+    path.write_text("\n".join(lines) + "\n")
+    _, _, table = model_split.read_grid_table(path, "i(vbl)", 1.5, state="v(q)")
+    assert table[36, -1] == pytest.approx(-1e-6 * grid[36])
+
+
+def test_many_flipped_points_fail(tmp_path):
+    grid = model_split.bitline_grid(1.5)
+    lines = []
+    for level in model_split.wordline_grid(1.5):
+        lines.append(" v-sweep i(vbl) v(q)")
+        lines += [" %g 0 1.5" % bitline for bitline in grid]
+    path = tmp_path / "cell_iv.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_split.BenchError):
+        model_split.read_grid_table(path, "i(vbl)", 1.5, state="v(q)")

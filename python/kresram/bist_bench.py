@@ -56,7 +56,7 @@ DIES = (
     Die("nominal", 1, 0.0, 0.0, shows="passes 15"),
     Die("typical", 2, 0.0085, 0.03, shows="passes 15"),
     Die("large_offset", 3, 0.09, 0.03, shows="steps"),
-    Die("weak_cell", 4, 0.0085, 0.03, forced=((5, 0.03, 0.3),), shows="steps"),
+    Die("weak_cell", 4, 0.0085, 0.03, forced=((5, 0.045, 0.3),), shows="steps"),
     Die("needs_margin", 5, 0.0085, 0.03, forced=((9, -0.16, 1.0),), shows="steps"),
     Die("no_code", 6, 0.0085, 0.03, forced=((12, 2.5, 1.0),), shows="none"),
 )

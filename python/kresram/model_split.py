@@ -162,7 +162,10 @@ def cell_current_deck(env, vdd):
     lines.append("vrwl rwl 0 %g" % vdd)
 
     # Cell 0 holds the 0 that discharges BL, and the other rows hold 1 as in
-    # the reference read.
+    # the reference read. The read cell's high node is held at VDD, where the
+    # read leaves it, because free DC sweeps of the bistable cell jumped to
+    # its other states at scattered points.
+    lines.append("vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd))
     nodes = []
     for row in range(16):
         low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
@@ -210,16 +213,29 @@ def sweep_table(path):
     return {name: blocks[0][:, i] for i, name in enumerate(names)}
 
 
-def read_grid_table(path, name, vdd):
-    """The per-wordline sweeps as a [bitline, wordline] array."""
+def read_grid_table(path, name, vdd, state=None):
+    """The per-wordline sweeps as a [bitline, wordline] array.
+
+    Where state names the stored-0 node, points at which the DC solution
+    found the cell flipped (node above half the supply) are dropped and
+    filled from their neighbours along the bitline. A read does not flip the
+    cell, so such a point is a convergence jump, not the cell's current.
+    """
     names, blocks = load_sweep(path)
     bitlines, wordlines = bitline_grid(vdd), wordline_grid(vdd)
-    if name not in names:
-        raise BenchError("no %s in %s" % (name, path))
+    if name not in names or (state and state not in names):
+        raise BenchError("no %s in %s" % (state if name in names else name, path))
     if len(blocks) != wordlines.size or any(b.shape[0] != bitlines.size for b in blocks):
         raise BenchError("%s does not hold %d sweeps of %d points" % (path, wordlines.size, bitlines.size))
-    column = names.index(name)
-    return bitlines, wordlines, np.array([b[:, column] for b in blocks]).T
+    table = np.array([b[:, names.index(name)] for b in blocks]).T
+    if state:
+        flipped = np.array([b[:, names.index(state)] for b in blocks]).T > vdd / 3
+        if flipped.sum() > 0.1 * flipped.size:
+            raise BenchError("the cell flipped at %d of %d points in %s" % (flipped.sum(), flipped.size, path))
+        for j in range(wordlines.size):
+            good = ~flipped[:, j]
+            table[:, j] = np.interp(bitlines, bitlines[good], table[good, j])
+    return bitlines, wordlines, table
 
 
 # ----------------------------------------------------------------------------
@@ -454,7 +470,8 @@ def block_parameters(folder, env, vdd):
     macro_netlist(folder / "macro.spice")
 
     run_ngspice(folder, "cell_iv.sp", cell_current_deck(env, vdd))
-    bitline_levels, wordline_levels, cell = read_grid_table(folder / "cell_iv.txt", "i(vbl)", vdd)
+    bitline_levels, wordline_levels, cell = read_grid_table(
+        folder / "cell_iv.txt", "i(vbl)", vdd, state="v(xcol.xcell%d_q)" % REFERENCE_ROW)
     _, _, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
 
     run_ngspice(folder, "charge.sp", charge_deck(env, vdd))
@@ -508,7 +525,7 @@ def reference_sources(vdd):
     trims = []
     for bit in range(4):
         points, level = ["0 0"], 0
-        for code, (edge, high) in enumerate(zip(edges, highs)):
+        for code, edge in zip(CODES, edges):
             new = (code >> bit) & 1
             if new != level:
                 when = edge - REFERENCE_LOW_NS + TRIM_CHANGE_NS
@@ -556,7 +573,7 @@ def reference_splits(waves):
     half = readback.supply(waves) / 2
     edges, highs, _ = reference_clock()
     splits = []
-    for code, (edge, high) in enumerate(zip(edges, highs)):
+    for code, edge, high in zip(CODES, edges, highs):
         start, stop = (edge - 0.5) * 1e-9, (edge + high + 0.5) * 1e-9
         sense = readback.crossing(time, readback.signal(waves, "sae"), half, start, stop, rising=True)
         if sense is None:
