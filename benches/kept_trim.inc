@@ -1,9 +1,9 @@
 * ============================================================================
 * kept_trim.inc    trim code of every timing testbench
 * ============================================================================
-* FLOOR_CODE, the fastest code whose split holds the floor at every corner,
-* supply end and crossing (design note on the bitline split over corners):
-* n = TRIM + 1 replica cells.
+* TRIM = 15 (n = TRIM + 1 replica cells), the code at which the timing rows
+* are closed on the extracted column. The BIST's FLOOR_CODE from the model
+* (rtl/kept_code.svh) is slower, and bist_bench fails on the difference.
 .param trim_code = 15
 vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}

@@ -51,7 +51,7 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e8c1f31 on this machine, with an empty HOME, which ran the three configurations side by side. kresram.toml ended SIGNOFF OPEN, with only the items of `signoff/pending` failing, and column.toml and crossings.toml ended SIGNOFF PASS. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9d68451 on this machine, with an empty HOME, which ran the three configurations side by side. column.toml and crossings.toml ended SIGNOFF PASS. kresram.toml failed only on its faults check, because the planted BIST fault cannot fail bist_bench while bist_bench already fails, and that item is now listed in `signoff/pending`; every other failure was a pending row. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
@@ -68,7 +68,11 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e8c1
 | Crossings: write margin and write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV and 215 ps | crossings.toml | schematic | met |
 | Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | ff, 105 C, 1.5 V, high, and sf, -40 C, 1.95 V, high | extracted | met |
 | Crossings: clock to Q at 1.5 V | at most 5 ns | 2.30 ns | fs, 105 C, low | extracted | met |
-| Model split, BIST bench, reset, route and slacks | | | | | not built, in pending |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 65.2 mV (26.8 mV at tt) | sf_n40C_1v50 | model against extracted | open, three recorded attempts |
+| BIST bench, failed checks | 0 | 1 (the nominal die keeps code 12, the testbenches run at 15) | tt, 1.5 V | model and logic | open |
+| BIST reset, unknown outputs | 0 | 0 | Icarus | logic | met |
+| BIST routed: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 4.27 ns, 0.127 ns | slow and fast, 5 % derate | flow | met |
+| Upset cross section per bit at 1.83 and 60 MeV.cm2/mg | | 0.0025 to 0.083 um2, 1.08 to 1.09 um2 | five corners | model | reported |
 
 The read testbench gave the figures below in the same run. The lowest split at each point is the read of row 15 that follows a read.
 
@@ -106,7 +110,7 @@ The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 
 
 ## 5. Use
 
-The project needs these tools on the machine: the `signoff` sign-off command, ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT (sky130A), GNU make and Python 3.11 with venv. The Makefile makes `build/venv` with numpy, scipy and pytest, and every Python step runs in it. `signoff` judges the project's own benches against the locked limits in `signoff/kresram.limits.toml`. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds every row not met and every part of the specification not built yet.
+The project needs these tools on the machine: the `signoff` sign-off command, ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME, the SKY130 kit under PDK_ROOT (sky130A), GNU make and Python 3.11 with venv. The Makefile makes `build/venv` with numpy, scipy, pytest and matplotlib, and every Python step runs in it. `signoff` judges the project's own benches against the locked limits in `signoff/kresram.limits.toml`. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds every row not met and every part of the specification not built yet.
 
 Two commands set everything up and run:
 
@@ -130,6 +134,11 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | read | whole macro at the least CLK high time (4.4 ns), row 0 and row 15 each read against 15 rows of opposite data | clk_to_q_ns, split_mv, write_done_ns |
 | macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write | correct_bits, idd_ua |
 | bitline_cap | column and replica column as at sensing, BL and RBL pulled down over their swings by a source whose charge is integrated (`benches/extra_runs.toml`) | c_bl_ff, c_rbl_ff, ratio |
+| model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads | split_error_mv, and a line for each code |
+| model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
+| bist_bench | command (`python/kresram/bist_bench.py`): dies drawn from the model at 1.5 V, the BIST run on each in Icarus against a behavioural macro | failures |
+| bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
+| bist_flow | `flow/bist_flow.sh`, the stock flow for sky130hd to routing with slow and fast corners and a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (`xdut.xcol0.xcell0_q`), and `tests/test_column_probes.py` checks that each one exists in `build/extracted/column.spice`. `signoff/crossings.toml` runs the bitcell testbenches and the read testbench at corners that cross the locked ones: sf at 105 C and fs at -40 C, and the MIM and resistor corners against the MOS corner, all inside the specified ranges.
 
@@ -139,7 +148,7 @@ The least CLK high time is the slower of read and write completion at the worst 
 
 ## 7. Run times
 
-The run of `.ci/run` in section 3 took 14 min 9 s of wall time on 8 cores. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
+The run of `.ci/run` in section 3 took about 44 minutes of wall time on 8 cores, over the 30-minute target, because the five model_split runs (each a macro read at 16 codes and the block simulations at two or three supplies, 9 to 12 minutes) and the six model runs at the crossings came on top of the macro runs. The table below is from the earlier run on commit e8c1f31, which took 14 min 9 s. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
@@ -157,4 +166,4 @@ CI is within its 30-minute target, and one whole-macro run is within its 10-minu
 
 ## 8. Documents
 
-`doc/design_review.rst` lists the findings against the plan and where each is covered. `doc/notes/` holds a short note for each design failure met, with its cause and fix.
+`doc/datasheet.md` is the macro's datasheet, and `make datasheet` writes its plots from the last sign-off run. `make kept-code` writes `rtl/kept_code.svh` from the model's splits of that run. `doc/design_review.rst` lists the findings against the plan and where each is covered. `doc/notes/` holds a short note for each design failure met, with its cause and fix.
