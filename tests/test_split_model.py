@@ -97,6 +97,39 @@ def test_detector_delay_interpolates_in_log_slope():
     assert detector.delay(math.sqrt(1e19)) == pytest.approx(0.3e-9, rel=1e-6)
 
 
+def test_sense_share_adds_at_its_split_and_slope():
+    detector = split_model.Detector(
+        TRIP, np.array([1e9, 1e10]), np.array([0.1e-9, 0.1e-9]), np.array([0.1e-9, 0.1e-9]),
+        sense_slopes=np.array([1e9, 1e10]),
+        sense_split=np.array([[0.0, 0.2], [0.0, 0.2]]),
+        sense_added=np.array([[0.0, 0.004], [0.0, 0.008]]))
+    assert detector.added(1e9, 0.1) == pytest.approx(0.002)
+    assert detector.added(1e10, 0.1) == pytest.approx(0.004)
+    assert detector.added(math.sqrt(1e19), 0.2) == pytest.approx(0.006)
+
+
+def test_sense_share_moves_the_split():
+    p = constant_parameters()
+    plain = split_model.split(p, 15).split
+    p.detector.sense_slopes = np.array([1e8, 1e11])
+    p.detector.sense_split = np.array([[0.0, 1.0], [0.0, 1.0]])
+    p.detector.sense_added = np.array([[0.0, 0.05], [0.0, 0.05]])
+    assert split_model.split(p, 15).split == pytest.approx(plain * 1.05, rel=1e-3)
+
+
+def test_wordlines_between_the_slow_and_fast_reads():
+    p = constant_parameters()
+    time = p.wordlines.time
+    p.wordlines_slow = split_model.Wordlines(time, np.where(time >= 2 * T_LEAD, VDD, 0.0),
+                                             np.tile(np.where(time >= 0.1e-9, VDD, 0.0), (5, 1)))
+    at = 1.5 * T_LEAD
+    assert p.wordlines_at(15).data_at(at) == pytest.approx(VDD)
+    assert p.wordlines_at(0).data_at(at) == pytest.approx(0.0)
+    assert p.wordlines_at(5).data_at(at) == pytest.approx(VDD / 3)
+    assert p.wordlines_at(15).replica_at(0.05e-9)[0] == pytest.approx(VDD)
+    assert p.wordlines_at(0).replica_at(0.05e-9)[0] == pytest.approx(0.0)
+
+
 def test_effective_capacitance_of_linear_line():
     assert linear_line(C_BL).capacitance(VDD, VDD - 0.2) == pytest.approx(C_BL, rel=1e-9)
 

@@ -37,10 +37,12 @@ CODES = range(16)
 
 REFERENCE_ROW = 0
 REFERENCE_WORD = 0x5555
-REFERENCE_HIGH_NS = 4.5       # CLK high at code 15, with room for SAE at ss_n40C_1v50
-REFERENCE_RBL_NS = 10.0       # added as 10 ns / (code + 1), the RBL discharge
-REFERENCE_LOW_NS = 6.0
-REFERENCE_STEP_NS = 0.05
+REFERENCE_HIGH_NS = 3.0       # CLK high at code 15, with room for SAE at ss_n40C_1v50 (2.7 ns)
+REFERENCE_RBL_NS = 5.0        # added as 5 ns / (code + 1): SAE fires at 5.5 ns at code 0 there
+REFERENCE_LOW_NS = 4.0
+# At 0.05 ns the data wordline's edge spread over 10 ps across the 16 reads
+# at sf_n40C_1v50, which is up to 10 mV of split at the fast codes.
+REFERENCE_STEP_NS = 0.02
 TRIM_CHANGE_NS = 2.0          # after the falling edge, so TRIM is static while CLK is high
 
 # ----------------------------------------------------------------------------
@@ -52,8 +54,26 @@ IV_STEP_V = 0.025             # bitline and wordline grid of the current tables
 # sense amplifier's inner nodes follow BL below the isolation PMOS threshold,
 # which a read does not, and overstates C_BL there.
 RAMP_NS = 2.0
-DETECTOR_FALLS_NS = (0.08, 0.13, 0.22, 0.36, 0.6, 1.0, 1.7, 2.9, 5.0, 8.5)
-DETECTOR_GAP_NS = 1.2
+# The detector is timed on RBLs discharged by replica cells at these codes,
+# which span the slopes of codes 0 to 15 (n = 1 to 16 cells).
+DETECTOR_CODES = (0, 1, 2, 3, 5, 7, 11, 15)
+DETECTOR_PCB_NS = 0.5
+DETECTOR_RWLEN_NS = 1.0
+DETECTOR_EDGE_NS = 0.05
+DETECTOR_STEP_NS = 0.01
+DETECTOR_STOP_NS = 7.0        # SAE fires about 4 ns after RWLEN at code 0 at ss_n40C_1v50
+DETECTOR_SLOPE_V = 0.05
+# Splits set on the sense amplifiers' bitlines before SAE, as fractions of
+# VDD, from none to that of code 0, at the slowest and fastest code. The
+# pulse ends before RWLEN rises.
+SENSE_CODES = (0, 15)
+SENSE_SPLITS = (0.0, 0.015, 0.03, 0.05, 0.07, 0.09, 0.11, 0.14, 0.17, 0.21, 0.26, 0.33, 0.42, 0.55, 0.7, 0.85)
+SENSE_PULSE_NS = (0.6, 0.95)
+SENSE_C_BL_SWING_V = 0.25     # C_BL of the sense amplifiers' bitlines, over a fast code's swing
+# At the reference's 0.05 ns step the wordline edges of single reads spread
+# over about 9 ps (16 reads at tt_27C_1v80); one read at 0.01 ns put them
+# within 2 ps of those reads' mean.
+WORDLINE_STEP_NS = 0.01
 
 
 class BenchError(RuntimeError):
@@ -292,40 +312,126 @@ def charge_curve(time, voltage, current):
 # Block simulation: detector trip and delay against slope, SAE buffer
 # ----------------------------------------------------------------------------
 
-def detector_deck(env, vdd):
-    """Replica timing driven by RBL ramps of many slopes, SAE loaded as in the macro."""
-    points = ["0 %g" % vdd]
-    time = DETECTOR_GAP_NS
-    starts = []
-    for fall in DETECTOR_FALLS_NS:
-        starts.append(time)
-        points.append("%gn %g" % (time, vdd))
-        points.append("%gn 0" % (time + fall))
-        time += fall + DETECTOR_GAP_NS
-        points.append("%gn 0" % time)
-        points.append("%gn %g" % (time + 0.2, vdd))
-        time += 0.2 + DETECTOR_GAP_NS
-    lines = [deck_head("detector and SAE buffer", env)]
+def detector_deck(env, vdd, code):
+    """Replica timing on an RBL discharged by replica cells, SAE loaded as in the macro.
+
+    One replica column and replica timing at a code of DETECTOR_CODES, so
+    that RBL falls through the trip at the slope and with the shape of a
+    read. Each code is its own run, since the kit's devices take about
+    1.6 MB each and eight codes in one run held 4 GB. PCB and RWLEN step as in a read, with the wordline edge of the
+    kit's wl_driver. DONEB also drives the control's RWLEN gate, as in the
+    macro. SAE carries 16 sense amplifiers (one instance of multiplicity 16)
+    and 16 drawn SAE wires, with the bitlines at VDD, where they are when
+    SAE rises.
+    """
+    lines = [deck_head("detector and SAE buffer on a replica discharge", env,
+                       kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
-    lines.append("vrbl rbl 0 pwl(%s)" % " ".join(points))
-    # Each column loads SAE with its sense amplifier and its drawn SAE wire.
-    # The bitlines sit at VDD, where they are when SAE rises.
-    for column in range(16):
-        lines.append("xsa%d vdd vdd sae s%d sb%d vdd 0 sense_amp" % (column, column, column))
-    lines.append("csae_wire sae 0 %.4gf" % (16 * 1e15 * sae_wire(env["netlist"])))
+    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
+    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
+        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
+    wire = 16 * 1e15 * sae_wire(env["netlist"])
+    trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+    lines.append("xrep rwlen %s pcb rbl vdd 0 replica_column" % trims)
+    lines.append("xrt rbl rwlen vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("xrwlen vdd vdd doneb 0 0 vdd vdd rwlen_load sky130_fd_sc_hd__and3_2")
+    lines.append("xsa vdd vdd sae s sb vdd 0 sense_amp m=16")
+    lines.append("csae_wire sae 0 %.4gf" % wire)
     lines.append(".option klu")
     lines += [
-        ".tran 10p %gn" % time,
+        ".tran %gn %gn 0 %gn" % (DETECTOR_STEP_NS, DETECTOR_STOP_NS, DETECTOR_STEP_NS),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata detector.txt v(rbl) v(doneb) v(sae)",
+        "wrdata detector_%d.txt v(rbl) v(doneb) v(sae)" % code,
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", starts
+    return "\n".join(lines) + "\n"
+
+
+def sense_deck(env, vdd, c_bl, code):
+    """What the sense amplifiers add to the split while SAE rises.
+
+    Replica column and replica timing at a code of SENSE_CODES fire SAE
+    into 16 sense amplifiers and 16 drawn SAE wires, as in the macro. Each
+    amplifier sits on a bitline pair of C_BL each, held at VDD through
+    1 Gohm, and a current pulse pulls BL down by one of SENSE_SPLITS (of
+    VDD) and stops before RWLEN rises, so that the split stands still until
+    the amplifier acts on it. What it has grown by when SAE reaches half the
+    supply, against the split when DONEB falls, is the amplifiers' share of
+    the split at SAE. With 16 drawn columns in place of the amplifiers and
+    their lumped bitlines the share came within 0.5 mV of this at
+    sf_n40C_1v50, 1.5 V, and that run took 5 minutes.
+    """
+    lines = [deck_head("sense amplifier share of the split", env,
+                       kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
+    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
+        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
+    width = SENSE_PULSE_NS[1] - SENSE_PULSE_NS[0] - 0.02
+    trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+    lines.append("xrep%d rwlen %s pcb rbl%d vdd 0 replica_column" % (code, trims, code))
+    lines.append("xrt%d rbl%d rwlen vdd sae%d doneb%d wlrd%d vdd 0 replica_timing" % (
+        code, code, code, code, code))
+    lines.append("xrwlen%d vdd vdd doneb%d 0 0 vdd vdd rwlen_load%d sky130_fd_sc_hd__and3_2" % (
+        code, code, code))
+    for column, fraction in enumerate(SENSE_SPLITS):
+        pair = "%d_%d" % (code, column)
+        lines.append("xsa%s bl%s blb%s sae%d s%s sb%s vdd 0 sense_amp" % (pair, pair, pair, code, pair, pair))
+        for line in ("bl", "blb"):
+            lines.append("c%s%s %s%s 0 %.4gf" % (line, pair, line, pair, 1e15 * c_bl))
+            lines.append("r%s%s %s%s vdd 1g" % (line, pair, line, pair))
+        current = c_bl * fraction * vdd / (width * 1e-9)
+        lines.append("ipre%s bl%s 0 pwl(0 0 %gn 0 %gn %.6g %gn %.6g %gn 0)" % (
+            pair, pair, SENSE_PULSE_NS[0], SENSE_PULSE_NS[0] + 0.01, current,
+            SENSE_PULSE_NS[1] - 0.01, current, SENSE_PULSE_NS[1]))
+    lines.append("csae_wire%d sae%d 0 %.4gf" % (code, code, 16 * 1e15 * sae_wire(env["netlist"])))
+    vectors = "v(doneb%d) v(sae%d) " % (code, code) + " ".join(
+        "v(bl%d_%d) v(blb%d_%d)" % (code, k, code, k) for k in range(len(SENSE_SPLITS)))
+    lines.append(".option klu")
+    lines += [
+        ".tran %gn %gn 0 %gn" % (DETECTOR_STEP_NS, DETECTOR_STOP_NS, DETECTOR_STEP_NS),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata sense_%d.txt " % code + vectors,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sense_table(runs, detector, vdd):
+    """The split when DONEB falls and what it has grown by at SAE, per code.
+
+    runs maps each code of SENSE_CODES to its waveforms.
+    """
+    half = vdd / 2
+    slopes, before, added = [], [], []
+    for code in SENSE_CODES:
+        waves = runs[code]
+        time = readback.signal(waves, "time")
+        stop = time[-1]
+        done = readback.crossing(time, readback.signal(waves, "doneb%d" % code), half, 0, stop, rising=False)
+        sense = readback.crossing(time, readback.signal(waves, "sae%d" % code), half, 0, stop, rising=True)
+        if None in (done, sense):
+            raise BenchError("no SAE edge at code %d in the sense run" % code)
+        row_before, row_added = [], []
+        for column in range(len(SENSE_SPLITS)):
+            bl = readback.signal(waves, "bl%d_%d" % (code, column))
+            blb = readback.signal(waves, "blb%d_%d" % (code, column))
+            at_done = readback.value_at(time, blb, done) - readback.value_at(time, bl, done)
+            at_sense = readback.value_at(time, blb, sense) - readback.value_at(time, bl, sense)
+            row_before.append(at_done)
+            row_added.append(at_sense - at_done)
+        slopes.append(detector.slopes[list(DETECTOR_CODES).index(code)])
+        before.append(row_before)
+        added.append(row_added)
+    return np.array(slopes), np.array(before), np.array(added)
 
 
 def sae_wire(netlist):
@@ -359,8 +465,13 @@ def trip_deck(env, vdd):
     return "\n".join(lines) + "\n"
 
 
-def detector_table(waves, starts, dc_waves, vdd):
-    """V_trip from the DC transfer, and t_det and t_sae against RBL slope."""
+def detector_table(runs, dc_waves, vdd):
+    """V_trip from the DC transfer, and t_det and t_sae against RBL slope.
+
+    runs maps each code of DETECTOR_CODES to its waveforms.
+    The slope is RBL's own where it falls through the trip, taken over
+    +-DETECTOR_SLOPE_V around it.
+    """
     rbl_dc = readback.signal(dc_waves, "v-sweep") if "v-sweep" in dc_waves else None
     if rbl_dc is None:
         rbl_dc = dc_waves[next(iter(dc_waves))]
@@ -372,19 +483,20 @@ def detector_table(waves, starts, dc_waves, vdd):
     k = below[0]
     trip = rbl_dc[k - 1] + (half - det[k - 1]) * (rbl_dc[k] - rbl_dc[k - 1]) / (det[k] - det[k - 1])
 
-    time = readback.signal(waves, "time")
-    rbl = readback.signal(waves, "rbl")
-    doneb = readback.signal(waves, "doneb")
-    sae = readback.signal(waves, "sae")
     slopes, t_det, t_sae = [], [], []
-    for start, fall in zip(starts, DETECTOR_FALLS_NS):
-        t0, t1 = start * 1e-9, (start + fall + DETECTOR_GAP_NS) * 1e-9
-        cross = readback.crossing(time, rbl, trip, t0, t1, rising=False)
-        done = readback.crossing(time, doneb, half, t0, t1, rising=False)
-        sense = readback.crossing(time, sae, half, t0, t1, rising=True)
-        if None in (cross, done, sense):
-            raise BenchError("no detector edge on the %g ns ramp" % fall)
-        slopes.append(vdd / (fall * 1e-9))
+    for code in DETECTOR_CODES:
+        waves = runs[code]
+        time = readback.signal(waves, "time")
+        stop = time[-1]
+        rbl = readback.signal(waves, "rbl")
+        cross = readback.crossing(time, rbl, trip, 0, stop, rising=False)
+        upper = readback.crossing(time, rbl, trip + DETECTOR_SLOPE_V, 0, stop, rising=False)
+        lower = readback.crossing(time, rbl, trip - DETECTOR_SLOPE_V, 0, stop, rising=False)
+        done = readback.crossing(time, readback.signal(waves, "doneb"), half, 0, stop, rising=False)
+        sense = readback.crossing(time, readback.signal(waves, "sae"), half, 0, stop, rising=True)
+        if None in (cross, upper, lower, done, sense):
+            raise BenchError("no detector edge at code %d" % code)
+        slopes.append(2 * DETECTOR_SLOPE_V / (lower - upper))
         t_det.append(done - cross)
         t_sae.append(sense - done)
     return split_model.Detector(trip, np.array(slopes), np.array(t_det), np.array(t_sae))
@@ -420,23 +532,24 @@ def vdd_param(lines, vdd):
     return [line.replace("{vdd}", "%g" % vdd) for line in lines]
 
 
+WORDLINE_CODES = (0, 15)
+
+
 def wordline_deck(env, vdd):
-    """One read at TRIM = 15 with RBL held at VDD, so the wordlines stay up."""
-    trims = ["vtrim%d trim%d 0 %g" % (bit, bit, vdd) for bit in range(4)]
-    sources, _, _ = reference_sources(vdd)
-    lines = [deck_head("wordline edges with RBL held", env, kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
+    """Free reads at the slowest and the fastest code, for the wordline edges."""
+    sources, trims, stop = reference_sources(vdd, WORDLINE_CODES)
+    lines = [deck_head("wordline edges of a read at codes 0 and 15", env,
+                       kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
     lines.append(".include macro.spice")
     lines += macro_bench_lines(env, vdd, trims)
-    lines.append("vhold xdut.rbl 0 %g" % vdd)
     lines += sources
     lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
     lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
-    stop = pattern.START_NS + 6.0
     lines.append(".option klu trtol=1")
     lines.append(".save v(clk) v(xdut.wl0) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1) v(xdut.xrep.rwl2)"
                  " v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.pcb)")
     lines += [
-        ".tran 0.05n %gn uic" % stop,
+        ".tran %gn %gn 0 %gn uic" % (WORDLINE_STEP_NS, stop, WORDLINE_STEP_NS),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -450,15 +563,31 @@ def wordline_deck(env, vdd):
 
 
 def wordline_edges(waves, vdd):
+    """Each wordline of each read from its CLK edge, held at its highest level once risen.
+
+    In a read the replica wordlines stay up until DONEB falls and the data
+    wordline until after SAE, so the model sees each line held where it
+    rose. Holding RBL instead, so that the lines stay up, moved every edge
+    about 6 ps earlier than in a read. At code 0 only segment 0 is driven,
+    and the other segments take its line, since their drivers and loads are
+    alike. Returns the reads at codes 0 and 15.
+    """
     time = readback.signal(waves, "time")
-    clock = readback.crossing(time, readback.signal(waves, "clk"), vdd / 2, 0, time[-1], rising=True)
-    if clock is None:
-        raise BenchError("no CLK edge in the wordline run")
-    keep = time >= clock
-    t = time[keep] - clock
-    data = readback.signal(waves, "xdut.wl0")[keep]
-    replica = [readback.signal(waves, "xdut.xrep.rwl%d" % k)[keep] for k in range(5)]
-    return split_model.Wordlines(t, data, np.array(replica))
+    edges, highs, _ = reference_clock(WORDLINE_CODES)
+    reads = []
+    for code, edge, high in zip(WORDLINE_CODES, edges, highs):
+        clock = readback.crossing(time, readback.signal(waves, "clk"), vdd / 2,
+                                  (edge - 0.5) * 1e-9, (edge + 0.5) * 1e-9, rising=True)
+        if clock is None:
+            raise BenchError("no CLK edge for the read at code %d in the wordline run" % code)
+        keep = (time >= clock) & (time <= (edge + high) * 1e-9)
+        t = time[keep] - clock
+        data = np.maximum.accumulate(readback.signal(waves, "xdut.wl0")[keep])
+        driven = [k for k in range(5) if split_model.segment_cells(code)[k]]
+        replica = [np.maximum.accumulate(readback.signal(waves, "xdut.xrep.rwl%d" % (k if k in driven else 0))[keep])
+                   for k in range(5)]
+        reads.append(split_model.Wordlines(t, data, np.array(replica)))
+    return reads
 
 
 # ----------------------------------------------------------------------------
@@ -480,29 +609,36 @@ def block_parameters(folder, env, vdd):
     bitline = charge_curve(time, readback.signal(waves, "bl"), readback.signal(waves, "i(vbl)"))
     replica_line = charge_curve(time, readback.signal(waves, "rbl"), readback.signal(waves, "i(vrbl)"))
 
-    text, starts = detector_deck(env, vdd)
-    run_ngspice(folder, "detector.sp", text)
+    runs = {}
+    for code in DETECTOR_CODES:
+        run_ngspice(folder, "detector_%d.sp" % code, detector_deck(env, vdd, code))
+        runs[code] = readback.load(folder / ("detector_%d.txt" % code))
     run_ngspice(folder, "trip.sp", trip_deck(env, vdd))
-    detector = detector_table(readback.load(folder / "detector.txt"), starts,
-                              sweep_table(folder / "detector_dc.txt"), vdd)
+    detector = detector_table(runs, sweep_table(folder / "detector_dc.txt"), vdd)
+    c_bl = bitline.capacitance(vdd, vdd - SENSE_C_BL_SWING_V)
+    runs = {}
+    for code in SENSE_CODES:
+        run_ngspice(folder, "sense_%d.sp" % code, sense_deck(env, vdd, c_bl, code))
+        runs[code] = readback.load(folder / ("sense_%d.txt" % code))
+    detector.sense_slopes, detector.sense_split, detector.sense_added = sense_table(runs, detector, vdd)
 
     run_ngspice(folder, "wordline.sp", wordline_deck(env, vdd))
-    wordlines = wordline_edges(readback.load(folder / "wordline.txt"), vdd)
+    slow, fast = wordline_edges(readback.load(folder / "wordline.txt"), vdd)
 
     return split_model.Parameters(
         vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=-cell, replica_current=-replica,
-        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=wordlines)
+        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=fast, wordlines_slow=slow)
 
 
 # ----------------------------------------------------------------------------
 # Transistor reference
 # ----------------------------------------------------------------------------
 
-def reference_clock():
+def reference_clock(codes=CODES):
     """Rising edges and CLK high times, one read for each code."""
     edges, highs = [], []
     time = pattern.START_NS
-    for code in CODES:
+    for code in codes:
         high = REFERENCE_HIGH_NS + REFERENCE_RBL_NS / (code + 1)
         edges.append(time)
         highs.append(high)
@@ -510,9 +646,9 @@ def reference_clock():
     return edges, highs, time
 
 
-def reference_sources(vdd):
+def reference_sources(vdd, codes=CODES):
     """CLK, TRIM and the static inputs. TRIM moves in the CLK low phase."""
-    edges, highs, stop = reference_clock()
+    edges, highs, stop = reference_clock(codes)
     clock = ["0 0"]
     for edge, high in zip(edges, highs):
         clock += ["%gn 0" % edge, "%gn %g" % (edge + pattern.EDGE_NS, vdd),
@@ -525,7 +661,7 @@ def reference_sources(vdd):
     trims = []
     for bit in range(4):
         points, level = ["0 0"], 0
-        for code, edge in zip(CODES, edges):
+        for code, edge in zip(codes, edges):
             new = (code >> bit) & 1
             if new != level:
                 when = edge - REFERENCE_LOW_NS + TRIM_CHANGE_NS
@@ -544,7 +680,8 @@ def reference_deck(env, vdd):
     lines += sources
     lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
     lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
-    saved = ["v(clk)", "v(vdd)", "v(xdut.sae)"]
+    saved = ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.rbl)", "v(xdut.doneb)", "v(xdut.wl0)",
+             "v(xdut.xrep.rwl0)"]
     saved += ["v(xdut.bl%d) v(xdut.blb%d)" % (b, b) for b in range(16)]
     lines.append(".option klu trtol=1")
     lines.append(".save " + " ".join(saved))
@@ -563,29 +700,40 @@ def reference_deck(env, vdd):
     return "\n".join(lines) + "\n"
 
 
-def reference_splits(waves):
-    """Mean, least and largest over the 16 columns of the signed split at each code, in volts.
+def reference_splits(waves, trip):
+    """Signed split over the 16 columns at each code, in volts, and the edges.
 
     The split is BL - BLB for a stored 1 and BLB - BL for a 0, where SAE
-    crosses half the supply.
+    crosses half the supply. Returns the mean, least and largest split and,
+    for each code, the times (s from the CLK edge) at which RWL0 and WL0
+    rise through half the supply, RBL falls through the model's trip, and
+    DONEB and SAE cross half the supply.
     """
     time = readback.signal(waves, "time")
     half = readback.supply(waves) / 2
     edges, highs, _ = reference_clock()
-    splits = []
+    splits, edges_found = [], []
     for code, edge, high in zip(CODES, edges, highs):
         start, stop = (edge - 0.5) * 1e-9, (edge + high + 0.5) * 1e-9
-        sense = readback.crossing(time, readback.signal(waves, "sae"), half, start, stop, rising=True)
-        if sense is None:
-            raise BenchError("SAE did not fire in the read at code %d" % code)
+        found = {}
+        for name, signal, level, rising in (
+                ("clk", "clk", half, True), ("rwl", "xrep.rwl0", half, True),
+                ("wl", "wl0", half, True), ("trip", "rbl", trip, False),
+                ("doneb", "doneb", half, False), ("sae", "sae", half, True)):
+            found[name] = readback.crossing(time, readback.signal(waves, signal), level, start, stop,
+                                            rising=rising)
+            if found[name] is None:
+                raise BenchError("no %s edge in the read at code %d" % (signal, code))
+        sense = found["sae"]
         row = []
         for bit in range(16):
             bl = readback.value_at(time, readback.signal(waves, "bl%d" % bit), sense)
             blb = readback.value_at(time, readback.signal(waves, "blb%d" % bit), sense)
             row.append((bl - blb) if (REFERENCE_WORD >> bit) & 1 else (blb - bl))
         splits.append(row)
+        edges_found.append({name: when - found["clk"] for name, when in found.items() if name != "clk"})
     splits = np.array(splits)
-    return splits.mean(axis=1), splits.min(axis=1), splits.max(axis=1)
+    return splits.mean(axis=1), splits.min(axis=1), splits.max(axis=1), edges_found
 
 
 # ----------------------------------------------------------------------------
@@ -614,21 +762,23 @@ def main(argv):
 
     supplies = sorted(set(SUPPLY_ENDS) | ({env["vdd"]} if not args.model_only else set()))
     rows = []
-    models = {}
+    models, parameters = {}, {}
     for vdd in supplies:
-        parameters = block_parameters(folder / ("blocks_%gV" % vdd), env, vdd)
-        models[vdd] = [split_model.split(parameters, code) for code in CODES]
+        parameters[vdd] = block_parameters(folder / ("blocks_%gV" % vdd), env, vdd)
+        models[vdd] = [split_model.split(parameters[vdd], code) for code in CODES]
         for code, result in zip(CODES, models[vdd]):
             rows.append({"corner": env["corner"], "vdd": vdd, "code": code,
                          "model_split_mv": 1e3 * result.split,
                          "model_sae_ns": 1e9 * result.t_sae,
-                         "transistor_split_mv": "", "transistor_min_mv": "", "transistor_max_mv": ""})
+                         "transistor_split_mv": "", "transistor_min_mv": "", "transistor_max_mv": "",
+                         "transistor_sae_ns": ""})
 
     if not args.model_only:
         vdd = env["vdd"]
         macro_netlist(folder / "macro.spice")
         run_ngspice(folder, "reference.sp", reference_deck(env, vdd))
-        mean, low, high = reference_splits(readback.load(folder / "reference.txt"))
+        trip = parameters[vdd].detector.trip
+        mean, low, high, found = reference_splits(readback.load(folder / "reference.txt"), trip)
         errors = []
         for row in rows:
             if row["vdd"] != vdd:
@@ -638,9 +788,17 @@ def main(argv):
             row["transistor_min_mv"] = 1e3 * low[code]
             row["transistor_max_mv"] = 1e3 * high[code]
             errors.append(split_model.worst_error([row["model_split_mv"]], [row["transistor_split_mv"]]))
+            row["transistor_sae_ns"] = 1e9 * found[code]["sae"]
             print("code %2d: model %7.1f mV, transistors %7.1f mV (columns %.1f to %.1f mV)" % (
                 code, row["model_split_mv"], row["transistor_split_mv"],
                 row["transistor_min_mv"], row["transistor_max_mv"]))
+            result = models[vdd][code]
+            print("         from CLK (ps), model against transistors: RWL0 %.0f/%.0f, WL0 %.0f/%.0f,"
+                  " RBL trip %.0f/%.0f, SAE %.0f/%.0f (DONEB %.0f)" % (
+                      1e12 * result.t_rwl, 1e12 * found[code]["rwl"],
+                      1e12 * result.t_wl, 1e12 * found[code]["wl"],
+                      1e12 * result.t_trip, 1e12 * found[code]["trip"],
+                      1e12 * result.t_sae, 1e12 * found[code]["sae"], 1e12 * found[code]["doneb"]))
 
     with open(folder / "model_split.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

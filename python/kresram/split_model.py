@@ -14,7 +14,10 @@ capacitance is counted at its voltage. RBL reaches the detector trip V_trip
 at t_trip with slope s, and
 
     t_SAE = t_trip + t_det(s) + t_buf(s)
-    split = VDD - V_BL(t_SAE)
+    split = VDD - V_BL(t_SAE) + A(s, VDD - V_BL(t_SAE))
+
+where A is what the sense amplifiers add to the split as SAE rises to half
+the supply, tabulated against the split and the RBL slope.
 
 BLB holds VDD, since its cell stores the 1.
 """
@@ -68,12 +71,24 @@ class Detector:
     slopes: np.ndarray        # V/s
     t_det: np.ndarray         # RBL at trip to DONEB at half the supply (s)
     t_buf: np.ndarray         # DONEB to SAE at half the supply (s)
+    sense_slopes: np.ndarray = None  # RBL slopes (V/s) at which the amplifiers' share was found
+    sense_split: np.ndarray = None   # split when DONEB falls (V), [slope, point]
+    sense_added: np.ndarray = None   # what the amplifiers add by SAE at half the supply (V)
 
     def delay(self, slope):
         x = np.log(np.asarray(self.slopes))
         order = np.argsort(x)
         total = (np.asarray(self.t_det) + np.asarray(self.t_buf))[order]
         return float(np.interp(np.log(slope), x[order], total))
+
+    def added(self, slope, split):
+        """Split that the sense amplifiers add while SAE rises, at an RBL slope."""
+        if self.sense_split is None:
+            return 0.0
+        x = np.log(np.asarray(self.sense_slopes))
+        order = np.argsort(x)
+        at_slope = [np.interp(split, self.sense_split[i], self.sense_added[i]) for i in order]
+        return float(np.interp(np.log(slope), x[order], at_slope))
 
 
 @dataclass
@@ -88,6 +103,14 @@ class Wordlines:
     def replica_at(self, t):
         return np.array([np.interp(t, self.time, row) for row in self.replica])
 
+    def rise(self, values, level):
+        """First time at which a wordline rises through level."""
+        above = np.nonzero(np.asarray(values) >= level)[0]
+        if above.size == 0 or above[0] == 0:
+            raise ModelError("a wordline does not rise through %g V" % level)
+        k = above[0]
+        return float(np.interp(level, [values[k - 1], values[k]], [self.time[k - 1], self.time[k]]))
+
 
 @dataclass
 class Parameters:
@@ -99,7 +122,25 @@ class Parameters:
     bitline: ChargeCurve
     replica_line: ChargeCurve
     detector: Detector
-    wordlines: Wordlines
+    wordlines: Wordlines          # read at the fastest code, 15
+    wordlines_slow: Wordlines = None  # read at code 0, or None to use the fast read at every code
+
+    def wordlines_at(self, code):
+        """Wordlines of a read at a code, between the reads at codes 0 and 15.
+
+        RBL pulls the replica wordlines back through the access devices'
+        gate-drain capacitance as it falls, more at a faster code, and
+        DONEB falls earlier into the data wordline's edge. Both move with
+        the number of cells, so each line is taken linearly in code.
+        """
+        fast, slow = self.wordlines, self.wordlines_slow
+        if slow is None:
+            return fast
+        weight = code / 15.0
+        data = (1 - weight) * np.interp(fast.time, slow.time, slow.data) + weight * fast.data
+        replica = np.array([(1 - weight) * np.interp(fast.time, slow.time, s) + weight * f
+                            for s, f in zip(slow.replica, fast.replica)])
+        return Wordlines(fast.time, data, replica)
 
 
 @dataclass
@@ -109,6 +150,8 @@ class Result:
     t_sae: float              # s from the CLK edge
     t_trip: float
     slope: float              # RBL slope at the trip, V/s
+    t_wl: float = 0.0         # s from the CLK edge, data and replica wordline at half VDD
+    t_rwl: float = 0.0
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +168,7 @@ def segment_cells(code):
 
 def split(parameters, code, t_stop=40e-9):
     p = parameters
+    lines = p.wordlines_at(code)
     cells = segment_cells(code)
     idle = REPLICA_CELLS - cells.sum() + OFF_REPLICA_CELLS
     axes = (p.bitline_levels, p.wordline_levels)
@@ -136,8 +180,8 @@ def split(parameters, code, t_stop=40e-9):
         v_bl = p.bitline.voltage_at(state[0] / FEMTO_PER_AMP_NS * 1e-9)
         v_rbl = p.replica_line.voltage_at(state[1] / FEMTO_PER_AMP_NS * 1e-9)
         seconds = t * 1e-9
-        i_bl = cell([[v_bl, p.wordlines.data_at(seconds)]])[0]
-        rwl = p.wordlines.replica_at(seconds)
+        i_bl = cell([[v_bl, lines.data_at(seconds)]])[0]
+        rwl = lines.replica_at(seconds)
         i_rbl = sum(n * replica([[v_rbl, v]])[0] for n, v in zip(cells, rwl) if n)
         i_rbl += idle * replica([[v_rbl, 0.0]])[0]
         return v_bl, v_rbl, i_bl, i_rbl
@@ -168,7 +212,11 @@ def split(parameters, code, t_stop=40e-9):
     if second.status != 0:
         raise ModelError("bitline integration failed at code %d" % code)
     v_bl = p.bitline.voltage_at(second.y[0][-1] / FEMTO_PER_AMP_NS * 1e-9)
-    return Result(code, p.vdd - float(v_bl), t_sae * 1e-9, t_trip * 1e-9, float(slope))
+    developed = p.vdd - float(v_bl)
+    total = developed + p.detector.added(slope, developed)
+    return Result(code, total, t_sae * 1e-9, t_trip * 1e-9, float(slope),
+                  lines.rise(lines.data, p.vdd / 2),
+                  lines.rise(lines.replica[0], p.vdd / 2))
 
 
 def worst_error(model, measured):
