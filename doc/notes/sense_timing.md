@@ -41,3 +41,5 @@ The extracted column carries 29.1 fF of wire on BL (the estimate was 11.2 fF) an
 Other settings were tried along the way and dropped. A detector of 0.42/0.42 or 3/0.42 moved the whole spread rather than narrowing it (2.08 and 2.35). Two more inverters or an 8 fF load in the lead cut the split by 65 mV to 130 mV at 1.5 V, which makes the lead too sensitive to tune. An RC delay in the lead loaded the copy inverter so much that the wordline pulse vanished. Firing SAE only after the dummy wordline falls, so that the split is set by the wordline pulse, gave 300 mV to 860 mV, because the wordline turns off about 600 ps after DONEB.
 
 Setting 3 is kept at TRIM = 15, which meets the specification's 90 mV to 220 mV at every corner, supply end and crossing. No code holds 105 mV to 205 mV everywhere: TRIM = 14 reached 226 mV at sf, 1.95 V. This is listed in signoff/pending as kept-code. The remaining spread comes from the detector's trip, which moves down when the PMOS is slow, and from the lead copy, which is a chain of gates that does not follow the detector's slow input.
+
+4. RBL's wire cut from twice BL's extracted wire to 1.6 times (46.6 fF against 58.2 fF), so that RBL falls about 5 % sooner: the read testbench at sf_n40C_1v50 (`signoff sim signoff/kresram.toml read --corner sf_n40C_1v50 --at vdd=1.5,1.95`, TRIM = 15) gave 194.6 mV to 202.5 mV at 1.95 V, under 205 mV, but 93.1 mV at 1.5 V in the read of row 15 after a read, 3 mV from the 90 mV floor. This centres the split less well in the specification's window than setting 3, which had 11.8 mV and 8.8 mV to spare in the clean-clone run on commit 9d68451, so RBL keeps twice BL's wire.
