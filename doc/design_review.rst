@@ -68,10 +68,12 @@ figures come from the whole sign-off run recorded in the README.
        codes 0 and 15.
      - serious
      - The model takes the detector and SAE buffer delay as a table against
-       RBL slope, measured on ten ramps at each corner and supply.
-     - model_split at every corner, codes 0 to 15. The model still misses
-       by more than 15 mV (pending row model_split, design note on the
-       split model against the extracted column)
+       RBL slope, measured on RBLs discharged by replica cells at eight
+       codes at each corner and supply.
+     - model_split at every corner, codes 0 to 15. The model meets 15 mV
+       at tt_27C_1v80 and ss_n40C_1v50 and misses it at the other three
+       corners (pending row model_split, design note on the split model
+       against the extracted column)
    * - 1.6
      - Rows held on the extracted column pass on the schematic before any
        layout exists.
@@ -141,9 +143,9 @@ figures come from the whole sign-off run recorded in the README.
        model split holds 205 mV and whose SAE stays within 5 ns at every
        corner, is flagged. Both codes come from the model's splits by
        python/kresram/kept_code.py.
-     - bist_bench against rtl/kept_code.svh. The nominal die keeps
-       FLOOR_CODE, which differs from TRIM = 15 of the timing testbenches
-       (pending rows bist_bench and kept-code)
+     - bist_bench against rtl/kept_code.svh (FLOOR_CODE and CEIL_CODE 15).
+       The nominal die keeps FLOOR_CODE, TRIM = 15 of the timing
+       testbenches (pending row kept-code)
    * - R2.3
      - sf is run only cold and fs only hot, so read SNM at sf hot and write
        margin at fs cold are never seen.
@@ -237,8 +239,8 @@ figures come from the whole sign-off run recorded in the README.
        row 15 after a read reaches 101.9 mV at sf_n40C_1v50, 1.5 V.
      - read testbench and crossings.toml at TRIM = 15. bist_bench fails
        when the BIST's result on the nominal die differs from
-       benches/kept_trim.inc, which it does (pending rows bist_bench and
-       kept-code)
+       benches/kept_trim.inc; with the model's FLOOR_CODE of 15 it does
+       not (pending row kept-code)
    * - 5.4
      - Capacitances summed from a netlist leave out the devices, about 9 %
        of C_BL.

@@ -47,11 +47,11 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one, static while CLK is high |
 | VDD, VSS | supply | | 1.5 V to 1.95 V |
 
-Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing.
+Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: FLOOR_CODE and CEIL_CODE in `rtl/kept_code.svh`, derived from the model by `python/kresram/kept_code.py`, are both 15 (datasheet, section 4).
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9d68451 on this machine, with an empty HOME, which ran the three configurations side by side. column.toml and crossings.toml ended SIGNOFF PASS. kresram.toml failed only on its faults check, because the planted BIST fault cannot fail bist_bench while bist_bench already fails, and that item is now listed in `signoff/pending`; every other failure was a pending row. The datasheet (`doc/datasheet.md`) gives every row at every corner from the same run. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9d68451 on this machine, with an empty HOME, which ran the three configurations side by side. column.toml and crossings.toml ended SIGNOFF PASS. kresram.toml failed only on its faults check, because the planted BIST fault could not fail bist_bench while bist_bench already failed; every other failure was a pending row. The model and the kept codes changed after that run, so the rows of the model and the BIST below come from later runs, each named in its row. With those kept codes the planted BIST fault, applied by hand to a copy of commit 3919281, gave 6 failures in bist_bench against 0 without it (`signoff sim signoff/kresram.toml bist_bench --corner tt_27C_1v80` in each). The datasheet (`doc/datasheet.md`) gives every row at every corner from the same runs. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
@@ -68,10 +68,10 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 9d68
 | Crossings: write margin and write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV and 215 ps | crossings.toml | schematic | met |
 | Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | ff, 105 C, 1.5 V, high, and sf, -40 C, 1.95 V, high | extracted | met |
 | Crossings: clock to Q at 1.5 V | at most 5 ns | 2.30 ns | fs, 105 C, low | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 65.2 mV (26.8 mV at tt) | sf_n40C_1v50 | model against extracted | open, three recorded attempts |
-| BIST bench, failed checks | 0 | 1 (the nominal die keeps code 12, the testbenches run at 15) | tt, 1.5 V | model and logic | open |
-| BIST reset, unknown outputs | 0 | 0 | Icarus | logic | met |
-| BIST routed: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 4.27 ns, 0.127 ns | slow and fast, 5 % derate | flow | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 26.4 mV (14.4 mV at tt, 9.0 mV at ss), `signoff sim` on commit 1001dc8 | sf_n40C_1v50 | model against extracted | open at sf, fs and ff, four recorded attempts |
+| BIST bench, failed checks | 0 | 0 (the nominal die keeps code 15), `signoff sim` on commit 3919281 | tt, 1.5 V | model and logic | met |
+| BIST reset, unknown outputs | 0 | 0, `signoff sim` on commit 3919281 | Icarus | logic | met |
+| BIST routed: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 3.65 ns, 0.136 ns, `signoff sim` on commit 3919281 | slow and fast, 5 % derate | flow | met |
 | Upset cross section per bit at 1.83 and 60 MeV.cm2/mg | | 0.0025 to 0.083 um2, 1.08 to 1.09 um2 | five corners | model | reported |
 
 The read testbench gave the figures below in the same run. The lowest split at each point is the read of row 15 that follows a read.
@@ -148,7 +148,7 @@ The least CLK high time is the slower of read and write completion at the worst 
 
 ## 7. Run times
 
-The run of `.ci/run` in section 3 took about 44 minutes of wall time on 8 cores, over the 30-minute target, because the five model_split runs (each a macro read at 16 codes and the block simulations at two or three supplies, 9 to 12 minutes) and the six model runs at the crossings came on top of the macro runs. The table below is from the earlier run on commit e8c1f31, which took 14 min 9 s. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
+The run of `.ci/run` in section 3 took about 44 minutes of wall time on 8 cores, over the 30-minute target, because the five model_split runs (each a macro read at 16 codes and the block simulations at two or three supplies, 9 to 12 minutes) and the six model runs at the crossings came on top of the macro runs. Since commit 1001dc8 the model's block simulations are longer (detector and sense runs at eight and two codes, wordlines from two reads at a 0.01 ns step) and the reference runs at 0.02 ns: run by `signoff sim`, seven at once on 8 cores, model_split took 19 minutes at each locked corner (24 minutes at tt_27C_1v80, which builds the model at three supplies) and model_corners 9 to 11 minutes at each crossing, so CI grows further past its target. The table below is from the earlier run on commit e8c1f31, which took 14 min 9 s. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
@@ -162,7 +162,7 @@ The run of `.ci/run` in section 3 took about 44 minutes of wall time on 8 cores,
 | crossings | read | 4 | 10.3 | 2.6 min |
 | crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 1.1 | 1 s |
 
-CI is within its 30-minute target, and one whole-macro run is within its 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run holds about 2.4 GB, and the six macro runs at once took about 16 GB of the machine's 24 GB. The macro and read testbenches use `trtol=1`, because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). The fault of kresram.toml reruns read_snm at every corner, and the fault of column.toml reruns LVS, which together took under 20 s.
+That run was within its 30-minute target, and one whole-macro run is within its 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run holds about 2.4 GB, and the six macro runs at once took about 16 GB of the machine's 24 GB. The macro and read testbenches use `trtol=1`, because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). In that run the fault of kresram.toml reran read_snm at every corner, and the fault of column.toml reran LVS, which together took under 20 s. kresram.toml now has two more faults, which rerun bitcell_qcrit at every corner and bist_bench.
 
 ## 8. Documents
 

@@ -48,7 +48,9 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.7 ns later than at FLOOR_CODE at 1.5 V everywhere. `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 12 and CEIL_CODE = 13, from the model-only runs at the five locked corners and six crossings named in that file. The model's split at code 15 is 81 mV at its lowest, so the model puts the floor three codes slower than TRIM = 15, at which every timing row is closed on the extracted column. A nominal die therefore keeps code 12 and is flagged, and bist_bench fails on that difference. The model sits 27 mV to 65 mV under the transistors (section 7), and no code holds 105 mV to 205 mV on the transistors either, so both items stay open in `signoff/pending`. Until they close, TRIM = 15 is the code at which the macro is specified.
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model at the five locked corners (`signoff sim signoff/kresram.toml model_split`) and six crossings (`signoff sim signoff/crossings.toml model_corners`) on commit 1001dc8. At code 15 the model's split runs from 110.9 mV to 203.6 mV over every corner, supply end and crossing, so the margin codes are none: a nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (section 6).
+
+Two items stay open in `signoff/pending`. The model is within 10 mV of the transistors at code 15 at every locked corner, but misses its 15 mV agreement over the 16 codes at three corners (section 7), so the 105 mV and 205 mV bounds do not yet carry their full allowance. On the extracted column TRIM = 15 gives 101.9 mV to 211.5 mV, inside the specification's 90 mV to 220 mV but not inside 105 mV to 205 mV (kept-code).
 
 ## 5. Area, current and timing
 
@@ -61,7 +63,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 9d68451 (
 | Least CLK high time | 4.4 ns, 1.3 x 3.39 ns to the last written cell at ss_n40C_1v50 (extracted) |
 | Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 287.5 uA (extracted) |
 | Stretch: macro pattern at 1.35 V, tt | 256 of 256 bits (extracted) |
-| BIST after routing | 324 cells, setup slack 4.27 ns, hold slack 0.127 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate) |
+| BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
 
 ## 6. Results at every corner
 
@@ -112,16 +114,16 @@ Every row of the specification at every corner is listed below from the clean-cl
 | function_corners | ff_105C_1v95 | 256 | extracted |
 | function_corners | sf_n40C_1v50 | 256 | extracted |
 | function_corners | fs_105C_1v95 | 256 | extracted |
-| model_split | tt_27C_1v80 | 26.78 mV | model against extracted |
-| model_split | ss_n40C_1v50 | 39.74 mV | model against extracted |
-| model_split | ff_105C_1v95 | 36.63 mV | model against extracted |
-| model_split | sf_n40C_1v50 | 65.19 mV | model against extracted |
-| model_split | fs_105C_1v95 | 42.22 mV | model against extracted |
-| bist_bench | tt_27C_1v80 | 1 | model and logic |
-| bist_reset | tt_27C_1v80 | 0 | logic |
-| bist_route | tt_27C_1v80 | 0 | flow |
-| bist_setup_slack | tt_27C_1v80 | 4.27 ns | flow |
-| bist_hold_slack | tt_27C_1v80 | 0.127 ns | flow |
+| model_split | tt_27C_1v80 | 14.38 mV (a) | model against extracted |
+| model_split | ss_n40C_1v50 | 9.05 mV (a) | model against extracted |
+| model_split | ff_105C_1v95 | 17.93 mV (a) | model against extracted |
+| model_split | sf_n40C_1v50 | 26.39 mV (a) | model against extracted |
+| model_split | fs_105C_1v95 | 22.53 mV (a) | model against extracted |
+| bist_bench | tt_27C_1v80 | 0 (b) | model and logic |
+| bist_reset | tt_27C_1v80 | 0 (c) | logic |
+| bist_route | tt_27C_1v80 | 0 (c) | flow |
+| bist_setup_slack | tt_27C_1v80 | 3.651 ns (c) | flow |
+| bist_hold_slack | tt_27C_1v80 | 0.136 ns (c) | flow |
 | qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.54 fC | schematic |
 | qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.48 fC | schematic |
 | qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.08 fC | schematic |
@@ -129,17 +131,19 @@ Every row of the specification at every corner is listed below from the clean-cl
 | qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20.12 fC | schematic |
 | function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | extracted |
 
+(a) `signoff sim signoff/kresram.toml model_split --corner CORNER` on commit 1001dc8, which changed the model after the run above. (b) `signoff sim signoff/kresram.toml bist_bench --corner tt_27C_1v80` on commit 3919281, with the kept codes of section 4. (c) `signoff sim signoff/kresram.toml bist_flow bist_reset --corner tt_27C_1v80` on commit 3919281, since the kept codes change the BIST's logic.
+
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split, the clean-clone run of `.ci/run` on commit 9d68451 (`make test`, every configuration run whole)). The worst difference over the 16 codes is given below, and the row model_split (at most 15 mV) is open with three recorded attempts in the design note on the split model.
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (`signoff sim signoff/kresram.toml model_split` at each locked corner, commit 1001dc8). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at tt_27C_1v80 and ss_n40C_1v50 and open at the other three corners, with four recorded attempts in the design note on the split model.
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 163.5 | 174.7 | 36.6 |
-| fs_105C_1v95 | 1.95 | 147.3 | 159.6 | 42.2 |
-| sf_n40C_1v50 | 1.5 | 83.0 | 139.5 | 65.2 |
-| ss_n40C_1v50 | 1.5 | 93.3 | 127.7 | 39.7 |
-| tt_27C_1v80 | 1.8 | 147.7 | 173.8 | 26.8 |
+| ff_105C_1v95 | 1.95 | 182.1 | 173.0 | 17.9 |
+| fs_105C_1v95 | 1.95 | 162.8 | 160.9 | 22.5 |
+| sf_n40C_1v50 | 1.5 | 125.4 | 135.0 | 26.4 |
+| ss_n40C_1v50 | 1.5 | 119.6 | 125.4 | 9.0 |
+| tt_27C_1v80 | 1.8 | 169.9 | 171.6 | 14.4 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -147,26 +151,26 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, the clean-clone run of `.ci/run` on commit 9d68451 (`make test`, every configuration run whole)). The sense offset has the mean (7.30 mV) and sigma (8.24 mV) of the 30 sense_offset samples of the same run, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
+The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, `signoff sim signoff/kresram.toml model_split --corner tt_27C_1v80` on commit 1001dc8). The sense offset has the mean (7.30 mV) and sigma (8.24 mV) of the 30 sense_offset samples of the clean-clone run on commit 9d68451, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1441 | 2.77e-87 | 1.000000 | 1804 | 7.50e-88 | 1.000000 |
-| 1 | 955 | 1.77e-85 | 1.000000 | 1156 | 1.79e-86 | 1.000000 |
-| 2 | 655 | 2.75e-82 | 1.000000 | 804 | 2.88e-84 | 1.000000 |
-| 3 | 501 | 1.71e-78 | 1.000000 | 620 | 1.22e-81 | 1.000000 |
-| 4 | 405 | 3.25e-74 | 1.000000 | 505 | 1.26e-78 | 1.000000 |
-| 5 | 339 | 1.29e-69 | 1.000000 | 427 | 1.97e-75 | 1.000000 |
-| 6 | 292 | 5.31e-65 | 1.000000 | 370 | 4.90e-72 | 1.000000 |
-| 7 | 256 | 2.53e-60 | 1.000000 | 327 | 1.32e-68 | 1.000000 |
-| 8 | 224 | 5.23e-55 | 1.000000 | 289 | 1.29e-64 | 1.000000 |
-| 9 | 200 | 2.36e-50 | 1.000000 | 262 | 3.78e-61 | 1.000000 |
-| 10 | 181 | 4.19e-46 | 1.000000 | 239 | 1.07e-57 | 1.000000 |
-| 11 | 166 | 3.85e-42 | 1.000000 | 220 | 2.38e-54 | 1.000000 |
-| 12 | 151 | 3.14e-38 | 1.000000 | 203 | 4.93e-51 | 1.000000 |
-| 13 | 139 | 9.98e-35 | 1.000000 | 190 | 5.00e-48 | 1.000000 |
-| 14 | 129 | 1.77e-31 | 1.000000 | 177 | 4.06e-45 | 1.000000 |
-| 15 | 119 | 1.69e-28 | 1.000000 | 167 | 2.11e-42 | 1.000000 |
+| 0 | 1452 | 2.62e-87 | 1.000000 | 1822 | 7.15e-88 | 1.000000 |
+| 1 | 973 | 1.37e-85 | 1.000000 | 1179 | 1.47e-86 | 1.000000 |
+| 2 | 674 | 1.32e-82 | 1.000000 | 829 | 1.65e-84 | 1.000000 |
+| 3 | 520 | 3.99e-79 | 1.000000 | 644 | 4.28e-82 | 1.000000 |
+| 4 | 425 | 2.68e-75 | 1.000000 | 528 | 2.26e-79 | 1.000000 |
+| 5 | 358 | 3.95e-71 | 1.000000 | 448 | 1.99e-76 | 1.000000 |
+| 6 | 310 | 6.40e-67 | 1.000000 | 390 | 2.33e-73 | 1.000000 |
+| 7 | 273 | 1.18e-62 | 1.000000 | 346 | 3.17e-70 | 1.000000 |
+| 8 | 243 | 2.21e-58 | 1.000000 | 310 | 6.36e-67 | 1.000000 |
+| 9 | 220 | 2.41e-54 | 1.000000 | 282 | 8.32e-64 | 1.000000 |
+| 10 | 200 | 2.02e-50 | 1.000000 | 259 | 9.89e-61 | 1.000000 |
+| 11 | 184 | 1.10e-46 | 1.000000 | 240 | 9.61e-58 | 1.000000 |
+| 12 | 170 | 3.35e-43 | 1.000000 | 222 | 8.78e-55 | 1.000000 |
+| 13 | 158 | 5.16e-40 | 1.000000 | 208 | 4.78e-52 | 1.000000 |
+| 14 | 147 | 5.21e-37 | 1.000000 | 196 | 2.06e-49 | 1.000000 |
+| 15 | 138 | 2.70e-34 | 1.000000 | 185 | 6.47e-47 | 1.000000 |
 
 ## 9. Single-event upsets
 
