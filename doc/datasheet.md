@@ -50,7 +50,7 @@ FLOOR_CODE is the fastest code whose model split is at least 105 mV at every cor
 
 The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model at the five locked corners (`signoff sim signoff/kresram.toml model_split`) and six crossings (`signoff sim signoff/crossings.toml model_corners`) on commit 1001dc8. At code 15 the model's split runs from 110.9 mV to 203.6 mV over every corner, supply end and crossing, so the margin codes are none: a nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (section 6).
 
-Two items stay open in `signoff/pending`. The model is within 10 mV of the transistors at code 15 at every locked corner, but misses its 15 mV agreement over the 16 codes at three corners (section 7), so the 105 mV and 205 mV bounds do not yet carry their full allowance. On the extracted column TRIM = 15 gives 101.9 mV to 211.5 mV, inside the specification's 90 mV to 220 mV but not inside 105 mV to 205 mV (kept-code).
+Two items stay open in `signoff/pending`. The model is within 10 mV of the transistors at code 15 at every locked corner, but misses its 15 mV agreement over the 16 codes at three corners (section 7), so the 105 mV and 205 mV bounds do not yet carry their full allowance. On the extracted column TRIM = 15 gave 101.8 mV to 211.2 mV in the clean-clone run on commit 9d68451, inside the specification's 90 mV to 220 mV but not inside 105 mV to 205 mV (kept-code).
 
 ## 5. Area, current and timing
 

@@ -17,11 +17,11 @@ The reference was read again with RBL, DONEB, WL0 and RWL0 saved, and the model'
 - Holding RBL at VDD in the wordline run moved ACT, RWLEN and both wordlines 6 ps to 12 ps earlier than in a free read, at a 0.05 ns step and at 0.01 ns alike. The wordlines now come from free reads at codes 0 and 15, each line held at its highest level once risen, and taken linearly in the code between the two reads, because RBL pulls the replica wordlines back harder at a fast code and DONEB falls earlier into the data wordline's edge (the replica wordline rose 18 ps later at code 15 than at code 0 at ss_n40C_1v50).
 - On linear RBL ramps the detector and SAE buffer came 8 ps (tt) to 25 ps (sf) faster than in a read, where RBL slows as it nears the bottom. They are now timed on RBLs discharged by replica cells at eight codes, each code its own run, with DONEB also driving the control's RWLEN gate as in the macro.
 - At the 0.05 ns step the data wordline's edge moved by up to 10 ps between identical reads at sf_n40C_1v50. The reference now runs at 0.02 ns with shorter cycles (CLK high 3 ns + 5 ns / (code + 1), low 4 ns), and the wordline run at 0.01 ns.
-- The sense amplifiers add to the split while SAE rises to half the supply, 3 mV to 7 mV (2 % to 4 %). The model now adds this share, from a run in which the amplifiers sit on bitline pairs with set splits and SAE comes from the replica path.
+- The sense amplifiers add to the split while SAE rises to half the supply, up to 7 mV (about 2 % of the split at the fast codes). The model now adds this share, from a run in which the amplifiers sit on bitline pairs with set splits and SAE comes from the replica path.
 
 The bitline itself was not at fault: the extracted column read alone, with a ramped wordline, fell within 5 mV of the model's bitline over the first 200 mV at tt_27C_1v80 and sf_n40C_1v50. SAE also lifts both bitlines of every column by 25 mV to 30 mV as it rises, which cancels in the split.
 
-With these the worst difference at 1.5 V or 1.8 V, against the reference at 0.02 ns, fell from 26.8 mV to 14.4 mV at tt_27C_1v80 and to 11.7 mV at ss_n40C_1v50 (hand runs). At sf_n40C_1v50 it stayed at 30.7 mV (code 7): the model's edges there are within 10 ps of the transistors', but DONEB to SAE is 5 ps to 9 ps longer in the macro than in the block runs (and than in a block run with SAE loaded by 16 drawn columns), and the bitline falls at 1.5 mV/ps there.
+With these the worst difference at 1.5 V or 1.8 V, against the reference at 0.02 ns, fell from 26.8 mV to 14.4 mV at tt_27C_1v80 and to 11.7 mV at ss_n40C_1v50 (hand runs). At sf_n40C_1v50 it stayed at 30.7 mV (code 7): the model's SAE there comes up to 15 ps before the transistors', but DONEB to SAE is 5 ps to 9 ps longer in the macro than in the block runs (and than in a block run with SAE loaded by 16 drawn columns), and the bitline falls at 1.5 mV/ps there.
 
 The bench itself (`signoff sim signoff/kresram.toml model_split` at each locked corner, commit 1001dc8) then gave 14.38 mV at tt_27C_1v80, 9.05 mV at ss_n40C_1v50, 17.93 mV at ff_105C_1v95 (code 4, model over), 26.39 mV at sf_n40C_1v50 (code 7, model under) and 22.53 mV at fs_105C_1v95 (code 0, where the split is 1.6 V). At code 15 the model is within 10 mV of the transistors at every corner. Two corners of five meet the 15 mV limit.
 
