@@ -312,42 +312,55 @@ def charge_curve(time, voltage, current):
 # Block simulation: detector trip and delay against slope, SAE buffer
 # ----------------------------------------------------------------------------
 
+def replica_path(env, vdd, code, title, suffix=""):
+    """Deck head, PCB and RWLEN steps, and the replica path at a code.
+
+    The replica column and replica timing at the code, with DONEB also
+    driving the control's RWLEN gate, as in the macro. PCB and RWLEN step as
+    in a read. suffix ends the names of RBL, SAE, DONEB and WLRD.
+    """
+    lines = [deck_head(title, env, kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
+    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
+        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
+    trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+    n = suffix
+    lines.append("xrep%s rwlen %s pcb rbl%s vdd 0 replica_column" % (n, trims, n))
+    lines.append("xrt%s rbl%s rwlen vdd sae%s doneb%s wlrd%s vdd 0 replica_timing" % (n, n, n, n, n))
+    lines.append("xrwlen%s vdd vdd doneb%s 0 0 vdd vdd rwlen_load%s sky130_fd_sc_hd__and3_2" % (n, n, n))
+    return lines
+
+
+def transient_tail(path, vectors):
+    """The transient of the detector and sense runs, writing vectors to path."""
+    return [
+        ".option klu",
+        ".tran %gn %gn 0 %gn" % (DETECTOR_STEP_NS, DETECTOR_STOP_NS, DETECTOR_STEP_NS),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata %s %s" % (path, vectors),
+        ".endc",
+        ".end",
+    ]
+
+
 def detector_deck(env, vdd, code):
     """Replica timing on an RBL discharged by replica cells, SAE loaded as in the macro.
 
     One replica column and replica timing at a code of DETECTOR_CODES, so
     that RBL falls through the trip at the slope and with the shape of a
     read. Each code is its own run, since the kit's devices take about
-    1.6 MB each and eight codes in one run held 4 GB. PCB and RWLEN step as in a read, with the wordline edge of the
-    kit's wl_driver. DONEB also drives the control's RWLEN gate, as in the
-    macro. SAE carries 16 sense amplifiers (one instance of multiplicity 16)
+    1.6 MB each and eight codes in one run held 4 GB. SAE carries 16 sense amplifiers (one instance of multiplicity 16)
     and 16 drawn SAE wires, with the bitlines at VDD, where they are when
     SAE rises.
     """
-    lines = [deck_head("detector and SAE buffer on a replica discharge", env,
-                       kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
-    lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
-    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
-        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
-    wire = 16 * 1e15 * sae_wire(env["netlist"])
-    trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
-    lines.append("xrep rwlen %s pcb rbl vdd 0 replica_column" % trims)
-    lines.append("xrt rbl rwlen vdd sae doneb wlrd vdd 0 replica_timing")
-    lines.append("xrwlen vdd vdd doneb 0 0 vdd vdd rwlen_load sky130_fd_sc_hd__and3_2")
+    lines = replica_path(env, vdd, code, "detector and SAE buffer on a replica discharge")
     lines.append("xsa vdd vdd sae s sb vdd 0 sense_amp m=16")
-    lines.append("csae_wire sae 0 %.4gf" % wire)
-    lines.append(".option klu")
-    lines += [
-        ".tran %gn %gn 0 %gn" % (DETECTOR_STEP_NS, DETECTOR_STOP_NS, DETECTOR_STEP_NS),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata detector_%d.txt v(rbl) v(doneb) v(sae)" % code,
-        ".endc",
-        ".end",
-    ]
+    lines.append("csae_wire sae 0 %.4gf" % (16 * 1e15 * sae_wire(env["netlist"])))
+    lines += transient_tail("detector_%d.txt" % code, "v(rbl) v(doneb) v(sae)")
     return "\n".join(lines) + "\n"
 
 
@@ -365,19 +378,8 @@ def sense_deck(env, vdd, c_bl, code):
     their lumped bitlines the share came within 0.5 mV of this at
     sf_n40C_1v50, 1.5 V, and that run took 5 minutes.
     """
-    lines = [deck_head("sense amplifier share of the split", env,
-                       kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
-    lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
-    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
-        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
+    lines = replica_path(env, vdd, code, "sense amplifier share of the split", str(code))
     width = SENSE_PULSE_NS[1] - SENSE_PULSE_NS[0] - 0.02
-    trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
-    lines.append("xrep%d rwlen %s pcb rbl%d vdd 0 replica_column" % (code, trims, code))
-    lines.append("xrt%d rbl%d rwlen vdd sae%d doneb%d wlrd%d vdd 0 replica_timing" % (
-        code, code, code, code, code))
-    lines.append("xrwlen%d vdd vdd doneb%d 0 0 vdd vdd rwlen_load%d sky130_fd_sc_hd__and3_2" % (
-        code, code, code))
     for column, fraction in enumerate(SENSE_SPLITS):
         pair = "%d_%d" % (code, column)
         lines.append("xsa%s bl%s blb%s sae%d s%s sb%s vdd 0 sense_amp" % (pair, pair, pair, code, pair, pair))
@@ -391,17 +393,7 @@ def sense_deck(env, vdd, c_bl, code):
     lines.append("csae_wire%d sae%d 0 %.4gf" % (code, code, 16 * 1e15 * sae_wire(env["netlist"])))
     vectors = "v(doneb%d) v(sae%d) " % (code, code) + " ".join(
         "v(bl%d_%d) v(blb%d_%d)" % (code, k, code, k) for k in range(len(SENSE_SPLITS)))
-    lines.append(".option klu")
-    lines += [
-        ".tran %gn %gn 0 %gn" % (DETECTOR_STEP_NS, DETECTOR_STOP_NS, DETECTOR_STEP_NS),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata sense_%d.txt " % code + vectors,
-        ".endc",
-        ".end",
-    ]
+    lines += transient_tail("sense_%d.txt" % code, vectors)
     return "\n".join(lines) + "\n"
 
 

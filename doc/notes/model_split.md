@@ -25,4 +25,6 @@ With these the worst difference at 1.5 V or 1.8 V, against the reference at 0.02
 
 The bench itself (`signoff sim signoff/kresram.toml model_split` at each locked corner, commit 1001dc8) then gave 14.38 mV at tt_27C_1v80, 9.05 mV at ss_n40C_1v50, 17.93 mV at ff_105C_1v95 (code 4, model over), 26.39 mV at sf_n40C_1v50 (code 7, model under) and 22.53 mV at fs_105C_1v95 (code 0, where the split is 1.6 V). At code 15 the model is within 10 mV of the transistors at every corner. Two corners of five meet the 15 mV limit.
 
+The detector runs first held all eight codes in one deck, each with its own 16 sense amplifiers. The kit's devices take about 1.6 MB each, so that deck held 4.2 GB, and eleven model runs at once ran the machine out of memory and the kernel ended seven of them. Each code is now its own run, with the 16 sense amplifiers as one instance of multiplicity 16, and the largest run of the bench is again the macro's.
+
 The row model_split stays in signoff/pending with these records.
