@@ -495,7 +495,7 @@ def detector_table(runs, dc_waves, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Block simulation: wordline edges with RBL held high
+# Block simulation: wordline edges of free reads
 # ----------------------------------------------------------------------------
 
 BUFFERED = ["clk", "cen", "wen", "a0", "a1", "a2", "a3"] + ["d%d" % b for b in range(16)]
