@@ -84,7 +84,7 @@ cq15 q15 0 20f
 .option klu trtol=1
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
-.tran 0.2n {t_stop} uic
+.tran 0.1n {t_stop} uic
 
 .control
 set wr_singlescale

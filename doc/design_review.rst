@@ -181,12 +181,13 @@ figures come from the whole sign-off run recorded in the README.
      - The split window was used up: 93.2 mV to 217.3 mV at TRIM = 11, a
        spread of 2.33 against the window's 2.44.
      - serious
-     - Inverter detector that trips near half the supply, SAE driven by a
-       nand2_8 into three inv_16, TRIM = 15. The spread is 2.08 on the
-       extracted column, inside 90 mV to 220 mV but not inside 105 mV to
-       205 mV, after three recorded attempts.
+     - Inverter detector, SAE driven by a nand2_8 into three inv_16,
+       TRIM = 15. In the second pass the slower cell, the wordlines ended
+       just after SAE and a detector NMOS of 0.50 um length bring the
+       spread to 1.72 on the extracted column, inside 105 mV to 205 mV.
      - read testbench at every corner and both supply ends, crossings.toml,
-       pending item kept-code, design note on the bitline split over corners
+       design notes on the bitline split over corners and on sense timing
+       with the long access device
    * - 4.3
      - make test stopped with "No module named pytest" in a clean clone,
        because only .ci/run made the Python environment.
@@ -206,9 +207,11 @@ figures come from the whole sign-off run recorded in the README.
        the low bitline falls to about 0.9 V and the precharge restores more
        charge than the sense needs.
      - moderate
-     - Not fixed. The read is right because the sense amplifier isolates
-       the bitlines at SAE, and the supply current row is met.
-     - read testbench waveforms; macro testbench, idd_ua
+     - Closed in the second pass. DONE turns off both wordlines, and SAE
+       waits two stages for them, so they fall 40 ps to 100 ps after SAE.
+     - read testbench, wl_after_sae_ps and bl_low_v at every corner and
+       both supply ends (row wordline_at_sae of kresram.toml); macro
+       testbench, idd_ua
    * - 4.6
      - Every schematic joined its devices by labels alone.
      - moderate, style
@@ -253,10 +256,80 @@ figures come from the whole sign-off run recorded in the README.
      - A fault in a characterised block cannot fail model_split, and CI was
        estimated past 30 minutes.
      - serious
-     - The circuit fault exchanges the bitcell's pull-down and access widths
-       and fails spec:read_snm. The model-moving fault enters the bitcell
+     - The circuit fault exchanges the bitcell's pull-down and access
+       lengths and fails spec:read_snm (it first exchanged their widths,
+       which no longer breaks the cell once the access device is long). The model-moving fault enters the bitcell
        MIM a decade small, which takes Qcrit to 6.9 fC at tt_27C_1v80 and
        raises the cross section at 1.83 MeV.cm2/mg from 0.031 um2 to
        0.57 um2, and fails spec:qcrit. The upset model is the post script
        of bitcell_qcrit. The configurations run side by side.
      - [[fault]] entries of kresram.toml and column.toml, README run times
+   * - 6.1
+     - A bitline slowed by load alone needs about 260 fF, and the extra
+       write swing puts the supply current near 390 uA.
+     - serious
+     - The read current is cut instead: access device 0.42/0.60 um (was
+       0.50/0.15), pull-up 0.42/0.45 um (was 0.42/0.30) for the write
+       margin. The bitline slope at 1.5 V is at most 0.556 mV/ps.
+     - read testbench, slew_mv_per_ps (row bitline_slew of kresram.toml);
+       bitcell_write and bitcell_snm at every corner; macro testbench,
+       idd_ua
+   * - 6.2
+     - The replica segments' dummy gates and the dummy wordline did not
+       follow a longer access gate, so RWL would lead WL and WLDUM would
+       fall before the selected wordline.
+     - serious
+     - The segment dummies are NMOS gates of 0.60 um length, one for the
+       access gates each segment lacks, and WLDUM carries one gate of the
+       32 access gates' width and a MIM for the wordline wire. The model's
+       reference and detector runs were lengthened for code 0.
+     - read testbench (WLDUM and RWL edges in the design note on sense
+       timing); model_split windows
+   * - 6.3
+     - With n = TRIM + 1 and a transistor spread of 1.6, no two codes fit
+       between FLOOR_CODE and CEIL_CODE.
+     - serious
+     - The split was centred at TRIM = 15 instead: 116.0 mV to 197.4 mV at
+       the locked points and 115.0 mV to 197.4 mV at the crossings, so
+       FLOOR_CODE and CEIL_CODE are both 15 and the trim law is kept.
+     - read testbench in kresram.toml and crossings.toml
+   * - 6.4
+     - The model is compared with the column only at each corner's own
+       supply, while the kept-code rule uses both supply ends and the
+       crossings.
+     - serious
+     - Not built in this pass. The model row stays in signoff/pending.
+     - pending row kresram:spec:model_split
+   * - 6.5
+     - A drawn replica column cannot simply replace its schematic and its
+       wire include.
+     - serious
+     - Not built in this pass; the replica column is still schematic with
+       the wire from the drawn column.
+     - design note on the bitline split over corners
+   * - 7.1
+     - The read figures moved by up to 0.4 ns and 30 mV between a 0.1 ns
+       and a 0.02 ns step.
+     - serious
+     - Under signoff's start-up file only the read after a read moved
+       (101.8 mV to 135 mV); the larger shift came from a run without that
+       file. The read testbench now runs at 0.02 ns and the macro
+       testbench at 0.1 ns, each checked against half its step.
+     - design note on the time step
+   * - 7.2
+     - The least CLK high time rested on unconverged figures.
+     - moderate
+     - 1.3 times the converged write completion at ss_n40C_1v50 (4.08 ns)
+       gives 5.3 ns, at which the read testbench now runs.
+     - read testbench, write_done_ns
+   * - 7.3
+     - The model is 20 mV low where CEIL_CODE is set.
+     - serious
+     - Not closed in this pass. The model was rerun on the changed circuit
+       and its row stays in signoff/pending with the figures.
+     - pending row kresram:spec:model_split
+   * - 7.4
+     - The data wordline outlasts SAE by about 0.6 ns.
+     - moderate
+     - As 4.5.
+     - read testbench, wl_after_sae_ps

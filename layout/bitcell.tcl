@@ -14,7 +14,7 @@ namespace eval bitcell {
     variable bl_track   {1.100 1.400}
     variable vdd_track  {2.350 2.650}
     variable blb_track  {3.600 3.900}
-    variable wl_line    {2.250 2.480}
+    variable wl_line    {2.560 2.790}
 }
 
 proc bitcell::rect {layer x1 y1 x2 y2} {
@@ -53,16 +53,18 @@ proc draw_bitcell {} {
         pair psd    0.280 0.140 1.080 0.480
         pair psc    0.595 0.190 0.765 0.360
 
-        # pull-down and access diffusion
+        # Pull-down and access diffusion. The access device is lengthened
+        # toward BL and the pull-up toward VDD, so the drain boxes in
+        # upset.py keep their gate edges.
         pair ndiff  0.280 0.480 1.080 1.190
-        pair ndiff  0.580 1.190 1.080 1.935
+        pair ndiff  0.660 1.190 1.080 2.385
         pair ndc    0.595 0.560 0.765 0.730
         pair ndc    0.745 0.990 0.915 1.160
-        pair ndc    0.745 1.705 0.915 1.875
+        pair ndc    0.745 2.155 0.915 2.325
 
         # pull-up diffusion
-        pair pdiff  1.750 0.500 2.170 1.370
-        pair pdc    1.875 0.560 2.045 0.730
+        pair pdiff  1.750 0.350 2.170 1.370
+        pair pdc    1.875 0.410 2.045 0.580
         pair pdc    1.875 1.140 2.045 1.310
 
         # ntap
@@ -72,23 +74,22 @@ proc draw_bitcell {} {
         # inverter gates, contacted between the nfet and the pfet
         pair poly   0.150 0.785 1.290 0.935
         pair poly   1.290 0.695 1.560 1.025
-        pair poly   1.560 0.785 2.300 1.085
+        pair poly   1.560 0.635 2.300 1.085
         pair pc     1.340 0.775 1.510 0.945
 
         # access gates
-        pair poly   0.170 1.500 1.210 1.650
-        pair poly   0.170 1.410 0.440 1.740
-        pair pc     0.220 1.490 0.390 1.660
+        pair poly   0.170 1.500 1.210 2.100
+        pair pc     0.220 1.715 0.390 1.885
 
         # local interconnect
         pair li     0.595 0.105 0.765 0.810
         pair li     0.665 0.990 0.995 1.310
         pair li     0.665 1.140 2.125 1.310
-        pair li     0.745 1.625 0.915 2.040
-        pair li     0.220 1.410 0.390 2.450
+        pair li     0.745 2.075 0.915 2.405
+        pair li     0.220 1.635 0.390 2.760
         pair li     1.255 0.775 1.595 0.945
-        pair li     1.795 0.560 2.585 0.730
-        rect li     2.415 0.560 2.585 2.140
+        pair li     1.795 0.410 2.585 0.580
+        rect li     2.415 0.410 2.585 2.140
 
         # VSS rail, ties both strips
         rect m1     0.070 0.070 [expr {$pitch - 0.070}] 0.360
@@ -97,9 +98,9 @@ proc draw_bitcell {} {
         pair m2     0.000 0.085 0.390 0.345
 
         # bitline contacts
-        pair mcon   0.745 1.870 0.915 2.040
-        pair m1     0.685 1.825 1.410 2.090
-        pair via1   1.120 1.830 1.380 2.090
+        pair mcon   0.745 2.155 0.915 2.325
+        pair m1     0.685 2.110 1.410 2.375
+        pair via1   1.120 2.115 1.380 2.375
 
         # VDD contact
         rect mcon   2.415 1.890 2.585 2.060
@@ -107,7 +108,7 @@ proc draw_bitcell {} {
         rect via1   2.370 1.845 2.630 2.105
 
         # word line
-        pair mcon   0.220 2.280 0.390 2.450
+        pair mcon   0.220 2.590 0.390 2.760
         rect m1     0.000 [lindex $wl_line 0] $pitch [lindex $wl_line 1]
 
         # Both cross-coupling wires must pass the centre line, so Q is
@@ -153,7 +154,7 @@ proc draw_bitcell {} {
         pin m2 BLB 3.600 3.800 3.900 4.000
         pin m2 VDD 2.350 3.800 2.650 4.000
         pin m2 VSS 0.000 3.800 0.170 4.000
-        pin m1 WL  0.000 2.250 0.200 2.480
+        pin m1 WL  0.000 [lindex $wl_line 0] 0.200 [lindex $wl_line 1]
 
         select clear
         save bitcell

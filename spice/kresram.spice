@@ -9,14 +9,18 @@
 .subckt kresram CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 TRIM0 TRIM1 TRIM2 TRIM3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * Control and sense timing
-xctl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLDUM DONEB WLRD
+xctl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLDUM DONE WLRDB
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 PCB ACT WLEN RWLEN WDE VDD VSS control
-xrt RBL RWLEN ACT SAE DONEB WLRD VDD VSS replica_timing
+xrt RBL RWLEN ACT SAE DONEB DONE WLRDB VDD VSS replica_timing
 xrep RWLEN TRIM0 TRIM1 TRIM2 TRIM3 PCB RBL VDD VSS replica_column
 
 * Dummy wordline: precharge and the input latches wait for it
-xwldum VDD VDD WLEN WLDUM VDD VSS wl_driver
-xcwldum WLDUM VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* It carries the 32 access gates of a data wordline as one gate of their
+* length and about its 22 fF of extracted wire as a MIM, so that it falls
+* no sooner than the selected row.
+xwldum  VDD VDD WLEN WLDUM VDD VSS wl_driver
+xgwldum VSS WLDUM VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=13.44 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xcwldum WLDUM VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * Rows
 xrow AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder

@@ -30,14 +30,15 @@ xrc14 RBL RWL4 VDD VSS replica_cell
 xrc15 RBL RWL4 VDD VSS replica_cell
 
 * Dummy wordline loads
-* A data wordline carries 32 access gates and its wire. Each segment carries
-* the gates of its own cells, one NMOS gate for the rest, and the extracted
-* wire of a data wordline (rbl_wire.inc).
-xgate0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xgate1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xgate2 VSS RWL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xgate3 VSS RWL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate4 VSS RWL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A data wordline carries 32 access gates (0.42/0.60) and its wire. Each
+* segment carries the gates of its own cells, one NMOS gate of the same
+* length for the rest, and the extracted wire of a data wordline
+* (rbl_wire.inc).
+xgate0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=12.6  ad=3.654 as=3.654 pd=25.78 ps=25.78
+xgate1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=12.6  ad=3.654 as=3.654 pd=25.78 ps=25.78
+xgate2 VSS RWL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=11.76 ad=3.4104 as=3.4104 pd=24.1 ps=24.1
+xgate3 VSS RWL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=10.08 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xgate4 VSS RWL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=6.72  ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * ----------------------------------------------------------------------------
 * RBL load: twice a data bitline's, part for part

@@ -14,14 +14,20 @@ def _ramp(time, start, stop, low, high):
     return np.interp(time, [start, stop], [low, high])
 
 
-def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5):
-    """Synthetic read testbench: every read develops split_mv by SAE."""
+def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5,
+                wl_after_ns=0.12, rwl_after_ns=0.08):
+    """Synthetic read testbench: every read develops split_mv by SAE.
+
+    The read bitline falls from the rising edge at split_mv per ns until the
+    data wordline falls, wl_after_ns after SAE.
+    """
     cycles = pattern.read_cycles()
     period = pattern.READ_PERIOD_NS
     time = np.linspace(0, pattern.stop_ns(cycles, period) * 1e-9, 20001)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     clk = np.zeros_like(time)
     sae = np.zeros_like(time)
+    wordlines = {name: np.zeros_like(time) for name in ("wl0", "wl15", "xrep.rwl0")}
     bl = [np.full_like(time, VDD) for _ in range(16)]
     blb = [np.full_like(time, VDD) for _ in range(16)]
     old = pattern.READ_WORD ^ pattern.MASK
@@ -45,11 +51,15 @@ def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5):
             continue
         sense = t0 + 1.0e-9
         sae[(time >= sense) & (time < t0 + pattern.READ_HIGH_NS * 1e-9)] = VDD
+        wl_off = sense + wl_after_ns * 1e-9
+        wordlines["wl%d" % cycle.address][(time >= t0 + 0.3e-9) & (time < wl_off)] = VDD
+        wordlines["xrep.rwl0"][(time >= t0 + 0.2e-9) & (time < sense + rwl_after_ns * 1e-9)] = VDD
         for b in range(16):
             one = (cycle.data >> b) & 1
             if flip_last_column and b == 15:
                 one ^= 1
-            falling = _ramp(time, t0, sense, VDD, VDD - split_mv * 1e-3)
+            falling = _ramp(time, t0, wl_off, VDD,
+                            VDD - split_mv * 1e-3 * (wl_off - t0) / (sense - t0))
             falling = np.where(time > t0 + 2e-9, VDD, falling)
             if one:
                 blb[b] = np.where(window, np.minimum(blb[b], falling), blb[b])
@@ -60,6 +70,8 @@ def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5):
             q[b] = np.where(time >= arrive, level, q[b])
     waves["v(clk)"] = clk
     waves["v(xdut.sae)"] = sae
+    for name, line in wordlines.items():
+        waves["v(xdut.%s)" % name] = line
     for (row, b), node in cells.items():
         waves["v(%s)" % pattern.cell_node(b, row, "q")] = node
     for b in range(16):
@@ -88,6 +100,47 @@ def test_split_and_clock_to_q_known_answer():
         assert max(result["splits_mv"]) == pytest.approx(150.0, abs=1.0)
         # last bit arrives 0.15 ns after the first
         assert result["clk_to_q_ns"] == pytest.approx(3.15, abs=0.01)
+
+
+def test_wordline_slew_and_low_level_known_answer():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    for result in results:
+        assert result["wl_after_sae_ps"] == pytest.approx(120.0, abs=3.0)
+        assert result["slew_mv_per_ps"] == pytest.approx(0.150, abs=0.003)
+        # 1.12 ns of fall at 0.15 mV/ps
+        assert result["bl_low_v"] == pytest.approx(VDD - 0.168, abs=0.002)
+
+
+def test_slew_doubles_with_split():
+    waves = _read_waves(split_mv=300.0, q_delay_ns=3.0)
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    assert results[0]["slew_mv_per_ps"] == pytest.approx(0.300, abs=0.005)
+
+
+def test_later_wordline_counts_either_order():
+    for data, replica in ((0.05, 0.20), (0.20, 0.05)):
+        waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, wl_after_ns=data, rwl_after_ns=replica)
+        results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                       pattern.READ_WORD ^ pattern.MASK)
+        assert results[0]["wl_after_sae_ps"] == pytest.approx(200.0, abs=3.0)
+
+
+def test_wordline_before_sae_is_negative():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, wl_after_ns=-0.1, rwl_after_ns=-0.2)
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    assert results[0]["wl_after_sae_ps"] == pytest.approx(-100.0, abs=3.0)
+
+
+def test_missing_replica_wordline_fails():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    del waves["v(xdut.xrep.rwl0)"]
+    with pytest.raises(readback.WaveformError):
+        readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                             pattern.READ_WORD ^ pattern.MASK)
 
 
 def test_split_is_signed():
@@ -171,3 +224,19 @@ def test_truncated_macro_run_fails(tmp_path):
         for t in (0.0, 50e-9):
             out.write(" ".join(["%g" % t, "1.8"] + ["0"] * 16) + "\n")
     assert readback.main(["readback.py", "macro", str(path)]) == 1
+
+
+def test_peak_slew_takes_the_steeper_ramp_either_order():
+    time = np.linspace(0, 2e-9, 2001)
+    for first, second in ((0.2, 0.5), (0.5, 0.2)):
+        # mV/ps ramps of 0.5 ns each, the line flat in between
+        values = np.interp(time, [0, 0.2e-9, 0.7e-9, 1.0e-9, 1.5e-9, 2e-9],
+                           [1.5, 1.5, 1.5 - first * 0.5, 1.5 - first * 0.5,
+                            1.5 - (first + second) * 0.5, 1.5 - (first + second) * 0.5])
+        assert readback.peak_slew(time, values, 0, 2e-9) * 1e-9 == pytest.approx(0.5, rel=0.01)
+
+
+def test_peak_slew_window_too_short_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(readback.WaveformError):
+        readback.peak_slew(time, np.ones_like(time), 0.5e-9, 0.51e-9)

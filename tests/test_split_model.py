@@ -242,3 +242,35 @@ def test_many_flipped_points_fail(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model_split.BenchError):
         model_split.read_grid_table(path, "i(vbl)", 1.5, state="v(q)")
+
+
+# ----------------------------------------------------------------------------
+# Sag of the high bitline
+# ----------------------------------------------------------------------------
+
+def test_high_line_sag_comes_off_the_split():
+    p = constant_parameters()
+    plain = split_model.split(p, 15)
+    time = np.array([0.0, plain.t_sae, 20e-9])
+    p.high_line = split_model.HighLine(time, np.array([0.0, 0.02, 0.02]))
+    assert split_model.split(p, 15).split == pytest.approx(plain.split - 0.02, abs=1e-4)
+
+
+def test_high_line_table_known_answer():
+    shift = model_split.HIGH_LINE_SHIFT_NS * 1e-9
+    time = np.linspace(0, 6e-9, 6001)
+    wordline = np.interp(time, [0, shift + 1e-9, shift + 1.1e-9, 6e-9], [0, 0, VDD, VDD])
+    # BLB sits 20 mV over VDD, then falls 10 mV/ns once the wordline is up
+    start = shift + 1e-9 + 0.01e-9
+    high = np.where(time < start, VDD + 0.02, VDD + 0.02 - 1e7 * (time - start))
+    waves = {"time": time, "v(wl0)": wordline, "v(blb)": high}
+    table = model_split.high_line_table(waves, VDD)
+    assert table.at(0.5e-9) == pytest.approx(0.0, abs=1e-6)
+    assert table.at(3e-9) == pytest.approx(0.0199, abs=2e-4)
+
+
+def test_high_line_table_without_wordline_fails():
+    time = np.linspace(0, 6e-9, 601)
+    waves = {"time": time, "v(wl0)": np.zeros_like(time), "v(blb)": np.full_like(time, VDD)}
+    with pytest.raises(model_split.BenchError):
+        model_split.high_line_table(waves, VDD)

@@ -62,18 +62,18 @@ C {iopin.sym} 960 30 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=WL}
 C {iopin.sym} -60 -200 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -400 200 0 1 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 1 {name=MPU1 W=0.42 L=0.30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 1 {name=MPU1 W=0.42 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {long pull-up: write margin at fs, 1.5 V} -10 -95 0 1 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=MPD1 W=0.80 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1.6 x access: read SNM at sf, 1.5 V} -10 95 0 1 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -50 3 1 {name=MPG1 W=0.50 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {near-minimum L: write strength, read current} -285 -140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -100 0 0 {name=MPU2 W=0.42 L=0.30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong, short pull-down: read SNM at sf, 1.5 V} -10 95 0 1 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -50 3 1 {name=MPG1 W=0.42 L=0.60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long access: bitline slew at most 0.6 mV/ps} -285 -140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -100 0 0 {name=MPU2 W=0.42 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {long pull-up: write margin at fs, 1.5 V} 570 -95 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MPD2 W=0.80 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1.6 x access: read SNM at sf, 1.5 V} 570 95 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 860 10 1 0 {name=MPG2 W=0.50 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {near-minimum L: write strength, read current} 875 -140 0 0 0.2 0.2 {layer=8}
+T {strong, short pull-down: read SNM at sf, 1.5 V} 570 95 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 860 10 1 0 {name=MPG2 W=0.42 L=0.60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long access: bitline slew at most 0.6 mV/ps} 875 -140 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CMIM W=1.65 L=1.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {5 fF to 8 fF at every cap corner: Qcrit} 170 45 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} -50 -30 0 0 {name=l1 sig_type=std_logic lab=Q}

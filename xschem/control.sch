@@ -28,7 +28,6 @@ N 460 -20 480 -20 {lab=ACT}
 N 480 -140 480 -20 {lab=ACT}
 N 480 -20 480 20 {lab=ACT}
 N 480 20 480 100 {lab=ACT}
-N 480 100 480 400 {lab=ACT}
 N 480 20 540 20 {lab=ACT}
 N 480 -140 640 -140 {lab=ACT}
 N 600 -100 640 -100 {lab=WLDUM}
@@ -55,18 +54,22 @@ N 890 310 950 310 {lab=WENL}
 N 950 310 950 220 {lab=WENL}
 N 950 220 950 140 {lab=WENL}
 N 950 140 990 140 {lab=WENL}
-N 950 310 950 440 {lab=WENL}
-N 950 440 1290 440 {lab=WENL}
+N 950 310 950 480 {lab=WENL}
+N 950 480 1140 480 {lab=WENL}
+N 1100 520 1140 520 {lab=ACT}
+N 1260 500 1270 500 {lab=RWLX}
+N 1270 500 1270 460 {lab=RWLX}
+N 1270 460 1290 460 {lab=RWLX}
 N 1110 120 1180 120 {lab=WR}
 N 1180 120 1250 120 {lab=WR}
 N 1250 120 1310 120 {lab=WR}
 N 1250 120 1250 240 {lab=WR}
-N 1250 240 1290 240 {lab=WR}
-N 1220 280 1290 280 {lab=WLRD}
-N 480 400 1290 400 {lab=ACT}
-N 1220 480 1290 480 {lab=DONEB}
+N 1250 240 1270 240 {lab=WR}
+N 1350 240 1390 240 {lab=WRB}
+N 1220 280 1390 280 {lab=WLRDB}
+N 1220 420 1290 420 {lab=DONE}
 N 1390 120 1500 120 {lab=WDE}
-N 1410 260 1500 260 {lab=WLEN}
+N 1510 260 1560 260 {lab=WLEN}
 N 1410 440 1500 440 {lab=RWLEN}
 N 300 660 680 660 {lab=LATCHN}
 N 680 660 800 660 {lab=LATCHN}
@@ -176,8 +179,8 @@ C {ipin.sym} 1870 950 0 0 {name=p21 lab=D13}
 C {ipin.sym} 1870 1050 0 0 {name=p22 lab=D14}
 C {ipin.sym} 1870 1150 0 0 {name=p23 lab=D15}
 C {ipin.sym} 600 -100 0 0 {name=p24 lab=WLDUM}
-C {ipin.sym} 1220 480 0 0 {name=p25 lab=DONEB}
-C {ipin.sym} 1220 280 0 0 {name=p26 lab=WLRD}
+C {ipin.sym} 1220 420 0 0 {name=p25 lab=DONE}
+C {ipin.sym} 1220 280 0 0 {name=p26 lab=WLRDB}
 C {opin.sym} 630 750 0 0 {name=p27 lab=AL0}
 C {opin.sym} 630 850 0 0 {name=p28 lab=AL1}
 C {opin.sym} 630 950 0 0 {name=p29 lab=AL2}
@@ -200,7 +203,7 @@ C {opin.sym} 2130 1050 0 0 {name=p45 lab=DL14}
 C {opin.sym} 2130 1150 0 0 {name=p46 lab=DL15}
 C {opin.sym} 1060 -170 0 1 {name=p47 lab=PCB}
 C {opin.sym} 540 20 0 0 {name=p48 lab=ACT}
-C {opin.sym} 1500 260 0 0 {name=p49 lab=WLEN}
+C {opin.sym} 1560 260 0 0 {name=p49 lab=WLEN}
 C {opin.sym} 1500 440 0 0 {name=p50 lab=RWLEN}
 C {opin.sym} 1500 120 0 0 {name=p51 lab=WDE}
 C {iopin.sym} -400 720 0 1 {name=p52 lab=VDD}
@@ -245,9 +248,11 @@ C {sky130_stdcells/nor2_1.sym} 1050 120 0 0 {name=xwr VGND=VSS VNB=VSS VPB=VDD V
 T {write while CLK is high} 990 160 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/buf_4.sym} 1350 120 0 0 {name=xwde VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {16 write drivers and wire} 1300 70 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/and3_2.sym} 1350 440 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_2.sym} 1200 500 0 0 {name=xrwlx VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_4.sym} 1350 440 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {five replica segment drivers and the lead copy} 1290 520 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/or2_4.sym} 1350 260 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1310 240 0 0 {name=xwrb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_8.sym} 1450 260 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {17 wordline drivers and wire} 1300 310 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} -100 120 0 0 {name=l1 sig_type=std_logic lab=CLKI}
 C {lab_wire.sym} 220 -80 0 0 {name=l2 sig_type=std_logic lab=CLKB}
@@ -257,3 +262,6 @@ C {lab_wire.sym} 1550 -80 0 0 {name=l5 sig_type=std_logic lab=LATCHN}
 C {lab_wire.sym} 920 100 0 0 {name=l6 sig_type=std_logic lab=ACTB}
 C {lab_wire.sym} 950 220 0 1 {name=l7 sig_type=std_logic lab=WENL}
 C {lab_wire.sym} 1180 120 0 0 {name=l8 sig_type=std_logic lab=WR}
+C {lab_wire.sym} 1270 480 0 0 {name=l11 sig_type=std_logic lab=RWLX}
+C {lab_wire.sym} 1100 520 0 0 {name=l10 sig_type=std_logic lab=ACT}
+C {lab_wire.sym} 1370 240 0 0 {name=l9 sig_type=std_logic lab=WRB}

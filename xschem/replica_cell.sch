@@ -62,17 +62,17 @@ C {iopin.sym} -400 -30 0 1 {name=p1 lab=RBL}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=RWL}
 C {iopin.sym} -60 -200 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -400 200 0 1 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 1 {name=MPU1 W=0.42 L=0.30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 1 {name=MPU1 W=0.42 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {bitcell size, held off} -10 -95 0 1 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=MPD1 W=0.80 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {bitcell size, fully on as in a read of 0} -10 95 0 1 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -50 3 1 {name=MPG1 W=0.50 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -50 3 1 {name=MPG1 W=0.42 L=0.60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {bitcell size: same read current} -285 -140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -100 0 0 {name=MPU2 W=0.42 L=0.30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -100 0 0 {name=MPU2 W=0.42 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {dummy: bitcell load on Q} 570 -95 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MPD2 W=0.80 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {dummy: bitcell load on Q} 570 95 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 860 10 1 0 {name=MPG2 W=0.50 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 10 1 0 {name=MPG2 W=0.42 L=0.60 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {dummy: bitcell gate load on RWL} 875 -140 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CMIM W=1.65 L=1.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bitcell size: same Q node load} 170 45 0 0 0.2 0.2 {layer=8}

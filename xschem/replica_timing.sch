@@ -45,8 +45,20 @@ N 300 -40 360 -40 {lab=LDET}
 N 440 -40 500 -40 {lab=LDONEB}
 N 500 -40 560 -40 {lab=LDONEB}
 N 640 -40 690 -40 {lab=LDONE}
-N 690 -40 740 -40 {lab=LDONE}
-N 860 -20 1300 -20 {lab=WLRD}
+N 690 -40 760 -40 {lab=LDONE}
+N 840 -40 900 -40 {lab=LDONE2B}
+N 900 -40 960 -40 {lab=LDONE2B}
+N 1040 -40 1100 -40 {lab=LDONE2}
+N 1100 -40 1100 -160 {lab=LDONE2}
+N 1100 -160 1160 -160 {lab=LDONE2}
+N 1240 -160 1300 -160 {lab=LDONE3B}
+N 1300 -160 1360 -160 {lab=LDONE3B}
+N 1440 -160 1480 -160 {lab=LDONE3}
+N 1480 -160 1480 -80 {lab=LDONE3}
+N 1480 -80 1120 -80 {lab=LDONE3}
+N 1120 -80 1120 -40 {lab=LDONE3}
+N 1120 -40 1140 -40 {lab=LDONE3}
+N 1260 -20 1300 -20 {lab=WLRDB}
 N -400 210 160 210 {lab=RBL}
 N 180 140 160 140 {lab=RBL}
 N 160 140 160 210 {lab=RBL}
@@ -59,11 +71,19 @@ N 320 210 360 210 {lab=DET}
 N 440 210 540 210 {lab=DONEB}
 N 540 210 560 210 {lab=DONEB}
 N 540 210 540 100 {lab=DONEB}
-N 540 100 540 0 {lab=DONEB}
-N 540 0 740 0 {lab=DONEB}
+N 1100 0 1140 0 {lab=DONEB2}
+N 720 160 720 60 {lab=DONE}
+N 720 60 960 60 {lab=DONE}
+N 1040 60 1100 60 {lab=DONEB2}
+N 1100 60 1100 0 {lab=DONEB2}
 N 540 100 1300 100 {lab=DONEB}
 N 640 210 720 210 {lab=DONE}
-N 720 210 790 210 {lab=DONE}
+N 720 160 720 210 {lab=DONE}
+N 720 160 760 160 {lab=DONE}
+N 770 210 790 210 {lab=DONES}
+N 720 520 760 520 {lab=DONE}
+N 840 520 960 520 {lab=SDB}
+N 1040 520 1080 520 {lab=DONES}
 N -400 440 760 440 {lab=ACT}
 N 760 440 760 250 {lab=ACT}
 N 760 250 790 250 {lab=ACT}
@@ -85,11 +105,12 @@ C {ipin.sym} -400 -40 0 0 {name=p2 lab=RWLEN}
 C {ipin.sym} -400 440 0 0 {name=p3 lab=ACT}
 C {opin.sym} 1300 230 0 0 {name=p4 lab=SAE}
 C {opin.sym} 1300 100 0 0 {name=p5 lab=DONEB}
-C {opin.sym} 1300 -20 0 0 {name=p6 lab=WLRD}
+C {opin.sym} 760 160 0 0 {name=p9 lab=DONE}
+C {opin.sym} 1300 -20 0 0 {name=p6 lab=WLRDB}
 C {iopin.sym} -400 -260 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -400 380 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 140 0 0 {name=MDETP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {3:1 with MDETN, trips near half the supply} 310 145 0 0 0.2 0.2 {layer=8}
+T {against the long MDETN, trips above half the supply} 310 145 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} 400 210 0 0 {name=xdet1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_2.sym} 600 210 0 0 {name=xdet2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand2_8.sym} 850 230 0 0 {name=xsaen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -101,13 +122,25 @@ T {gives the copy a falling input like RBL} -260 0 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MLEADP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {copy of MDETP} 110 -135 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} 400 -40 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {two stages set the lead against the detector delay (read testbench)} 360 -110 0 0 0.2 0.2 {layer=8}
+T {six stages set the lead against the detector delay (read testbench)} 360 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} 600 -40 0 0 {name=xlead2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/and2_1.sym} 800 -20 0 0 {name=xwlrd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {ends the data wordline with the detector} 760 -100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 290 0 0 {name=MDETN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {detector inverter, NMOS half} 310 295 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MLEADN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_stdcells/inv_1.sym} 800 -40 0 0 {name=xlead3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1000 -40 0 0 {name=xlead4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 800 520 0 0 {name=xsd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 1000 520 0 0 {name=xsd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {holds SAE back until the wordlines can follow it} 760 560 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} 770 210 0 1 {name=l12 sig_type=std_logic lab=DONES}
+C {lab_wire.sym} 720 520 0 1 {name=l13 sig_type=std_logic lab=DONE}
+C {lab_wire.sym} 900 520 0 1 {name=l14 sig_type=std_logic lab=SDB}
+C {lab_wire.sym} 1080 520 0 0 {name=l15 sig_type=std_logic lab=DONES}
+C {sky130_stdcells/inv_2.sym} 1000 60 0 0 {name=xoff1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {ends the data wordline just after SAE} 780 20 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/inv_1.sym} 1200 -160 0 0 {name=xlead5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1400 -160 0 0 {name=xlead6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_4.sym} 1200 -20 0 0 {name=xwlrd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/nfet_01v8.sym} 200 290 0 0 {name=MDETN W=0.42 L=0.50 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long NMOS half: the trip level sets the split} 310 295 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MLEADN W=0.42 L=0.50 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {copy of MDETN} 110 65 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_16.sym} 1040 230 0 0 {name=xsae2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_16.sym} 1040 330 0 0 {name=xsae3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -115,6 +148,11 @@ C {lab_wire.sym} -100 -40 0 1 {name=l1 sig_type=std_logic lab=RWLENB}
 C {lab_wire.sym} 300 -40 0 0 {name=l2 sig_type=std_logic lab=LDET}
 C {lab_wire.sym} 500 -40 0 1 {name=l3 sig_type=std_logic lab=LDONEB}
 C {lab_wire.sym} 690 -40 0 1 {name=l4 sig_type=std_logic lab=LDONE}
+C {lab_wire.sym} 900 -40 0 1 {name=l8 sig_type=std_logic lab=LDONE2B}
+C {lab_wire.sym} 1090 -40 0 1 {name=l9 sig_type=std_logic lab=LDONE2}
+C {lab_wire.sym} 1300 -160 0 1 {name=l16 sig_type=std_logic lab=LDONE3B}
+C {lab_wire.sym} 1300 -80 0 1 {name=l17 sig_type=std_logic lab=LDONE3}
+C {lab_wire.sym} 1070 60 0 1 {name=l10 sig_type=std_logic lab=DONEB2}
 C {lab_wire.sym} 320 210 0 0 {name=l5 sig_type=std_logic lab=DET}
 C {lab_wire.sym} 720 210 0 1 {name=l6 sig_type=std_logic lab=DONE}
 C {lab_wire.sym} 935 230 0 1 {name=l7 sig_type=std_logic lab=SAEB}

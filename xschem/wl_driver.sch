@@ -78,12 +78,12 @@ C {ipin.sym} -400 40 0 0 {name=p3 lab=WLEN}
 C {opin.sym} 1100 40 0 0 {name=p4 lab=WL}
 C {iopin.sym} -400 -260 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -400 340 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -160 0 0 {name=MP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -160 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {sets the wordline fall after WLEN} -170 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -160 0 0 {name=MP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {matches MP1} 130 -110 0 0 0.2 0.2 {layer=8}
+T {static in a read} 130 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=MP3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {matches MP1} 430 -110 0 0 0.2 0.2 {layer=8}
+T {static in a read} 430 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MN1 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {three-high stack, WLEN on top as the last input} 510 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=MN2 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

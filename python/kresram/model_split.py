@@ -37,8 +37,8 @@ CODES = range(16)
 
 REFERENCE_ROW = 0
 REFERENCE_WORD = 0x5555
-REFERENCE_HIGH_NS = 3.0       # CLK high at code 15, with room for SAE at ss_n40C_1v50 (2.7 ns)
-REFERENCE_RBL_NS = 5.0        # added as 5 ns / (code + 1): SAE fires at 5.5 ns at code 0 there
+REFERENCE_HIGH_NS = 4.0       # CLK high at code 15, with room for SAE at ss_n40C_1v50 (3.3 ns)
+REFERENCE_RBL_NS = 8.0        # added as 8 ns / (code + 1), for SAE at code 0 there
 REFERENCE_LOW_NS = 4.0
 # At 0.05 ns the data wordline's edge spread over 10 ps across the 16 reads
 # at sf_n40C_1v50, which is up to 10 mV of split at the fast codes.
@@ -61,7 +61,7 @@ DETECTOR_PCB_NS = 0.5
 DETECTOR_RWLEN_NS = 1.0
 DETECTOR_EDGE_NS = 0.05
 DETECTOR_STEP_NS = 0.01
-DETECTOR_STOP_NS = 7.0        # SAE fires about 4 ns after RWLEN at code 0 at ss_n40C_1v50
+DETECTOR_STOP_NS = 11.0       # past SAE at code 0 at ss_n40C_1v50
 DETECTOR_SLOPE_V = 0.05
 # Splits set on the sense amplifiers' bitlines before SAE, as fractions of
 # VDD, from none to that of code 0, at the slowest and fastest code. The
@@ -277,7 +277,7 @@ def charge_deck(env, vdd):
     lines.append("vbl bl 0 " + ramp)
     lines.append("vblb blb 0 %g" % vdd)
     lines.append("xrep 0 vdd vdd vdd vdd vdd rbl vdd 0 replica_column")
-    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("xrt rbl 0 vdd sae doneb done wlrdb vdd 0 replica_timing")
     lines.append("vrbl rbl 0 " + ramp)
     lines.append("csae sae 0 1f")
     for row in range(16):
@@ -315,11 +315,11 @@ def charge_curve(time, voltage, current):
 def replica_path(env, vdd, code, title, suffix=""):
     """Deck head, PCB and RWLEN steps, and the replica path at a code.
 
-    The replica column and replica timing at the code, with DONEB also
+    The replica column and replica timing at the code, with DONE also
     driving the control's RWLEN gate, as in the macro. PCB and RWLEN step as
-    in a read. suffix ends the names of RBL, SAE, DONEB and WLRD.
+    in a read. suffix ends the names of RBL, SAE, DONEB, DONE and WLRDB.
     """
-    lines = [deck_head(title, env, kit_cell("sky130_fd_sc_hd__and3_2", env["netlist"]) + ".include macro.spice\n")]
+    lines = [deck_head(title, env, kit_cell("sky130_fd_sc_hd__nor2_4", env["netlist"]) + ".include macro.spice\n")]
     lines.append("vdd vdd 0 %g" % vdd)
     lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
     lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
@@ -327,8 +327,8 @@ def replica_path(env, vdd, code, title, suffix=""):
     trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
     n = suffix
     lines.append("xrep%s rwlen %s pcb rbl%s vdd 0 replica_column" % (n, trims, n))
-    lines.append("xrt%s rbl%s rwlen vdd sae%s doneb%s wlrd%s vdd 0 replica_timing" % (n, n, n, n, n))
-    lines.append("xrwlen%s vdd vdd doneb%s 0 0 vdd vdd rwlen_load%s sky130_fd_sc_hd__and3_2" % (n, n, n))
+    lines.append("xrt%s rbl%s rwlen vdd sae%s doneb%s done%s wlrdb%s vdd 0 replica_timing" % (n, n, n, n, n, n))
+    lines.append("xrwlen%s done%s 0 0 0 vdd vdd rwlen_load%s sky130_fd_sc_hd__nor2_4" % (n, n, n))
     return lines
 
 
@@ -442,7 +442,7 @@ def trip_deck(env, vdd):
     """DC transfer of the detector alone."""
     lines = [deck_head("detector trip", env)]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xrt rbl 0 vdd sae doneb wlrd vdd 0 replica_timing")
+    lines.append("xrt rbl 0 vdd sae doneb done wlrdb vdd 0 replica_timing")
     lines.append("vrbl rbl 0 %g" % vdd)
     lines.append("csae sae 0 1f")
     lines += [
@@ -537,7 +537,7 @@ def wordline_deck(env, vdd):
     lines += sources
     lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
     lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
-    lines.append(".option klu trtol=1")
+    lines.append(".option klu trtol=1 reltol=1e-4")
     lines.append(".save v(clk) v(xdut.wl0) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1) v(xdut.xrep.rwl2)"
                  " v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.pcb)")
     lines += [
@@ -583,6 +583,63 @@ def wordline_edges(waves, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Block simulation: sag of the high bitline in a read
+# ----------------------------------------------------------------------------
+
+HIGH_LINE_SHIFT_NS = 2.0      # precharge phase ahead of the wordline run's time base
+HIGH_LINE_POINTS = 400
+
+
+def high_line_deck(env, vdd, wordlines):
+    """Cell 0 of the extracted column read on free bitlines.
+
+    The bitlines are precharged, released, and a read's own data wordline
+    (from the wordline run) is replayed on WL0 until code 0's SAE. The cell
+    holds the 0 on BL as in the current tables, the other rows hold 1.
+    """
+    keep = np.linspace(0, wordlines.time.size - 1, HIGH_LINE_POINTS).astype(int)
+    points = " ".join("%.5gn %.5g" % (1e9 * wordlines.time[k] + HIGH_LINE_SHIFT_NS, wordlines.data[k])
+                      for k in keep)
+    release = HIGH_LINE_SHIFT_NS - 0.5
+    lines = [deck_head("high bitline in a read", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (release, release + DETECTOR_EDGE_NS, vdd))
+    lines.append("vwl wl0 0 pwl(0 0 %s)" % points)
+    wordline_pins = ["wl0"] + ["0"] * 15
+    lines.append("xcol %s column" % column_pins(wordline_pins, "pcb", "0", "0", "0", "s", "sb", "bl", "blb"))
+    for row in range(16):
+        low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
+        lines.append(".ic v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
+    lines.append(".ic v(bl)=%g v(blb)=%g" % (vdd, vdd))
+    stop = HIGH_LINE_SHIFT_NS + 1e9 * wordlines.time[-1]
+    lines.append(".option klu")
+    lines += [
+        ".tran %gn %gn 0 %gn uic" % (DETECTOR_STEP_NS, stop, DETECTOR_STEP_NS),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata high_line.txt v(wl0) v(bl) v(blb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def high_line_table(waves, vdd):
+    """BLB's fall from its level as WL0 passes a tenth of the supply."""
+    time = readback.signal(waves, "time") - HIGH_LINE_SHIFT_NS * 1e-9
+    wordline = readback.signal(waves, "wl0")
+    high = readback.signal(waves, "blb")
+    start = readback.crossing(time, wordline, 0.1 * vdd, 0, time[-1], rising=True)
+    if start is None:
+        raise BenchError("the wordline does not rise in the high bitline run")
+    level = readback.value_at(time, high, start)
+    after = time >= 0
+    return split_model.HighLine(time[after], np.where(time[after] < start, 0.0, level - high[after]))
+
+
+# ----------------------------------------------------------------------------
 # Model parameters at one supply
 # ----------------------------------------------------------------------------
 
@@ -617,9 +674,13 @@ def block_parameters(folder, env, vdd):
     run_ngspice(folder, "wordline.sp", wordline_deck(env, vdd))
     slow, fast = wordline_edges(readback.load(folder / "wordline.txt"), vdd)
 
+    run_ngspice(folder, "high_line.sp", high_line_deck(env, vdd, slow))
+    high_line = high_line_table(readback.load(folder / "high_line.txt"), vdd)
+
     return split_model.Parameters(
         vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=-cell, replica_current=-replica,
-        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=fast, wordlines_slow=slow)
+        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=fast, wordlines_slow=slow,
+        high_line=high_line)
 
 
 # ----------------------------------------------------------------------------
@@ -675,10 +736,11 @@ def reference_deck(env, vdd):
     saved = ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.rbl)", "v(xdut.doneb)", "v(xdut.wl0)",
              "v(xdut.xrep.rwl0)"]
     saved += ["v(xdut.bl%d) v(xdut.blb%d)" % (b, b) for b in range(16)]
-    lines.append(".option klu trtol=1")
+    lines.append(".option klu trtol=1 reltol=1e-4")
     lines.append(".save " + " ".join(saved))
-    # The split is read where SAE crosses half the supply, so the step is
-    # held short enough to place SAE's edge within a few picoseconds.
+    # The split is read where SAE crosses half the supply, so the step and
+    # the relative tolerance are held as tight as the read testbench's, which
+    # places SAE's edge within a few picoseconds.
     lines += [
         ".tran %gn %gn uic" % (REFERENCE_STEP_NS, stop),
         ".control",

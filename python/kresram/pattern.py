@@ -44,10 +44,10 @@ READ_FAR = 15
 READ_WORD = 0x5555
 
 # Least CLK high time: the slower of read and write completion at the worst
-# corner plus 30 %. With the extracted column the read testbench at 1.5 V gave
-# 3.28 ns to Q and 3.39 ns to the last written cell at ss_n40C_1v50, so
-# 1.3 x 3.39 ns is rounded up to 4.4 ns.
-READ_HIGH_NS = 4.4
+# corner plus 30 %. The read testbench at 1.5 V and a 0.02 ns step gave about
+# 3.8 ns to Q and 4.08 ns to the last written cell at ss_n40C_1v50, so
+# 1.3 x 4.08 ns is rounded up to 5.3 ns.
+READ_HIGH_NS = 5.3
 READ_PERIOD_NS = 10.0
 
 # ----------------------------------------------------------------------------

@@ -21,6 +21,10 @@ from kresram import pattern  # noqa: E402
 
 WIDTH = pattern.WIDTH
 
+# The always-on segment first: it must be there. The others rise only with
+# their TRIM bit.
+REPLICA_WORDLINES = ["xrep.rwl0", "xrep.rwl1", "xrep.rwl2", "xrep.rwl3", "xrep.rwl4"]
+
 
 class WaveformError(ValueError):
     pass
@@ -79,6 +83,22 @@ def crossing(time, values, level, start, stop, rising=None):
     return None
 
 
+def has_signal(waves, name):
+    try:
+        signal(waves, name)
+    except WaveformError:
+        return False
+    return True
+
+
+def peak_slew(time, values, start, stop, width=20e-12):
+    """Steepest fall in V/s over any window of width between start and stop."""
+    if stop - start < width:
+        raise WaveformError("a slew window of %g s is shorter than %g s" % (stop - start, width))
+    grid = np.arange(start, stop - width, width / 4)
+    return float(np.max(np.interp(grid, time, values) - np.interp(grid + width, time, values)) / width)
+
+
 def value_at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise WaveformError("sample at %g s lies outside the run" % when)
@@ -116,7 +136,11 @@ def read_timing(waves, cycles, period_ns, expected_before):
 
     The split is BL - BLB for a 1 and BLB - BL for a 0, taken as SAE crosses
     half the supply. Clock to Q runs from CLK crossing half the supply to the
-    last Q bit that crosses it, and every bit of a read must change.
+    last Q bit that crosses it, and every bit of a read must change. The
+    wordline time is the later fall through half the supply of the selected
+    data wordline and the replica wordlines, less SAE's. The slew is the
+    steepest fall of any read bitline between CLK and SAE, and the low level
+    is the read bitline's lowest over the cycle.
     """
     time = signal(waves, "time")
     half = supply(waves) / 2
@@ -130,18 +154,30 @@ def read_timing(waves, cycles, period_ns, expected_before):
         sense = crossing(time, signal(waves, "sae"), half, start, stop, rising=True)
         if clock is None or sense is None:
             raise WaveformError("no CLK or SAE edge in the read at %g ns" % edge)
-        splits, arrivals = [], []
+        splits, arrivals, slews, lows = [], [], [], []
         for bit in range(WIDTH):
             one = (cycle.data >> bit) & 1
             bl = value_at(time, signal(waves, "bl%d" % bit), sense)
             blb = value_at(time, signal(waves, "blb%d" % bit), sense)
             splits.append((bl - blb) if one else (blb - bl))
+            low = signal(waves, ("blb%d" if one else "bl%d") % bit)
+            slews.append(peak_slew(time, low, clock, sense))
+            window = (time >= clock) & (time <= stop)
+            lows.append(float(np.min(low[window])))
             if one != (previous >> bit) & 1:
                 arrival = crossing(time, signal(waves, "q%d" % bit), half, clock, stop, rising=bool(one))
                 arrivals.append(arrival)
+        wordlines = [signal(waves, "wl%d" % cycle.address)]
+        wordlines += [signal(waves, name) for name in REPLICA_WORDLINES if has_signal(waves, name)]
+        falls = [crossing(time, line, half, clock, stop, rising=False) for line in wordlines]
+        if len(falls) < 2 or None in falls[:2]:
+            raise WaveformError("no falling data or replica wordline in the read at %g ns" % edge)
         results.append({
             "edge_ns": edge,
             "splits_mv": [1e3 * s for s in splits],
+            "wl_after_sae_ps": 1e12 * (max(f for f in falls if f is not None) - sense),
+            "slew_mv_per_ps": 1e-9 * max(slews),
+            "bl_low_v": min(lows),
             "clk_to_q_ns": None if (not arrivals or None in arrivals)
             else 1e9 * (max(arrivals) - clock),
             "missing": sum(1 for a in arrivals if a is None),
@@ -219,6 +255,9 @@ def report_read(waves):
         print("read at %g ns: split from %.1f mV to %.1f mV" % (
             result["edge_ns"], min(result["splits_mv"]), max(result["splits_mv"])))
         print("clk_to_q_ns = %.4f" % result["clk_to_q_ns"])
+        print("wl_after_sae_ps = %.1f" % result["wl_after_sae_ps"])
+        print("slew_mv_per_ps = %.3f" % result["slew_mv_per_ps"])
+        print("bl_low_v = %.3f" % result["bl_low_v"])
         print("split_mv = %.2f" % min(result["splits_mv"]))
         print("split_mv = %.2f" % max(result["splits_mv"]))
 

@@ -17,9 +17,11 @@ at t_trip with slope s, and
     split = VDD - V_BL(t_SAE) + A(s, VDD - V_BL(t_SAE))
 
 where A is what the sense amplifiers add to the split as SAE rises to half
-the supply, tabulated against the split and the RBL slope.
+the supply, tabulated against the split and the RBL slope. BLB, on the
+cell's high node, sags by D(t) while the wordline is up, because the read
+lifts the low node and the high node dips under its long pull-up, so
 
-BLB holds VDD, since its cell stores the 1.
+    split = VDD - V_BL(t_SAE) - D(t_SAE) + A
 """
 
 from dataclasses import dataclass
@@ -113,6 +115,16 @@ class Wordlines:
 
 
 @dataclass
+class HighLine:
+    """Fall of the high bitline (V) from its level as the wordline rises."""
+    time: np.ndarray          # s from the CLK edge
+    fall: np.ndarray
+
+    def at(self, t):
+        return float(np.interp(t, self.time, self.fall))
+
+
+@dataclass
 class Parameters:
     vdd: float
     bitline_levels: np.ndarray    # V, first axis of the current tables
@@ -124,6 +136,7 @@ class Parameters:
     detector: Detector
     wordlines: Wordlines          # read at the fastest code, 15
     wordlines_slow: Wordlines = None  # read at code 0, or None to use the fast read at every code
+    high_line: HighLine = None    # sag of BLB, or None to hold it at VDD
 
     def wordlines_at(self, code):
         """Wordlines of a read at a code, between the reads at codes 0 and 15.
@@ -213,6 +226,8 @@ def split(parameters, code, t_stop=40e-9):
         raise ModelError("bitline integration failed at code %d" % code)
     v_bl = p.bitline.voltage_at(second.y[0][-1] / FEMTO_PER_AMP_NS * 1e-9)
     developed = p.vdd - float(v_bl)
+    if p.high_line is not None:
+        developed -= p.high_line.at(t_sae * 1e-9)
     total = developed + p.detector.added(slope, developed)
     return Result(code, total, t_sae * 1e-9, t_trip * 1e-9, float(slope),
                   lines.rise(lines.data, p.vdd / 2),

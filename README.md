@@ -12,7 +12,7 @@ The macro is built as shown below. The address, data and WEN latches are kit sky
    A[3:0] WEN D[15:0] CEN                                   TRIM[3:0]
         |                                                       |
    [ control: input latches, ACT, PCB, WDE, WLEN, RWLEN ]       |
-        |            |        ^ DONEB, WLRD                     |
+        |            |        ^ DONE, WLRDB                     |
    [ row_decoder ]   |   [ replica_timing: detector, SAE,  ] <--+--- RBL
    2 x 2:4 predecode |   [ lead copy for the data wordline ]    |
    16 wl_driver      |              |                      [ replica_column ]

@@ -43,3 +43,26 @@ Other settings were tried along the way and dropped. A detector of 0.42/0.42 or 
 Setting 3 is kept at TRIM = 15, which meets the specification's 90 mV to 220 mV at every corner, supply end and crossing. No code holds 105 mV to 205 mV everywhere: TRIM = 14 reached 226 mV at sf, 1.95 V. This is listed in signoff/pending as kept-code. The remaining spread comes from the detector's trip, which moves down when the PMOS is slow, and from the lead copy, which is a chain of gates that does not follow the detector's slow input.
 
 4. RBL's wire cut from twice BL's extracted wire to 1.6 times (46.6 fF against 58.2 fF), so that RBL falls about 5 % sooner: the read testbench at sf_n40C_1v50 (`signoff sim signoff/kresram.toml read --corner sf_n40C_1v50 --at vdd=1.5,1.95`, TRIM = 15) gave 194.6 mV to 202.5 mV at 1.95 V, under 205 mV, but 93.1 mV at 1.5 V in the read of row 15 after a read, 3 mV from the 90 mV floor. This centres the split less well in the specification's window than setting 3, which had 11.8 mV and 8.8 mV to spare in the clean-clone run on commit 9d68451, so RBL keeps twice BL's wire.
+
+# Sense timing with the long access device
+
+The second pass cut the cell's read current by lengthening the access device to 0.60 um at 0.42 um width (the pull-up went to 0.45 um to keep the write margin), so that the bitline slews at most 0.6 mV/ps and the replica discharge takes a larger part of the sense window. The replica wordline segments' dummy gates and the dummy wordline follow the new access gate. The attempts below were hand runs of the read testbench at a 0.02 ns step, with signoff's start-up file, on the extracted column of the first cell with its access and pull-up devices resized, because the redrawn cell was extracted only at the end. Each figure is the read of row 0 (split in mV, corner at the supply shown), and the last column is the later of the data and replica wordline falls after SAE.
+
+| Attempt | Change | sf 1.5 V | sf 1.95 V | ff 1.5 V | ff 1.95 V | ss 1.5 V | fs 1.5 V | Wordline after SAE |
+|---------|--------|----------|-----------|----------|-----------|----------|----------|--------------------|
+| 1 | long access device, control as before | 165 | | | | | | 660 ps |
+| 2 | wordline turned off through two NAND gates, lead two inverters longer | 134 | | | | | | 288 ps |
+| 3 | RWLEN from DONE through a nor3b | 133 | 233 | 143 | | | 139 | 85 ps to 113 ps |
+| 4 | RWLEN from a nand2 and a nor2 | no wordline | | | | | | |
+| 5 | lead back to two inverters | 132 | 255 | 160 | 208 | | | 48 ps to 63 ps |
+| 6 | wordline off from DONE through an inverter, four-inverter lead | 172 | 222 | 129 | 172 | 160 | 124 | 159 ps to 339 ps |
+| 7 | wordline off from DONEB through two inverters, inv_4 for DONE | 77 | 147 | 98 | 133 | 97 | 108 | 156 ps to 320 ps |
+| 8 | six-inverter lead, wordline off from DONEB | no wordline | 99 | 103 | 134 | no wordline | 116 | |
+| 9 | WLEN from one o21ai_4 | no wordline | no wordline | no wordline | | no wordline | 43 | |
+| 10 | attempt 7 with inv_2 for DONE and a 2 um WLEN PMOS in the wordline driver | 32 | 152 | 99 | 132 | 106 | 105 | |
+| 11 | SAE held back two stages, wordline off from DONE through an inverter, six-inverter lead, nand2_8 for WLEN | 167 | 207 | 123 | 161 | 158 | 119 | 41 ps to 97 ps |
+| 12 | attempt 11 with the detector NMOS at 0.50 um length | 157 | 198 | | | | 117 | 41 ps to 97 ps |
+
+Three lessons came out of these runs. The data wordline must end after SAE rather than before it. A split frozen by the wordline pulse (attempts 5 and 10) follows the bitline slope, which is 2.2 times larger at 1.95 V than at 1.5 V at sf_n40C_1v50, while a split read by SAE follows the SAE path as well, whose PMOS-driven edges slow at low supply as the cell current falls. The lead cannot be stretched far with gates, because its rising edges (LDONE, WLEN and the wordline) are PMOS-driven and at sf and ss at 1.5 V it then outlasts the replica path, so the wordline pulse vanishes (attempts 4, 8 and 9). And a wordline turned off from DONEB is too early at sf, while one turned off through four stages after DONE is too late at fs.
+
+Attempt 12 is kept. DONE turns off the replica wordline through a nor2_4 (with RWLX, the nand2_2 of ACT and WENL) and the data wordline through an inv_2, the nand2_4 WLRDB and the nand2_8 WLEN, while SAE waits for two more stages (inv_2 and inv_4) ahead of its nand2_8 and inv_16 drivers, so that both wordlines fall 40 ps to 100 ps after SAE. The lead holds six inverters after the detector copy. On the redrawn, extracted column, `signoff sim signoff/kresram.toml read` gave the split at TRIM = 15 between 116.0 mV (fs_105C_1v95 at 1.5 V) and 197.4 mV (sf_n40C_1v50 at 1.95 V), clock to Q of at most 3.81 ns (ss_n40C_1v50), the wordlines at most 99.7 ps after SAE and the bitline slope at most 0.556 mV/ps at 1.5 V.

@@ -1,0 +1,42 @@
+# Time step of the transient testbenches
+
+Every transient that judges a row must give the same figures when its step is halved, within 2 mV of split, margin or offset, 10 ps of time, 1 % of current or charge, and every bit. ngspice caps its internal step at the step of `.tran`, so the step sets how finely the edges of the kit's standard cells are followed. Each testbench below was run at its step and at half of it under signoff's own start-up file (`ngbehavior=hsa`, one thread), at the corner where it moves most.
+
+## 1. Read testbench before the second pass
+
+The read deck that signoff wrote for sf_n40C_1v50 at 1.5 V on commit 4ad84dc (TRIM = 15, extracted column) was rerun by hand with only its `.tran` step changed. Table 1 gives the figures.
+
+| Step | Start-up file | Split (mV) | Clock to Q (ns) | CPU time |
+|------|---------------|------------|-----------------|----------|
+| 0.1 ns | signoff's | 101.8 to 134.3 | 2.86 to 2.87 | 104 s |
+| 0.1 ns, `chgtol=1e-16` | signoff's | 135.2 to 138.2 | 2.88 to 2.91 | 292 s |
+| 0.1 ns, `method=gear` | signoff's | 131.5 to 133.6 | 2.87 to 2.89 | 142 s |
+| 0.02 ns | signoff's | 132.6 to 138.5 | 2.88 to 2.91 | 194 s |
+| 0.01 ns | signoff's | 135.2 to 138.6 | 2.88 to 2.91 | 348 s |
+| 0.02 ns | none | 159.9 to 165.6 | 3.29 to 3.31 | 428 s |
+
+Only the read of row 15 that follows a read (101.8 mV) moved with the step under signoff's start-up file. The figures of 159.9 mV to 165.6 mV and 3.29 ns to 3.31 ns that the review of the built macro took as the converged ones come from a run without that file, where ngspice drops HSPICE compatibility and warns that the kit's BSIM parameters Eta0 and A2 are out of range. Every signoff run, the model's block runs included, loads the start-up file, so those figures do not describe what signoff judged. A tighter charge tolerance or Gear integration at 0.1 ns removes the read-after-read error but not the 2.6 mV that remains against 0.01 ns, and the charge tolerance cost more CPU time than a 0.02 ns step. The CPU times of the 0.1 ns runs with changed options include signoff's netlisting, the others are ngspice alone.
+
+## 2. Small testbenches
+
+The sense, write, upset and bitline capacitance testbenches were run with the bitcell of the second pass, at every locked corner, without mismatch. Every figure agreed at the step already in its deck, so those decks are unchanged. Table 2 lists the steps compared.
+
+| Testbench | Deck step | Halved step | Figures |
+|-----------|-----------|-------------|---------|
+| sense_offset | `tran 5p 5n 0 20p` | `tran 2.5p 5n 0 10p` | offset_mv |
+| bitcell_write | `tran 5p 3n` | `tran 2.5p 3n` | write_time_ps |
+| bitcell_qcrit | 0.1 of the strike's fall time | 0.05 of the fall time | qcrit_fc |
+| bitline_cap | `.tran 2p 2n` | `.tran 1p 2n` | c_bl_ff, c_rbl_ff, ratio |
+
+Table 3 gives the run whose figure moved most for each testbench, with the CPU time of one ngspice run at each step.
+
+| Run | Deck step | Halved step | Change | CPU time |
+|-----|-----------|-------------|--------|----------|
+| `signoff sim signoff/kresram.toml sense_offset --corner tt_27C_1v80 --samples 0` | 7.080 mV | 7.373 mV | +0.29 mV | 14 s, 21 s |
+| `signoff sim signoff/kresram.toml sense_offset --corner ff_105C_1v95 --samples 0` | 7.861 mV | 7.568 mV | -0.29 mV | 12 s, 22 s |
+| `signoff sim signoff/column.toml sense_offset --corner tt_27C_1v80 --samples 0` | 7.568 mV | 7.373 mV | -0.20 mV | 13 s, 22 s |
+| `signoff sim signoff/kresram.toml bitcell_write --corner fs_105C_1v95 --at vdd=1.5 --samples 0` | 717.24 ps | 717.45 ps | +0.21 ps | 0.5 s, 0.5 s |
+| `signoff sim signoff/kresram.toml bitcell_qcrit --corner ss_n40C_1v50 --samples 0` | 22.881 fC | 22.881 fC | 0 | 1.7 s, 3.0 s |
+| `signoff sim benches/extra_runs.toml bitline_cap --corner ff_105C_1v95` | 196.91 fF | 196.93 fF | +0.010 % | 2.6 s, 4.9 s |
+
+The offset is bisected to 0.098 mV and moved by up to three of these steps. This is scatter in the latch decision rather than a trend, because both configurations give 7.373 mV at tt_27C_1v80 with a 0.625 ps step. The critical charge is bisected to 1 %, and none of the printed charges moved. The write margin is a DC figure and needs no check.
