@@ -106,7 +106,7 @@ The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 
 
 ![Column slice](doc/column_layout.png)
 
-`make layout` runs `layout/column.tcl` in Magic, and `make extract` runs `signoff extract signoff/column.toml column`, which writes `build/extracted/column.spice`. `python/kresram/extracted_loads.py` then takes twice the capacitance on BL and 16 times the wordline's for the replica column (`build/spice/rbl_wire.inc`). The extraction gives BL 29.1 fF of wire and each wordline 1.4 fF per column.
+`make layout` runs `layout/column.tcl` in Magic, and `make extract` runs `signoff extract signoff/column.toml column`, which writes `build/extracted/column.spice`. `python/kresram/extracted_loads.py` then takes twice the capacitance on BL and 16 times the wordline's for the replica column (`build/spice/rbl_wire.inc`). The extraction gives BL 28.85 fF of wire and each wordline 1.56 fF per column. The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn in the same 5.0 um by 4.25 um cell with the wordline strap raised to clear the longer access gate.
 
 ## 5. Use
 
@@ -131,8 +131,8 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | bitcell_write | one bitcell, bisection on the bitline level where the stored high node loses its state | write_margin_mv, write_time_ps |
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
-| read | whole macro at the least CLK high time (4.4 ns), row 0 and row 15 each read against 15 rows of opposite data | clk_to_q_ns, split_mv, write_done_ns |
-| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write | correct_bits, idd_ua |
+| read | whole macro at the least CLK high time (5.3 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step | clk_to_q_ns, split_mv, write_done_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v |
+| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step | correct_bits, idd_ua |
 | bitline_cap | column and replica column as at sensing, BL and RBL pulled down over their swings by a source whose charge is integrated (`benches/extra_runs.toml`) | c_bl_ff, c_rbl_ff, ratio |
 | model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
@@ -144,7 +144,9 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. In the run of section 3 the read testbench at 1.5 V gave 3.28 ns from CLK to Q and 3.39 ns from CLK to the last written cell at ss_n40C_1v50, and 2.05 ns to the last written cell at fs_105C_1v95, so the least CLK high time is 1.3 x 3.39 ns, taken as 4.4 ns.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. The converged read testbench at 1.5 V gave at most 3.81 ns from CLK to Q and 4.08 ns from CLK to the last written cell, both at ss_n40C_1v50 (`signoff sim signoff/kresram.toml read` on commit 3e6c04a), so the least CLK high time is 1.3 x 4.08 ns, taken as 5.3 ns. The longer access device slows the write, so write completion now sets it.
+
+The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps) and the read bitline's lowest level (bl_low_v). kresram.toml holds the first at most 150 ps at both supply ends and the second at most 0.8 mV/ps at 1.5 V, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
 
 ## 7. Run times
 

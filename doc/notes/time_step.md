@@ -40,3 +40,22 @@ Table 3 gives the run whose figure moved most for each testbench, with the CPU t
 | `signoff sim benches/extra_runs.toml bitline_cap --corner ff_105C_1v95` | 196.91 fF | 196.93 fF | +0.010 % | 2.6 s, 4.9 s |
 
 The offset is bisected to 0.098 mV and moved by up to three of these steps. This is scatter in the latch decision rather than a trend, because both configurations give 7.373 mV at tt_27C_1v80 with a 0.625 ps step. The critical charge is bisected to 1 %, and none of the printed charges moved. The write margin is a DC figure and needs no check.
+
+## 3. Read and macro testbenches on the second-pass circuit
+
+The read decks that `signoff sim signoff/kresram.toml read` wrote on commit 3e6c04a's circuit at sf_n40C_1v50, where the bitlines are fastest, were rerun by hand with their step and relative tolerance changed. Table 4 gives the range of the three reads, with the CPU time of ngspice alone on a loaded machine.
+
+| Supply | Step | reltol | Split (mV) | Clock to Q (ns) | CPU time |
+|--------|------|--------|------------|-----------------|----------|
+| 1.5 V | 0.02 ns | 1e-3 | 152.3 to 158.2 | 3.391 to 3.416 | not timed alone |
+| 1.5 V | 0.01 ns | 1e-3 | 153.8 to 155.4 | 3.389 to 3.414 | 359 s |
+| 1.5 V | 0.02 ns | 1e-4 | 154.3 to 155.3 | 3.389 to 3.415 | 274 s |
+| 1.5 V | 0.01 ns | 1e-4 | 154.2 to 155.1 | 3.389 to 3.415 | 343 s |
+| 1.95 V | 0.02 ns | 1e-3 | 195.2 to 197.4 | 1.666 to 1.679 | not timed alone |
+| 1.95 V | 0.01 ns | 1e-3 | 194.3 to 195.5 | 1.667 to 1.679 | 375 s |
+| 1.95 V | 0.02 ns | 1e-4 | 196.5 to 197.6 | 1.666 to 1.677 | 298 s |
+| 1.95 V | 0.01 ns | 1e-4 | 196.6 to 197.5 | 1.666 to 1.677 | 393 s |
+
+With the default tolerance the read after a write moved 2.8 mV between 0.02 ns and 0.01 ns, over the 2 mV allowed. With `reltol=1e-4` the two steps agree within 0.3 mV, 1 ps of clock to Q, 1 ps of write completion and 0.2 ps of the wordline fall, and every bit was read right, so the read deck runs at 0.02 ns with that tolerance. The model's reference and wordline runs use the same tolerance.
+
+The macro deck at tt_27C_1v80, 1.8 V gave 286.77 uA at 0.2 ns (683 s), 286.86 uA at 0.1 ns (about 13 minutes, two runs at once) and 286.66 uA at 0.05 ns (1052 s), with 256 of 256 bits right at each. The deck keeps its 0.1 ns step, which agrees with 0.05 ns within 0.07 %. The 0.2 ns step agreed too under signoff's start-up file, so the review's figures of 287.5 uA against 279.1 uA do not hold for this circuit.
