@@ -537,7 +537,10 @@ def wordline_deck(env, vdd):
     lines += sources
     lines += vdd_param(pattern.initial_conditions(reference_contents()), vdd)
     lines += vdd_param(pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK), vdd)
-    lines.append(".option klu trtol=1 reltol=1e-4")
+    # Default relative tolerance: with 1e-4 this run stopped on a time step
+    # too small at 0.1 ps at sf_n40C_1v95_high_rc, and its 0.01 ns step is
+    # already half the reference's.
+    lines.append(".option klu trtol=1")
     lines.append(".save v(clk) v(xdut.wl0) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1) v(xdut.xrep.rwl2)"
                  " v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.pcb)")
     lines += [

@@ -51,54 +51,31 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9d68451 on this machine, with an empty HOME, which ran the three configurations side by side. column.toml and crossings.toml ended SIGNOFF PASS. kresram.toml failed only on its faults check, because the planted BIST fault could not fail bist_bench while bist_bench already failed; every other failure was a pending row. The model and the kept codes changed after that run, so the rows of the model and the BIST below come from later runs, each named in its row. With those kept codes the planted BIST fault, applied by hand to a copy of commit 3919281, gave 6 failures in bist_bench against 0 without it (`signoff sim signoff/kresram.toml bist_bench --corner tt_27C_1v80` in each). The datasheet (`doc/datasheet.md`) gives every row at every corner from the same runs. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3e6c04a on this machine, with an empty HOME, which ran the three configurations side by side and failed on crossings.toml (section 7). Rows whose figures this run also printed, but which its summary had not reached when this README was written, name their run instead. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
-| Clock to Q, 1.5 V | at most 5 ns | 3.28 ns | ss_n40C_1v50 | extracted | met |
-| Read SNM, 1.5 V, mean minus 3 sigma of 30 | at least 70 mV | 182.6 mV | sf_n40C_1v50 | schematic | met |
-| Write margin, mean minus 3 sigma of 30 | at least 200 mV | 332.2 mV | fs_105C_1v95 at 1.5 V | schematic | met |
-| Bitline split at SAE | 90 mV to 220 mV | 101.8 mV and 211.2 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
-| Sense offset sigma, 30 samples | at most 15 mV | 8.24 mV | tt_27C_1v80 | extracted | met |
-| Least Qcrit, 1.5 V | at least 8 fC (stretch 12 fC) | 17.08 fC | ff_105C_1v95 | schematic | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 287.5 uA | tt_27C_1v80 | extracted | met |
-| Macro pattern, bits right | 256 | 256 | every corner, and tt at 1.35 V | extracted | met |
-| Column slice alone: DRC, LVS, sense offset sigma | zero, match, at most 15 mV | clean, match, 8.23 mV | tt_27C_1v80 | extracted | met |
-| Crossings: read SNM and Qcrit at sf, 105 C, 1.5 V | at least 70 mV and 8 fC | 154.1 mV and 18.54 fC | crossings.toml | schematic | met |
-| Crossings: write margin and write time at fs, -40 C, 1.5 V | at least 200 mV, at most 1 ns | 318.2 mV and 215 ps | crossings.toml | schematic | met |
-| Crossings: split, capacitors and resistors against transistors | 90 mV to 220 mV | 124.4 mV and 214.1 mV | ff, 105 C, 1.5 V, high, and sf, -40 C, 1.95 V, high | extracted | met |
-| Crossings: clock to Q at 1.5 V | at most 5 ns | 2.30 ns | fs, 105 C, low | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 26.4 mV (14.4 mV at tt, 9.0 mV at ss), `signoff sim` on commit 1001dc8 | sf_n40C_1v50 | model against extracted | open at sf, fs and ff, four recorded attempts |
-| BIST bench, failed checks | 0 | 0 (the nominal die keeps code 15), `signoff sim` on commit 3919281 | tt, 1.5 V | model and logic | met |
-| BIST reset, unknown outputs | 0 | 0, `signoff sim` on commit 3919281 | Icarus | logic | met |
-| BIST routed: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 3.65 ns, 0.136 ns, `signoff sim` on commit 3919281 | slow and fast, 5 % derate | flow | met |
-| Upset cross section per bit at 1.83 and 60 MeV.cm2/mg | | 0.0025 to 0.083 um2, 1.08 to 1.09 um2 | five corners | model | reported |
+| Clock to Q, 1.5 V | at most 5 ns | 3.81 ns | ss_n40C_1v50 | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 117.1 mV and 197.6 mV | fs_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | extracted | met |
+| Wordlines after SAE | at most 150 ps | 98.9 ps | fs_105C_1v95 at 1.5 V | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.564 mV/ps | sf_n40C_1v50 | extracted | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 286.9 uA | tt_27C_1v80 | extracted | met |
+| Macro pattern, bits right | 256 | 256 | every corner | extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 44.8 mV (ff_105C_1v95, code 0), 22.6 mV (fs_105C_1v95), 15.9 mV (tt_27C_1v80), 10.3 mV (sf_n40C_1v50), 10.5 mV (ss_n40C_1v50) | five corners | model against extracted | open |
 
-The read testbench gave the figures below in the same run. The lowest split at each point is the read of row 15 that follows a read.
+The read testbench gave the figures below in the same run. Each range covers the three reads at that point.
 
-| Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) |
-|--------|--------------------------|---------------------|----------------------|
-| tt_27C_1v80 | 2.36 | 145 to 147 | 178 to 180 |
-| ss_n40C_1v50 | 3.28 | 121 to 126 | 182 to 186 |
-| ff_105C_1v95 | 1.90 | 124 to 130 | 171 to 177 |
-| sf_n40C_1v50 | 2.87 | 102 to 134 | 207 to 211 |
-| fs_105C_1v95 | 2.32 | 123 to 128 | 158 to 161 |
+| Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) |
+|--------|--------------------------|---------------------|----------------------|--------------------------|
+| tt_27C_1v80 | 2.77 | 140.7 to 141.4 | 172.1 to 172.8 | 2.86 |
+| ss_n40C_1v50 | 3.81 | 151.5 to 152.8 | 189.3 to 190.1 | 4.08 |
+| ff_105C_1v95 | 2.23 | 118.4 to 118.7 | 148.6 to 149.0 | 2.28 |
+| sf_n40C_1v50 | 3.41 | 154.3 to 155.3 | 196.6 to 197.6 | 3.53 |
+| fs_105C_1v95 | 2.66 | 117.1 to 117.6 | 147.2 to 147.6 | 2.85 |
 
-The split holds the specification's window with 11.8 mV to spare at the bottom and 8.8 mV at the top. It does not hold the 105 mV to 205 mV that the trim search needs for the model's 15 mV agreement, so the item kept-code stays in `signoff/pending` (design note on the bitline split over corners). The supply current rose from 235.3 uA on the schematic to 287.5 uA, mostly from the extracted wire on SAE, WDE and the wordlines and the larger SAE driver.
+The split holds 105 mV to 205 mV at every locked point, so the item kept-code is closed. At the crossings of `signoff/crossings.toml` the read testbench gave 115.0 mV (ff, 105 C, 1.5 V, high capacitance) to 197.4 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.64 ns (`signoff sim signoff/crossings.toml read` on the circuit of commit 3e6c04a). A read after a read and one after a write differ by at most 1.3 mV at any point. The supply current is 286.9 uA against 287.5 uA before the second pass: the wordlines that end with SAE save swing, and the access gates, three times longer, load the wordlines more.
 
-The charge run `signoff sim benches/extra_runs.toml bitline_cap` gave the effective capacitances below. BL is pulled down by 0.25 V and RBL to half the supply, each from VDD at the corner's own supply.
-
-| Corner | C_BL (fF) | C_RBL (fF) | C_RBL / C_BL |
-|--------|-----------|------------|--------------|
-| tt_27C_1v80 | 109.8 | 210.1 | 1.91 |
-| ss_n40C_1v50 | 118.1 | 219.7 | 1.86 |
-| ff_105C_1v95 | 98.1 | 199.0 | 2.03 |
-| sf_n40C_1v50 | 107.9 | 198.0 | 1.83 |
-| fs_105C_1v95 | 111.0 | 216.9 | 1.95 |
-
-Each block's shortest testbench was also run once at every corner of `signoff/crossings.toml` (design note on the crossings). Nothing failed, and the sense amplifier of the extracted column resolved at each with a systematic offset of 4.6 mV to 7.9 mV.
-
-A separate run of `benches/power_up.sp` ramps VDD from 0 V to 1.8 V in 1 us with CLK low and every input low. The highest voltage on any wordline, the dummy wordline or the replica wordline during the ramp was 142.5 mV with the extracted column (`signoff sim benches/extra_runs.toml power_up --corner tt_27C_1v80`), against 80.5 mV on the first cut's schematic, and far below the access devices' threshold.
+The macro pattern drew 226.2 uA to 342.4 uA at the other corners, which the specification does not limit. The second pass, the attempts that led to it and the time-step study are in the design notes on sense timing with the long access device, on the time step and on the split model. The rows of the first pass that the second pass did not touch (read SNM, write margin, Qcrit, sense offset, the column slice alone, the BIST) are in the datasheet from the same run.
 
 ## 4. Layout
 
@@ -150,21 +127,21 @@ The read testbench prints, for every read, the later of the selected data wordli
 
 ## 7. Run times
 
-The run of `.ci/run` in section 3 took about 44 minutes of wall time on 8 cores, over the 30-minute target, because the five model_split runs (each a macro read at 16 codes and the block simulations at two or three supplies, 9 to 12 minutes) and the six model runs at the crossings came on top of the macro runs. Since commit 1001dc8 the model's block simulations are longer (detector and sense runs at eight and two codes, wordlines from two reads at a 0.01 ns step) and the reference runs at 0.02 ns: run by `signoff sim`, seven at once on 8 cores, model_split took 19 minutes at each locked corner (24 minutes at tt_27C_1v80, which builds the model at three supplies) and model_corners 9 to 11 minutes at each crossing, so CI grows further past its target. The table below is from the earlier run on commit e8c1f31, which took 14 min 9 s. The three configurations ran side by side, kresram.toml on 6 cores and the other two on one each, and `tools/run_times.py` counts each run's time from its folder as below. A run's time includes waiting for a core, so the sense_offset runs of column.toml, which shared the machine with six macro runs, show about twice their own time.
+The clean-clone run of `.ci/run` on commit 3e6c04a took about 88 minutes of wall time on 8 cores, against the 45-minute target, and did not pass: crossings.toml ended SIGNOFF FAIL because one of its six model runs stopped (design note on the time step), column.toml ended SIGNOFF PASS and kresram.toml SIGNOFF OPEN with only model_split failing. The wordline run that stopped is mended in the commit after it, and that run has not been repeated in full. kresram.toml took 78 minutes for its rows and 8 more for its three faults, which were all caught. Its deck testbenches took the CPU times below (`tools/run_times.py`), and each model_split run, which is one process, took about 35 minutes of wall time, most of it in the reference read at a 0.02 ns step.
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
-| kresram | macro | 6 | 52.8 | 8.8 min |
-| kresram | read | 10 | 14.9 | 1.5 min |
-| kresram | sense_offset | 30 | 5.8 | 12 s |
-| kresram | bitcell_write | 300 | 2.6 | 0.5 s |
-| kresram | bitcell_snm | 150 | 1.3 | 0.5 s |
-| kresram | bitcell_qcrit | 5 | 0.1 | 1 s |
-| column | sense_offset | 30 | 11.4 | 23 s |
-| crossings | read | 4 | 10.3 | 2.6 min |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 1.1 | 1 s |
+| kresram | macro | 6 | 102.5 | 17.1 min |
+| kresram | read | 10 | 65.4 | 6.5 min |
+| kresram | sense_offset | 30 | 9.8 | 20 s |
+| kresram | bitcell_write | 300 | 3.5 | 0.7 s |
+| kresram | bitcell_snm | 150 | 1.5 | 0.6 s |
+| kresram | bitcell_qcrit | 5 | 0.4 | 5 s |
+| column | sense_offset | 30 | 18.4 | 37 s |
+| crossings | read | 4 | 26.1 | 6.5 min |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.6 | 0.6 s |
 
-That run was within its 30-minute target, and one whole-macro run is within its 10-minute target. The macro holds about 3,000 kit MOS instances, and each one carries its own copy of the kit's binned models, so a run holds about 2.4 GB, and the six macro runs at once took about 16 GB of the machine's 24 GB. The macro and read testbenches use `trtol=1`, because the sense amplifiers resolved the wrong way under a 0.1 ns step without it (design note on the testbench start and step). In that run the fault of kresram.toml reran read_snm at every corner, and the fault of column.toml reran LVS, which together took under 20 s. kresram.toml now has two more faults, which rerun bitcell_qcrit at every corner and bist_bench.
+A run's time includes waiting for a core and for memory bandwidth, so the per-run figures are well above those of the same decks run alone (about 4.6 minutes for a read). One whole-macro run takes about 13 minutes alone, over its 10-minute target. The macro holds about 3,000 kit MOS instances and a run holds about 2.8 GB, so the Makefile runs at most seven macro-size runs at once: nine at once ran the machine out of memory while the second pass was built, and the kernel ended one of them.
 
 ## 8. Documents
 

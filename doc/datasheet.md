@@ -48,21 +48,22 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.7 ns later than at FLOOR_CODE at 1.5 V everywhere. `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model at the five locked corners (`signoff sim signoff/kresram.toml model_split`) and six crossings (`signoff sim signoff/crossings.toml model_corners`) on commit 1001dc8. At code 15 the model's split runs from 110.9 mV to 203.6 mV over every corner, supply end and crossing, so the margin codes are none: a nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (section 6).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model of the first pass at the five locked corners and six crossings on commit 1001dc8. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (0 failures, `signoff sim signoff/kresram.toml bist_bench` on commit 3e6c04a).
 
-Two items stay open in `signoff/pending`. The model is within 10 mV of the transistors at code 15 at every locked corner, but misses its 15 mV agreement over the 16 codes at three corners (section 7), so the 105 mV and 205 mV bounds do not yet carry their full allowance. On the extracted column TRIM = 15 gave 101.8 mV to 211.2 mV in the clean-clone run on commit 9d68451, inside the specification's 90 mV to 220 mV but not inside 105 mV to 205 mV (kept-code).
+On the extracted column TRIM = 15 gives 117.1 mV to 197.6 mV at every locked point and supply end (clean-clone run on commit 3e6c04a) and 115.0 mV to 197.4 mV at the crossings, inside 105 mV to 205 mV. The model of the second pass misses its 15 mV agreement at ff_105C_1v95 and fs_105C_1v95 (section 7), so the kept codes were not derived again from it, and that row stays open in `signoff/pending`.
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 9d68451 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 3e6c04a (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
-| Clock to Q at 1.5 V, TRIM = 15 | 3.28 ns at ss_n40C_1v50 (extracted) |
-| Least CLK high time | 4.4 ns, 1.3 x 3.39 ns to the last written cell at ss_n40C_1v50 (extracted) |
-| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 287.5 uA (extracted) |
-| Stretch: macro pattern at 1.35 V, tt | 256 of 256 bits (extracted) |
+| Clock to Q at 1.5 V, TRIM = 15 | 3.81 ns at ss_n40C_1v50 (extracted) |
+| Least CLK high time | 5.3 ns, 1.3 x 4.08 ns to the last written cell at ss_n40C_1v50 (extracted) |
+| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 286.9 uA (extracted) |
+| Wordlines after SAE | at most 98.9 ps (extracted) |
+| Bitline slope at SAE, 1.5 V | at most 0.564 mV/ps (extracted) |
 | BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
 
 ## 6. Results at every corner

@@ -31,7 +31,7 @@ The row model_split stays in signoff/pending with these records.
 
 ## The model on the circuit of the second pass
 
-The longer access device, the wordlines that end after SAE and the two stages that hold SAE back changed every block the model is built from, and the slowest code's SAE moved from about 5.5 ns to about 9 ns after CLK at ss_n40C_1v50. The reference now gives CLK 4 ns + 8 ns / (code + 1) high, the detector runs stop at 11 ns, and the reference and wordline runs use the read testbench's relative tolerance of 1e-4.
+The longer access device, the wordlines that end after SAE and the two stages that hold SAE back changed every block the model is built from, and the slowest code's SAE moved from about 5.5 ns to about 9 ns after CLK at ss_n40C_1v50. The reference now gives CLK 4 ns + 8 ns / (code + 1) high, the detector runs stop at 11 ns, and the reference uses the read testbench's relative tolerance of 1e-4.
 
 1. The model as it stood, with only the windows lengthened (`signoff sim signoff/kresram.toml model_split --corner tt_27C_1v80`, before the tolerance change): worst difference 24.26 mV at code 1, with the model over the transistors at every code (8.1 mV at code 15, 20.6 mV at code 8). The model's RBL trip and SAE came 5 ps to 100 ps early, so its bitline fell too fast rather than too long. The reference's bitlines, read against their level as WL0 rises, show why. The high bitline of each column, which the model held at VDD, sags while the wordline is up, because the read lifts the cell's low node and the high node then dips under the long pull-up, and the high bitline follows it through the access device. By SAE it had fallen about 38 mV at code 1, against 3 mV at code 15. Both bitlines also rise 25 mV to 30 mV as SAE rises, which cancels in the split.
-2. The sag is now a block simulation of its own: cell 0 of the extracted column is read on free, precharged bitlines with the slow read's data wordline replayed on WL0, and BLB's fall from its level as WL0 passes a tenth of the supply is taken off the split at the model's SAE. At tt_27C_1v80, 1.8 V this run gave 3 mV at code 15's SAE, 7.5 mV at code 8's and 38.8 mV at code 1's. Taken off the first attempt's figures, that leaves differences of -14.6 mV to 13.1 mV, and the remaining error has the sign of the low bitline's own error, which is over at the fast codes and under at codes 0 to 2. The bench figures of this attempt at each corner are those of the clean-clone run named in the README.
+2. The sag is now a block simulation of its own: cell 0 of the extracted column is read on free, precharged bitlines with the slow read's data wordline replayed on WL0, and BLB's fall from its level as WL0 passes a tenth of the supply is taken off the split at the model's SAE. At tt_27C_1v80, 1.8 V this run gave 3 mV at code 15's SAE, 7.5 mV at code 8's and 38.8 mV at code 1's. Taken off the first attempt's figures, that leaves differences of -14.6 mV to 13.1 mV, and the remaining error has the sign of the low bitline's own error, which is over at the fast codes and under at codes 0 to 2. The bench with this change, in the clean-clone run on commit 3e6c04a, gave 10.33 mV at sf_n40C_1v50 and 10.46 mV at ss_n40C_1v50, both met, 15.89 mV at tt_27C_1v80 (against 24.26 mV before), 22.56 mV at fs_105C_1v95 (code 1) and 44.82 mV at ff_105C_1v95 (code 0, model under at 1.5 V), so the row stays open with this as the best figure at those corners. At code 15 the model is within 7 mV everywhere. At ff and fs the model is under at codes 0 to 2, where BL falls below half the supply, and over by about 8 mV at the fast codes, which points at the cell current table at low bitline levels and at 105 C.

@@ -56,6 +56,6 @@ The read decks that `signoff sim signoff/kresram.toml read` wrote on commit 3e6c
 | 1.95 V | 0.02 ns | 1e-4 | 196.5 to 197.6 | 1.666 to 1.677 | 298 s |
 | 1.95 V | 0.01 ns | 1e-4 | 196.6 to 197.5 | 1.666 to 1.677 | 393 s |
 
-With the default tolerance the read after a write moved 2.8 mV between 0.02 ns and 0.01 ns, over the 2 mV allowed. With `reltol=1e-4` the two steps agree within 0.3 mV, 1 ps of clock to Q, 1 ps of write completion and 0.2 ps of the wordline fall, and every bit was read right, so the read deck runs at 0.02 ns with that tolerance. The model's reference and wordline runs use the same tolerance.
+With the default tolerance the read after a write moved 2.8 mV between 0.02 ns and 0.01 ns, over the 2 mV allowed. With `reltol=1e-4` the two steps agree within 0.3 mV, 1 ps of clock to Q, 1 ps of write completion and 0.2 ps of the wordline fall, and every bit was read right, so the read deck runs at 0.02 ns with that tolerance. The model's reference uses the same tolerance. Its wordline runs, at 0.01 ns, keep the default, because with 1e-4 the wordline run at sf_n40C_1v95_high_rc stopped at 0.1 ps on a time step too small in the clean-clone run on commit 3e6c04a, which failed crossings.toml.
 
 The macro deck at tt_27C_1v80, 1.8 V gave 286.77 uA at 0.2 ns (683 s), 286.86 uA at 0.1 ns (about 13 minutes, two runs at once) and 286.66 uA at 0.05 ns (1052 s), with 256 of 256 bits right at each. The deck keeps its 0.1 ns step, which agrees with 0.05 ns within 0.07 %. The 0.2 ns step agreed too under signoff's start-up file, so the review's figures of 287.5 uA against 279.1 uA do not hold for this circuit.
