@@ -68,83 +68,96 @@ The figures below come from the clean-clone run of `.ci/run` on commit 3e6c04a (
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 9d68451 (`make test`, every configuration run whole). Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. The statistic rows take the mean less 3 sigma (read SNM, write margin) or the sigma (sense offset) of these samples: read SNM 182.6 mV at worst, write margin 332.2 mV, sense offset sigma 8.24 mV. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show, so the view column below gives the netlist that was simulated.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 3e6c04a (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
-| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.342 to 2.365 ns | extracted |
-| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.261 to 3.284 ns | extracted |
-| clock_to_q | ff_105C_1v95 vdd=1.5 | 1.888 to 1.899 ns | extracted |
-| clock_to_q | sf_n40C_1v50 vdd=1.5 | 2.863 to 2.873 ns | extracted |
-| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.305 to 2.316 ns | extracted |
-| read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 231.5 to 355.7 mV | schematic |
-| read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 259.1 to 374.3 mV | schematic |
-| read_snm | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 187.8 to 318.8 mV | schematic |
-| read_snm | sf_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 182.6 to 292.8 mV | schematic |
-| read_snm | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 265.9 to 399.8 mV | schematic |
-| write_margin | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 441.4 to 678.2 mV | schematic |
-| write_margin | tt_27C_1v80 vdd=1.95, 3sigma of 30 samples | 734.1 to 978 mV | schematic |
-| write_margin | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 384.9 to 616.6 mV | schematic |
-| write_margin | ss_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 676.6 to 915.8 mV | schematic |
-| write_margin | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 487.5 to 726.1 mV | schematic |
-| write_margin | ff_105C_1v95 vdd=1.95, 3sigma of 30 samples | 776.3 to 1027 mV | schematic |
-| write_margin | sf_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 474.5 to 788.8 mV | schematic |
-| write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 848.9 to 1074 mV | schematic |
-| write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 332.2 to 576.9 mV | schematic |
-| write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 616.3 to 872 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 144.7 to 147 mV | extracted |
-| bitline_split | tt_27C_1v80 vdd=1.95 | 178.3 to 180.2 mV | extracted |
-| bitline_split | ss_n40C_1v50 vdd=1.5 | 121 to 125.9 mV | extracted |
-| bitline_split | ss_n40C_1v50 vdd=1.95 | 181.8 to 186.2 mV | extracted |
-| bitline_split | ff_105C_1v95 vdd=1.5 | 124.2 to 129.6 mV | extracted |
-| bitline_split | ff_105C_1v95 vdd=1.95 | 171.4 to 176.9 mV | extracted |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 101.8 to 134.3 mV | extracted |
-| bitline_split | sf_n40C_1v50 vdd=1.95 | 206.8 to 211.2 mV | extracted |
-| bitline_split | fs_105C_1v95 vdd=1.5 | 123.3 to 127.7 mV | extracted |
-| bitline_split | fs_105C_1v95 vdd=1.95 | 158.1 to 160.6 mV | extracted |
-| sense_offset | tt_27C_1v80, sigma of 30 samples | 8.241 mV | extracted |
-| qcrit | tt_27C_1v80 vdd=1.5 | 19.54 fC | schematic |
-| qcrit | ss_n40C_1v50 vdd=1.5 | 22.48 fC | schematic |
-| qcrit | ff_105C_1v95 vdd=1.5 | 17.08 fC | schematic |
-| qcrit | sf_n40C_1v50 vdd=1.5 | 18.75 fC | schematic |
-| qcrit | fs_105C_1v95 vdd=1.5 | 20.12 fC | schematic |
-| supply_current | tt_27C_1v80 | 287.5 uA | extracted |
-| function_typical | tt_27C_1v80 | 256 | extracted |
-| function_corners | tt_27C_1v80 | 256 | extracted |
-| function_corners | ss_n40C_1v50 | 256 | extracted |
-| function_corners | ff_105C_1v95 | 256 | extracted |
-| function_corners | sf_n40C_1v50 | 256 | extracted |
-| function_corners | fs_105C_1v95 | 256 | extracted |
-| model_split | tt_27C_1v80 | 14.38 mV (a) | model against extracted |
-| model_split | ss_n40C_1v50 | 9.05 mV (a) | model against extracted |
-| model_split | ff_105C_1v95 | 17.93 mV (a) | model against extracted |
-| model_split | sf_n40C_1v50 | 26.39 mV (a) | model against extracted |
-| model_split | fs_105C_1v95 | 22.53 mV (a) | model against extracted |
-| bist_bench | tt_27C_1v80 | 0 (b) | model and logic |
-| bist_reset | tt_27C_1v80 | 0 (c) | logic |
-| bist_route | tt_27C_1v80 | 0 (c) | flow |
-| bist_setup_slack | tt_27C_1v80 | 3.651 ns (c) | flow |
-| bist_hold_slack | tt_27C_1v80 | 0.136 ns (c) | flow |
-| qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.54 fC | schematic |
-| qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.48 fC | schematic |
-| qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.08 fC | schematic |
-| qcrit_stretch | sf_n40C_1v50 vdd=1.5 | 18.75 fC | schematic |
-| qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20.12 fC | schematic |
-| function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | extracted |
-
-(a) `signoff sim signoff/kresram.toml model_split --corner CORNER` on commit 1001dc8, which changed the model after the run above. (b) `signoff sim signoff/kresram.toml bist_bench --corner tt_27C_1v80` on commit 3919281, with the kept codes of section 4. (c) `signoff sim signoff/kresram.toml bist_flow bist_reset --corner tt_27C_1v80` on commit 3919281, since the kept codes change the BIST's logic.
+| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.757 to 2.773 ns | schematic |
+| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.784 to 3.806 ns | schematic |
+| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.221 to 2.233 ns | schematic |
+| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.389 to 3.415 ns | schematic |
+| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.648 to 2.661 ns | schematic |
+| read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 358.5 to 434.4 mV | schematic |
+| read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 356.1 to 424.9 mV | schematic |
+| read_snm | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 341.4 to 426.2 mV | schematic |
+| read_snm | sf_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 310.2 to 383.3 mV | schematic |
+| read_snm | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 381.8 to 461.4 mV | schematic |
+| write_margin | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 454.1 to 527 mV | schematic |
+| write_margin | tt_27C_1v80 vdd=1.95, 3sigma of 30 samples | 622.9 to 699.8 mV | schematic |
+| write_margin | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 463.4 to 533.8 mV | schematic |
+| write_margin | ss_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 656.3 to 731 mV | schematic |
+| write_margin | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 427.3 to 503.1 mV | schematic |
+| write_margin | ff_105C_1v95 vdd=1.95, 3sigma of 30 samples | 555.5 to 632.9 mV | schematic |
+| write_margin | sf_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 561.8 to 628.7 mV | schematic |
+| write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
+| write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
+| write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 140.7 to 141.4 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.95 | 172.1 to 172.8 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.5 | 151.5 to 152.8 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.95 | 189.2 to 190.1 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.5 | 118.4 to 118.7 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.95 | 148.6 to 149 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 154.3 to 155.3 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.95 | 196.6 to 197.6 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.5 | 117.1 to 117.6 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.95 | 147.2 to 147.6 mV | schematic |
+| sense_offset | tt_27C_1v80, sigma of 30 samples | 7.33 mV | schematic |
+| qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
+| qcrit | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
+| qcrit | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
+| qcrit | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
+| qcrit | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
+| supply_current | tt_27C_1v80 | 286.9 uA | schematic |
+| function_typical | tt_27C_1v80 | 256 | schematic |
+| function_corners | tt_27C_1v80 | 256 | schematic |
+| function_corners | ss_n40C_1v50 | 256 | schematic |
+| function_corners | ff_105C_1v95 | 256 | schematic |
+| function_corners | sf_n40C_1v50 | 256 | schematic |
+| function_corners | fs_105C_1v95 | 256 | schematic |
+| model_split | tt_27C_1v80 | 15.89 mV | schematic |
+| model_split | ss_n40C_1v50 | 10.46 mV | schematic |
+| model_split | ff_105C_1v95 | 44.82 mV | schematic |
+| model_split | sf_n40C_1v50 | 10.33 mV | schematic |
+| model_split | fs_105C_1v95 | 22.56 mV | schematic |
+| bist_bench | tt_27C_1v80 | 0 | schematic |
+| bist_reset | tt_27C_1v80 | 0 | configured |
+| bist_route | tt_27C_1v80 | 0 | configured |
+| bist_setup_slack | tt_27C_1v80 | 3.651 ns | configured |
+| bist_hold_slack | tt_27C_1v80 | 0.136 ns | configured |
+| qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
+| qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
+| qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
+| qcrit_stretch | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
+| qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
+| function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 86.1 to 86.9 ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 56.3 to 56.8 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 84.8 to 85.9 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 56.5 to 57.1 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.5 | 79.3 to 80.2 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 49.5 to 50.2 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 58.3 to 59.8 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 42.3 to 43 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.5 | 97.9 to 98.9 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 65.5 to 66.2 ps | schematic |
+| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.411 mV/ps | schematic |
+| bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.39 mV/ps | schematic |
+| bitline_slew | ff_105C_1v95 vdd=1.5 | 0.414 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.561 to 0.564 mV/ps | schematic |
+| bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 mV/ps | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (`signoff sim signoff/kresram.toml model_split` at each locked corner, commit 1001dc8). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at tt_27C_1v80 and ss_n40C_1v50 and open at the other three corners, with four recorded attempts in the design note on the split model.
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at sf_n40C_1v50 and ss_n40C_1v50 and open at the other three corners (design note on the split model).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 182.1 | 173.0 | 17.9 |
-| fs_105C_1v95 | 1.95 | 162.8 | 160.9 | 22.5 |
-| sf_n40C_1v50 | 1.5 | 125.4 | 135.0 | 26.4 |
-| ss_n40C_1v50 | 1.5 | 119.6 | 125.4 | 9.0 |
-| tt_27C_1v80 | 1.8 | 169.9 | 171.6 | 14.4 |
+| ff_105C_1v95 | 1.95 | 155.7 | 149.1 | 44.8 |
+| fs_105C_1v95 | 1.95 | 152.8 | 147.8 | 22.6 |
+| sf_n40C_1v50 | 1.5 | 155.1 | 155.0 | 10.3 |
+| ss_n40C_1v50 | 1.5 | 153.2 | 152.4 | 10.5 |
+| tt_27C_1v80 | 1.8 | 167.8 | 162.8 | 15.9 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -152,26 +165,28 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run on commit 3e6c04a (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples). Where the text below names an older run, its figures are those of that run.
+
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, `signoff sim signoff/kresram.toml model_split --corner tt_27C_1v80` on commit 1001dc8). The sense offset has the mean (7.30 mV) and sigma (8.24 mV) of the 30 sense_offset samples of the clean-clone run on commit 9d68451, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1452 | 2.62e-87 | 1.000000 | 1822 | 7.15e-88 | 1.000000 |
-| 1 | 973 | 1.37e-85 | 1.000000 | 1179 | 1.47e-86 | 1.000000 |
-| 2 | 674 | 1.32e-82 | 1.000000 | 829 | 1.65e-84 | 1.000000 |
-| 3 | 520 | 3.99e-79 | 1.000000 | 644 | 4.28e-82 | 1.000000 |
-| 4 | 425 | 2.68e-75 | 1.000000 | 528 | 2.26e-79 | 1.000000 |
-| 5 | 358 | 3.95e-71 | 1.000000 | 448 | 1.99e-76 | 1.000000 |
-| 6 | 310 | 6.40e-67 | 1.000000 | 390 | 2.33e-73 | 1.000000 |
-| 7 | 273 | 1.18e-62 | 1.000000 | 346 | 3.17e-70 | 1.000000 |
-| 8 | 243 | 2.21e-58 | 1.000000 | 310 | 6.36e-67 | 1.000000 |
-| 9 | 220 | 2.41e-54 | 1.000000 | 282 | 8.32e-64 | 1.000000 |
-| 10 | 200 | 2.02e-50 | 1.000000 | 259 | 9.89e-61 | 1.000000 |
-| 11 | 184 | 1.10e-46 | 1.000000 | 240 | 9.61e-58 | 1.000000 |
-| 12 | 170 | 3.35e-43 | 1.000000 | 222 | 8.78e-55 | 1.000000 |
-| 13 | 158 | 5.16e-40 | 1.000000 | 208 | 4.78e-52 | 1.000000 |
-| 14 | 147 | 5.21e-37 | 1.000000 | 196 | 2.06e-49 | 1.000000 |
-| 15 | 138 | 2.70e-34 | 1.000000 | 185 | 6.47e-47 | 1.000000 |
+| 0 | 1391 | 1.02e-87 | 1.000000 | 1695 | 4.10e-88 | 1.000000 |
+| 1 | 884 | 4.82e-86 | 1.000000 | 1040 | 8.38e-87 | 1.000000 |
+| 2 | 613 | 2.67e-83 | 1.000000 | 735 | 7.08e-85 | 1.000000 |
+| 3 | 477 | 3.38e-80 | 1.000000 | 574 | 1.29e-82 | 1.000000 |
+| 4 | 394 | 7.15e-77 | 1.000000 | 475 | 3.94e-80 | 1.000000 |
+| 5 | 338 | 1.84e-73 | 1.000000 | 408 | 1.56e-77 | 1.000000 |
+| 6 | 297 | 5.39e-70 | 1.000000 | 359 | 7.30e-75 | 1.000000 |
+| 7 | 265 | 1.54e-66 | 1.000000 | 321 | 3.60e-72 | 1.000000 |
+| 8 | 238 | 9.08e-63 | 1.000000 | 288 | 4.36e-69 | 1.000000 |
+| 9 | 217 | 1.85e-59 | 1.000000 | 264 | 2.17e-66 | 1.000000 |
+| 10 | 200 | 3.19e-56 | 1.000000 | 244 | 1.02e-63 | 1.000000 |
+| 11 | 186 | 3.92e-53 | 1.000000 | 227 | 3.81e-61 | 1.000000 |
+| 12 | 173 | 4.47e-50 | 1.000000 | 212 | 1.75e-58 | 1.000000 |
+| 13 | 162 | 2.41e-47 | 1.000000 | 200 | 4.11e-56 | 1.000000 |
+| 14 | 153 | 1.05e-44 | 1.000000 | 189 | 8.76e-54 | 1.000000 |
+| 15 | 144 | 2.84e-42 | 1.000000 | 179 | 1.36e-51 | 1.000000 |
 
 ## 9. Single-event upsets
 
@@ -179,12 +194,11 @@ Each storage node has a rectangular sensitive volume at the drain that collects 
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|
-| ff_105C_1v95 | 17.08 | 0.0828 | 0.8545 | 0.9804 | 1.0427 | 1.0923 |
-| fs_105C_1v95 | 20.12 | 0.0205 | 0.8118 | 0.9606 | 1.0302 | 1.0859 |
-| sf_n40C_1v50 | 18.75 | 0.0506 | 0.8011 | 0.9583 | 1.0285 | 1.0848 |
-| ss_n40C_1v50 | 22.48 | 0.0025 | 0.7570 | 0.9334 | 1.0127 | 1.0766 |
-| tt_27C_1v80 | 19.54 | 0.0308 | 0.8037 | 0.9585 | 1.0288 | 1.0851 |
-
+| ff_105C_1v95 | 17.28 | 0.0777 | 0.8481 | 0.9781 | 1.0413 | 1.0916 |
+| fs_105C_1v95 | 20.00 | 0.0223 | 0.8103 | 0.9603 | 1.0300 | 1.0857 |
+| sf_n40C_1v50 | 19.65 | 0.0285 | 0.7923 | 0.9533 | 1.0254 | 1.0832 |
+| ss_n40C_1v50 | 22.88 | 0.0016 | 0.7528 | 0.9309 | 1.0112 | 1.0758 |
+| tt_27C_1v80 | 19.88 | 0.0243 | 0.7984 | 0.9559 | 1.0271 | 1.0842 |
 
 ![Cross section against LET](cross_section.png)
 
