@@ -270,7 +270,7 @@ figures come from the whole sign-off run recorded in the README.
      - serious
      - The read current is cut instead: access device 0.42/0.60 um (was
        0.50/0.15), pull-up 0.42/0.45 um (was 0.42/0.30) for the write
-       margin. The bitline slope at 1.5 V is at most 0.556 mV/ps.
+       margin. The bitline slope at 1.5 V is at most 0.564 mV/ps.
      - read testbench, slew_mv_per_ps (row bitline_slew of kresram.toml);
        bitcell_write and bitcell_snm at every corner; macro testbench,
        idd_ua

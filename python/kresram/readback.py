@@ -167,10 +167,10 @@ def read_timing(waves, cycles, period_ns, expected_before):
             if one != (previous >> bit) & 1:
                 arrival = crossing(time, signal(waves, "q%d" % bit), half, clock, stop, rising=bool(one))
                 arrivals.append(arrival)
-        wordlines = [signal(waves, "wl%d" % cycle.address)]
-        wordlines += [signal(waves, name) for name in REPLICA_WORDLINES if has_signal(waves, name)]
+        wordlines = [signal(waves, "wl%d" % cycle.address), signal(waves, REPLICA_WORDLINES[0])]
+        wordlines += [signal(waves, name) for name in REPLICA_WORDLINES[1:] if has_signal(waves, name)]
         falls = [crossing(time, line, half, clock, stop, rising=False) for line in wordlines]
-        if len(falls) < 2 or None in falls[:2]:
+        if None in falls[:2]:
             raise WaveformError("no falling data or replica wordline in the read at %g ns" % edge)
         results.append({
             "edge_ns": edge,

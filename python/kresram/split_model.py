@@ -14,14 +14,12 @@ capacitance is counted at its voltage. RBL reaches the detector trip V_trip
 at t_trip with slope s, and
 
     t_SAE = t_trip + t_det(s) + t_buf(s)
-    split = VDD - V_BL(t_SAE) + A(s, VDD - V_BL(t_SAE))
+    split = VDD - V_BL(t_SAE) - D(t_SAE) + A
 
 where A is what the sense amplifiers add to the split as SAE rises to half
 the supply, tabulated against the split and the RBL slope. BLB, on the
 cell's high node, sags by D(t) while the wordline is up, because the read
-lifts the low node and the high node dips under its long pull-up, so
-
-    split = VDD - V_BL(t_SAE) - D(t_SAE) + A
+lifts the low node and the high node dips under its long pull-up.
 """
 
 from dataclasses import dataclass
