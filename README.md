@@ -127,7 +127,7 @@ The read testbench prints, for every read, the later of the selected data wordli
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 3e6c04a took about 88 minutes of wall time on 8 cores, against the 45-minute target, and did not pass: crossings.toml ended SIGNOFF FAIL because one of its six model runs stopped (design note on the time step), column.toml ended SIGNOFF PASS and kresram.toml SIGNOFF OPEN with only model_split failing. The wordline run that stopped is mended in the commit after it, and that run has not been repeated in full. kresram.toml took 78 minutes for its rows and 8 more for its three faults, which were all caught. Its deck testbenches took the CPU times below (`tools/run_times.py`), and each model_split run, which is one process, took about 35 minutes of wall time, most of it in the reference read at a 0.02 ns step.
+The clean-clone run of `.ci/run` on commit 3e6c04a took about 88 minutes of wall time on 8 cores and failed: one of the six model runs of crossings.toml stopped on a time step too small (design note on the time step). With that run's tolerance mended, the clean-clone run on commit b12c94a (empty HOME) exited 0 in 77 min 17 s, against the 45-minute target: column.toml and crossings.toml ended SIGNOFF PASS, and kresram.toml SIGNOFF OPEN with only model_split failing (45.71 mV at ff_105C_1v95, 23.45 mV at fs_105C_1v95, 16.87 mV at tt_27C_1v80, 10.33 mV and 10.22 mV at sf and ss) and all three faults caught. The figures of section 3 come from the first of these runs, and the second gave the same figures for every row it shares with it but model_split, whose wordline runs changed. The table below is from the first run (`tools/run_times.py`); in the second, macro took 89.6 CPU minutes and read 58.7. Each model_split run, which is one process, took about 35 minutes of wall time, most of it in the reference read at a 0.02 ns step.
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
