@@ -101,11 +101,11 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, side by side, since each one's tail is a
-# few long runs. The macro runs hold about 2.4 GB each, so the macro
-# configuration gets JOBS less three cores, the crossings two for their model
-# runs, and the column one. Only
-# SIGNOFF FAIL or ERROR stops the build, because an open item is already
-# listed in signoff/pending.
+# few long runs. A run of the whole macro holds about 2.8 GB, and nine at
+# once ran the machine out of memory, so the macro configuration gets JOBS
+# less three cores, the crossings two and the column one. Only SIGNOFF FAIL
+# or ERROR stops the build, because an open item is already listed in
+# signoff/pending.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

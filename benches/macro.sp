@@ -80,11 +80,13 @@ cq15 q15 0 20f
 * ----------------------------------------------------------------------------
 
 * trtol=1: with the default the sense amplifier resolved the wrong way under a
-* 0.1 ns step, and its timing moved by 0.1 ns.
+* 0.1 ns step, and its timing moved by 0.1 ns. The step may grow to 2 ns
+* while the macro is idle, which took 43 % of the points off a run and moved
+* the supply current by 0.01 % (design note on the time step).
 .option klu trtol=1
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
-.tran 0.1n {t_stop} uic
+.tran 0.1n {t_stop} 0 2n uic
 
 .control
 set wr_singlescale

@@ -81,8 +81,9 @@ cq15 q15 0 20f
 
 * trtol=1: with the default the sense amplifier resolved the wrong way under a
 * 0.1 ns step, and its timing moved by 0.1 ns. At 0.02 ns the default relative
-* tolerance left the split 2.8 mV from a 0.01 ns run, so it is tightened
-* (design note on the time step).
+* tolerance left the split 2.8 mV from a 0.01 ns run, so it is tightened. The
+* step may grow to 0.1 ns while the macro is idle (design note on the time
+* step).
 .option klu trtol=1 reltol=1e-4
 .save v(clk) v(vdd) v(xdut.sae) v(xdut.wl0) v(xdut.wl15) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1)
 + v(xdut.xrep.rwl2) v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -99,7 +100,7 @@ cq15 q15 0 20f
 + v(xdut.xcol10.xcell0_q) v(xdut.xcol10.xcell15_q) v(xdut.xcol11.xcell0_q) v(xdut.xcol11.xcell15_q)
 + v(xdut.xcol12.xcell0_q) v(xdut.xcol12.xcell15_q) v(xdut.xcol13.xcell0_q) v(xdut.xcol13.xcell15_q)
 + v(xdut.xcol14.xcell0_q) v(xdut.xcol14.xcell15_q) v(xdut.xcol15.xcell0_q) v(xdut.xcol15.xcell15_q)
-.tran 0.02n {t_stop} uic
+.tran 0.02n {t_stop} 0 0.1n uic
 
 .control
 set wr_singlescale

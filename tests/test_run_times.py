@@ -29,6 +29,15 @@ def test_times_add_up_per_bench(tmp_path):
     assert times == {"macro": (2, 1500.0), "read": (1, 60.0)}
 
 
+def test_command_bench_is_timed_from_its_command_line(tmp_path):
+    run = tmp_path / "spec" / "model_split" / "tt"
+    run.mkdir(parents=True)
+    for name, when in (("command.log.cmd", 100.0), ("command.log", 1300.0)):
+        (run / name).write_text("\n")
+        os.utime(run / name, (when, when))
+    assert run_times.bench_times(tmp_path) == {"model_split": (1, 1200.0)}
+
+
 def test_empty_folder_fails(tmp_path, capsys):
     assert run_times.main(["run_times.py", str(tmp_path)]) == 1
     assert run_times.main(["run_times.py"]) == 2

@@ -188,6 +188,81 @@ def test_negative_split_is_refused():
         read_errors.column_error(-0.01, 0.0, 0.01, 0.0)
 
 
+def test_charge_curve_reaches_above_its_top():
+    line = linear_line(C_BL)
+    assert line.voltage_at(-C_BL * 0.03) == pytest.approx(VDD + 0.03, rel=1e-6)
+    assert line.voltage_at(C_BL * 0.5) == pytest.approx(VDD - 0.5, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Precharge release and gate coupling
+# ----------------------------------------------------------------------------
+
+def gate_step(charge):
+    """Charge pushed onto a line by a gate that is at VDD from the CLK edge."""
+    return split_model.Coupling(np.array([0.0, VDD]), np.array([0.0, charge]))
+
+
+def test_pcb_lift_delays_the_trip():
+    p = constant_parameters()
+    plain = split_model.split(p, 15).split
+    p.wordlines.pcb = np.full_like(p.wordlines.time, VDD)
+    lift = 30e-3 * C_RBL
+    p.pcb_coupling = gate_step(lift)
+    later = lift / (16 * I_REPLICA)
+    assert split_model.split(p, 15).split - plain == pytest.approx(I_CELL * later / C_BL, abs=2e-4)
+
+
+def test_replica_wordline_lift_grows_with_the_cells():
+    p = constant_parameters()
+    per_cell = 1e-15
+    p.rwl_coupling = gate_step(per_cell)
+    plain = constant_parameters()
+    for code in (7, 15):
+        # n cells each lift RBL by per_cell and then pull it at n I_REPLICA
+        later = per_cell / I_REPLICA
+        moved = split_model.split(p, code).split - split_model.split(plain, code).split
+        assert moved == pytest.approx(I_CELL * later / C_BL, abs=2e-4)
+
+
+def test_wordline_lift_on_the_bitline_comes_off_the_split():
+    p = constant_parameters()
+    plain = split_model.split(p, 15).split
+    p.wl_coupling = gate_step(5e-3 * C_BL)
+    assert split_model.split(p, 15).split == pytest.approx(plain - 5e-3, abs=2e-4)
+
+
+def test_precharge_on_slows_the_replica_bitline():
+    p = constant_parameters()
+    plain = split_model.split(p, 15).split
+    p.wordlines.pcb = np.zeros_like(p.wordlines.time)
+    held = 4 * I_REPLICA
+    p.precharge = split_model.Precharge(np.array([0.0, VDD]), np.array([0.0, VDD]),
+                                        np.array([[held, 0.0], [held, 0.0]]))
+    later = C_RBL * (VDD - TRIP) * (1 / (12 * I_REPLICA) - 1 / (16 * I_REPLICA))
+    assert split_model.split(p, 15).split - plain == pytest.approx(I_CELL * later / C_BL, abs=2e-4)
+
+
+def test_replica_line_between_the_ramps_in_log_slope():
+    p = constant_parameters()
+    p.replica_line_slow = linear_line(2 * C_RBL)
+    p.ramp_slopes = (1e8, 1e10)
+    capacitance = [p.replica_line_at(slope).capacitance(VDD, VDD - 0.2) for slope in (1e7, 1e8, 1e9, 1e10, 1e11)]
+    assert capacitance == pytest.approx([2 * C_RBL, 2 * C_RBL, 1.5 * C_RBL, C_RBL, C_RBL], rel=1e-9)
+
+
+def test_slow_ramp_curve_is_taken_at_a_slow_code():
+    p = constant_parameters()
+    plain = [split_model.split(p, code).split for code in (0, 15)]
+    p.replica_line_slow = linear_line(1.1 * C_RBL)
+    p.ramp_slopes = (1e6, 1e7)
+    # Every code falls faster than both ramps, so the fast curve is kept.
+    assert [split_model.split(p, code).split for code in (0, 15)] == pytest.approx(plain, rel=1e-9)
+    p.ramp_slopes = (1e12, 1e13)
+    slow = split_model.split(p, 0)
+    assert slow.t_trip > split_model.split(constant_parameters(), 0).t_trip * 1.09
+
+
 # ----------------------------------------------------------------------------
 # Bench inputs
 # ----------------------------------------------------------------------------
@@ -274,3 +349,68 @@ def test_high_line_table_without_wordline_fails():
     waves = {"time": time, "v(wl0)": np.zeros_like(time), "v(blb)": np.full_like(time, VDD)}
     with pytest.raises(model_split.BenchError):
         model_split.high_line_table(waves, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Gate coupling tables and the reference read's clock
+# ----------------------------------------------------------------------------
+
+def write_coupling(folder, levels, c_pcb=2e-15, c_rwl=0.2e-15, c_wl=0.3e-15):
+    lines = []
+    for _ in levels:
+        lines += [" frequency c_pcb c_rwl c_wl", " 1e6 %g %g %g" % (c_pcb, c_rwl, c_wl)]
+    (folder / "coupling.txt").write_text("\n".join(lines) + "\n")
+    lines = []
+    for _ in levels:
+        lines.append(" v-sweep i(vline)")
+        lines += [" %g %g" % (v, 1e-4 * (VDD - v)) for v in model_split.precharge_grid(VDD)]
+    (folder / "precharge_iv.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_coupling_charge_is_capacitance_times_level(tmp_path):
+    levels = model_split.gate_grid(VDD)
+    write_coupling(tmp_path, levels)
+    (pcb, rwl, wl), precharge = model_split.coupling_tables(tmp_path, VDD)
+    assert pcb.at(VDD) == pytest.approx(2e-15 * VDD, rel=1e-9)
+    assert rwl.at(VDD / 2) == pytest.approx(0.2e-15 * VDD / 2, rel=1e-9)
+    assert wl.at(0.0) == 0.0
+    assert precharge.current.shape == (model_split.precharge_grid(VDD).size, levels.size)
+
+
+def test_negative_coupling_fails(tmp_path):
+    write_coupling(tmp_path, model_split.gate_grid(VDD), c_rwl=-1e-16)
+    with pytest.raises(model_split.BenchError):
+        model_split.coupling_tables(tmp_path, VDD)
+
+
+def test_coupling_file_short_fails(tmp_path):
+    write_coupling(tmp_path, model_split.gate_grid(VDD)[:-1])
+    with pytest.raises(model_split.BenchError):
+        model_split.coupling_tables(tmp_path, VDD)
+
+
+def test_reference_clock_waits_past_the_model_sae():
+    results = [split_model.Result(code, 0.1, t_sae, 0.0, 1e9) for code, t_sae in ((0, 8e-9), (15, 3e-9))]
+    highs = model_split.reference_highs(results)
+    assert highs == pytest.approx([1.2 * 8 + 0.4, 1.2 * 3 + 0.4])
+    edges, kept, stop = model_split.reference_clock(highs)
+    assert edges[1] - edges[0] == pytest.approx(highs[0] + model_split.REFERENCE_LOW_NS)
+    assert stop == pytest.approx(edges[1] + highs[1] + model_split.REFERENCE_LOW_NS)
+
+
+def test_wordlines_are_held_to_the_detector_stop():
+    highs = [model_split.WORDLINE_HIGH_NS] * 2
+    edges, _, stop = model_split.reference_clock(highs, model_split.WORDLINE_START_NS)
+    time = np.linspace(0, stop * 1e-9, 20001)
+    clock = np.zeros_like(time)
+    line = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge * 1e-9) & (time < (edge + highs[0]) * 1e-9)] = VDD
+        line[(time >= (edge + 0.5) * 1e-9) & (time < (edge + highs[0]) * 1e-9)] = VDD
+    waves = {"time": time, "v(clk)": clock, "v(xdut.wl0)": line, "v(xdut.pcb)": clock}
+    waves.update({"v(xdut.xrep.rwl%d)" % k: line for k in range(5)})
+    slow, fast = model_split.wordline_edges(waves, VDD)
+    for read in (slow, fast):
+        assert read.time[-1] > model_split.DETECTOR_STOP_NS * 1e-9
+        assert read.data_at(model_split.DETECTOR_STOP_NS * 1e-9) == pytest.approx(VDD)
+        assert read.pcb_at(model_split.DETECTOR_STOP_NS * 1e-9, VDD) == pytest.approx(VDD)

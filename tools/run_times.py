@@ -8,6 +8,8 @@
 
 Every ngspice run is one thread, so a run's CPU time is taken as the time
 from its deck being written (run.sp) to its last log (run.log or post.log).
+A command bench runs its own decks one after another, and is timed from its
+command line (command.log.cmd) to its log (command.log).
 """
 
 import sys
@@ -16,13 +18,18 @@ from pathlib import Path
 
 def bench_times(folder):
     times = {}
-    for deck in sorted(Path(folder).glob("spec/*/*/run.sp")):
-        logs = [deck.with_name(name) for name in ("run.log", "post.log")]
+    for run in sorted(Path(folder).glob("spec/*/*/")):
+        if (run / "run.sp").exists():
+            start, logs = run / "run.sp", [run / "run.log", run / "post.log"]
+        elif (run / "command.log.cmd").exists():
+            start, logs = run / "command.log.cmd", [run / "command.log"]
+        else:
+            continue
         ends = [log.stat().st_mtime for log in logs if log.exists()]
         if not ends:
             continue
-        runs, seconds = times.get(deck.parent.parent.name, (0, 0.0))
-        times[deck.parent.parent.name] = (runs + 1, seconds + max(ends) - deck.stat().st_mtime)
+        runs, seconds = times.get(run.parent.name, (0, 0.0))
+        times[run.parent.name] = (runs + 1, seconds + max(ends) - start.stat().st_mtime)
     return times
 
 

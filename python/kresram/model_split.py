@@ -37,13 +37,16 @@ CODES = range(16)
 
 REFERENCE_ROW = 0
 REFERENCE_WORD = 0x5555
-REFERENCE_HIGH_NS = 4.0       # CLK high at code 15, with room for SAE at ss_n40C_1v50 (3.3 ns)
-REFERENCE_RBL_NS = 8.0        # added as 8 ns / (code + 1), for SAE at code 0 there
-REFERENCE_LOW_NS = 4.0
+# CLK stays high for each code's read until well past the model's own SAE
+# at that corner and supply, and a read whose SAE falls outside it fails.
+REFERENCE_SAE_MARGIN = 1.2
+REFERENCE_SAE_PAD_NS = 0.4
+REFERENCE_LOW_NS = 2.5       # 4 ns gave the same splits within 0.32 mV at ff_105C_1v95
 # At 0.05 ns the data wordline's edge spread over 10 ps across the 16 reads
 # at sf_n40C_1v50, which is up to 10 mV of split at the fast codes.
 REFERENCE_STEP_NS = 0.02
-TRIM_CHANGE_NS = 2.0          # after the falling edge, so TRIM is static while CLK is high
+REFERENCE_MAX_STEP_NS = 0.1   # longer steps while the macro is idle, as in the read testbench
+TRIM_CHANGE_NS = 1.0         # after the falling edge, so TRIM is static while CLK is high
 
 # ----------------------------------------------------------------------------
 # Block simulation settings
@@ -53,6 +56,8 @@ IV_STEP_V = 0.025             # bitline and wordline grid of the current tables
 # The ramp is as fast as a read's bitline (about 1 mV/ps). A slow ramp lets the
 # sense amplifier's inner nodes follow BL below the isolation PMOS threshold,
 # which a read does not, and overstates C_BL there.
+# RBL's charge is also taken on a ramp as slow as code 0's fall, since the
+# detector's input lifts RBL as it switches, earlier on a slower fall.
 RAMP_NS = 2.0
 # The detector is timed on RBLs discharged by replica cells at these codes,
 # which span the slopes of codes 0 to 15 (n = 1 to 16 cells).
@@ -168,6 +173,20 @@ def sweep_lines(bitline_source, wordline_source, vdd, path, vectors):
     return lines
 
 
+def held_column(vdd):
+    """Cell 0 of xcol holding the 0 that discharges BL, the other rows 1.
+
+    The read cell's high node is held at VDD, where a read leaves it,
+    because free DC solutions of the bistable cell jumped to its other
+    states at scattered points.
+    """
+    nodes = []
+    for row in range(16):
+        low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
+        nodes.append("v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
+    return ["vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd), ".nodeset " + " ".join(nodes)]
+
+
 def cell_current_deck(env, vdd):
     """I(V_BL, V_WL) of cell 0 in the extracted column, and of a replica cell."""
     wordlines = ["wl0"] + ["0"] * 15
@@ -181,16 +200,7 @@ def cell_current_deck(env, vdd):
     lines.append("vrbl rbl 0 %g" % vdd)
     lines.append("vrwl rwl 0 %g" % vdd)
 
-    # Cell 0 holds the 0 that discharges BL, and the other rows hold 1 as in
-    # the reference read. The read cell's high node is held at VDD, where the
-    # read leaves it, because free DC sweeps of the bistable cell jumped to
-    # its other states at scattered points.
-    lines.append("vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd))
-    nodes = []
-    for row in range(16):
-        low, high = ("q", "qb") if row == REFERENCE_ROW else ("qb", "q")
-        nodes.append("v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
-    lines.append(".nodeset " + " ".join(nodes))
+    lines += held_column(vdd)
     lines.append(".option klu")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += sweep_lines("vbl", "vwl", vdd, "cell_iv.txt", "i(vbl) v(xcol.xcell%d_q)" % REFERENCE_ROW)
@@ -259,10 +269,105 @@ def read_grid_table(path, name, vdd, state=None):
 
 
 # ----------------------------------------------------------------------------
+# Block simulation: RBL's precharge and the gates' charge onto the lines
+# ----------------------------------------------------------------------------
+
+GATE_STEP_V = 0.05            # gate grid of the coupling and precharge tables
+LINE_ABOVE_V = 0.1            # the precharge table reaches this far above VDD
+COUPLING_HZ = 1e6             # small-signal frequency of the gate capacitance
+
+
+def gate_grid(vdd):
+    return np.round(np.arange(0, vdd + GATE_STEP_V / 2, GATE_STEP_V), 6)
+
+
+def precharge_grid(vdd):
+    return np.round(np.arange(0, vdd + LINE_ABOVE_V + IV_STEP_V / 2, IV_STEP_V), 6)
+
+
+def coupling_deck(env, vdd):
+    """The gate capacitance onto each line, at each gate level.
+
+    From PCB onto a precharge that sits as on RBL (both sides on the
+    line), from a replica cell's wordline onto RBL, and from the data
+    wordline of cell 0 (holding its 0 on BL, as in the current tables) onto
+    BL. Each line is held at VDD, where it is as the gate rises in a read.
+    """
+    lines = [deck_head("gate coupling onto the lines", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xpre line line pcb vdd precharge")
+    lines.append("vline line 0 %g" % vdd)
+    lines.append("vpcb pcb 0 dc 0 ac 1")
+    lines.append("xrc rbl rwl vdd 0 replica_cell")
+    lines.append("vrbl rbl 0 %g" % vdd)
+    lines.append("vrwl rwl 0 dc 0 ac 1")
+    lines.append("xcol %s column" % column_pins(["wl0"] + ["0"] * 15, "vdd", "0", "0", "0", "s", "sb",
+                                                "bl", "blb"))
+    lines.append("vbl bl 0 %g" % vdd)
+    lines.append("vblb blb 0 %g" % vdd)
+    lines.append("vwl wl0 0 dc 0 ac 1")
+    lines += held_column(vdd)
+    lines.append(".option klu")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    omega = 2 * np.pi * COUPLING_HZ
+    for level in gate_grid(vdd):
+        lines += ["alter vpcb dc = %g" % level, "alter vrwl dc = %g" % level, "alter vwl dc = %g" % level,
+                  "ac lin 1 %g %g" % (COUPLING_HZ, COUPLING_HZ),
+                  "let c_pcb = imag(i(vline)) / %.10g" % omega,
+                  "let c_rwl = imag(i(vrbl)) / %.10g" % omega,
+                  "let c_wl = imag(i(vbl)) / %.10g" % omega,
+                  "wrdata coupling.txt c_pcb c_rwl c_wl",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def precharge_deck(env, vdd):
+    """RBL's precharge current, swept over the line at each PCB level."""
+    lines = [deck_head("precharge current into RBL", env)]
+    lines.append("vdd vdd 0 %g" % vdd)
+    lines.append("xpre line line pcb vdd precharge")
+    lines.append("vline line 0 %g" % vdd)
+    lines.append("vpcb pcb 0 0")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    for level in gate_grid(vdd):
+        lines += ["alter vpcb dc = %g" % level,
+                  "dc vline 0 %g %g" % (vdd + LINE_ABOVE_V + IV_STEP_V / 2, IV_STEP_V),
+                  "wrdata precharge_iv.txt i(vline)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def coupling_tables(folder, vdd):
+    """Charge pushed onto each line against its gate's level, and the precharge table."""
+    names, blocks = load_sweep(folder / "coupling.txt")
+    levels = gate_grid(vdd)
+    if len(blocks) != levels.size or any(b.shape[0] != 1 for b in blocks):
+        raise BenchError("coupling.txt does not hold %d single points" % levels.size)
+    couplings = []
+    for name in ("c_pcb", "c_rwl", "c_wl"):
+        if name not in names:
+            raise BenchError("no %s in coupling.txt" % name)
+        capacitance = np.array([b[0, names.index(name)] for b in blocks])
+        if np.any(capacitance < 0):
+            raise BenchError("negative %s in coupling.txt" % name)
+        charge = np.concatenate(([0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1]) * np.diff(levels))))
+        couplings.append(split_model.Coupling(levels, charge))
+
+    names, blocks = load_sweep(folder / "precharge_iv.txt")
+    line_levels = precharge_grid(vdd)
+    if "i(vline)" not in names or len(blocks) != levels.size or any(b.shape[0] != line_levels.size for b in blocks):
+        raise BenchError("precharge_iv.txt does not hold %d sweeps of %d points" % (levels.size, line_levels.size))
+    current = np.array([b[:, names.index("i(vline)")] for b in blocks]).T
+    return couplings, split_model.Precharge(line_levels, levels, current)
+
+
+# ----------------------------------------------------------------------------
 # Block simulation: effective bitline and replica bitline charge
 # ----------------------------------------------------------------------------
 
-def charge_deck(env, vdd):
+def charge_deck(env, vdd, ramp_ns=RAMP_NS, path="charge.txt"):
     """Charge drawn from BL and RBL as each is ramped from VDD to 0.
 
     Every device on the line is included, held as during a read before the
@@ -270,7 +375,7 @@ def charge_deck(env, vdd):
     on, every wordline low.
     """
     wordlines = ["0"] * 16
-    ramp = "pwl(0 %g 1n %g %gn 0)" % (vdd, vdd, 1 + RAMP_NS)
+    ramp = "pwl(0 %g 1n %g %gn 0)" % (vdd, vdd, 1 + ramp_ns)
     lines = [deck_head("bitline and replica bitline charge", env, ".include macro.spice\n")]
     lines.append("vdd vdd 0 %g" % vdd)
     lines.append("xcol %s column" % column_pins(wordlines, "vdd", "0", "0", "0", "s", "sb", "bl", "blb"))
@@ -285,12 +390,12 @@ def charge_deck(env, vdd):
         lines.append(".ic v(xcol.xcell%d_%s)=0 v(xcol.xcell%d_%s)=%g" % (row, low, row, high, vdd))
     lines.append(".option klu")
     lines += [
-        ".tran 2p %gn" % (1 + RAMP_NS),
+        ".tran 2p %gn" % (1 + ramp_ns),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata charge.txt v(bl) i(vbl) v(rbl) i(vrbl)",
+        "wrdata %s v(bl) i(vbl) v(rbl) i(vrbl)" % path,
         ".endc",
         ".end",
     ]
@@ -313,22 +418,27 @@ def charge_curve(time, voltage, current):
 # ----------------------------------------------------------------------------
 
 def replica_path(env, vdd, code, title, suffix=""):
-    """Deck head, PCB and RWLEN steps, and the replica path at a code.
+    """Deck head, PCB and RWLX steps, and the replica path at a code.
 
-    The replica column and replica timing at the code, with DONE also
-    driving the control's RWLEN gate, as in the macro. PCB and RWLEN step as
-    in a read. suffix ends the names of RBL, SAE, DONEB, DONE and WLRDB.
+    The replica column and replica timing at the code, with RWLEN driven by
+    the control's NOR gate from DONE and RWLX, as in the macro. PCB and RWLX
+    step as in a read. suffix ends the names of RBL, RWLEN, SAE, DONEB,
+    DONE and WLRDB.
+
+    RWLEN from an ideal source left the NOR's output unloaded, and its fast
+    fall pulled DONE down through the gate's own coupling, which made DONEB
+    to SAE about 8 ps longer than in the macro at sf_n40C_1v50.
     """
     lines = [deck_head(title, env, kit_cell("sky130_fd_sc_hd__nor2_4", env["netlist"]) + ".include macro.spice\n")]
     lines.append("vdd vdd 0 %g" % vdd)
     lines.append("vpcb pcb 0 pwl(0 0 %gn 0 %gn %g)" % (DETECTOR_PCB_NS, DETECTOR_PCB_NS + DETECTOR_EDGE_NS, vdd))
-    lines.append("vrwlen rwlen 0 pwl(0 0 %gn 0 %gn %g)" % (
-        DETECTOR_RWLEN_NS, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS, vdd))
     trims = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
     n = suffix
-    lines.append("xrep%s rwlen %s pcb rbl%s vdd 0 replica_column" % (n, trims, n))
-    lines.append("xrt%s rbl%s rwlen vdd sae%s doneb%s done%s wlrdb%s vdd 0 replica_timing" % (n, n, n, n, n, n))
-    lines.append("xrwlen%s done%s 0 0 0 vdd vdd rwlen_load%s sky130_fd_sc_hd__nor2_4" % (n, n, n))
+    lines.append("vrwlx%s rwlx%s 0 pwl(0 %g %gn %g %gn 0)" % (
+        n, n, vdd, DETECTOR_RWLEN_NS, vdd, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS))
+    lines.append("xrwlen%s done%s rwlx%s 0 0 vdd vdd rwlen%s sky130_fd_sc_hd__nor2_4" % (n, n, n, n))
+    lines.append("xrep%s rwlen%s %s pcb rbl%s vdd 0 replica_column" % (n, n, trims, n))
+    lines.append("xrt%s rbl%s rwlen%s vdd sae%s doneb%s done%s wlrdb%s vdd 0 replica_timing" % (n, n, n, n, n, n, n))
     return lines
 
 
@@ -525,11 +635,21 @@ def vdd_param(lines, vdd):
 
 
 WORDLINE_CODES = (0, 15)
+# Only the wordlines' rise is taken, which ends within 3.5 ns of CLK at
+# ss_n40C_1v50, and each line is then held to DETECTOR_STOP_NS. A precharge
+# phase of 4 ns in place of the testbenches' 10 ns moved the first read's
+# edges by 0.6 ps at ff_105C_1v95, 1.5 V. In the reference the same change
+# moved code 0's SAE by 3 ps, so the reference keeps 10 ns.
+WORDLINE_HIGH_NS = 4.5
+WORDLINE_START_NS = 4.0
 
 
 def wordline_deck(env, vdd):
     """Free reads at the slowest and the fastest code, for the wordline edges."""
-    sources, trims, stop = reference_sources(vdd, WORDLINE_CODES)
+    highs = [WORDLINE_HIGH_NS] * len(WORDLINE_CODES)
+    sources, trims, _ = reference_sources(vdd, highs, WORDLINE_CODES, WORDLINE_START_NS)
+    edges, _, _ = reference_clock(highs, WORDLINE_START_NS)
+    stop = edges[-1] + WORDLINE_HIGH_NS + 0.5
     lines = [deck_head("wordline edges of a read at codes 0 and 15", env,
                        kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
     lines.append(".include macro.spice")
@@ -563,12 +683,13 @@ def wordline_edges(waves, vdd):
     In a read the replica wordlines stay up until DONEB falls and the data
     wordline until after SAE, so the model sees each line held where it
     rose. Holding RBL instead, so that the lines stay up, moved every edge
-    about 6 ps earlier than in a read. At code 0 only segment 0 is driven,
+    about 6 ps earlier than in a read. PCB, which rises as the read starts,
+    is held in the same way. At code 0 only segment 0 is driven,
     and the other segments take its line, since their drivers and loads are
     alike. Returns the reads at codes 0 and 15.
     """
     time = readback.signal(waves, "time")
-    edges, highs, _ = reference_clock(WORDLINE_CODES)
+    edges, highs, _ = reference_clock([WORDLINE_HIGH_NS] * len(WORDLINE_CODES), WORDLINE_START_NS)
     reads = []
     for code, edge, high in zip(WORDLINE_CODES, edges, highs):
         clock = readback.crossing(time, readback.signal(waves, "clk"), vdd / 2,
@@ -581,7 +702,10 @@ def wordline_edges(waves, vdd):
         driven = [k for k in range(5) if split_model.segment_cells(code)[k]]
         replica = [np.maximum.accumulate(readback.signal(waves, "xdut.xrep.rwl%d" % (k if k in driven else 0))[keep])
                    for k in range(5)]
-        reads.append(split_model.Wordlines(t, data, np.array(replica)))
+        pcb = np.maximum.accumulate(readback.signal(waves, "xdut.pcb")[keep])
+        held = [np.append(line, line[-1]) for line in [data, pcb] + replica]
+        t = np.append(t, max(t[-1], DETECTOR_STOP_NS * 1e-9) + 1e-12)
+        reads.append(split_model.Wordlines(t, held[0], np.array(held[2:]), held[1]))
     return reads
 
 
@@ -629,12 +753,19 @@ def high_line_deck(env, vdd, wordlines):
     return "\n".join(lines) + "\n"
 
 
+HIGH_LINE_START = 0.02        # of the supply: WL0 has not yet pushed charge onto BLB
+
+
 def high_line_table(waves, vdd):
-    """BLB's fall from its level as WL0 passes a tenth of the supply."""
+    """BLB's fall from its level as WL0 starts to rise.
+
+    The level is taken before WL0 pushes charge onto BLB, since the model
+    counts that charge on the read bitline too.
+    """
     time = readback.signal(waves, "time") - HIGH_LINE_SHIFT_NS * 1e-9
     wordline = readback.signal(waves, "wl0")
     high = readback.signal(waves, "blb")
-    start = readback.crossing(time, wordline, 0.1 * vdd, 0, time[-1], rising=True)
+    start = readback.crossing(time, wordline, HIGH_LINE_START * vdd, 0, time[-1], rising=True)
     if start is None:
         raise BenchError("the wordline does not rise in the high bitline run")
     level = readback.value_at(time, high, start)
@@ -655,11 +786,9 @@ def block_parameters(folder, env, vdd):
         folder / "cell_iv.txt", "i(vbl)", vdd, state="v(xcol.xcell%d_q)" % REFERENCE_ROW)
     _, _, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
 
-    run_ngspice(folder, "charge.sp", charge_deck(env, vdd))
-    waves = readback.load(folder / "charge.txt")
-    time = readback.signal(waves, "time")
-    bitline = charge_curve(time, readback.signal(waves, "bl"), readback.signal(waves, "i(vbl)"))
-    replica_line = charge_curve(time, readback.signal(waves, "rbl"), readback.signal(waves, "i(vrbl)"))
+    run_ngspice(folder, "coupling.sp", coupling_deck(env, vdd))
+    run_ngspice(folder, "precharge.sp", precharge_deck(env, vdd))
+    (pcb_coupling, rwl_coupling, wl_coupling), precharge = coupling_tables(folder, vdd)
 
     runs = {}
     for code in DETECTOR_CODES:
@@ -667,6 +796,20 @@ def block_parameters(folder, env, vdd):
         runs[code] = readback.load(folder / ("detector_%d.txt" % code))
     run_ngspice(folder, "trip.sp", trip_deck(env, vdd))
     detector = detector_table(runs, sweep_table(folder / "detector_dc.txt"), vdd)
+
+    run_ngspice(folder, "charge.sp", charge_deck(env, vdd))
+    waves = readback.load(folder / "charge.txt")
+    time = readback.signal(waves, "time")
+    bitline = charge_curve(time, readback.signal(waves, "bl"), readback.signal(waves, "i(vbl)"))
+    replica_line = charge_curve(time, readback.signal(waves, "rbl"), readback.signal(waves, "i(vrbl)"))
+    slowest = float(np.min(detector.slopes))
+    slow_ramp_ns = 1e9 * vdd / slowest
+    run_ngspice(folder, "charge_slow.sp", charge_deck(env, vdd, slow_ramp_ns, "charge_slow.txt"))
+    waves = readback.load(folder / "charge_slow.txt")
+    time = readback.signal(waves, "time")
+    replica_line_slow = charge_curve(time, readback.signal(waves, "rbl"), readback.signal(waves, "i(vrbl)"))
+    ramp_slopes = (slowest, vdd / (RAMP_NS * 1e-9))
+
     c_bl = bitline.capacitance(vdd, vdd - SENSE_C_BL_SWING_V)
     runs = {}
     for code in SENSE_CODES:
@@ -682,29 +825,34 @@ def block_parameters(folder, env, vdd):
 
     return split_model.Parameters(
         vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=-cell, replica_current=-replica,
-        bitline=bitline, replica_line=replica_line, detector=detector, wordlines=fast, wordlines_slow=slow,
-        high_line=high_line)
+        bitline=bitline, replica_line=replica_line, replica_line_slow=replica_line_slow, ramp_slopes=ramp_slopes,
+        detector=detector, wordlines=fast, wordlines_slow=slow,
+        high_line=high_line, precharge=precharge, pcb_coupling=pcb_coupling, rwl_coupling=rwl_coupling,
+        wl_coupling=wl_coupling)
 
 
 # ----------------------------------------------------------------------------
 # Transistor reference
 # ----------------------------------------------------------------------------
 
-def reference_clock(codes=CODES):
+def reference_highs(models):
+    """CLK high time (ns) of each code's read from the model's SAE at that code."""
+    return [REFERENCE_SAE_MARGIN * 1e9 * result.t_sae + REFERENCE_SAE_PAD_NS for result in models]
+
+
+def reference_clock(highs, start=pattern.START_NS):
     """Rising edges and CLK high times, one read for each code."""
-    edges, highs = [], []
-    time = pattern.START_NS
-    for code in codes:
-        high = REFERENCE_HIGH_NS + REFERENCE_RBL_NS / (code + 1)
+    edges = []
+    time = start
+    for high in highs:
         edges.append(time)
-        highs.append(high)
         time += high + REFERENCE_LOW_NS
-    return edges, highs, time
+    return edges, list(highs), time
 
 
-def reference_sources(vdd, codes=CODES):
+def reference_sources(vdd, highs, codes=CODES, start=pattern.START_NS):
     """CLK, TRIM and the static inputs. TRIM moves in the CLK low phase."""
-    edges, highs, stop = reference_clock(codes)
+    edges, highs, stop = reference_clock(highs, start)
     clock = ["0 0"]
     for edge, high in zip(edges, highs):
         clock += ["%gn 0" % edge, "%gn %g" % (edge + pattern.EDGE_NS, vdd),
@@ -727,8 +875,8 @@ def reference_sources(vdd, codes=CODES):
     return lines, trims, stop + 1.0
 
 
-def reference_deck(env, vdd):
-    sources, trims, stop = reference_sources(vdd)
+def reference_deck(env, vdd, highs):
+    sources, trims, stop = reference_sources(vdd, highs)
     lines = [deck_head("model_split reference: row 0 read at every code", env,
                        kit_cell("sky130_fd_sc_hd__buf_2", env["netlist"]))]
     lines.append(".include macro.spice")
@@ -745,7 +893,7 @@ def reference_deck(env, vdd):
     # the relative tolerance are held as tight as the read testbench's, which
     # places SAE's edge within a few picoseconds.
     lines += [
-        ".tran %gn %gn uic" % (REFERENCE_STEP_NS, stop),
+        ".tran %gn %gn 0 %gn uic" % (REFERENCE_STEP_NS, stop, REFERENCE_MAX_STEP_NS),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -757,7 +905,7 @@ def reference_deck(env, vdd):
     return "\n".join(lines) + "\n"
 
 
-def reference_splits(waves, trip):
+def reference_splits(waves, trip, highs):
     """Signed split over the 16 columns at each code, in volts, and the edges.
 
     The split is BL - BLB for a stored 1 and BLB - BL for a 0, where SAE
@@ -768,10 +916,11 @@ def reference_splits(waves, trip):
     """
     time = readback.signal(waves, "time")
     half = readback.supply(waves) / 2
-    edges, highs, _ = reference_clock()
+    edges, highs, _ = reference_clock(highs)
     splits, edges_found = [], []
     for code, edge, high in zip(CODES, edges, highs):
-        start, stop = (edge - 0.5) * 1e-9, (edge + high + 0.5) * 1e-9
+        # SAE must fire while CLK is still high
+        start, stop = (edge - 0.5) * 1e-9, (edge + high) * 1e-9
         found = {}
         for name, signal, level, rising in (
                 ("clk", "clk", half, True), ("rwl", "xrep.rwl0", half, True),
@@ -813,11 +962,16 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", action="store_true",
                         help="block simulations and model at both supply ends, no reference")
+    parser.add_argument("--own-supply", action="store_true",
+                        help="block simulations at the corner's own supply alone, for a comparison"
+                             " that the kept-code rule does not take")
     args = parser.parse_args(argv)
     env = environment()
     folder = Path(env["dir"])
 
     supplies = sorted(set(SUPPLY_ENDS) | ({env["vdd"]} if not args.model_only else set()))
+    if args.own_supply:
+        supplies = [env["vdd"]]
     rows = []
     models, parameters = {}, {}
     for vdd in supplies:
@@ -833,9 +987,10 @@ def main(argv):
     if not args.model_only:
         vdd = env["vdd"]
         macro_netlist(folder / "macro.spice")
-        run_ngspice(folder, "reference.sp", reference_deck(env, vdd))
+        highs = reference_highs(models[vdd])
+        run_ngspice(folder, "reference.sp", reference_deck(env, vdd, highs))
         trip = parameters[vdd].detector.trip
-        mean, low, high, found = reference_splits(readback.load(folder / "reference.txt"), trip)
+        mean, low, high, found = reference_splits(readback.load(folder / "reference.txt"), trip, highs)
         errors = []
         for row in rows:
             if row["vdd"] != vdd:

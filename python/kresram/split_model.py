@@ -7,11 +7,18 @@ Time runs from the CLK edge. Both lines start precharged to VDD and give up
 charge to their cells once the wordlines rise:
 
     dQ_RBL/dt = sum_k n_k I_rc(V_RBL, V_RWLk(t)) + n_off I_rc(V_RBL, 0)
+                - I_pre(V_RBL, V_PCB(t))
     dQ_BL/dt  = I_cell(V_BL, V_WL(t))
 
-with V = V(Q) read from each line's charge curve, so the devices' own
-capacitance is counted at its voltage. RBL reaches the detector trip V_trip
-at t_trip with slope s, and
+    V_RBL = V(Q_RBL - Q_pcb(V_PCB(t)) - sum_k n_k Q_rwl(V_RWLk(t)))
+    V_BL  = V(Q_BL - Q_wl(V_WL(t)))
+
+with V(Q) read from each line's charge curve, so the devices' own
+capacitance is counted at its voltage. The Q_x are the charges that the
+gates push onto a line as they rise. In a read the replica wordlines rise
+while PCB is still rising, so RBL is lifted by PCB and held by the
+precharge devices (I_pre) as its cells begin to pull. RBL reaches the
+detector trip V_trip at t_trip with slope s, and
 
     t_SAE = t_trip + t_det(s) + t_buf(s)
     split = VDD - V_BL(t_SAE) - D(t_SAE) + A
@@ -33,6 +40,7 @@ REPLICA_CELLS = 16
 OFF_REPLICA_CELLS = 16        # cells with their wordline tied low, for RBL's junctions
 
 FEMTO_PER_AMP_NS = 1e6        # 1 A for 1 ns is 1e6 fC
+TOP_SWING_V = 0.05            # swing over which a line's capacitance above VDD is taken
 
 
 class ModelError(ValueError):
@@ -57,6 +65,14 @@ class ChargeCurve:
             raise ModelError("charge curve is not monotonic in voltage")
 
     def voltage_at(self, charge):
+        """Voltage at a removed charge, above the top of the curve at its top capacitance.
+
+        A gate that rises on the line lifts it above VDD, where the charge is
+        negative.
+        """
+        if charge < self.removed[-1]:
+            top = self.voltage[-1]
+            return top + (self.removed[-1] - charge) / self.capacitance(top, top - TOP_SWING_V)
         return np.interp(charge, self.removed[::-1], self.voltage[::-1])
 
     def capacitance(self, high, low):
@@ -96,12 +112,16 @@ class Wordlines:
     time: np.ndarray          # s from the CLK edge
     data: np.ndarray          # V of the read wordline
     replica: np.ndarray       # V of the five replica segments, [segment, time]
+    pcb: np.ndarray = None    # V of PCB, or None for a precharge that is off from the CLK edge
 
     def data_at(self, t):
         return np.interp(t, self.time, self.data)
 
     def replica_at(self, t):
         return np.array([np.interp(t, self.time, row) for row in self.replica])
+
+    def pcb_at(self, t, vdd):
+        return vdd if self.pcb is None else float(np.interp(t, self.time, self.pcb))
 
     def rise(self, values, level):
         """First time at which a wordline rises through level."""
@@ -123,6 +143,24 @@ class HighLine:
 
 
 @dataclass
+class Coupling:
+    """Charge (C) that a gate pushes onto a line held at VDD, against the gate's level."""
+    level: np.ndarray
+    charge: np.ndarray
+
+    def at(self, v):
+        return float(np.interp(v, self.level, self.charge))
+
+
+@dataclass
+class Precharge:
+    """Current (A) of RBL's precharge into the line, [V_RBL, V_PCB]."""
+    line_levels: np.ndarray
+    gate_levels: np.ndarray
+    current: np.ndarray
+
+
+@dataclass
 class Parameters:
     vdd: float
     bitline_levels: np.ndarray    # V, first axis of the current tables
@@ -130,11 +168,33 @@ class Parameters:
     cell_current: np.ndarray      # A into the cell from BL, [V_BL, V_WL]
     replica_current: np.ndarray   # A into one replica cell from RBL, [V_RBL, V_RWL]
     bitline: ChargeCurve
-    replica_line: ChargeCurve
+    replica_line: ChargeCurve     # RBL's charge on a ramp as fast as code 15's fall
     detector: Detector
     wordlines: Wordlines          # read at the fastest code, 15
     wordlines_slow: Wordlines = None  # read at code 0, or None to use the fast read at every code
     high_line: HighLine = None    # sag of BLB, or None to hold it at VDD
+    precharge: Precharge = None   # RBL's precharge, or None for one that is off from the CLK edge
+    pcb_coupling: Coupling = None  # PCB onto RBL
+    rwl_coupling: Coupling = None  # a replica wordline onto RBL, for each of its cells
+    wl_coupling: Coupling = None   # the data wordline onto the read bitline
+    replica_line_slow: ChargeCurve = None  # RBL's charge on a ramp as slow as code 0's fall
+    ramp_slopes: tuple = None     # V/s of the slow and the fast ramp
+
+    def slow_weight(self, slope):
+        """Share of the slow ramp's curve at a fall of this slope, linear in log slope."""
+        if self.replica_line_slow is None:
+            return 0.0
+        slow, fast = self.ramp_slopes
+        return float(np.clip(np.log(fast / slope) / np.log(fast / slow), 0.0, 1.0))
+
+    def replica_line_at(self, slope):
+        """RBL's charge curve at a fall of this slope, between the two ramps."""
+        weight = self.slow_weight(slope)
+        if weight == 0.0:
+            return self.replica_line
+        voltage = self.replica_line.voltage
+        slow_removed = np.interp(voltage, self.replica_line_slow.voltage, self.replica_line_slow.removed)
+        return ChargeCurve(voltage, (1 - weight) * self.replica_line.removed + weight * slow_removed)
 
     def wordlines_at(self, code):
         """Wordlines of a read at a code, between the reads at codes 0 and 15.
@@ -151,7 +211,7 @@ class Parameters:
         data = (1 - weight) * np.interp(fast.time, slow.time, slow.data) + weight * fast.data
         replica = np.array([(1 - weight) * np.interp(fast.time, slow.time, s) + weight * f
                             for s, f in zip(slow.replica, fast.replica)])
-        return Wordlines(fast.time, data, replica)
+        return Wordlines(fast.time, data, replica, fast.pcb)
 
 
 @dataclass
@@ -178,6 +238,15 @@ def segment_cells(code):
 
 
 def split(parameters, code, t_stop=40e-9):
+    """The split at a code. RBL's charge curve is taken at the slope that a
+    first pass on the fast ramp's curve finds at the trip."""
+    first = split_on_line(parameters, code, parameters.replica_line, t_stop)
+    if parameters.slow_weight(first.slope) == 0.0:
+        return first
+    return split_on_line(parameters, code, parameters.replica_line_at(first.slope), t_stop)
+
+
+def split_on_line(parameters, code, replica_line, t_stop):
     p = parameters
     lines = p.wordlines_at(code)
     cells = segment_cells(code)
@@ -185,16 +254,28 @@ def split(parameters, code, t_stop=40e-9):
     axes = (p.bitline_levels, p.wordline_levels)
     cell = RegularGridInterpolator(axes, p.cell_current, bounds_error=False, fill_value=None)
     replica = RegularGridInterpolator(axes, p.replica_current, bounds_error=False, fill_value=None)
+    if p.precharge is not None:
+        precharge = RegularGridInterpolator((p.precharge.line_levels, p.precharge.gate_levels),
+                                            p.precharge.current, bounds_error=False, fill_value=None)
     trip = p.detector.trip
 
+    def pushed(coupling, level):
+        return 0.0 if coupling is None else coupling.at(level)
+
     def currents(t, state):
-        v_bl = p.bitline.voltage_at(state[0] / FEMTO_PER_AMP_NS * 1e-9)
-        v_rbl = p.replica_line.voltage_at(state[1] / FEMTO_PER_AMP_NS * 1e-9)
         seconds = t * 1e-9
-        i_bl = cell([[v_bl, lines.data_at(seconds)]])[0]
+        wordline = lines.data_at(seconds)
         rwl = lines.replica_at(seconds)
+        pcb = lines.pcb_at(seconds, p.vdd)
+        onto_bl = pushed(p.wl_coupling, wordline)
+        onto_rbl = pushed(p.pcb_coupling, pcb) + sum(n * pushed(p.rwl_coupling, v) for n, v in zip(cells, rwl))
+        v_bl = p.bitline.voltage_at(state[0] / FEMTO_PER_AMP_NS * 1e-9 - onto_bl)
+        v_rbl = replica_line.voltage_at(state[1] / FEMTO_PER_AMP_NS * 1e-9 - onto_rbl)
+        i_bl = cell([[v_bl, wordline]])[0]
         i_rbl = sum(n * replica([[v_rbl, v]])[0] for n, v in zip(cells, rwl) if n)
         i_rbl += idle * replica([[v_rbl, 0.0]])[0]
+        if p.precharge is not None:
+            i_rbl -= precharge([[v_rbl, pcb]])[0]
         return v_bl, v_rbl, i_bl, i_rbl
 
     def rates(t, state):
@@ -215,14 +296,14 @@ def split(parameters, code, t_stop=40e-9):
     state = first.y_events[0][0]
     _, v_rbl, _, i_rbl = currents(t_trip, state)
     dv = 1e-3
-    c_rbl = p.replica_line.capacitance(v_rbl + dv, v_rbl - dv)
+    c_rbl = replica_line.capacitance(v_rbl + dv, v_rbl - dv)
     slope = i_rbl / c_rbl
     t_sae = t_trip + 1e9 * p.detector.delay(slope)
 
     second = solve_ivp(rates, (t_trip, t_sae), state, rtol=1e-8, atol=1e-6, max_step=0.005)
     if second.status != 0:
         raise ModelError("bitline integration failed at code %d" % code)
-    v_bl = p.bitline.voltage_at(second.y[0][-1] / FEMTO_PER_AMP_NS * 1e-9)
+    v_bl = currents(t_sae, second.y[:, -1])[0]
     developed = p.vdd - float(v_bl)
     if p.high_line is not None:
         developed -= p.high_line.at(t_sae * 1e-9)

@@ -96,7 +96,7 @@ Two commands set everything up and run:
 | `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the column, runs the macro pattern at one corner and prints every word written and read (about 10 minutes) |
 | `make test` | Does the same set-up, runs pytest, runs `signoff run` whole on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.4 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
+CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.8 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
 
 ## 6. Testbenches
 
@@ -108,11 +108,12 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | bitcell_write | one bitcell, bisection on the bitline level where the stored high node loses its state | write_margin_mv, write_time_ps |
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
-| read | whole macro at the least CLK high time (5.3 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step | clk_to_q_ns, split_mv, write_done_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v |
-| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step | correct_bits, idd_ua |
+| read | whole macro at the least CLK high time (5.3 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v |
+| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step (2 ns while idle) | correct_bits, idd_ua |
 | bitline_cap | column and replica column as at sensing, BL and RBL pulled down over their swings by a source whose charge is integrated (`benches/extra_runs.toml`) | c_bl_ff, c_rbl_ff, ratio |
-| model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads | split_error_mv, and a line for each code |
+| model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
+| model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
 | bist_bench | command (`python/kresram/bist_bench.py`): dies drawn from the model at 1.5 V, the BIST run on each in Icarus against a behavioural macro | failures |
 | bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
 | bist_flow | `flow/bist_flow.sh`, the stock flow for sky130hd to routing with slow and fast corners and a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |

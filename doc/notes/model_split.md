@@ -35,3 +35,37 @@ The longer access device, the wordlines that end after SAE and the two stages th
 
 1. The model as it stood, with only the windows lengthened (`signoff sim signoff/kresram.toml model_split --corner tt_27C_1v80`, before the tolerance change): worst difference 24.26 mV at code 1, with the model over the transistors at every code (8.1 mV at code 15, 20.6 mV at code 8). The model's RBL trip and SAE came 5 ps to 100 ps early, so its bitline fell too fast rather than too long. The reference's bitlines, read against their level as WL0 rises, show why. The high bitline of each column, which the model held at VDD, sags while the wordline is up, because the read lifts the cell's low node and the high node then dips under the long pull-up, and the high bitline follows it through the access device. By SAE it had fallen about 38 mV at code 1, against 3 mV at code 15. Both bitlines also rise 25 mV to 30 mV as SAE rises, which cancels in the split.
 2. The sag is now a block simulation of its own: cell 0 of the extracted column is read on free, precharged bitlines with the slow read's data wordline replayed on WL0, and BLB's fall from its level as WL0 passes a tenth of the supply is taken off the split at the model's SAE. At tt_27C_1v80, 1.8 V this run gave 3 mV at code 15's SAE, 7.5 mV at code 8's and 38.8 mV at code 1's. Taken off the first attempt's figures, that leaves differences of -14.6 mV to 13.1 mV, and the remaining error has the sign of the low bitline's own error, which is over at the fast codes and under at codes 0 to 2. The bench with this change, in the clean-clone run on commit 3e6c04a, gave 10.33 mV at sf_n40C_1v50 and 10.46 mV at ss_n40C_1v50, both met, 15.89 mV at tt_27C_1v80 (against 24.26 mV before), 22.56 mV at fs_105C_1v95 (code 1) and 44.82 mV at ff_105C_1v95 (code 0, model under at 1.5 V), so the row stays open with this as the best figure at those corners. At code 15 the model is within 7 mV everywhere. At ff and fs the model is under at codes 0 to 2, where BL falls below half the supply, and over by about 8 mV at the fast codes, which points at the cell current table at low bitline levels and at 105 C.
+
+## Third attempt on the circuit of the second pass: precharge release and gate charge
+
+The reference read at ff_105C_1v95, 1.95 V (clean-clone run on commit b12c94a) was set against the model's own RBL and bitlines, read by read. At code 0, RBL stood 32 mV above the model's from the moment the replica wordline rose and stayed there, so the model's trip came 97 ps early and its split at codes 0 to 2 fell 13 mV to 46 mV short. PCB is still rising as the replica wordlines rise (at ff_105C_1v95 it passes 90 % of the supply 50 ps after RWL0 passes half, at ss_n40C_1v50 80 ps after), so RBL is first lifted about 28 mV by the precharge devices' gate charge and then held by those devices while its cells begin to pull. The model started RBL at VDD with the precharge off. The data bitlines are lifted alike, but they cancel in the split, because WL0 rises after PCB has settled. WL0 itself lifts the low bitline by about 4 mV as it rises, which the model counted on the high bitline (in its sag) but not on the low one, so it was over by that much at every code.
+
+The model now carries three more block simulations at the same corner and supply:
+
+| Block run | What the model takes from it |
+|-----------|------------------------------|
+| Small-signal capacitance at 1 MHz from PCB onto a precharge that sits as on RBL, from a replica cell's wordline onto RBL, and from WL0 onto BL of the extracted column, each line held at VDD, at every gate level | Charge that each gate pushes onto its line as it rises, against the gate's level |
+| DC sweep of the precharge current into RBL against line and PCB levels | RBL's precharge current while PCB rises, with PCB taken from the wordline run |
+| RBL's charge on a ramp as slow as code 0's fall at the trip (from the detector runs) | A second charge curve, taken in log slope between the two ramps at the slope that a first pass finds at the trip |
+
+The slow ramp is needed because the detector's input lifts RBL as its output swings, and in a slow fall this happens at a higher RBL level than on the fast ramp. At code 0 this was another 7 mV to 12 mV of RBL near the trip at ff_105C_1v95. The high bitline's sag is now taken from its level before WL0 rises, since the model counts WL0's charge on both bitlines.
+
+With the new block runs made by hand on the block runs of commit b12c94a, the worst differences came to 11.6 mV at ff_105C_1v95, 16.1 mV at fs_105C_1v95, 12.2 mV at tt_27C_1v80, 10.9 mV at ss_n40C_1v50 and 8.8 mV at sf_n40C_1v50. The RBL trip now falls within 3 ps of the transistors' at codes 0 to 2 and within 5 ps at code 15 at ff_105C_1v95 and fs_105C_1v95, and SAE within 11 ps at every code. The bench (`signoff sim signoff/kresram.toml model_split`) gave 11.52 mV at ff_105C_1v95 and 16.37 mV at fs_105C_1v95, where code 0 (split 1.46 V, the bitline at 0.49 V) is 16.4 mV over with its SAE 8 ps late, and every other code is within 10 mV. Without the slow ramp's curve the same model left code 0 18.1 mV under at ff_105C_1v95. Weighting the wordline edges by the number of driven segments instead of the code made ss_n40C_1v50 worse (15.0 mV) and was dropped.
+
+## DONEB to SAE in the macro and in the block run
+
+The earlier finding that DONEB to SAE is 5 ps to 9 ps longer in the macro than in any block run was checked again at sf_n40C_1v50, 1.5 V, by reading DONEB, the SAE buffer chain inside the replica timing (DONE, SDB, DONES, SAEB, SAE) and the sense amplifier of column 0 in the macro against the detector block run. With the present decks the sign is the other way: DONEB to SAE is 7.7 ps (code 15) to 12.8 ps (code 1) shorter in the macro, so the model placed SAE that much too late. The source of the earlier sign was not traced. Table 1 gives the stage delays between half-supply crossings, in ps, from a copy of the reference at codes 0, 7 and 15 at a 0.01 ns step and from copies of the detector deck.
+
+| Code | Run | DONEB to DONE | DONE to SDB | SDB to DONES | DONES to SAEB | SAEB to SAE | DONEB to SAE |
+|------|-----|---------------|-------------|--------------|---------------|-------------|--------------|
+| 0 | macro | 215.1 | 73.5 | 121.4 | 106.2 | 210.1 | 726.4 |
+| 0 | block run | 214.6 | 80.3 | 123.1 | 106.4 | 216.7 | 741.0 |
+| 0 | block run, NOR drives RWLEN | 215.1 | 73.5 | 121.5 | 106.4 | 216.8 | 733.2 |
+| 7 | macro | 174.4 | 73.0 | 120.9 | 106.2 | 216.4 | 690.9 |
+| 7 | block run | 173.9 | 80.0 | 122.9 | 106.4 | 216.8 | 700.0 |
+| 7 | block run, NOR drives RWLEN | 174.4 | 72.8 | 121.0 | 106.4 | 216.8 | 691.4 |
+| 15 | macro | 171.0 | 72.9 | 120.8 | 106.2 | 218.1 | 689.1 |
+| 15 | block run | 170.6 | 80.0 | 122.9 | 106.4 | 216.8 | 696.7 |
+| 15 | block run, NOR drives RWLEN | 171.3 | 72.8 | 120.8 | 106.4 | 216.8 | 688.2 |
+
+Two causes were found. In the block run RWLEN came from an ideal source, and the control's NOR gate that DONE drives had nothing on its output, so that output fell in 26 ps and pulled DONE down by 20 mV to 50 mV through the gate's own coupling, which slowed DONE to SDB by 7 ps at every code. In the macro the NOR drives RWLEN, loaded by the five replica wordline drivers and the lead chain, and falls in 65 ps. The block runs now drive RWLEN from that NOR, with its other input (RWLX) stepped as in the control, which left the RBL slope and the detector delay within 0.2 ps and brought DONEB to SAE within 1 ps of the macro at codes 7 to 15. The second cause acts at codes 0 to 3 alone: in a slow read the low bitline is far down when DONEB falls (0.09 V at code 0), the isolation PMOS on that side is nearly off and puts less gate capacitance on SAE, and SAEB to SAE is 7 ps shorter than with the bitlines at VDD. The block run keeps its amplifiers' bitlines at VDD, so the model's SAE stays up to 7 ps late at those codes. The SAE load (265 fF to 270 fF in the macro against 267 fF), the DONEB edge, ACT and the step control were found alike in both. With the NOR driving RWLEN in every detector and sense run, the bench gave 15.88 mV at fs_105C_1v95 (from 16.37 mV), where code 0 is 15.9 mV over and every other code within 8.7 mV (`signoff sim signoff/kresram.toml model_split --corner fs_105C_1v95`).

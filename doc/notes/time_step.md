@@ -59,3 +59,32 @@ The read decks that `signoff sim signoff/kresram.toml read` wrote on commit 3e6c
 With the default tolerance the read after a write moved 2.8 mV between 0.02 ns and 0.01 ns, over the 2 mV allowed. With `reltol=1e-4` the two steps agree within 0.3 mV, 1 ps of clock to Q, 1 ps of write completion and 0.2 ps of the wordline fall, and every bit was read right, so the read deck runs at 0.02 ns with that tolerance. The model's reference uses the same tolerance. Its wordline runs, at 0.01 ns, keep the default, because with 1e-4 the wordline run at sf_n40C_1v95_high_rc stopped at 0.1 ps on a time step too small in the clean-clone run on commit 3e6c04a, which failed crossings.toml.
 
 The macro deck at tt_27C_1v80, 1.8 V gave 286.77 uA at 0.2 ns (683 s), 286.86 uA at 0.1 ns (about 13 minutes, two runs at once) and 286.66 uA at 0.05 ns (1052 s), with 256 of 256 bits right at each. The deck keeps its 0.1 ns step, which agrees with 0.05 ns within 0.07 %. The 0.2 ns step agreed too under signoff's start-up file, so the review's figures of 287.5 uA against 279.1 uA do not hold for this circuit.
+
+## 4. Longer steps while the macro is idle
+
+ngspice's internal step is capped at the `.tran` step unless a larger maximum step is given. A cycle of the macro testbench is 20 ns, of which the macro switches for a few nanoseconds, so most of its points were spent where nothing moves. The read and macro decks now give a maximum step above their step, and the truncation-error control sets the step while the macro switches. Table 5 gives the read testbench at sf_n40C_1v50 (`signoff sim signoff/kresram.toml read --corner sf_n40C_1v50` with the deck's `.tran` line changed) and the clean-clone run on commit b12c94a, which ran the deck at a fixed 0.02 ns.
+
+| `.tran` | Split at 1.5 V (mV) | Clock to Q at 1.5 V (ns) | Write done at 1.5 V (ns) | Split at 1.95 V (mV) | Points at 1.5 V |
+|---------|---------------------|--------------------------|--------------------------|----------------------|-----------------|
+| `0.02n t_stop` (clean-clone run on b12c94a) | 154.32 to 155.29 | 3.3894 to 3.4149 | 3.4988 to 3.5286 | 196.55 to 197.56 | 4127 |
+| `0.02n t_stop 0 0.1n` | 154.10 to 155.45 | 3.3895 to 3.4145 | 3.4939 to 3.5246 | 196.37 to 197.63 | 2902 |
+| `0.01n t_stop 0 0.05n` | 154.20 to 155.41 | 3.3894 to 3.4141 | 3.4976 to 3.5272 | 196.54 to 197.46 | not kept |
+
+The deck runs at `.tran 0.02n t_stop 0 0.1n`, which agrees with its halved step within 0.2 mV and 4 ps and with the fixed step within 0.3 mV and 5 ps, with every bit read right. Table 6 gives the macro testbench at tt_27C_1v80 (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`), where the supply current is judged.
+
+| `.tran` | Supply current at 1.8 V (uA) | At 1.35 V (uA) | Points at 1.8 V |
+|---------|------------------------------|----------------|-----------------|
+| `0.1n t_stop` (clean-clone run on b12c94a) | 286.86 | not run | 11246 |
+| `0.1n t_stop 0 0.5n` | 286.91 | 205.97 | 7042 |
+| `0.05n t_stop 0 0.25n` | 286.88 | 205.91 | 8055 |
+| `0.1n t_stop 0 2n` | 286.83 | 205.96 | 6422 |
+
+Every run read 256 of 256 bits right. The deck runs at `.tran 0.1n t_stop 0 2n`, within 0.02 % of the run at half the step and an eighth of the maximum step.
+
+The model's wordline run keeps its fixed 0.01 ns step: with a 0.05 ns maximum step and the default tolerance, its wordline edges moved by 3.5 ps to 14 ps at ff_105C_1v95, 1.5 V. It now starts its first read after 4 ns of precharge instead of 10 ns, which moved that read's edges by 0.6 ps, and it stops once the second read's wordlines have risen. The reference keeps 10 ns, because 4 ns moved its first read's SAE by 3.3 ps and its split by 3.0 mV at ff_105C_1v95.
+
+## 5. The model's block runs and reference
+
+The model_split bench was run at ff_105C_1v95, where the bitlines and RBL are fastest, once as committed and once with every step halved in a copy (detector, sense and high-line runs 0.005 ns, wordline run 0.005 ns, charge ramps 1 ps, reference 0.01 ns with a 0.05 ns maximum step), before the detector runs' RWLEN change. Over the 16 codes at both supply ends the model's split moved by at most 1.34 mV and its SAE by at most 1.4 ps, and the reference's split by at most 0.14 mV and its SAE by at most 0.2 ps, so every step is kept. The run took 20.9 minutes of wall time as committed and 25.6 minutes halved, each beside five to seven other runs.
+
+The reference's windows were also changed: CLK stays high until 1.2 times the model's SAE plus 0.4 ns at each code, and low for 2.5 ns instead of 4 ns, with TRIM moving 1 ns after the falling edge. Against the clean-clone run on commit b12c94a, which had fixed windows, a fixed 0.02 ns step and 4 ns low phases, the reference's split moved by at most 0.32 mV and its SAE by at most 1.2 ps at codes 1 to 15 at ff_105C_1v95 (code 0 moved with the 4 ns start, which was then put back to 10 ns). The reference at ff_105C_1v95 shortened from 166 ns to 88 ns of simulated time.
