@@ -298,8 +298,11 @@ figures come from the whole sign-off run recorded in the README.
        supply, while the kept-code rule uses both supply ends and the
        crossings.
      - serious
-     - Not built in this pass. The model row stays in signoff/pending.
-     - pending row kresram:spec:model_split
+     - crossings.toml holds the model against the extracted column at
+       sf_n40C_1v95, where the model's split at code 14 is largest and
+       CEIL_CODE is set (row model_bound, block runs at that supply).
+       FLOOR_CODE is the fastest code and rests on no point.
+     - crossings.toml model_bound
    * - 6.5
      - A drawn replica column cannot simply replace its schematic and its
        wire include.
@@ -314,7 +317,9 @@ figures come from the whole sign-off run recorded in the README.
      - Under signoff's start-up file only the read after a read moved
        (101.8 mV to 135 mV); the larger shift came from a run without that
        file. The read testbench now runs at 0.02 ns and the macro
-       testbench at 0.1 ns, each checked against half its step.
+       testbench at 0.1 ns, with longer steps while the macro is idle, and
+       the model's block runs and reference at their own steps, each
+       checked against half its step.
      - design note on the time step
    * - 7.2
      - The least CLK high time rested on unconverged figures.
@@ -325,9 +330,16 @@ figures come from the whole sign-off run recorded in the README.
    * - 7.3
      - The model is 20 mV low where CEIL_CODE is set.
      - serious
-     - Not closed in this pass. The model was rerun on the changed circuit
-       and its row stays in signoff/pending with the figures.
-     - pending row kresram:spec:model_split
+     - The model now counts the gate charge that PCB, the replica
+       wordlines and WL0 push onto their lines, RBL's precharge current
+       while PCB is still rising, and RBL's charge on a ramp as slow as
+       code 0's fall. The detector runs drive RWLEN from the control's NOR
+       gate, which removed 8 ps of DONEB to SAE that the macro does not
+       have. At the bound point the model is within 15 mV; at
+       fs_105C_1v95 code 0 is still over, and that row stays in
+       signoff/pending.
+     - crossings.toml model_bound; pending row kresram:spec:model_split;
+       design note on the split model
    * - 7.4
      - The data wordline outlasts SAE by about 0.6 ns.
      - moderate

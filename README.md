@@ -47,35 +47,36 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one, static while CLK is high |
 | VDD, VSS | supply | | 1.5 V to 1.95 V |
 
-Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: FLOOR_CODE and CEIL_CODE in `rtl/kept_code.svh`, derived from the model by `python/kresram/kept_code.py`, are both 15 (datasheet, section 4).
+Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: FLOOR_CODE and CEIL_CODE in `rtl/kept_code.svh`, derived from the model of the first pass by `python/kresram/kept_code.py`, are both 15. The model of this pass gives CEIL_CODE = 14, which is not adopted yet and stands in `signoff/pending` (datasheet, section 4).
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3e6c04a on this machine, with an empty HOME, which ran the three configurations side by side and failed on crossings.toml (section 7). Rows whose figures this run also printed, but which its summary had not reached when this README was written, name their run instead. Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7ea52b0 on this machine, with an empty HOME, which ran the three configurations side by side and exited 0 (section 7). Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
 | Clock to Q, 1.5 V | at most 5 ns | 3.81 ns | ss_n40C_1v50 | extracted | met |
-| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 117.1 mV and 197.6 mV | fs_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 117.2 mV and 197.6 mV | fs_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | extracted | met |
 | Wordlines after SAE | at most 150 ps | 98.9 ps | fs_105C_1v95 at 1.5 V | extracted | met |
-| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.564 mV/ps | sf_n40C_1v50 | extracted | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 286.9 uA | tt_27C_1v80 | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.563 mV/ps | sf_n40C_1v50 | extracted | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 286.8 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 44.8 mV (ff_105C_1v95, code 0), 22.6 mV (fs_105C_1v95), 15.9 mV (tt_27C_1v80), 10.3 mV (sf_n40C_1v50), 10.5 mV (ss_n40C_1v50) | five corners | model against extracted | open |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 15.88 mV (fs_105C_1v95, code 0), 10.47 mV (tt_27C_1v80), 10.11 mV (ss_n40C_1v50), 9.85 mV (ff_105C_1v95), 7.86 mV (sf_n40C_1v50) | five corners | model against extracted | open |
+| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 8.24 mV | sf_n40C_1v95 | model against extracted | met |
 
 The read testbench gave the figures below in the same run. Each range covers the three reads at that point.
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) |
 |--------|--------------------------|---------------------|----------------------|--------------------------|
-| tt_27C_1v80 | 2.77 | 140.7 to 141.4 | 172.1 to 172.8 | 2.86 |
-| ss_n40C_1v50 | 3.81 | 151.5 to 152.8 | 189.3 to 190.1 | 4.08 |
+| tt_27C_1v80 | 2.77 | 140.7 to 141.3 | 172.1 to 172.8 | 2.85 |
+| ss_n40C_1v50 | 3.81 | 151.8 to 152.8 | 189.0 to 190.0 | 4.07 |
 | ff_105C_1v95 | 2.23 | 118.4 to 118.7 | 148.6 to 149.0 | 2.28 |
-| sf_n40C_1v50 | 3.41 | 154.3 to 155.3 | 196.6 to 197.6 | 3.53 |
-| fs_105C_1v95 | 2.66 | 117.1 to 117.6 | 147.2 to 147.6 | 2.85 |
+| sf_n40C_1v50 | 3.41 | 154.1 to 155.5 | 196.4 to 197.6 | 3.52 |
+| fs_105C_1v95 | 2.66 | 117.2 to 117.6 | 147.3 to 147.7 | 2.85 |
 
-The split holds 105 mV to 205 mV at every locked point, so the item kept-code is closed. At the crossings of `signoff/crossings.toml` the read testbench gave 115.0 mV (ff, 105 C, 1.5 V, high capacitance) to 197.4 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.64 ns (`signoff sim signoff/crossings.toml read` on the circuit of commit 3e6c04a). A read after a read and one after a write differ by at most 1.3 mV at any point. The supply current is 286.9 uA against 287.5 uA before the second pass: the wordlines that end with SAE save swing, and the access gates, three times longer, load the wordlines more.
+The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 116.1 mV (ff, 105 C, 1.5 V, high capacitance) to 196.1 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.64 ns, in the same run. A read after a read and one after a write differ by at most 1.4 mV at any point. The supply current is 286.8 uA against 287.5 uA before the second pass: the wordlines that end with SAE save swing, and the access gates, three times longer, load the wordlines more.
 
-The macro pattern drew 226.2 uA to 342.4 uA at the other corners, which the specification does not limit. The second pass, the attempts that led to it and the time-step study are in the design notes on sense timing with the long access device, on the time step and on the split model. The rows of the first pass that the second pass did not touch (read SNM, write margin, Qcrit, sense offset, the column slice alone, the BIST) are in the datasheet from the same run.
+The macro pattern drew 226.2 uA to 342.6 uA at the other corners, which the specification does not limit. The second pass, the attempts that led to it and the time-step study are in the design notes on sense timing with the long access device, on the time step and on the split model. The rows of the first pass that the second pass did not touch (read SNM, write margin, Qcrit, sense offset, the column slice alone, the BIST) are in the datasheet from the same run.
 
 ## 4. Layout
 
@@ -122,27 +123,30 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. The converged read testbench at 1.5 V gave at most 3.81 ns from CLK to Q and 4.08 ns from CLK to the last written cell, both at ss_n40C_1v50 (`signoff sim signoff/kresram.toml read` on commit 3e6c04a), so the least CLK high time is 1.3 x 4.08 ns, taken as 5.3 ns. The longer access device slows the write, so write completion now sets it.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. The converged read testbench at 1.5 V gave at most 3.81 ns from CLK to Q and 4.07 ns from CLK to the last written cell, both at ss_n40C_1v50 (clean-clone run on commit 7ea52b0), so the least CLK high time is 1.3 x 4.07 ns, taken as 5.3 ns. The longer access device slows the write, so write completion now sets it.
 
 The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps) and the read bitline's lowest level (bl_low_v). kresram.toml holds the first at most 150 ps at both supply ends and the second at most 0.8 mV/ps at 1.5 V, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 3e6c04a took about 88 minutes of wall time on 8 cores and failed: one of the six model runs of crossings.toml stopped on a time step too small (design note on the time step). With that run's tolerance mended, the clean-clone run on commit b12c94a (empty HOME) exited 0 in 77 min 17 s, against the 45-minute target: column.toml and crossings.toml ended SIGNOFF PASS, and kresram.toml SIGNOFF OPEN with only model_split failing (45.71 mV at ff_105C_1v95, 23.45 mV at fs_105C_1v95, 16.87 mV at tt_27C_1v80, 10.33 mV and 10.22 mV at sf and ss) and all three faults caught. The figures of section 3 come from the first of these runs, and the second gave the same figures for every row it shares with it but model_split, whose wordline runs changed. The table below is from the first run (`tools/run_times.py`); in the second, macro took 89.6 CPU minutes and read 58.7. Each model_split run, which is one process, took about 35 minutes of wall time, most of it in the reference read at a 0.02 ns step.
+The clean-clone run of `.ci/run` on commit 7ea52b0 (empty HOME, 8 cores) exited 0 in 62 min 39 s, against a target of 45 minutes: column.toml and crossings.toml ended SIGNOFF PASS, and kresram.toml SIGNOFF OPEN with only model_split failing (15.88 mV at fs_105C_1v95) and all three faults caught. The configurations ran side by side, kresram with 5 parallel runs, crossings with 2 and the column with 1, and ended after 10, 50 and 62 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
-| kresram | macro | 6 | 102.5 | 17.1 min |
-| kresram | read | 10 | 65.4 | 6.5 min |
-| kresram | sense_offset | 30 | 9.8 | 20 s |
-| kresram | bitcell_write | 300 | 3.5 | 0.7 s |
-| kresram | bitcell_snm | 150 | 1.5 | 0.6 s |
-| kresram | bitcell_qcrit | 5 | 0.4 | 5 s |
-| column | sense_offset | 30 | 18.4 | 37 s |
-| crossings | read | 4 | 26.1 | 6.5 min |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.6 | 0.6 s |
+| kresram | model_split | 5 | 105.5 | 21.1 min |
+| kresram | macro | 6 | 64.2 | 10.7 min |
+| kresram | read | 10 | 49.7 | 5.0 min |
+| kresram | sense_offset | 30 | 9.3 | 19 s |
+| kresram | bist_bench | 1 | 6.7 | 6.7 min |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.9 | 0.9 s |
+| kresram | bist_flow | 1 | 2.1 | 2.1 min |
+| crossings | model_corners | 6 | 57.8 | 9.6 min |
+| crossings | model_split | 1 | 19.4 | 19.4 min |
+| crossings | read | 4 | 16.6 | 4.2 min |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.9 | 0.9 s |
+| column | sense_offset | 30 | 18.5 | 37 s |
 
-A run's time includes waiting for a core and for memory bandwidth, so the per-run figures are well above those of the same decks run alone (about 4.6 minutes for a read). One whole-macro run takes about 13 minutes alone, over its 10-minute target. The macro holds about 3,000 kit MOS instances and a run holds about 2.8 GB, so the Makefile runs at most seven macro-size runs at once: nine at once ran the machine out of memory while the second pass was built, and the kernel ended one of them.
+Against the run on commit b12c94a (77 min 17 s), the macro runs take 10.7 minutes in place of 15, the reads 5.0 in place of 5.9 and each model_split 21 in place of 26 to 34, from longer steps while the macro is idle, the reference's windows set from the model's own SAE and a shorter wordline run (design note on the time step). Two macro runs side by side took 10.4 minutes (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`, with other runs on the machine), against the 10-minute aim for one. The wall time is set by the kresram configuration, whose runs start in the order in which the locked limits file lists its rows, as the run's folders show: the reads (12 minutes), the macro runs (11), the model runs (25, the slowest at tt_27C_1v80 with its three supplies), then the macro at 1.35 V and the faults, of which the BIST fault reruns bist_bench (7 minutes). The macro configuration cannot take more runs at once, because a run of the whole macro holds 2.8 GB, and nine at once ran the machine out of memory while the second pass was built. The crossings were done 12 minutes before kresram and the column 52 minutes before. The 45-minute target is not met.
 
 ## 8. Documents
 

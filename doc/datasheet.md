@@ -39,7 +39,7 @@ TRIM  ===================== static while CLK is high ======
 | VDD | 1.5 V to 1.95 V |
 | Junction temperature | -40 C to 105 C |
 | Process corners signed off | tt, ss, ff, sf, fs (sf is fast NMOS with slow PMOS in this kit) |
-| Clock | 50 MHz, CLK high at least 4.4 ns |
+| Clock | 50 MHz, CLK high at least 5.3 ns |
 | Q load | 20 fF |
 
 ## 4. Trim procedure
@@ -48,34 +48,36 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.7 ns later than at FLOOR_CODE at 1.5 V everywhere. `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model of the first pass at the five locked corners and six crossings on commit 1001dc8. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (0 failures, `signoff sim signoff/kresram.toml bist_bench` on commit 3e6c04a).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model of the first pass at the five locked corners and six crossings on commit 1001dc8. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (0 failures in the clean-clone run of `.ci/run` on commit 7ea52b0).
 
-On the extracted column TRIM = 15 gives 117.1 mV to 197.6 mV at every locked point and supply end (clean-clone run on commit 3e6c04a) and 115.0 mV to 197.4 mV at the crossings, inside 105 mV to 205 mV. The model of the second pass misses its 15 mV agreement at ff_105C_1v95 and fs_105C_1v95 (section 7), so the kept codes were not derived again from it, and that row stays open in `signoff/pending`.
+Derived again by `python/kresram/kept_code.py` from the model splits of that run, the rule gives FLOOR_CODE = 15 and CEIL_CODE = 14. Code 14's largest model split is 204.6 mV, at sf_n40C_1v50 and 1.95 V, against 206.6 mV on the extracted column there (crossings.toml, model_split at sf_n40C_1v95). The header still holds CEIL_CODE = 15, because the read testbench at CEIL_CODE at that point and the BIST with the new header have not been run, and the change stands in `signoff/pending`.
+
+On the extracted column TRIM = 15 gives 117.2 mV to 197.6 mV at every locked point and supply end and 116.1 mV to 196.1 mV at the crossings, inside 105 mV to 205 mV (same run).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 3e6c04a (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 7ea52b0 (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
 | Clock to Q at 1.5 V, TRIM = 15 | 3.81 ns at ss_n40C_1v50 (extracted) |
-| Least CLK high time | 5.3 ns, 1.3 x 4.08 ns to the last written cell at ss_n40C_1v50 (extracted) |
-| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 286.9 uA (extracted) |
+| Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50 (extracted) |
+| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 286.8 uA (extracted) |
 | Wordlines after SAE | at most 98.9 ps (extracted) |
-| Bitline slope at SAE, 1.5 V | at most 0.564 mV/ps (extracted) |
+| Bitline slope at SAE, 1.5 V | at most 0.563 mV/ps (extracted) |
 | BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 3e6c04a (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 7ea52b0 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
 | clock_to_q | tt_27C_1v80 vdd=1.5 | 2.757 to 2.773 ns | schematic |
 | clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.784 to 3.806 ns | schematic |
 | clock_to_q | ff_105C_1v95 vdd=1.5 | 2.221 to 2.233 ns | schematic |
-| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.389 to 3.415 ns | schematic |
+| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.389 to 3.414 ns | schematic |
 | clock_to_q | fs_105C_1v95 vdd=1.5 | 2.648 to 2.661 ns | schematic |
 | read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 358.5 to 434.4 mV | schematic |
 | read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 356.1 to 424.9 mV | schematic |
@@ -92,34 +94,34 @@ Every row of the specification at every corner is listed below from the clean-cl
 | write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 140.7 to 141.4 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 140.7 to 141.3 mV | schematic |
 | bitline_split | tt_27C_1v80 vdd=1.95 | 172.1 to 172.8 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.5 | 151.5 to 152.8 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.95 | 189.2 to 190.1 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.5 | 151.8 to 152.8 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.95 | 189 to 190 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.5 | 118.4 to 118.7 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.95 | 148.6 to 149 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 154.3 to 155.3 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.95 | 196.6 to 197.6 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.5 | 117.1 to 117.6 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.95 | 147.2 to 147.6 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 154.1 to 155.4 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.95 | 196.4 to 197.6 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.5 | 117.2 to 117.6 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.95 | 147.3 to 147.7 mV | schematic |
 | sense_offset | tt_27C_1v80, sigma of 30 samples | 7.33 mV | schematic |
 | qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
 | qcrit | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
-| supply_current | tt_27C_1v80 | 286.9 uA | schematic |
+| supply_current | tt_27C_1v80 | 286.8 uA | schematic |
 | function_typical | tt_27C_1v80 | 256 | schematic |
 | function_corners | tt_27C_1v80 | 256 | schematic |
 | function_corners | ss_n40C_1v50 | 256 | schematic |
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 15.89 mV | schematic |
-| model_split | ss_n40C_1v50 | 10.46 mV | schematic |
-| model_split | ff_105C_1v95 | 44.82 mV | schematic |
-| model_split | sf_n40C_1v50 | 10.33 mV | schematic |
-| model_split | fs_105C_1v95 | 22.56 mV | schematic |
+| model_split | tt_27C_1v80 | 10.47 mV | schematic |
+| model_split | ss_n40C_1v50 | 10.11 mV | schematic |
+| model_split | ff_105C_1v95 | 9.85 mV | schematic |
+| model_split | sf_n40C_1v50 | 7.86 mV | schematic |
+| model_split | fs_105C_1v95 | 15.88 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
 | bist_route | tt_27C_1v80 | 0 | configured |
@@ -131,9 +133,9 @@ Every row of the specification at every corner is listed below from the clean-cl
 | qcrit_stretch | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
 | function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 86.1 to 86.9 ps | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 56.3 to 56.8 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 84.8 to 85.9 ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 86.1 to 87 ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 56.2 to 56.8 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 84.8 to 86 ps | schematic |
 | wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 56.5 to 57.1 ps | schematic |
 | wordline_at_sae | ff_105C_1v95 vdd=1.5 | 79.3 to 80.2 ps | schematic |
 | wordline_at_sae | ff_105C_1v95 vdd=1.95 | 49.5 to 50.2 ps | schematic |
@@ -141,23 +143,23 @@ Every row of the specification at every corner is listed below from the clean-cl
 | wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 42.3 to 43 ps | schematic |
 | wordline_at_sae | fs_105C_1v95 vdd=1.5 | 97.9 to 98.9 ps | schematic |
 | wordline_at_sae | fs_105C_1v95 vdd=1.95 | 65.5 to 66.2 ps | schematic |
-| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.411 mV/ps | schematic |
+| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.41 to 0.411 mV/ps | schematic |
 | bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.39 mV/ps | schematic |
 | bitline_slew | ff_105C_1v95 vdd=1.5 | 0.414 mV/ps | schematic |
-| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.561 to 0.564 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.561 to 0.563 mV/ps | schematic |
 | bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 mV/ps | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at sf_n40C_1v50 and ss_n40C_1v50 and open at the other three corners (design note on the split model).
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at four corners and open at fs_105C_1v95, where code 0 (a split of 1.46 V, with the bitline at 0.49 V) is 15.88 mV over and every other code within 8.7 mV (design note on the split model). At sf_n40C_1v95, where CEIL_CODE is set, the model is within 8.24 mV of the column at every code (crossings.toml, row model_bound, same run).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 155.7 | 149.1 | 44.8 |
-| fs_105C_1v95 | 1.95 | 152.8 | 147.8 | 22.6 |
-| sf_n40C_1v50 | 1.5 | 155.1 | 155.0 | 10.3 |
-| ss_n40C_1v50 | 1.5 | 153.2 | 152.4 | 10.5 |
-| tt_27C_1v80 | 1.8 | 167.8 | 162.8 | 15.9 |
+| ff_105C_1v95 | 1.95 | 152.4 | 149.1 | 9.8 |
+| fs_105C_1v95 | 1.95 | 150.9 | 147.9 | 15.9 |
+| sf_n40C_1v50 | 1.5 | 150.0 | 154.5 | 7.9 |
+| ss_n40C_1v50 | 1.5 | 151.1 | 151.9 | 10.1 |
+| tt_27C_1v80 | 1.8 | 165.0 | 162.8 | 10.5 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -165,32 +167,32 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run on commit 3e6c04a (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples). Where the text below names an older run, its figures are those of that run.
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 7ea52b0 (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples).
 
-The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, `signoff sim signoff/kresram.toml model_split --corner tt_27C_1v80` on commit 1001dc8). The sense offset has the mean (7.30 mV) and sigma (8.24 mV) of the 30 sense_offset samples of the clean-clone run on commit 9d68451, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
+The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1391 | 1.02e-87 | 1.000000 | 1695 | 4.10e-88 | 1.000000 |
-| 1 | 884 | 4.82e-86 | 1.000000 | 1040 | 8.38e-87 | 1.000000 |
-| 2 | 613 | 2.67e-83 | 1.000000 | 735 | 7.08e-85 | 1.000000 |
-| 3 | 477 | 3.38e-80 | 1.000000 | 574 | 1.29e-82 | 1.000000 |
-| 4 | 394 | 7.15e-77 | 1.000000 | 475 | 3.94e-80 | 1.000000 |
-| 5 | 338 | 1.84e-73 | 1.000000 | 408 | 1.56e-77 | 1.000000 |
-| 6 | 297 | 5.39e-70 | 1.000000 | 359 | 7.30e-75 | 1.000000 |
-| 7 | 265 | 1.54e-66 | 1.000000 | 321 | 3.60e-72 | 1.000000 |
-| 8 | 238 | 9.08e-63 | 1.000000 | 288 | 4.36e-69 | 1.000000 |
-| 9 | 217 | 1.85e-59 | 1.000000 | 264 | 2.17e-66 | 1.000000 |
-| 10 | 200 | 3.19e-56 | 1.000000 | 244 | 1.02e-63 | 1.000000 |
-| 11 | 186 | 3.92e-53 | 1.000000 | 227 | 3.81e-61 | 1.000000 |
-| 12 | 173 | 4.47e-50 | 1.000000 | 212 | 1.75e-58 | 1.000000 |
-| 13 | 162 | 2.41e-47 | 1.000000 | 200 | 4.11e-56 | 1.000000 |
-| 14 | 153 | 1.05e-44 | 1.000000 | 189 | 8.76e-54 | 1.000000 |
-| 15 | 144 | 2.84e-42 | 1.000000 | 179 | 1.36e-51 | 1.000000 |
+| 0 | 1403 | 9.74e-88 | 1.000000 | 1719 | 3.89e-88 | 1.000000 |
+| 1 | 899 | 3.91e-86 | 1.000000 | 1059 | 7.09e-87 | 1.000000 |
+| 2 | 619 | 2.10e-83 | 1.000000 | 742 | 6.01e-85 | 1.000000 |
+| 3 | 480 | 2.79e-80 | 1.000000 | 578 | 1.08e-82 | 1.000000 |
+| 4 | 395 | 6.19e-77 | 1.000000 | 477 | 3.41e-80 | 1.000000 |
+| 5 | 338 | 1.72e-73 | 1.000000 | 408 | 1.50e-77 | 1.000000 |
+| 6 | 297 | 5.53e-70 | 1.000000 | 358 | 7.56e-75 | 1.000000 |
+| 7 | 265 | 1.83e-66 | 1.000000 | 320 | 4.32e-72 | 1.000000 |
+| 8 | 237 | 1.22e-62 | 1.000000 | 286 | 6.20e-69 | 1.000000 |
+| 9 | 216 | 2.97e-59 | 1.000000 | 262 | 3.73e-66 | 1.000000 |
+| 10 | 199 | 6.11e-56 | 1.000000 | 242 | 2.16e-63 | 1.000000 |
+| 11 | 184 | 9.01e-53 | 1.000000 | 225 | 9.96e-61 | 1.000000 |
+| 12 | 171 | 1.23e-49 | 1.000000 | 209 | 5.68e-58 | 1.000000 |
+| 13 | 160 | 7.99e-47 | 1.000000 | 197 | 1.66e-55 | 1.000000 |
+| 14 | 151 | 4.17e-44 | 1.000000 | 186 | 4.37e-53 | 1.000000 |
+| 15 | 142 | 1.17e-41 | 1.000000 | 176 | 8.27e-51 | 1.000000 |
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 9d68451 (`make test`, every configuration run whole)). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 7ea52b0). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|

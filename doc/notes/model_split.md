@@ -69,3 +69,9 @@ The earlier finding that DONEB to SAE is 5 ps to 9 ps longer in the macro than i
 | 15 | block run, NOR drives RWLEN | 171.3 | 72.8 | 120.8 | 106.4 | 216.8 | 688.2 |
 
 Two causes were found. In the block run RWLEN came from an ideal source, and the control's NOR gate that DONE drives had nothing on its output, so that output fell in 26 ps and pulled DONE down by 20 mV to 50 mV through the gate's own coupling, which slowed DONE to SDB by 7 ps at every code. In the macro the NOR drives RWLEN, loaded by the five replica wordline drivers and the lead chain, and falls in 65 ps. The block runs now drive RWLEN from that NOR, with its other input (RWLX) stepped as in the control, which left the RBL slope and the detector delay within 0.2 ps and brought DONEB to SAE within 1 ps of the macro at codes 7 to 15. The second cause acts at codes 0 to 3 alone: in a slow read the low bitline is far down when DONEB falls (0.09 V at code 0), the isolation PMOS on that side is nearly off and puts less gate capacitance on SAE, and SAEB to SAE is 7 ps shorter than with the bitlines at VDD. The block run keeps its amplifiers' bitlines at VDD, so the model's SAE stays up to 7 ps late at those codes. The SAE load (265 fF to 270 fF in the macro against 267 fF), the DONEB edge, ACT and the step control were found alike in both. With the NOR driving RWLEN in every detector and sense run, the bench gave 15.88 mV at fs_105C_1v95 (from 16.37 mV), where code 0 is 15.9 mV over and every other code within 8.7 mV (`signoff sim signoff/kresram.toml model_split --corner fs_105C_1v95`).
+
+## Result of the third attempt
+
+In the clean-clone run of `.ci/run` on commit 7ea52b0 the bench gave 9.85 mV at ff_105C_1v95, 15.88 mV at fs_105C_1v95, 7.86 mV at sf_n40C_1v50, 10.11 mV at ss_n40C_1v50 and 10.47 mV at tt_27C_1v80, and the same comparison at sf_n40C_1v95, where CEIL_CODE is set, gave 8.24 mV (crossings.toml, row model_bound). Four corners of five and the bound point meet the 15 mV limit. At fs_105C_1v95 only code 0 misses: its split is 1.46 V, the read bitline is down to 0.49 V at SAE, the RBL trip is within 2 ps and SAE within 8 ps of the transistors', so the remaining 16 mV lies in the bitline's own fall at low levels and 105 C (the cell current table there, or the high bitline's sag over 4 ns), which was not traced. This is the third recorded attempt on the circuit of the second pass, and model_split stays in signoff/pending with 15.88 mV as its best figure.
+
+The kept-code rule applied to the model of this run gives FLOOR_CODE = 15 and CEIL_CODE = 14, since code 14's largest model split is now 204.6 mV (sf_n40C_1v50, 1.95 V), just under 205 mV. The column gives 206.6 mV there. `rtl/kept_code.svh` keeps CEIL_CODE = 15 until the read testbench at code 14 at that point and the BIST with the new header have been run.
