@@ -163,11 +163,14 @@ def bitline_grid(vdd):
     return np.round(np.arange(0, vdd + IV_STEP_V / 2, IV_STEP_V), 6)
 
 
-def sweep_lines(bitline_source, wordline_source, vdd, path, vectors):
+def sweep_lines(bitline_source, wordline_source, vdd, path, vectors, levels=None, top=None):
+    """A DC sweep of the line from 0 to top (VDD) at each gate level (the wordline grid)."""
+    levels = wordline_grid(vdd) if levels is None else levels
+    top = vdd if top is None else top
     lines = ["set appendwrite"]
-    for level in wordline_grid(vdd):
+    for level in levels:
         lines += ["alter %s dc = %g" % (wordline_source, level),
-                  "dc %s 0 %g %g" % (bitline_source, vdd + IV_STEP_V / 2, IV_STEP_V),
+                  "dc %s 0 %g %g" % (bitline_source, top + IV_STEP_V / 2, IV_STEP_V),
                   "wrdata %s %s" % (path, vectors),
                   "destroy all"]
     return lines
@@ -329,12 +332,8 @@ def precharge_deck(env, vdd):
     lines.append("xpre line line pcb vdd precharge")
     lines.append("vline line 0 %g" % vdd)
     lines.append("vpcb pcb 0 0")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
-    for level in gate_grid(vdd):
-        lines += ["alter vpcb dc = %g" % level,
-                  "dc vline 0 %g %g" % (vdd + LINE_ABOVE_V + IV_STEP_V / 2, IV_STEP_V),
-                  "wrdata precharge_iv.txt i(vline)",
-                  "destroy all"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += sweep_lines("vline", "vpcb", vdd, "precharge_iv.txt", "i(vline)", gate_grid(vdd), vdd + LINE_ABOVE_V)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
