@@ -75,3 +75,7 @@ Two causes were found. In the block run RWLEN came from an ideal source, and the
 In the clean-clone run of `.ci/run` on commit 7ea52b0 the bench gave 9.85 mV at ff_105C_1v95, 15.88 mV at fs_105C_1v95, 7.86 mV at sf_n40C_1v50, 10.11 mV at ss_n40C_1v50 and 10.47 mV at tt_27C_1v80, and the same comparison at sf_n40C_1v95, where CEIL_CODE is set, gave 8.24 mV (crossings.toml, row model_bound). Four corners of five and the bound point meet the 15 mV limit. At fs_105C_1v95 only code 0 misses: its split is 1.46 V, the read bitline is down to 0.49 V at SAE, the RBL trip is within 2 ps and SAE within 8 ps of the transistors', so the remaining 16 mV lies in the bitline's own fall at low levels and 105 C (the cell current table there, or the high bitline's sag over 4 ns), which was not traced. This is the third recorded attempt on the circuit of the second pass, and model_split stays in signoff/pending with 15.88 mV as its best figure.
 
 The kept-code rule applied to the model of this run gives FLOOR_CODE = 15 and CEIL_CODE = 14, since code 14's largest model split is now 204.6 mV (sf_n40C_1v50, 1.95 V), just under 205 mV. The column gives 206.6 mV there. `rtl/kept_code.svh` keeps CEIL_CODE = 15 until the read testbench at code 14 at that point and the BIST with the new header have been run.
+
+## A runaway while the windows were changed
+
+While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and the Python process grew until the kernel ended it and three other runs on the machine for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
