@@ -78,4 +78,4 @@ The kept-code rule applied to the model of this run gives FLOOR_CODE = 15 and CE
 
 ## A runaway while the windows were changed
 
-While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and the Python process grew until the kernel ended it and three other runs on the machine for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
+While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and each Python process that built it (two model_split runs and the test runs of the same code) grew to 10 GB to 19 GB until the kernel ended it for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
