@@ -143,9 +143,10 @@ figures come from the whole sign-off run recorded in the README.
        model split holds 205 mV and whose SAE stays within 5 ns at every
        corner, is flagged. Both codes come from the model's splits by
        python/kresram/kept_code.py.
-     - bist_bench against rtl/kept_code.svh (FLOOR_CODE and CEIL_CODE 15).
+     - bist_bench against rtl/kept_code.svh (FLOOR_CODE 15, CEIL_CODE 14).
        The nominal die keeps FLOOR_CODE, TRIM = 15 of the timing
-       testbenches (pending row kept-code)
+       testbenches; the read testbench at CEIL_CODE holds the split at
+       sf_n40C_1v95 (crossings.toml bitline_split_ceil)
    * - R2.3
      - sf is run only cold and fs only hot, so read SNM at sf hot and write
        margin at fs cold are never seen.
@@ -290,9 +291,12 @@ figures come from the whole sign-off run recorded in the README.
        between FLOOR_CODE and CEIL_CODE.
      - serious
      - The split was centred at TRIM = 15 instead: 116.0 mV to 197.4 mV at
-       the locked points and 115.0 mV to 197.4 mV at the crossings, so
-       FLOOR_CODE and CEIL_CODE are both 15 and the trim law is kept.
-     - read testbench in kresram.toml and crossings.toml
+       the locked points and 115.0 mV to 197.4 mV at the crossings, and the
+       trim law is kept. The model of the second pass gives FLOOR_CODE = 15
+       and CEIL_CODE = 14, and code 14 holds 206.1 mV to 207.3 mV on the
+       extracted column where the model puts it highest.
+     - read testbench in kresram.toml and crossings.toml; read_ceil in
+       crossings.toml
    * - 6.4
      - The model is compared with the column only at each corner's own
        supply, while the kept-code rule uses both supply ends and the
@@ -335,11 +339,13 @@ figures come from the whole sign-off run recorded in the README.
        while PCB is still rising, and RBL's charge on a ramp as slow as
        code 0's fall. The detector runs drive RWLEN from the control's NOR
        gate, which removed 8 ps of DONEB to SAE that the macro does not
-       have. At the bound point the model is within 15 mV; at
-       fs_105C_1v95 code 0 is still over, and that row stays in
-       signoff/pending.
-     - crossings.toml model_bound; pending row kresram:spec:model_split;
-       design note on the split model
+       have. Code 0 at fs_105C_1v95 stayed 15.9 mV over: the DC current
+       table on the ramp's charge curve left BL up to 66 mV low between
+       1 V and 0.6 V. The split is now read off the block run of the read
+       bitlines (cell 0 on free bitlines under the read's own wordline),
+       which brought every corner and the bound point within 9.5 mV.
+     - model_split in kresram.toml; crossings.toml model_bound; design
+       note on the split model
    * - 7.4
      - The data wordline outlasts SAE by about 0.6 ns.
      - moderate

@@ -352,6 +352,73 @@ def test_high_line_table_without_wordline_fails():
 
 
 # ----------------------------------------------------------------------------
+# Read bitlines from their own block run
+# ----------------------------------------------------------------------------
+
+def linear_read_lines(p):
+    """BL falling at I_CELL / C_BL once the data wordline is up, BLB held."""
+    time = np.linspace(0, 20e-9, 20001)
+    rise = p.wordlines.rise(p.wordlines.data, VDD / 2)
+    low = VDD - I_CELL / C_BL * np.clip(time - T_LEAD, 0, None)
+    return split_model.ReadLines(time, low, np.full_like(time, VDD), rise)
+
+
+def test_read_lines_give_the_integrated_split():
+    p = constant_parameters()
+    plain = split_model.split(p, 15)
+    p.read_lines = linear_read_lines(p)
+    result = split_model.split(p, 15)
+    assert result.split == pytest.approx(plain.split, abs=2e-3)
+    assert result.t_sae == pytest.approx(plain.t_sae, abs=1e-13)
+
+
+def test_read_lines_follow_the_code_wordline_edge():
+    # The block run's wordline and fall both come 0.1 ns later than the
+    # code's; read 0.1 ns further on, the split is unchanged, where reading
+    # at t_SAE itself would lose 0.5 mV/ps x 100 ps = 50 mV
+    p = constant_parameters()
+    lines = linear_read_lines(p)
+    plain = split_model.split(p, 15)
+    p.read_lines = split_model.ReadLines(lines.time, np.interp(lines.time - 0.1e-9, lines.time, lines.low),
+                                         lines.high, lines.rise + 0.1e-9)
+    assert split_model.split(p, 15).split == pytest.approx(plain.split, abs=2e-3)
+
+
+def test_weak_cell_reads_the_same_fall_slower():
+    p = constant_parameters()
+    p.read_lines = linear_read_lines(p)
+    p.cell_strength = 0.5
+    assert split_model.split(p, 15).split == pytest.approx(0.5 * expected_split(15), rel=5e-3, abs=1e-3)
+
+
+def test_weak_cell_scales_the_integrated_current_too():
+    p = constant_parameters()
+    p.cell_strength = 0.5
+    assert split_model.split(p, 15).split == pytest.approx(0.5 * expected_split(15), rel=5e-3, abs=1e-3)
+
+
+def test_read_lines_table_known_answer():
+    shift = model_split.HIGH_LINE_SHIFT_NS * 1e-9
+    time = np.linspace(0, 6e-9, 6001)
+    wordline = np.interp(time, [0, shift + 1e-9, shift + 1.1e-9, 6e-9], [0, 0, VDD, VDD])
+    low = np.interp(time, [0, shift + 1e-9, 6e-9], [VDD, VDD, 0.5])
+    waves = {"time": time, "v(wl0)": wordline, "v(bl)": low, "v(blb)": np.full_like(time, VDD)}
+    lines = model_split.read_lines_table(waves, VDD)
+    assert lines.rise == pytest.approx(1.05e-9, abs=2e-12)
+    assert lines.time[0] == pytest.approx(0.0, abs=1e-12)
+    assert lines.split_at(1e-9) == pytest.approx(0.0, abs=1e-6)
+    assert lines.split_at(3e-9) == pytest.approx((VDD - 0.5) * 2e-9 / (5e-9 - shift), rel=1e-3)
+
+
+def test_read_lines_table_without_wordline_fails():
+    time = np.linspace(0, 6e-9, 601)
+    waves = {"time": time, "v(wl0)": np.zeros_like(time), "v(bl)": np.full_like(time, VDD),
+             "v(blb)": np.full_like(time, VDD)}
+    with pytest.raises(model_split.BenchError):
+        model_split.read_lines_table(waves, VDD)
+
+
+# ----------------------------------------------------------------------------
 # Gate coupling tables and the reference read's clock
 # ----------------------------------------------------------------------------
 

@@ -31,6 +31,7 @@ from kresram import bist_sim, model_split, split_model  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 HEADER = ROOT / "rtl" / "kept_code.svh"
 KEPT_TRIM = ROOT / "benches" / "kept_trim.inc"
+CEIL_TRIM = ROOT / "benches" / "ceil_trim.inc"
 
 TRIM_VDD = 1.5
 COLUMNS = 16
@@ -93,7 +94,7 @@ def split_table(parameters):
     """Model split [strength, code] in volts."""
     table = np.zeros((len(STRENGTHS), 16))
     for i, strength in enumerate(STRENGTHS):
-        scaled = dataclasses.replace(parameters, cell_current=parameters.cell_current * strength)
+        scaled = dataclasses.replace(parameters, cell_strength=strength)
         for code in range(16):
             table[i, code] = split_model.split(scaled, code).split
     return table
@@ -172,7 +173,9 @@ def main():
     folder = Path(env["dir"])
     floor_code, ceil_code = read_header()
     kept_trim = read_kept_trim()
-    print("FLOOR_CODE %d, CEIL_CODE %d, kept_trim.inc code %d" % (floor_code, ceil_code, kept_trim))
+    ceil_trim = read_kept_trim(CEIL_TRIM)
+    print("FLOOR_CODE %d, CEIL_CODE %d, kept_trim.inc code %d, ceil_trim.inc code %d" % (
+        floor_code, ceil_code, kept_trim, ceil_trim))
 
     parameters = model_split.block_parameters(folder / "blocks", env, TRIM_VDD)
     table = split_table(parameters)
@@ -207,6 +210,10 @@ def main():
     if nominal is None or nominal[0] != kept_trim or nominal[1]:
         print("FAIL the BIST keeps %s on the nominal die, the timing testbenches use code %d" % (
             "code %d flag %d" % nominal if nominal else "nothing", kept_trim))
+        failures += 1
+    if ceil_trim != ceil_code:
+        print("FAIL the read testbench at CEIL_CODE uses code %d, the header holds %d" % (
+            ceil_trim, ceil_code))
         failures += 1
     print("failures = %d" % failures)
 

@@ -190,23 +190,21 @@ def held_column(vdd):
     return ["vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd), ".nodeset " + " ".join(nodes)]
 
 
-def cell_current_deck(env, vdd):
-    """I(V_BL, V_WL) of cell 0 in the extracted column, and of a replica cell."""
-    wordlines = ["wl0"] + ["0"] * 15
-    lines = [deck_head("cell read current tables", env)]
+def replica_current_deck(env, vdd):
+    """I(V_RBL, V_RWL) of one replica cell.
+
+    The data cell's own table (cell 0 of the extracted column against V_BL
+    and V_WL) is no longer swept: the model reads the data bitlines off
+    their block run (read_lines_table), since the DC table on the ramp's
+    charge curve left BL up to 66 mV low below 1 V at fs_105C_1v95.
+    """
+    lines = [deck_head("replica cell read current table", env)]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xcol %s column" % column_pins(wordlines, "vdd", "0", "0", "0", "s", "sb", "bl", "blb"))
-    lines.append("vbl bl 0 %g" % vdd)
-    lines.append("vblb blb 0 %g" % vdd)
-    lines.append("vwl wl0 0 %g" % vdd)
     lines.append("xrc rbl rwl vdd 0 replica_cell")
     lines.append("vrbl rbl 0 %g" % vdd)
     lines.append("vrwl rwl 0 %g" % vdd)
-
-    lines += held_column(vdd)
     lines.append(".option klu")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += sweep_lines("vbl", "vwl", vdd, "cell_iv.txt", "i(vbl) v(xcol.xcell%d_q)" % REFERENCE_ROW)
     lines += sweep_lines("vrbl", "vrwl", vdd, "replica_iv.txt", "i(vrbl)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -755,6 +753,18 @@ def high_line_deck(env, vdd, wordlines):
 HIGH_LINE_START = 0.02        # of the supply: WL0 has not yet pushed charge onto BLB
 
 
+def read_lines_table(waves, vdd):
+    """BL and BLB of the same run, on the wordline run's time base, and when
+    its replayed wordline crosses half the supply."""
+    time = readback.signal(waves, "time") - HIGH_LINE_SHIFT_NS * 1e-9
+    rise = readback.crossing(time, readback.signal(waves, "wl0"), vdd / 2, 0, time[-1], rising=True)
+    if rise is None:
+        raise BenchError("the wordline does not rise in the high bitline run")
+    after = time >= 0
+    return split_model.ReadLines(time[after], readback.signal(waves, "bl")[after],
+                                 readback.signal(waves, "blb")[after], rise)
+
+
 def high_line_table(waves, vdd):
     """BLB's fall from its level as WL0 starts to rise.
 
@@ -780,10 +790,8 @@ def block_parameters(folder, env, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     macro_netlist(folder / "macro.spice")
 
-    run_ngspice(folder, "cell_iv.sp", cell_current_deck(env, vdd))
-    bitline_levels, wordline_levels, cell = read_grid_table(
-        folder / "cell_iv.txt", "i(vbl)", vdd, state="v(xcol.xcell%d_q)" % REFERENCE_ROW)
-    _, _, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
+    run_ngspice(folder, "replica_iv.sp", replica_current_deck(env, vdd))
+    bitline_levels, wordline_levels, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
 
     run_ngspice(folder, "coupling.sp", coupling_deck(env, vdd))
     run_ngspice(folder, "precharge.sp", precharge_deck(env, vdd))
@@ -820,13 +828,15 @@ def block_parameters(folder, env, vdd):
     slow, fast = wordline_edges(readback.load(folder / "wordline.txt"), vdd)
 
     run_ngspice(folder, "high_line.sp", high_line_deck(env, vdd, slow))
-    high_line = high_line_table(readback.load(folder / "high_line.txt"), vdd)
+    waves = readback.load(folder / "high_line.txt")
+    high_line = high_line_table(waves, vdd)
+    read_lines = read_lines_table(waves, vdd)
 
     return split_model.Parameters(
-        vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=-cell, replica_current=-replica,
+        vdd=vdd, bitline_levels=bitline_levels, wordline_levels=wordline_levels, cell_current=None, replica_current=-replica,
         bitline=bitline, replica_line=replica_line, replica_line_slow=replica_line_slow, ramp_slopes=ramp_slopes,
         detector=detector, wordlines=fast, wordlines_slow=slow,
-        high_line=high_line, precharge=precharge, pcb_coupling=pcb_coupling, rwl_coupling=rwl_coupling,
+        high_line=high_line, read_lines=read_lines, precharge=precharge, pcb_coupling=pcb_coupling, rwl_coupling=rwl_coupling,
         wl_coupling=wl_coupling)
 
 

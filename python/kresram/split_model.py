@@ -27,13 +27,26 @@ where A is what the sense amplifiers add to the split as SAE rises to half
 the supply, tabulated against the split and the RBL slope. BLB, on the
 cell's high node, sags by D(t) while the wordline is up, because the read
 lifts the low node and the high node dips under its long pull-up.
+
+Where the block run of the read bitlines is given (the cell reading on free,
+precharged bitlines under code 0's data wordline), the bitlines are taken
+from it in place of the integration of dQ_BL/dt:
+
+    split = V_BLB(t_r) - V_BL(t_r) + A,   t_r = t_0 + k (t_SAE - t_WL)
+
+where t_WL is when the code's data wordline crosses half the supply, t_0 the
+same in the block run, and k the cell's current against the nominal cell's
+(1 but in the BIST's dies): a cell whose current is k times the nominal
+gives the same fall k times slower. The DC current tables on the ramp's
+charge curve left BL up to 66 mV low below 1 V at fs_105C_1v95 (design note
+on the split model).
 """
 
+from bisect import bisect_left
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.interpolate import RegularGridInterpolator
 
 SEGMENT_CELLS = (1, 1, 2, 4, 8)
 REPLICA_CELLS = 16
@@ -143,6 +156,18 @@ class HighLine:
 
 
 @dataclass
+class ReadLines:
+    """BL and BLB (V) of a read on free bitlines, from the CLK edge (s)."""
+    time: np.ndarray
+    low: np.ndarray
+    high: np.ndarray
+    rise: float               # s, the data wordline at half the supply
+
+    def split_at(self, t):
+        return float(np.interp(t, self.time, self.high) - np.interp(t, self.time, self.low))
+
+
+@dataclass
 class Coupling:
     """Charge (C) that a gate pushes onto a line held at VDD, against the gate's level."""
     level: np.ndarray
@@ -165,7 +190,7 @@ class Parameters:
     vdd: float
     bitline_levels: np.ndarray    # V, first axis of the current tables
     wordline_levels: np.ndarray   # V, second axis
-    cell_current: np.ndarray      # A into the cell from BL, [V_BL, V_WL]
+    cell_current: np.ndarray      # A into the cell from BL, [V_BL, V_WL], or None with read_lines
     replica_current: np.ndarray   # A into one replica cell from RBL, [V_RBL, V_RWL]
     bitline: ChargeCurve
     replica_line: ChargeCurve     # RBL's charge on a ramp as fast as code 15's fall
@@ -179,6 +204,8 @@ class Parameters:
     wl_coupling: Coupling = None   # the data wordline onto the read bitline
     replica_line_slow: ChargeCurve = None  # RBL's charge on a ramp as slow as code 0's fall
     ramp_slopes: tuple = None     # V/s of the slow and the fast ramp
+    read_lines: ReadLines = None  # the read bitlines' block run, or None to integrate BL
+    cell_strength: float = 1.0    # read cell's current against the nominal cell's
 
     def slow_weight(self, slope):
         """Share of the slow ramp's curve at a fall of this slope, linear in log slope."""
@@ -229,6 +256,34 @@ class Result:
 # Model
 # ----------------------------------------------------------------------------
 
+class Table:
+    """Bilinear interpolation in a [x, y] table, linear beyond its edges.
+
+    The same cells and weights as scipy's RegularGridInterpolator (linear,
+    no bounds error, no fill value), for one point at a time: the model
+    asks for thousands of single points, where scipy's call costs fifty
+    times the arithmetic.
+    """
+
+    def __init__(self, x, y, values):
+        self.x = [float(v) for v in x]
+        self.y = [float(v) for v in y]
+        self.values = np.asarray(values, float).tolist()
+
+    @staticmethod
+    def cell(grid, value):
+        i = bisect_left(grid, value) - 1
+        i = min(max(i, 0), len(grid) - 2)
+        return i, (value - grid[i]) / (grid[i + 1] - grid[i])
+
+    def __call__(self, x, y):
+        i, u = self.cell(self.x, x)
+        j, w = self.cell(self.y, y)
+        low, high = self.values[i], self.values[i + 1]
+        return ((1 - u) * ((1 - w) * low[j] + w * low[j + 1])
+                + u * ((1 - w) * high[j] + w * high[j + 1]))
+
+
 def segment_cells(code):
     """Replica cells on each segment's wordline, n = code + 1 in all."""
     if not 0 <= code <= 15:
@@ -252,11 +307,12 @@ def split_on_line(parameters, code, replica_line, t_stop):
     cells = segment_cells(code)
     idle = REPLICA_CELLS - cells.sum() + OFF_REPLICA_CELLS
     axes = (p.bitline_levels, p.wordline_levels)
-    cell = RegularGridInterpolator(axes, p.cell_current, bounds_error=False, fill_value=None)
-    replica = RegularGridInterpolator(axes, p.replica_current, bounds_error=False, fill_value=None)
+    if p.cell_current is None and p.read_lines is None:
+        raise ModelError("neither a cell current table nor the read bitlines' run is given")
+    cell = None if p.cell_current is None else Table(*axes, p.cell_current)
+    replica = Table(*axes, p.replica_current)
     if p.precharge is not None:
-        precharge = RegularGridInterpolator((p.precharge.line_levels, p.precharge.gate_levels),
-                                            p.precharge.current, bounds_error=False, fill_value=None)
+        precharge = Table(p.precharge.line_levels, p.precharge.gate_levels, p.precharge.current)
     trip = p.detector.trip
 
     def pushed(coupling, level):
@@ -271,11 +327,11 @@ def split_on_line(parameters, code, replica_line, t_stop):
         onto_rbl = pushed(p.pcb_coupling, pcb) + sum(n * pushed(p.rwl_coupling, v) for n, v in zip(cells, rwl))
         v_bl = p.bitline.voltage_at(state[0] / FEMTO_PER_AMP_NS * 1e-9 - onto_bl)
         v_rbl = replica_line.voltage_at(state[1] / FEMTO_PER_AMP_NS * 1e-9 - onto_rbl)
-        i_bl = cell([[v_bl, wordline]])[0]
-        i_rbl = sum(n * replica([[v_rbl, v]])[0] for n, v in zip(cells, rwl) if n)
-        i_rbl += idle * replica([[v_rbl, 0.0]])[0]
+        i_bl = 0.0 if cell is None else p.cell_strength * cell(v_bl, wordline)
+        i_rbl = sum(n * replica(v_rbl, v) for n, v in zip(cells, rwl) if n)
+        i_rbl += idle * replica(v_rbl, 0.0)
         if p.precharge is not None:
-            i_rbl -= precharge([[v_rbl, pcb]])[0]
+            i_rbl -= precharge(v_rbl, pcb)
         return v_bl, v_rbl, i_bl, i_rbl
 
     def rates(t, state):
@@ -300,16 +356,20 @@ def split_on_line(parameters, code, replica_line, t_stop):
     slope = i_rbl / c_rbl
     t_sae = t_trip + 1e9 * p.detector.delay(slope)
 
-    second = solve_ivp(rates, (t_trip, t_sae), state, rtol=1e-8, atol=1e-6, max_step=0.005)
-    if second.status != 0:
-        raise ModelError("bitline integration failed at code %d" % code)
-    v_bl = currents(t_sae, second.y[:, -1])[0]
-    developed = p.vdd - float(v_bl)
-    if p.high_line is not None:
-        developed -= p.high_line.at(t_sae * 1e-9)
+    t_wl = lines.rise(lines.data, p.vdd / 2)
+    if p.read_lines is not None:
+        t_read = p.read_lines.rise + p.cell_strength * (t_sae * 1e-9 - t_wl)
+        developed = p.read_lines.split_at(t_read)
+    else:
+        second = solve_ivp(rates, (t_trip, t_sae), state, rtol=1e-8, atol=1e-6, max_step=0.005)
+        if second.status != 0:
+            raise ModelError("bitline integration failed at code %d" % code)
+        v_bl = currents(t_sae, second.y[:, -1])[0]
+        developed = p.vdd - float(v_bl)
+        if p.high_line is not None:
+            developed -= p.high_line.at(t_sae * 1e-9)
     total = developed + p.detector.added(slope, developed)
-    return Result(code, total, t_sae * 1e-9, t_trip * 1e-9, float(slope),
-                  lines.rise(lines.data, p.vdd / 2),
+    return Result(code, total, t_sae * 1e-9, t_trip * 1e-9, float(slope), t_wl,
                   lines.rise(lines.replica[0], p.vdd / 2))
 
 

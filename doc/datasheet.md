@@ -46,11 +46,11 @@ TRIM  ===================== static while CLK is high ======
 
 TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, and so how long the bitlines discharge before SAE. TRIM = 15 is the fastest code with the smallest split. The BIST (`rtl/bist.sv`) runs March C- (up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0) over the 16 words in backgrounds 0x0000 and 0xFFFF at 1.5 V and 27 C, starting at TRIM = 15 and stepping one code slower after any failing read, until a code passes or code 0 fails. One code takes 323 cycles, so a die that passes at once is done in 6.5 us at 50 MHz. With p the fastest passing code, the BIST keeps p - (15 - FLOOR_CODE). It sets its flag when no code passes, when that result is below 0, or when it is below CEIL_CODE. The kept code is written once and used at every corner.
 
-FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.7 ns later than at FLOOR_CODE at 1.5 V everywhere. `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
+FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.15 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (3.81 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 15, from the model of the first pass at the five locked corners and six crossings on commit 1001dc8. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`), and a die that needs a slower code is flagged. bist_bench checks this on dies drawn from the model (0 failures in the clean-clone run of `.ci/run` on commit 7ea52b0).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 7ea52b0 at the five locked corners (both supply ends) and six crossings. Code 15's least model split is 119.1 mV and code 14's largest 204.6 mV (sf_n40C_1v50, 1.95 V). The model as changed since (design note on the split model, fourth attempt on the circuit of the second pass), recomputed on the block runs of that run, gives the same two codes, with 115.8 mV and 202.2 mV. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures, `signoff sim signoff/kresram.toml bist_bench`).
 
-Derived again by `python/kresram/kept_code.py` from the model splits of that run, the rule gives FLOOR_CODE = 15 and CEIL_CODE = 14. Code 14's largest model split is 204.6 mV, at sf_n40C_1v50 and 1.95 V, against 206.6 mV on the extracted column there (crossings.toml, model_split at sf_n40C_1v95). The header still holds CEIL_CODE = 15, because the read testbench at CEIL_CODE at that point and the BIST with the new header have not been run, and the change stands in `signoff/pending`.
+CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 206.1 mV to 207.3 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, `signoff sim signoff/crossings.toml read_ceil --corner sf_n40C_1v95`), with clock to Q of at most 1.68 ns.
 
 On the extracted column TRIM = 15 gives 117.2 mV to 197.6 mV at every locked point and supply end and 116.1 mV to 196.1 mV at the crossings, inside 105 mV to 205 mV (same run).
 

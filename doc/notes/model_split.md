@@ -1,6 +1,6 @@
 # Split model against the extracted column
 
-The model (`python/kresram/split_model.py`) integrates the cell and replica cell currents over each line's charge curve from the CLK edge, finds the RBL trip, adds the detector and SAE buffer delay for the RBL slope there, and reads the bitline at that time. Its parameters come from five block simulations made by the model_split testbench at the same corner: the cell and replica cell read current against bitline and wordline voltage (DC), the charge drawn from BL and RBL as each is pulled down (transient), the detector's DC trip, the detector and SAE buffer delay against RBL slope with SAE loaded by 16 sense amplifiers and the drawn SAE wire, and the wordline edges of one read with RBL held at VDD. The reference is the macro with the extracted column, reading row 0 once at each code, TRIM stepped between reads.
+The model (`python/kresram/split_model.py`) integrates the cell and replica cell currents over each line's charge curve from the CLK edge, finds the RBL trip, adds the detector and SAE buffer delay for the RBL slope there, and reads the bitline at that time. Its parameters come from five block simulations made by the model_split testbench at the same corner: the cell and replica cell read current against bitline and wordline voltage (DC), the charge drawn from BL and RBL as each is pulled down (transient), the detector's DC trip, the detector and SAE buffer delay against RBL slope with SAE loaded by 16 sense amplifiers and the drawn SAE wire, and the wordline edges of one read with RBL held at VDD. The reference is the macro with the extracted column, reading row 0 once at each code, TRIM stepped between reads. Since the fourth attempt on the circuit of the second pass the split is read off the block run of the read bitlines instead of the integrated bitline (below).
 
 The three attempts below were made at tt_27C_1v80, 1.8 V, against the 15 mV limit.
 
@@ -75,6 +75,28 @@ Two causes were found. In the block run RWLEN came from an ideal source, and the
 In the clean-clone run of `.ci/run` on commit 7ea52b0 the bench gave 9.85 mV at ff_105C_1v95, 15.88 mV at fs_105C_1v95, 7.86 mV at sf_n40C_1v50, 10.11 mV at ss_n40C_1v50 and 10.47 mV at tt_27C_1v80, and the same comparison at sf_n40C_1v95, where CEIL_CODE is set, gave 8.24 mV (crossings.toml, row model_bound). Four corners of five and the bound point meet the 15 mV limit. At fs_105C_1v95 only code 0 misses: its split is 1.46 V, the read bitline is down to 0.49 V at SAE, the RBL trip is within 2 ps and SAE within 8 ps of the transistors', so the remaining 16 mV lies in the bitline's own fall at low levels and 105 C (the cell current table there, or the high bitline's sag over 4 ns), which was not traced. This is the third recorded attempt on the circuit of the second pass, and model_split stays in signoff/pending with 15.88 mV as its best figure.
 
 The kept-code rule applied to the model of this run gives FLOOR_CODE = 15 and CEIL_CODE = 14, since code 14's largest model split is now 204.6 mV (sf_n40C_1v50, 1.95 V), just under 205 mV. The column gives 206.6 mV there. `rtl/kept_code.svh` keeps CEIL_CODE = 15 until the read testbench at code 14 at that point and the BIST with the new header have been run.
+
+## Fourth attempt on the circuit of the second pass: the read bitlines from their own block run
+
+**Failure.** At fs_105C_1v95 code 0 the model's split was 15.9 mV over the column's. Read against the reference of the clean-clone run on commit 7ea52b0, at DONEB the model's developed split was 1344.2 mV against the column's 1311.0 mV (33 mV high), while at ff_105C_1v95 it was 6 mV high and at ss_n40C_1v50 and sf_n40C_1v50 within 3 mV. The model's BL was 58 mV below the column's low line and its BLB 25 mV below the column's high line; 29 mV of each is the lift that PCB's release puts on both bitlines, which leaves the split alone. The other 29 mV is BL falling too far.
+
+**Cause.** A transient of the extracted column alone at fs_105C_1v95 (cell 0 reading, WL0 stepped to VDD at 0.5 ns, both bitlines at VDD with the precharge off, 0.01 ns maximum step) against the model's integration of the DC current table on the ramp's charge curve, with the same wordline:
+
+| Time (ns) | BL, transient (V) | BL, model (V) | Model less transient (mV) |
+|-----------|-------------------|---------------|---------------------------|
+| 1.8 | 1.2508 | 1.2492 | -1.6 |
+| 2.2 | 1.0420 | 1.0370 | -5.0 |
+| 2.6 | 0.8681 | 0.8422 | -25.9 |
+| 3.0 | 0.7388 | 0.6758 | -63.1 |
+| 3.4 | 0.6002 | 0.5341 | -66.1 |
+| 4.2 | 0.3447 | 0.3077 | -37.0 |
+| 5.0 | 0.1820 | 0.1611 | -20.9 |
+
+Above 1.1 V the two agree within 2 mV. Between 1.0 V and 0.7 V the transient's BL falls as if its current were up to 30 % below the DC table's (37 uA against 53 uA at 0.8 V, taking the ramp's capacitance), and it draws that charge back below 0.6 V. Letting BLB float in the ramp run, rather than holding it at VDD, moved the model by less than 5 mV, so the charge that BL gives up late is not the ramp's curve but a rate-dependent load on BL as it passes 1 V, which a DC table on a 1 V/ns ramp cannot hold. Only the slow codes bring BL that low, and code 0 at fs_105C_1v95 brings it lowest while the split is still read off it.
+
+**Fix.** The high bitline's block run (cell 0 of the extracted column on free, precharged bitlines, code 0's data wordline from the wordline run replayed on WL0, PCB released as in a read) already records BL beside BLB. The model now reads the split off that run, BLB less BL at the time t_0 + k (t_SAE - t_WL), where t_WL is when the code's data wordline crosses half the supply and t_0 the same in the block run, in place of integrating BL on the current table (`split_model.ReadLines`). k is the cell's current against the nominal cell's, 1 except in the BIST's dies, whose weaker cells follow the same fall k times slower (the same as scaling the current in the integration, for a wordline that is already up). RBL, the trip, t_SAE and the reference's windows do not change.
+
+**Result.** The changed model recomputed on the block runs of the clean-clone run on commit 7ea52b0 (their outputs unchanged, since no deck changed) against that run's reference gave, as worst of the 16 codes: ff_105C_1v95 6.39 mV (code 8), fs_105C_1v95 8.64 mV (code 0), sf_n40C_1v50 9.44 mV (code 7), ss_n40C_1v50 6.72 mV (code 15), tt_27C_1v80 5.57 mV (code 0), and 5.66 mV at sf_n40C_1v95 (crossings). The kept-code rule on the changed model at the five locked corners and six crossings of that run gives FLOOR_CODE = 15 and CEIL_CODE = 14 again, code 14 reaching 202.2 mV at most.
 
 ## A runaway while the windows were changed
 
