@@ -47,7 +47,7 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one, static while CLK is high |
 | VDD, VSS | supply | | 1.5 V to 1.95 V |
 
-Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: FLOOR_CODE and CEIL_CODE in `rtl/kept_code.svh`, derived from the model of the first pass by `python/kresram/kept_code.py`, are both 15. The model of this pass gives CEIL_CODE = 14, which is not adopted yet and stands in `signoff/pending` (datasheet, section 4).
+Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: `rtl/kept_code.svh`, derived from the model's splits by `python/kresram/kept_code.py`, holds FLOOR_CODE = 15 and CEIL_CODE = 14. A die that needs one code more margin keeps TRIM = 14 unflagged, and `benches/read_ceil.sp` runs the read testbench at that code (`benches/ceil_trim.inc`) where the model puts its split highest (datasheet, section 4).
 
 ## 3. Results
 
@@ -115,6 +115,7 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
 | model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
+| read_ceil (crossings) | the read testbench at CEIL_CODE (TRIM = 14) at sf_n40C_1v95 | split_mv and the read's other figures |
 | bist_bench | command (`python/kresram/bist_bench.py`): dies drawn from the model at 1.5 V, the BIST run on each in Icarus against a behavioural macro | failures |
 | bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
 | bist_flow | `flow/bist_flow.sh`, the stock flow for sky130hd to routing with slow and fast corners and a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |

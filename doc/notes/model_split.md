@@ -94,7 +94,7 @@ The kept-code rule applied to the model of this run gives FLOOR_CODE = 15 and CE
 
 Above 1.1 V the two agree within 2 mV. Between 1.0 V and 0.7 V the transient's BL falls as if its current were up to 30 % below the DC table's (37 uA against 53 uA at 0.8 V, taking the ramp's capacitance), and it draws that charge back below 0.6 V. Letting BLB float in the ramp run, rather than holding it at VDD, moved the model by less than 5 mV, so the charge that BL gives up late is not the ramp's curve but a rate-dependent load on BL as it passes 1 V, which a DC table on a 1 V/ns ramp cannot hold. Only the slow codes bring BL that low, and code 0 at fs_105C_1v95 brings it lowest while the split is still read off it.
 
-**Fix.** The high bitline's block run (cell 0 of the extracted column on free, precharged bitlines, code 0's data wordline from the wordline run replayed on WL0, PCB released as in a read) already records BL beside BLB. The model now reads the split off that run, BLB less BL at the time t_0 + k (t_SAE - t_WL), where t_WL is when the code's data wordline crosses half the supply and t_0 the same in the block run, in place of integrating BL on the current table (`split_model.ReadLines`). k is the cell's current against the nominal cell's, 1 except in the BIST's dies, whose weaker cells follow the same fall k times slower (the same as scaling the current in the integration, for a wordline that is already up). RBL, the trip, t_SAE and the reference's windows do not change.
+**Fix.** The high bitline's block run (cell 0 of the extracted column on free, precharged bitlines, code 0's data wordline from the wordline run replayed on WL0, PCB released as in a read) already records BL beside BLB. The model now reads the split off that run, BLB less BL at the time t_0 + k (t_SAE - t_WL), where t_WL is when the code's data wordline crosses half the supply and t_0 the same in the block run, in place of integrating BL on the current table (`split_model.ReadLines`). k is the cell's current against the nominal cell's, 1 except in the BIST's dies, whose weaker cells follow the same fall k times slower (the same as scaling the current in the integration, for a wordline that is already up). RBL, the trip, t_SAE and the reference's windows do not change. The data cell's DC current table is no longer swept, and the replica cell's table is swept alone in its deck, which gives the same currents within 4e-15 A at fs_105C_1v95 in 1 s in place of the 64 s that both tables took beside the column.
 
 **Result.** The changed model recomputed on the block runs of the clean-clone run on commit 7ea52b0 (their outputs unchanged, since no deck changed) against that run's reference gave, as worst of the 16 codes: ff_105C_1v95 6.39 mV (code 8), fs_105C_1v95 8.64 mV (code 0), sf_n40C_1v50 9.44 mV (code 7), ss_n40C_1v50 6.72 mV (code 15), tt_27C_1v80 5.57 mV (code 0), and 5.66 mV at sf_n40C_1v95 (crossings). The kept-code rule on the changed model at the five locked corners and six crossings of that run gives FLOOR_CODE = 15 and CEIL_CODE = 14 again, code 14 reaching 202.2 mV at most.
 

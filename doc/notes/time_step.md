@@ -90,3 +90,5 @@ The model_split bench was run at ff_105C_1v95, where the bitlines and RBL are fa
 The reference's windows were also changed: CLK stays high until 1.2 times the model's SAE plus 0.4 ns at each code, and low for 2.5 ns instead of 4 ns, with TRIM moving 1 ns after the falling edge. Against the clean-clone run on commit b12c94a, which had fixed windows, a fixed 0.02 ns step and 4 ns low phases, the reference's split moved by at most 0.32 mV and its SAE by at most 1.2 ps at codes 1 to 15 at ff_105C_1v95 (code 0 moved with the 4 ns start, which was then put back to 10 ns). The reference at ff_105C_1v95 shortened from 166 ns to 88 ns of simulated time.
 
 The waveforms were compared as well as the printed figures. At sf_n40C_1v50, 1.5 V the read testbench's SAE, WL0, RWL0, bitlines and Q of the clean-clone runs on commits b12c94a (fixed 0.02 ns) and 7ea52b0 (0.1 ns maximum) differ by at most 17 mV, on SAE's edge, and by 0.1 mV on average. The macro testbench's Q outputs at tt_27C_1v80 differ by up to 0.1 V only on their edges (a few picoseconds) and by 0.06 mV on average. In the reference on commit 7ea52b0 at fs_105C_1v95, SAE fires 0.70 ns to 1.26 ns before CLK falls at every code, and RBL is back within 0.5 mV of VDD at each rising edge after the 2.5 ns low phase.
+
+Since the model reads its bitlines off the high-line block run (design note on the split model), that run's 0.01 ns step was halved again on its own, on the block runs of the clean-clone run on commit 7ea52b0: with the 0.005 ns run in place of the committed one, the model's split moved by at most 0.02 mV over the 16 codes at fs_105C_1v95 (1.95 V) and 0.01 mV at sf_n40C_1v50 (1.5 V), and its SAE not at all, since RBL does not use that run. The 0.01 ns step is kept.
