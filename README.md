@@ -51,7 +51,7 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7ea52b0 on this machine, with an empty HOME, which ran the three configurations side by side and exited 0 (section 7). Every timing figure is at TRIM = 15. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 012b104 on this machine, with an empty HOME, which ran the three configurations side by side, ended each with SIGNOFF PASS and exited 0 (section 7). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the column slice was simulated as its extracted netlist, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
@@ -61,8 +61,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 7ea5
 | Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.563 mV/ps | sf_n40C_1v50 | extracted | met |
 | Supply current, 50 MHz, 1.8 V | at most 300 uA | 286.8 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 15.88 mV (fs_105C_1v95, code 0), 10.47 mV (tt_27C_1v80), 10.11 mV (ss_n40C_1v50), 9.85 mV (ff_105C_1v95), 7.86 mV (sf_n40C_1v50) | five corners | model against extracted | open |
-| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 8.24 mV | sf_n40C_1v95 | model against extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 9.44 mV (sf_n40C_1v50, code 7), 8.64 mV (fs_105C_1v95), 6.72 mV (ss_n40C_1v50), 6.39 mV (ff_105C_1v95), 5.57 mV (tt_27C_1v80) | five corners | model against extracted | met |
+| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 5.67 mV | sf_n40C_1v95 | model against extracted | met |
+| Bitline split at CEIL_CODE, TRIM = 14 (crossings) | 90 mV to 220 mV | 206.1 mV to 207.3 mV | sf_n40C_1v95 | extracted | met |
 
 The read testbench gave the figures below in the same run. Each range covers the three reads at that point.
 
@@ -130,24 +131,27 @@ The read testbench prints, for every read, the later of the selected data wordli
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 7ea52b0 (empty HOME, 8 cores) exited 0 in 62 min 39 s, against a target of 45 minutes: column.toml and crossings.toml ended SIGNOFF PASS, and kresram.toml SIGNOFF OPEN with only model_split failing (15.88 mV at fs_105C_1v95) and all three faults caught. The configurations ran side by side, kresram with 5 parallel runs, crossings with 2 and the column with 1, and ended after 10, 50 and 62 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log).
+The clean-clone run of `.ci/run` on commit 012b104 (empty HOME, 8 cores) exited 0 in 62 min 7 s, against a target of 45 minutes. column.toml, crossings.toml and kresram.toml each ended SIGNOFF PASS, with all four faults caught. The configurations ran side by side, kresram with 5 parallel runs, crossings with 2 and the column with 1, and ended after 10, 44 and 62 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run |
 |---------------|-----------|------|-------------|---------|
-| kresram | model_split | 5 | 105.5 | 21.1 min |
-| kresram | macro | 6 | 64.2 | 10.7 min |
-| kresram | read | 10 | 49.7 | 5.0 min |
-| kresram | sense_offset | 30 | 9.3 | 19 s |
-| kresram | bist_bench | 1 | 6.7 | 6.7 min |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.9 | 0.9 s |
-| kresram | bist_flow | 1 | 2.1 | 2.1 min |
-| crossings | model_corners | 6 | 57.8 | 9.6 min |
-| crossings | model_split | 1 | 19.4 | 19.4 min |
-| crossings | read | 4 | 16.6 | 4.2 min |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.9 | 0.9 s |
-| column | sense_offset | 30 | 18.5 | 37 s |
+| kresram | model_split | 5 | 97.0 | 19.4 min |
+| kresram | macro | 6 | 69.2 | 11.5 min |
+| kresram | read | 10 | 48.1 | 4.8 min |
+| kresram | sense_offset | 30 | 9.1 | 18 s |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.6 | 0.9 s |
+| kresram | bist_bench | 1 | 3.8 | 3.8 min |
+| kresram | bist_flow | 1 | 2.0 | 2.0 min |
+| crossings | model_corners | 6 | 44.6 | 7.4 min |
+| crossings | model_split | 1 | 17.9 | 17.9 min |
+| crossings | read | 4 | 16.8 | 4.2 min |
+| crossings | read_ceil | 1 | 4.9 | 4.9 min |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.7 | 0.7 s |
+| column | sense_offset | 30 | 17.7 | 35 s |
 
-Against the run on commit b12c94a (77 min 17 s), the macro runs take 10.7 minutes in place of 15, the reads 5.0 in place of 5.9 and each model_split 21 in place of 26 to 34, from longer steps while the macro is idle, the reference's windows set from the model's own SAE and a shorter wordline run (design note on the time step). Two macro runs side by side took 10.4 minutes (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`, with other runs on the machine), against the 10-minute aim for one. The wall time is set by the kresram configuration, whose runs start in the order in which the locked limits file lists its rows, as the run's folders show: the reads (12 minutes), the macro runs (11), the model runs (25, the slowest at tt_27C_1v80 with its three supplies), then the macro at 1.35 V and the faults, of which the BIST fault reruns bist_bench (7 minutes). The macro configuration cannot take more runs at once, because a run of the whole macro holds 2.8 GB, and nine at once ran the machine out of memory while the second pass was built. The crossings were done 12 minutes before kresram and the column 52 minutes before. The 45-minute target is not met.
+That is 338 CPU-minutes of testbenches, with the faults (5.7 minutes for the BIST fault, which reruns bist_bench) and the build on top. Against the run on commit 7ea52b0 (62 min 39 s, 358 CPU-minutes of testbenches), the model's block runs no longer sweep the data cell's DC current (64 s of each supply's 4.5 minutes), the model's table lookups take a quarter of their time, and bist_bench and each model_corners run take 3 and 2 minutes less; the read testbench at CEIL_CODE was added.
+
+The wall time is set by the kresram configuration, whose runs start in the order in which the locked limits file lists its rows, as the run's folders show: the reads (13 minutes with the small testbenches), the macro runs (13), the model runs (22, the slowest at tt_27C_1v80 with its three supplies), then the macro at 1.35 V (12) and the faults (6), which signoff starts after every testbench. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.8 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 22.4 GB of the machine's 23 GB, and nine ran it out of memory while the second pass was built, so the three configurations take 5, 2 and 1 parallel runs and the column's slot is idle after 10 minutes. Seven runs at a time over about 350 CPU-minutes cannot end before about 50 minutes even if packed perfectly, and the 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 

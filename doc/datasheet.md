@@ -48,15 +48,15 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.15 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (3.81 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 7ea52b0 at the five locked corners (both supply ends) and six crossings. Code 15's least model split is 119.1 mV and code 14's largest 204.6 mV (sf_n40C_1v50, 1.95 V). The model as changed since (design note on the split model, fourth attempt on the circuit of the second pass), recomputed on the block runs of that run, gives the same two codes, with 115.8 mV and 202.2 mV. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures, `signoff sim signoff/kresram.toml bist_bench`).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 012b104 at the five locked corners (both supply ends) and six crossings. Code 15's least model split is 115.8 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 202.2 mV (sf_n40C_1v50, 1.95 V). The model before the fourth attempt on the circuit of the second pass (design note on the split model) gave the same two codes on the run on commit 7ea52b0, with 119.1 mV and 204.6 mV. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
 
-CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 206.1 mV to 207.3 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, `signoff sim signoff/crossings.toml read_ceil --corner sf_n40C_1v95`), with clock to Q of at most 1.68 ns.
+CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 206.1 mV to 207.3 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run and in `signoff sim signoff/crossings.toml read_ceil --corner sf_n40C_1v95` before it), with clock to Q of at most 1.68 ns.
 
 On the extracted column TRIM = 15 gives 117.2 mV to 197.6 mV at every locked point and supply end and 116.1 mV to 196.1 mV at the crossings, inside 105 mV to 205 mV (same run).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 7ea52b0 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 012b104 (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
@@ -70,7 +70,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 7ea52b0 (
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 7ea52b0 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 012b104 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
@@ -117,16 +117,16 @@ Every row of the specification at every corner is listed below from the clean-cl
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 10.47 mV | schematic |
-| model_split | ss_n40C_1v50 | 10.11 mV | schematic |
-| model_split | ff_105C_1v95 | 9.85 mV | schematic |
-| model_split | sf_n40C_1v50 | 7.86 mV | schematic |
-| model_split | fs_105C_1v95 | 15.88 mV | schematic |
+| model_split | tt_27C_1v80 | 5.57 mV | schematic |
+| model_split | ss_n40C_1v50 | 6.72 mV | schematic |
+| model_split | ff_105C_1v95 | 6.39 mV | schematic |
+| model_split | sf_n40C_1v50 | 9.44 mV | schematic |
+| model_split | fs_105C_1v95 | 8.64 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
 | bist_route | tt_27C_1v80 | 0 | configured |
-| bist_setup_slack | tt_27C_1v80 | 3.651 ns | configured |
-| bist_hold_slack | tt_27C_1v80 | 0.136 ns | configured |
+| bist_setup_slack | tt_27C_1v80 | 3.849 ns | configured |
+| bist_hold_slack | tt_27C_1v80 | 0.162 ns | configured |
 | qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
@@ -151,15 +151,15 @@ Every row of the specification at every corner is listed below from the clean-cl
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at four corners and open at fs_105C_1v95, where code 0 (a split of 1.46 V, with the bitline at 0.49 V) is 15.88 mV over and every other code within 8.7 mV (design note on the split model). At sf_n40C_1v95, where CEIL_CODE is set, the model is within 8.24 mV of the column at every code (crossings.toml, row model_bound, same run).
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 9.44 mV (sf_n40C_1v50, code 7), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 5.67 mV of the column at every code (crossings.toml, row model_bound, same run). Before the fourth attempt (design note on the split model) code 0 at fs_105C_1v95 was 15.88 mV over.
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 152.4 | 149.1 | 9.8 |
-| fs_105C_1v95 | 1.95 | 150.9 | 147.9 | 15.9 |
-| sf_n40C_1v50 | 1.5 | 150.0 | 154.5 | 7.9 |
-| ss_n40C_1v50 | 1.5 | 151.1 | 151.9 | 10.1 |
-| tt_27C_1v80 | 1.8 | 165.0 | 162.8 | 10.5 |
+| ff_105C_1v95 | 1.95 | 149.5 | 149.1 | 6.4 |
+| fs_105C_1v95 | 1.95 | 147.5 | 147.9 | 8.6 |
+| sf_n40C_1v50 | 1.5 | 146.1 | 154.5 | 9.4 |
+| ss_n40C_1v50 | 1.5 | 145.1 | 151.9 | 6.7 |
+| tt_27C_1v80 | 1.8 | 161.6 | 162.8 | 5.6 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -167,32 +167,32 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 7ea52b0 (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 012b104 (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples).
 
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1403 | 9.74e-88 | 1.000000 | 1719 | 3.89e-88 | 1.000000 |
-| 1 | 899 | 3.91e-86 | 1.000000 | 1059 | 7.09e-87 | 1.000000 |
-| 2 | 619 | 2.10e-83 | 1.000000 | 742 | 6.01e-85 | 1.000000 |
-| 3 | 480 | 2.79e-80 | 1.000000 | 578 | 1.08e-82 | 1.000000 |
-| 4 | 395 | 6.19e-77 | 1.000000 | 477 | 3.41e-80 | 1.000000 |
-| 5 | 338 | 1.72e-73 | 1.000000 | 408 | 1.50e-77 | 1.000000 |
-| 6 | 297 | 5.53e-70 | 1.000000 | 358 | 7.56e-75 | 1.000000 |
-| 7 | 265 | 1.83e-66 | 1.000000 | 320 | 4.32e-72 | 1.000000 |
-| 8 | 237 | 1.22e-62 | 1.000000 | 286 | 6.20e-69 | 1.000000 |
-| 9 | 216 | 2.97e-59 | 1.000000 | 262 | 3.73e-66 | 1.000000 |
-| 10 | 199 | 6.11e-56 | 1.000000 | 242 | 2.16e-63 | 1.000000 |
-| 11 | 184 | 9.01e-53 | 1.000000 | 225 | 9.96e-61 | 1.000000 |
-| 12 | 171 | 1.23e-49 | 1.000000 | 209 | 5.68e-58 | 1.000000 |
-| 13 | 160 | 7.99e-47 | 1.000000 | 197 | 1.66e-55 | 1.000000 |
-| 14 | 151 | 4.17e-44 | 1.000000 | 186 | 4.37e-53 | 1.000000 |
-| 15 | 142 | 1.17e-41 | 1.000000 | 176 | 8.27e-51 | 1.000000 |
+| 0 | 1407 | 9.60e-88 | 1.000000 | 1734 | 3.77e-88 | 1.000000 |
+| 1 | 893 | 4.23e-86 | 1.000000 | 1058 | 7.17e-87 | 1.000000 |
+| 2 | 611 | 2.84e-83 | 1.000000 | 740 | 6.29e-85 | 1.000000 |
+| 3 | 472 | 4.93e-80 | 1.000000 | 575 | 1.25e-82 | 1.000000 |
+| 4 | 388 | 1.54e-76 | 1.000000 | 473 | 4.59e-80 | 1.000000 |
+| 5 | 331 | 6.33e-73 | 1.000000 | 404 | 2.40e-77 | 1.000000 |
+| 6 | 289 | 3.07e-69 | 1.000000 | 354 | 1.47e-74 | 1.000000 |
+| 7 | 257 | 1.52e-65 | 1.000000 | 316 | 1.03e-71 | 1.000000 |
+| 8 | 230 | 1.49e-61 | 1.000000 | 282 | 1.84e-68 | 1.000000 |
+| 9 | 209 | 4.96e-58 | 1.000000 | 258 | 1.34e-65 | 1.000000 |
+| 10 | 192 | 1.31e-54 | 1.000000 | 238 | 9.12e-63 | 1.000000 |
+| 11 | 178 | 2.30e-51 | 1.000000 | 221 | 4.85e-60 | 1.000000 |
+| 12 | 165 | 3.47e-48 | 1.000000 | 205 | 3.09e-57 | 1.000000 |
+| 13 | 155 | 2.30e-45 | 1.000000 | 193 | 9.74e-55 | 1.000000 |
+| 14 | 146 | 1.15e-42 | 1.000000 | 182 | 2.65e-52 | 1.000000 |
+| 15 | 138 | 2.89e-40 | 1.000000 | 173 | 5.03e-50 | 1.000000 |
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 7ea52b0). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 012b104). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|

@@ -98,6 +98,8 @@ Above 1.1 V the two agree within 2 mV. Between 1.0 V and 0.7 V the transient's B
 
 **Result.** The changed model recomputed on the block runs of the clean-clone run on commit 7ea52b0 (their outputs unchanged, since no deck changed) against that run's reference gave, as worst of the 16 codes: ff_105C_1v95 6.39 mV (code 8), fs_105C_1v95 8.64 mV (code 0), sf_n40C_1v50 9.44 mV (code 7), ss_n40C_1v50 6.72 mV (code 15), tt_27C_1v80 5.57 mV (code 0), and 5.66 mV at sf_n40C_1v95 (crossings). The kept-code rule on the changed model at the five locked corners and six crossings of that run gives FLOOR_CODE = 15 and CEIL_CODE = 14 again, code 14 reaching 202.2 mV at most.
 
+In the clean-clone run of `.ci/run` on commit 012b104, with the data cell's DC table no longer swept, model_split gave the same: 6.39 mV at ff_105C_1v95, 8.64 mV at fs_105C_1v95, 9.44 mV at sf_n40C_1v50, 6.72 mV at ss_n40C_1v50 and 5.57 mV at tt_27C_1v80, and 5.67 mV at sf_n40C_1v95 (crossings.toml, model_bound). The row is met at every locked corner and at the bound point, below the 8 mV design target at three corners of five. `make kept-code` on that run gives FLOOR_CODE = 15 and CEIL_CODE = 14, now in `rtl/kept_code.svh`, and the read testbench at code 14 at sf_n40C_1v95 gave 206.1 mV to 207.3 mV in the same run.
+
 ## A runaway while the windows were changed
 
 While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and each Python process that built it (two model_split runs and the test runs of the same code) grew to 10 GB to 19 GB until the kernel ended it for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
