@@ -92,3 +92,5 @@ The reference's windows were also changed: CLK stays high until 1.2 times the mo
 The waveforms were compared as well as the printed figures. At sf_n40C_1v50, 1.5 V the read testbench's SAE, WL0, RWL0, bitlines and Q of the clean-clone runs on commits b12c94a (fixed 0.02 ns) and 7ea52b0 (0.1 ns maximum) differ by at most 17 mV, on SAE's edge, and by 0.1 mV on average. The macro testbench's Q outputs at tt_27C_1v80 differ by up to 0.1 V only on their edges (a few picoseconds) and by 0.06 mV on average. In the reference on commit 7ea52b0 at fs_105C_1v95, SAE fires 0.70 ns to 1.26 ns before CLK falls at every code, and RBL is back within 0.5 mV of VDD at each rising edge after the 2.5 ns low phase.
 
 Since the model reads its bitlines off the high-line block run (design note on the split model), that run's 0.01 ns step was halved again on its own, on the block runs of the clean-clone run on commit 7ea52b0: with the 0.005 ns run in place of the committed one, the model's split moved by at most 0.02 mV over the 16 codes at fs_105C_1v95 (1.95 V) and 0.01 mV at sf_n40C_1v50 (1.5 V), and its SAE not at all, since RBL does not use that run. The 0.01 ns step is kept.
+
+The read testbench at CEIL_CODE (`benches/read_ceil.sp`, TRIM = 14) runs the read testbench's own body and step. Its deck from the clean-clone run on commit 012b104 at sf_n40C_1v95 was run again with the step and the maximum step halved (0.01 ns and 0.05 ns): the split moved from 206.11 mV to 207.34 mV to 206.23 mV to 207.23 mV, clock to Q and write completion by at most 0.3 ps, and wl_after_sae_ps not at all, so the step is kept.
