@@ -70,10 +70,9 @@ figures come from the whole sign-off run recorded in the README.
      - The model takes the detector and SAE buffer delay as a table against
        RBL slope, measured on RBLs discharged by replica cells at eight
        codes at each corner and supply.
-     - model_split at every corner, codes 0 to 15. The model meets 15 mV
-       at tt_27C_1v80 and ss_n40C_1v50 and misses it at the other three
-       corners (pending row model_split, design note on the split model
-       against the extracted column)
+     - model_split at every corner, codes 0 to 15. The model now meets
+       15 mV at all five corners, at worst 9.44 mV (design note on the
+       split model against the extracted column)
    * - 1.6
      - Rows held on the extracted column pass on the schematic before any
        layout exists.
@@ -243,8 +242,8 @@ figures come from the whole sign-off run recorded in the README.
        row 15 after a read reaches 101.9 mV at sf_n40C_1v50, 1.5 V.
      - read testbench and crossings.toml at TRIM = 15. bist_bench fails
        when the BIST's result on the nominal die differs from
-       benches/kept_trim.inc; with the model's FLOOR_CODE of 15 it does
-       not (pending row kept-code)
+       benches/kept_trim.inc, or when benches/ceil_trim.inc differs from
+       CEIL_CODE; with FLOOR_CODE 15 and CEIL_CODE 14 it does not
    * - 5.4
      - Capacitances summed from a netlist leave out the devices, about 9 %
        of C_BL.
