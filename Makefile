@@ -53,14 +53,20 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 COLUMN    := bitcell bitline_load precharge write_driver sense_amp
+DRAWN     := column
 
-layout: build/layout/column.mag
+layout: $(DRAWN:%=build/layout/%.mag)
 
-build/layout/column.mag: $(wildcard layout/*.tcl)
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl \
-	  </dev/null >magic.log 2>&1
-	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no column"; exit 1; }
+# Each drawn block's script draws the leaf cells that it places in its own
+# Magic session, so a leaf cell saved twice is saved from the same script.
+$(DRAWN:%=build/layout/%.mag) &: $(wildcard layout/*.tcl)
+	@rm -rf build/layout && mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl \
+	    </dev/null >$$cell.log 2>&1 ); \
+	  test -s build/layout/$$cell.mag || { cat build/layout/$$cell.log; echo "magic wrote no $$cell"; exit 1; }; \
+	done
 
 # LVS compares the drawn slice with spice/column.spice and its leaf cells.
 build/spice/column.spice: spice/column.spice $(COLUMN:%=build/xschem/%.spice)
