@@ -15,11 +15,13 @@ def _ramp(time, start, stop, low, high):
 
 
 def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5,
-                wl_after_ns=0.12, rwl_after_ns=0.08):
+                wl_after_ns=0.12, rwl_after_ns=0.08, reset_dip_v=0.0, recover_ns=None):
     """Synthetic read testbench: every read develops split_mv by SAE.
 
     The read bitline falls from the rising edge at split_mv per ns until the
-    data wordline falls, wl_after_ns after SAE.
+    data wordline falls, wl_after_ns after SAE, then dips by reset_dip_v more
+    as CLK falls. Each line named in recover_ns starts every low phase 0.5 V
+    low and ramps back to the supply in that many ns.
     """
     cycles = pattern.read_cycles()
     period = pattern.READ_PERIOD_NS
@@ -61,13 +63,33 @@ def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5,
             falling = _ramp(time, t0, wl_off, VDD,
                             VDD - split_mv * 1e-3 * (wl_off - t0) / (sense - t0))
             falling = np.where(time > t0 + 2e-9, VDD, falling)
+            fall = t0 + pattern.READ_HIGH_NS * 1e-9
+            dip = (time >= fall) & (time < fall + 0.5e-9)
+            falling = np.where(dip, VDD - split_mv * 1e-3 * (wl_off - t0) / (sense - t0) - reset_dip_v,
+                               falling)
+            held = window | dip
             if one:
-                blb[b] = np.where(window, np.minimum(blb[b], falling), blb[b])
+                blb[b] = np.where(held, np.minimum(blb[b], falling), blb[b])
             else:
-                bl[b] = np.where(window, np.minimum(bl[b], falling), bl[b])
+                bl[b] = np.where(held, np.minimum(bl[b], falling), bl[b])
             arrive = t0 + q_delay_ns * 1e-9 + 0.01e-9 * b
             level = VDD if (cycle.data >> b) & 1 else 0.0
             q[b] = np.where(time >= arrive, level, q[b])
+    others = {"rbl": np.full_like(time, VDD)}
+    for b in range(16):
+        others["s%d" % b] = np.full_like(time, VDD)
+        others["sb%d" % b] = np.full_like(time, VDD)
+    lines = dict(others)
+    lines.update({"bl%d" % b: bl[b] for b in range(16)})
+    lines.update({"blb%d" % b: blb[b] for b in range(16)})
+    for name, ramp_ns in (recover_ns or {}).items():
+        line = lines[name]
+        for edge in pattern.rising_edges(cycles, period):
+            fall = (edge + pattern.READ_HIGH_NS) * 1e-9
+            span = (time >= fall) & (time < fall + ramp_ns * 1e-9)
+            line[span] = _ramp(time[span], fall, fall + ramp_ns * 1e-9, VDD - 0.5, VDD)
+    for name, line in others.items():
+        waves["v(xdut.%s)" % name] = line
     waves["v(clk)"] = clk
     waves["v(xdut.sae)"] = sae
     for name, line in wordlines.items():
@@ -240,3 +262,43 @@ def test_peak_slew_window_too_short_fails():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(readback.WaveformError):
         readback.peak_slew(time, np.ones_like(time), 0.5e-9, 0.51e-9)
+
+
+def test_read_low_level_and_reset_dip_known_answer():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, reset_dip_v=0.3)
+    results = readback.read_timing(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS,
+                                   pattern.READ_WORD ^ pattern.MASK)
+    for result in results:
+        # the low level is taken while the wordline is on, the dip after it
+        assert result["bl_low_v"] == pytest.approx(VDD - 0.168, abs=0.002)
+        assert result["bl_reset_v"] == pytest.approx(VDD - 0.468, abs=0.002)
+
+
+def test_precharge_known_answer():
+    # a 0.5 V ramp back in 2 ns crosses 10 mV below the supply at 1.96 ns
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, recover_ns={"rbl": 2.0})
+    results = readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)
+    assert [r["op"] for r in results] == [c.op for c in pattern.read_cycles()]
+    for result in results:
+        assert result["precharge_ns"] == pytest.approx(1.96, abs=0.01)
+
+
+def test_precharge_takes_the_slowest_line_either_order():
+    for slow, fast in (("s5", "blb9"), ("blb9", "s5")):
+        waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, recover_ns={slow: 3.0, fast: 1.0})
+        results = readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)
+        assert max(r["precharge_ns"] for r in results) == pytest.approx(2.94, abs=0.01)
+
+
+def test_precharge_not_done_by_the_next_edge_fails():
+    low_ns = pattern.READ_PERIOD_NS - pattern.READ_HIGH_NS
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0, recover_ns={"sb2": low_ns + 1.0})
+    with pytest.raises(readback.WaveformError):
+        readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)
+
+
+def test_precharge_without_rbl_fails():
+    waves = _read_waves(split_mv=150.0, q_delay_ns=3.0)
+    del waves["v(xdut.rbl)"]
+    with pytest.raises(readback.WaveformError):
+        readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)

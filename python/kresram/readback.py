@@ -25,6 +25,9 @@ WIDTH = pattern.WIDTH
 # their TRIM bit.
 REPLICA_WORDLINES = ["xrep.rwl0", "xrep.rwl1", "xrep.rwl2", "xrep.rwl3", "xrep.rwl4"]
 
+# Precharge is complete once every line is this close to the supply.
+PRECHARGE_WINDOW_V = 0.010
+
 
 class WaveformError(ValueError):
     pass
@@ -139,8 +142,11 @@ def read_timing(waves, cycles, period_ns, expected_before):
     last Q bit that crosses it, and every bit of a read must change. The
     wordline time is the later fall through half the supply of the selected
     data wordline and the replica wordlines, less SAE's. The slew is the
-    steepest fall of any read bitline between CLK and SAE, and the low level
-    is the read bitline's lowest over the cycle.
+    steepest fall of any read bitline between CLK and SAE. The low level is
+    the read bitline's lowest while the selected wordline is above half the
+    supply, and the reset level its lowest from the wordline's fall to the
+    next rising edge, when the sense amplifier's reset joins its discharged
+    node to the bitline.
     """
     time = signal(waves, "time")
     half = supply(waves) / 2
@@ -154,7 +160,17 @@ def read_timing(waves, cycles, period_ns, expected_before):
         sense = crossing(time, signal(waves, "sae"), half, start, stop, rising=True)
         if clock is None or sense is None:
             raise WaveformError("no CLK or SAE edge in the read at %g ns" % edge)
-        splits, arrivals, slews, lows = [], [], [], []
+        wordlines = [signal(waves, "wl%d" % cycle.address), signal(waves, REPLICA_WORDLINES[0])]
+        wordlines += [signal(waves, name) for name in REPLICA_WORDLINES[1:] if has_signal(waves, name)]
+        falls = [crossing(time, line, half, clock, stop, rising=False) for line in wordlines]
+        if None in falls[:2]:
+            raise WaveformError("no falling data or replica wordline in the read at %g ns" % edge)
+        selected = (time >= clock) & (time <= stop) & (wordlines[0] >= half)
+        after = (time >= falls[0]) & (time <= stop)
+        if not np.any(selected) or not np.any(after):
+            raise WaveformError("no sample while the wordline is on in the read at %g ns" % edge)
+
+        splits, arrivals, slews, lows, resets = [], [], [], [], []
         for bit in range(WIDTH):
             one = (cycle.data >> bit) & 1
             bl = value_at(time, signal(waves, "bl%d" % bit), sense)
@@ -162,22 +178,18 @@ def read_timing(waves, cycles, period_ns, expected_before):
             splits.append((bl - blb) if one else (blb - bl))
             low = signal(waves, ("blb%d" if one else "bl%d") % bit)
             slews.append(peak_slew(time, low, clock, sense))
-            window = (time >= clock) & (time <= stop)
-            lows.append(float(np.min(low[window])))
+            lows.append(float(np.min(low[selected])))
+            resets.append(float(np.min(low[after])))
             if one != (previous >> bit) & 1:
                 arrival = crossing(time, signal(waves, "q%d" % bit), half, clock, stop, rising=bool(one))
                 arrivals.append(arrival)
-        wordlines = [signal(waves, "wl%d" % cycle.address), signal(waves, REPLICA_WORDLINES[0])]
-        wordlines += [signal(waves, name) for name in REPLICA_WORDLINES[1:] if has_signal(waves, name)]
-        falls = [crossing(time, line, half, clock, stop, rising=False) for line in wordlines]
-        if None in falls[:2]:
-            raise WaveformError("no falling data or replica wordline in the read at %g ns" % edge)
         results.append({
             "edge_ns": edge,
             "splits_mv": [1e3 * s for s in splits],
             "wl_after_sae_ps": 1e12 * (max(f for f in falls if f is not None) - sense),
             "slew_mv_per_ps": 1e-9 * max(slews),
             "bl_low_v": min(lows),
+            "bl_reset_v": min(resets),
             "clk_to_q_ns": None if (not arrivals or None in arrivals)
             else 1e9 * (max(arrivals) - clock),
             "missing": sum(1 for a in arrivals if a is None),
@@ -220,6 +232,42 @@ def write_times(waves, cycles, period_ns, contents):
     return results
 
 
+def precharge_times(waves, cycles, period_ns):
+    """Precharge completion after each cycle, in ns from CLK's fall.
+
+    Precharge is complete when every bitline, RBL and every sense output is
+    within PRECHARGE_WINDOW_V of the supply and stays there until the next
+    rising edge. A line still low at that edge fails the run.
+    """
+    time = signal(waves, "time")
+    vdd = supply(waves)
+    level = vdd - PRECHARGE_WINDOW_V
+    names = ["rbl"] + ["%s%d" % (name, bit) for bit in range(WIDTH) for name in ("bl", "blb", "s", "sb")]
+    lines = [(name, signal(waves, name)) for name in names]
+    results = []
+    for edge, cycle in zip(pattern.rising_edges(cycles, period_ns), cycles):
+        stop = (edge + period_ns) * 1e-9
+        fall = crossing(time, signal(waves, "clk"), vdd / 2, edge * 1e-9, stop, rising=False)
+        if fall is None:
+            raise WaveformError("no falling CLK edge in the cycle at %g ns" % edge)
+        window = np.nonzero((time >= fall) & (time <= stop))[0]
+        if window.size < 2:
+            raise WaveformError("no samples in the low phase of the cycle at %g ns" % edge)
+        done = fall
+        for name, values in lines:
+            low = window[values[window] < level]
+            if low.size == 0:
+                continue
+            last = low[-1]
+            if last == window[-1]:
+                raise WaveformError("%s is not precharged by the rising edge after the %s at %g ns"
+                                    % (name, cycle.op, edge))
+            fraction = (level - values[last]) / (values[last + 1] - values[last])
+            done = max(done, time[last] + fraction * (time[last + 1] - time[last]))
+        results.append({"edge_ns": edge, "op": cycle.op, "precharge_ns": 1e9 * (done - fall)})
+    return results
+
+
 # ----------------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------------
@@ -248,6 +296,9 @@ def report_read(waves):
     results = read_timing(waves, cycles, pattern.READ_PERIOD_NS, pattern.READ_WORD ^ pattern.MASK)
     for write_ns in write_times(waves, cycles, pattern.READ_PERIOD_NS, pattern.read_contents()):
         print("write_done_ns = %.4f" % write_ns)
+    for result in precharge_times(waves, cycles, pattern.READ_PERIOD_NS):
+        print("precharge after the %s at %g ns: %.3f ns" % (result["op"], result["edge_ns"], result["precharge_ns"]))
+        print("precharge_%s_ns = %.4f" % (result["op"], result["precharge_ns"]))
     for result in results:
         if result["clk_to_q_ns"] is None:
             raise WaveformError("%d Q bits did not change in the read at %g ns"
@@ -258,6 +309,7 @@ def report_read(waves):
         print("wl_after_sae_ps = %.1f" % result["wl_after_sae_ps"])
         print("slew_mv_per_ps = %.3f" % result["slew_mv_per_ps"])
         print("bl_low_v = %.3f" % result["bl_low_v"])
+        print("bl_reset_v = %.3f" % result["bl_reset_v"])
         print("split_mv = %.2f" % min(result["splits_mv"]))
         print("split_mv = %.2f" % max(result["splits_mv"]))
 
