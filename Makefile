@@ -106,18 +106,23 @@ test: all pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, side by side, since each one's tail is a
-# few long runs. A run of the whole macro holds about 2.8 GB, and nine at
-# once ran the machine out of memory, so the macro configuration gets JOBS
-# less three cores, the crossings two and the column one. Only SIGNOFF FAIL
-# or ERROR stops the build, because an open item is already listed in
-# signoff/pending.
+# Every configuration is run whole. A run of the whole macro holds about
+# 2.8 GB, and nine at once ran the machine out of memory, so the macro
+# configuration gets JOBS less three cores and the crossings two, side by
+# side, while the drawn blocks' own configurations, whose runs are small,
+# take the last core one after another. Only SIGNOFF FAIL or ERROR stops the
+# build, because an open item is already listed in signoff/pending.
+LARGE := kresram crossings
+SMALL := $(filter-out $(LARGE),$(basename $(notdir $(CONFIGS))))
+
 signoff: all
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  jobs=1; [ $$name = kresram ] && jobs=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
-	  [ $$name = crossings ] && [ $(JOBS) -gt 4 ] && jobs=2; \
-	  signoff run $$config -j $$jobs >build/$$name.signoff.log 2>&1 & \
+	@for name in $(LARGE); do \
+	  jobs=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
+	  [ $$name = crossings ] && jobs=$$(( $(JOBS) > 4 ? 2 : 1 )); \
+	  signoff run signoff/$$name.toml -j $$jobs >build/$$name.signoff.log 2>&1 & \
+	done; \
+	for name in $(SMALL); do \
+	  signoff run signoff/$$name.toml -j 1 >build/$$name.signoff.log 2>&1; \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
