@@ -126,6 +126,7 @@ let qcrit_fc = min(min(qcrit_q_high_fc, qcrit_q_low_fc), min(qcrit_qb_high_fc, q
 if $bracketed = 1
   print qcrit_q_high_fc qcrit_q_low_fc qcrit_qb_high_fc qcrit_qb_low_fc qcrit_fc
 end
+rusage space
 .endc
 
 .end

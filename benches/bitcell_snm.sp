@@ -44,6 +44,7 @@ alter rforce_q = 1e12
 alter rforce_qb = 1
 dc vforce_qb 0 $supply 1m
 wrdata butterfly_qb.dat v(xdut.q) v(xdut.qb)
+rusage space
 .endc
 
 .end

@@ -125,6 +125,7 @@ meas tran wl_rise when v(wl)=$&half rise=1
 meas tran cell_flip when v(xdut.q)=v(xdut.qb) cross=1
 let write_time_ps = 1e12 * (cell_flip - wl_rise)
 print write_time_ps
+rusage space
 .endc
 
 .end

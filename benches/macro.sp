@@ -97,6 +97,7 @@ meas tran idd_avg avg i(vdd) from=10n to=$&t_end
 let idd_ua = -1e6 * idd_avg
 print idd_ua
 wrdata macro_waves.txt v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage space
 .endc
 
 .end

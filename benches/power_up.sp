@@ -111,6 +111,7 @@ if vecmax(v(xdut.wldum)) > wl_high
 end
 let wl_highest_mv = 1e3 * wl_high
 print wl_highest_mv
+rusage space
 .endc
 
 .end

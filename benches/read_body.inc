@@ -111,5 +111,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata read_waves.txt v(clk) v(vdd) v(xdut.sae) v(xdut.wl0) v(xdut.wl15) v(xdut.xrep.rwl0) v(xdut.xrep.rwl1) v(xdut.xrep.rwl2) v(xdut.xrep.rwl3) v(xdut.xrep.rwl4) v(xdut.xcol0.xcell0_q) v(xdut.xcol0.xcell15_q) v(xdut.xcol1.xcell0_q) v(xdut.xcol1.xcell15_q) v(xdut.xcol2.xcell0_q) v(xdut.xcol2.xcell15_q) v(xdut.xcol3.xcell0_q) v(xdut.xcol3.xcell15_q) v(xdut.xcol4.xcell0_q) v(xdut.xcol4.xcell15_q) v(xdut.xcol5.xcell0_q) v(xdut.xcol5.xcell15_q) v(xdut.xcol6.xcell0_q) v(xdut.xcol6.xcell15_q) v(xdut.xcol7.xcell0_q) v(xdut.xcol7.xcell15_q) v(xdut.xcol8.xcell0_q) v(xdut.xcol8.xcell15_q) v(xdut.xcol9.xcell0_q) v(xdut.xcol9.xcell15_q) v(xdut.xcol10.xcell0_q) v(xdut.xcol10.xcell15_q) v(xdut.xcol11.xcell0_q) v(xdut.xcol11.xcell15_q) v(xdut.xcol12.xcell0_q) v(xdut.xcol12.xcell15_q) v(xdut.xcol13.xcell0_q) v(xdut.xcol13.xcell15_q) v(xdut.xcol14.xcell0_q) v(xdut.xcol14.xcell15_q) v(xdut.xcol15.xcell0_q) v(xdut.xcol15.xcell15_q) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rbl) v(xdut.s0) v(xdut.sb0) v(xdut.s1) v(xdut.sb1) v(xdut.s2) v(xdut.sb2) v(xdut.s3) v(xdut.sb3) v(xdut.s4) v(xdut.sb4) v(xdut.s5) v(xdut.sb5) v(xdut.s6) v(xdut.sb6) v(xdut.s7) v(xdut.sb7) v(xdut.s8) v(xdut.sb8) v(xdut.s9) v(xdut.sb9) v(xdut.s10) v(xdut.sb10) v(xdut.s11) v(xdut.sb11) v(xdut.s12) v(xdut.sb12) v(xdut.s13) v(xdut.sb13) v(xdut.s14) v(xdut.sb14) v(xdut.s15) v(xdut.sb15)
+rusage space
 .endc
 

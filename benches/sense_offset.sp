@@ -171,6 +171,7 @@ if $ok = 1
   let offset_mv = 500 * ($lo + $hi)
   print offset_mv
 end
+rusage space
 .endc
 
 .end

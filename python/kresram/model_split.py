@@ -128,7 +128,8 @@ def deck_head(title, env, extra=""):
 
 def run_ngspice(folder, deck_name, text):
     deck = folder / deck_name
-    deck.write_text(text)
+    # peak memory in the log, for the run-time table
+    deck.write_text(text.replace("\n.endc\n", "\nrusage space\n.endc\n"))
     log = folder / (deck.stem + ".log")
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
