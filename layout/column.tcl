@@ -82,9 +82,17 @@ namespace eval column {
     }
     rect m2 {*}[lindex $vss_right 0] $spacer_y [lindex $vss_right 1] $array_y
 
-    # D runs down on met3 from the write-driver stub, across the sense amplifier
+    # D leaves the write-driver stub and crosses the sense amplifier on the
+    # column axis, over the VDD track, so that it couples to both latch nodes
+    # alike. It jogs back to the stub's x range at the D pin and inside the
+    # write driver's empty bottom strip.
     lassign $d_stub dx1 dy1 dx2 dy2
-    rect m3 $dx1 0 $dx2 [expr {$write_y + $dy2}]
+    lassign $sense_amp::d_track axis_left axis_right
+    set jog_top [expr {$write_y + $axis_right - $axis_left}]
+    rect m3 $dx1 $write_y $dx2 [expr {$write_y + $dy2}]
+    rect m3 $axis_left $write_y $dx2 $jog_top
+    rect m3 $axis_left 0 $axis_right $jog_top
+    rect m3 $axis_left 0 $dx2 0.400
 }
 
 # ------------------------------------------------------------------------------

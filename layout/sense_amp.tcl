@@ -14,6 +14,9 @@ namespace eval sense_amp {
     variable vdd_track {2.350 2.650}
     variable blb_track {3.600 3.900}
 
+    # met3 on the column axis, left free for the column's D line
+    variable d_track   {2.335 2.665}
+
     # Latch core grid
     variable taps  {0.910 1.440 1.970 2.500 3.030 3.560 4.090}
     variable gates {1.175 1.705 2.235 2.765 3.295 3.825}
@@ -138,33 +141,55 @@ proc sense_amp::draw {} {
     twin metal1 1.015 0.100 1.245 2.435
     twin metal1 0.555 2.205 1.245 2.435
 
-    # Stack sources to the opposite sense node
-    rect mcon 1.475 2.485 1.645 2.655
-    rect metal1 1.415 2.440 3.190 2.700
-    rect via1 2.900 2.440 3.160 2.700
-    rect mcon 3.355 2.005 3.525 2.175
-    rect metal1 1.810 1.960 3.585 2.220
+    # Stack sources to the opposite sense node. The two straps cross at the
+    # column axis, each with one half at the upper height beside the ground
+    # tap and one half at the lower height, so that both latch nodes see the
+    # same VSS and VDD metal. Straps at two fixed heights loaded NBLB with
+    # 0.11 fF more to VSS.
+    twin mcon 1.475 2.485 1.645 2.655
+
+    # NBL, upper right to lower left on met1
+    rect metal1 2.550 2.440 3.585 2.700
+    rect metal1 2.550 1.960 2.690 2.700
+    rect metal1 1.810 1.960 2.690 2.220
     rect via1 1.840 1.960 2.100 2.220
 
-    # Substrate tap and ground bus
-    rect psd 0.400 3.050 4.600 3.350
-    rect psc 0.520 3.115 4.480 3.285
-    rect locali 0.440 3.115 4.560 3.285
-    rect mcon 0.600 3.115 4.400 3.285
-    rect metal1 0.070 3.070 4.930 3.330
-    twin via1 0.100 3.070 0.360 3.330
-    twin metal2 0.000 3.070 0.390 3.330
+    # NBLB, upper left to lower right, under NBL on li
+    rect metal1 1.415 2.440 2.410 2.700
+    rect mcon 2.180 2.485 2.350 2.655
+    rect locali 2.180 2.005 2.350 2.655
+    rect locali 2.180 2.005 3.080 2.175
+    rect mcon 2.910 2.005 3.080 2.175
+    rect metal1 2.830 1.960 3.190 2.220
+    rect via1 2.900 1.960 3.160 2.220
+
+    # Substrate tap and ground bus. The tap sits at the two ends and above
+    # the straps' reach, and the tail's ground strips take their own contacts
+    # to the bus.
+    twin psd 0.400 3.400 1.300 3.700
+    twin psc 0.520 3.465 1.180 3.635
+    twin locali 0.440 3.465 1.260 3.635
+    twin mcon 0.600 3.465 1.100 3.635
+    twin mcon 1.885 3.465 2.055 3.635
+    rect metal1 0.070 3.420 4.930 3.680
+    twin via1 0.100 3.420 0.360 3.680
+    twin metal2 0.000 3.420 0.390 3.680
 
     # Tail, four fingers of 1 um with end dummies
     rect ndiff 0.765 4.000 4.235 5.000
     foreach x $taps {
         strip ndc $x 4.060 4.940
     }
-    foreach x [lmap k {0 1 3 5 6} {lindex $taps $k}] {
+    foreach x [lmap k {0 1 5 6} {lindex $taps $k}] {
         strip locali $x 3.980 7.820
     }
+
+    # The middle source strips of both latch rows stop short of the
+    # cross-coupling met1, because NBL crossed the tail strip and NBLB the
+    # VDD strip, and each gained a load that the other lacked.
+    strip locali 2.500 3.980 7.160
     foreach x [lmap k {2 4} {lindex $taps $k}] {
-        strip locali $x 3.115 5.020
+        strip locali $x 3.465 5.020
     }
     foreach x [lrange $gates 1 4] {
         rect poly [expr {$x - 0.075}] 3.870 [expr {$x + 0.075}] 5.150
@@ -196,9 +221,10 @@ proc sense_amp::draw {} {
 
     # Cross-coupled nfet pair, two fingers of 2 um each
     rect ndiff 0.765 5.800 4.235 7.800
-    foreach x $taps {
+    foreach x [lmap k {0 1 2 4 5 6} {lindex $taps $k}] {
         strip ndc $x 5.860 7.740
     }
+    strip ndc 2.500 5.860 7.080
     foreach x [lmap k {2 4} {lindex $taps $k}] {
         strip locali $x 5.780 7.820
     }
@@ -232,12 +258,14 @@ proc sense_amp::draw {} {
 
     # Cross-coupled pfet loads, two fingers of 1.5 um each
     rect pdiff 0.765 8.400 4.235 9.900
-    foreach x $taps {
+    foreach x [lmap k {0 1 2 4 5 6} {lindex $taps $k}] {
         strip pdc $x 8.460 9.840
     }
-    foreach x [lmap k {0 1 3 5 6} {lindex $taps $k}] {
+    strip pdc 2.500 9.160 9.840
+    foreach x [lmap k {0 1 5 6} {lindex $taps $k}] {
         strip locali $x 8.380 10.305
     }
+    strip locali 2.500 9.080 10.305
     foreach x [lmap k {2 4} {lindex $taps $k}] {
         strip locali $x 8.380 9.920
     }
