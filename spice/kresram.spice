@@ -3,7 +3,7 @@
 * ============================================================================
 
 .include column.spice
-.include replica_column.spice
+.include replica_path.spice
 .include row_decoder.spice
 
 .subckt kresram CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 TRIM0 TRIM1 TRIM2 TRIM3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
@@ -12,7 +12,7 @@
 xctl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLDUM DONE WLRDB
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 PCB ACT WLEN RWLEN WDE VDD VSS control
 xrt RBL RWLEN ACT SAE DONEB DONE WLRDB VDD VSS replica_timing
-xrep RWLEN TRIM0 TRIM1 TRIM2 TRIM3 PCB RBL VDD VSS replica_column
+xrep RWLEN TRIM0 TRIM1 TRIM2 TRIM3 PCB RBL VDD VSS replica_path
 
 * Dummy wordline: precharge and the input latches wait for it
 * It carries the 32 access gates of a data wordline as one gate of their
