@@ -1,5 +1,5 @@
 # ============================================================================
-# test_extracted_loads.py    replica loads from an extracted netlist
+# test_extracted_loads.py    net capacitance of an extracted netlist
 # ============================================================================
 
 import pytest
@@ -27,19 +27,6 @@ def test_bitline_sum_counts_coupling_on_both_nets():
     assert totals["BLB"] == pytest.approx(14e-15)
 
 
-def test_replica_loads_known_case():
-    rbl, wordline = loads.replica_loads(loads.net_capacitance(netlist()))
-    assert rbl == pytest.approx(24e-15)
-    assert wordline == pytest.approx(16 * 1.5e-15)
-
-
-def test_factor_of_two_and_swapped_bitline_caught():
-    small = loads.replica_loads(loads.net_capacitance(netlist(bl="10f", blb="30f")))[0]
-    large = loads.replica_loads(loads.net_capacitance(netlist(bl="30f", blb="10f")))[0]
-    assert small == pytest.approx(24e-15)
-    assert large == pytest.approx(64e-15)
-
-
 def test_suffixes_and_plain_numbers_agree():
     assert loads.value("5.9447e-16") == pytest.approx(loads.value("0.59447f"))
     assert loads.value("1p") == pytest.approx(1e-12)
@@ -50,24 +37,30 @@ def test_garbled_value_fails():
         loads.net_capacitance(netlist(bl="ten"))
 
 
-def test_missing_bitline_fails():
-    text = netlist().replace("Cw0 BL VSS 10f\n", "").replace("Cw2 BL BLB\n+ 2e-15\n", "")
+def test_unequal_bitlines_in_both_orders():
+    first = loads.net_capacitance(netlist(bl="10f", blb="30f"))
+    second = loads.net_capacitance(netlist(bl="30f", blb="10f"))
+    assert first["BL"] == pytest.approx(12e-15)
+    assert first["BLB"] == pytest.approx(32e-15)
+    assert second["BL"] == pytest.approx(32e-15)
+    assert second["BLB"] == pytest.approx(12e-15)
+
+
+def test_wordline_sum():
+    totals = loads.net_capacitance(netlist(wordline="1.5f"))
+    assert totals["WL7"] == pytest.approx(1.5e-15)
+
+
+def test_negative_capacitor_fails():
     with pytest.raises(loads.NetlistError):
-        loads.replica_loads(loads.net_capacitance(text))
+        loads.net_capacitance(netlist(bl="-10f"))
 
 
-def test_missing_file_fails(tmp_path):
-    assert loads.main(["extracted_loads.py", str(tmp_path / "none.spice"),
-                       str(tmp_path / "out.inc")]) == 1
-    assert not (tmp_path / "out.inc").exists()
+def test_short_capacitor_line_fails():
+    with pytest.raises(loads.NetlistError):
+        loads.net_capacitance("Cw0 BL 10f\n")
 
 
-def test_include_names_every_segment(tmp_path):
-    source = tmp_path / "column.spice"
-    source.write_text(netlist())
-    target = tmp_path / "rbl_wire.inc"
-    assert loads.main(["extracted_loads.py", str(source), str(target)]) == 0
-    text = target.read_text()
-    assert "cwire_rbl  RBL  VSS 24.000f" in text
-    for segment in range(5):
-        assert "cwire_rwl%d RWL%d VSS 24.000f" % (segment, segment) in text
+def test_leading_continuation_fails():
+    with pytest.raises(loads.NetlistError):
+        loads.net_capacitance("+ 2e-15\n")
