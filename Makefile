@@ -48,12 +48,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Column slice: layout, schematic for LVS, extraction, replica loads
+# Drawn blocks: layout, schematics for LVS, extraction
 # ----------------------------------------------------------------------------
 
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 COLUMN    := bitcell bitline_load precharge write_driver sense_amp
-DRAWN     := column
+REPLICA   := replica_cell bitline_load precharge write_driver sense_amp
+DRAWN     := column replica_column
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -73,13 +74,17 @@ build/spice/column.spice: spice/column.spice $(COLUMN:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $(COLUMN:%=build/xschem/%.spice) spice/column.spice >$@
 
-extract: build/spice/rbl_wire.inc
+build/spice/replica_column.spice: spice/replica_column.spice $(REPLICA:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(REPLICA:%=build/xschem/%.spice) spice/replica_column.spice >$@
+
+extract: build/extracted/column.spice build/extracted/replica_column.spice
 
 build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 	signoff extract signoff/column.toml column
 
-build/spice/rbl_wire.inc: build/extracted/column.spice python/kresram/extracted_loads.py $(VENV)/ready
-	$(PYTHON) python/kresram/extracted_loads.py $< $@
+build/extracted/replica_column.spice: build/layout/replica_column.mag build/spice/replica_column.spice
+	signoff extract signoff/replica_column.toml replica_column
 
 # Picture of the drawn column for the README (committed)
 png: build/extracted/column.spice
