@@ -1,4 +1,4 @@
-bitline_cap testbench: effective BL and RBL capacitance by charge
+bitline_cap testbench: RBL charge against a data bitline's over one swing
 * ============================================================================
 * bitline_cap.sp    effective C_BL and C_RBL from the charge they take
 * ============================================================================
@@ -19,16 +19,20 @@ vss vss 0 0
 
 * Wordlines, write drivers and SAE are low and precharge is released, so BL
 * sees its cells' access junctions, every periphery device and its wire.
+* Every data cell holds Q low, as every replica cell does.
 xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vdd vss vss vss s sb bl blb vdd vss column
 xrep vss vss vss vss vss vdd rbl vdd vss replica_column
+.ic v(xcol.xcell0_q)=0  v(xcol.xcell1_q)=0  v(xcol.xcell2_q)=0  v(xcol.xcell3_q)=0
+.ic v(xcol.xcell4_q)=0  v(xcol.xcell5_q)=0  v(xcol.xcell6_q)=0  v(xcol.xcell7_q)=0
+.ic v(xcol.xcell8_q)=0  v(xcol.xcell9_q)=0  v(xcol.xcell10_q)=0 v(xcol.xcell11_q)=0
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell13_q)=0 v(xcol.xcell14_q)=0 v(xcol.xcell15_q)=0
 
-* Each line is pulled from VDD down over its own swing in 1 ns: BL by a
-* large split, RBL to half the supply, where the detector trips.
-.param bl_swing = 0.25
-.param rbl_swing = {vdd / 2}
-vbl  bl  0 pwl(0 {vdd} 1n {vdd} 2n {vdd - bl_swing})
-vrbl rbl 0 pwl(0 {vdd} 1n {vdd} 2n {vdd - rbl_swing})
+* Both lines are pulled from VDD down to half the supply, where the
+* detector trips, in 1 ns.
+.param swing = {vdd / 2}
+vbl  bl  0 pwl(0 {vdd} 1n {vdd} 2n {vdd - swing})
+vrbl rbl 0 pwl(0 {vdd} 1n {vdd} 2n {vdd - swing})
 vblb blb 0 {vdd}
 
 * ----------------------------------------------------------------------------
