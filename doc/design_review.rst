@@ -229,11 +229,10 @@ figures come from the whole sign-off run recorded in the README.
      - The slice's total wiring is not BL's, and the drawn cells' junctions
        differ from the schematic replica's.
      - serious
-     - python/kresram/extracted_loads.py sums the capacitors on BL in the
-       extracted column for RBL. The drawn access junction on BL is
-       0.1425 um2 and 1.57 um against 0.145 um2 and 1.58 um in the replica
-       cell, so the replica cell was left as it is.
-     - tests/test_extracted_loads.py and benches/bitline_cap.sp
+     - The replica column is drawn as two slices of the data slice's
+       blocks, so RBL carries twice BL's drawn junctions and wire. Its
+       charge over the same swing is 2.004 to 2.006 times BL's.
+     - replica_column.toml rbl_charge (benches/bitline_cap.sp)
    * - 5.3
      - The kept code was not the code at which the margins were closed.
      - serious
@@ -310,9 +309,14 @@ figures come from the whole sign-off run recorded in the README.
      - A drawn replica column cannot simply replace its schematic and its
        wire include.
      - serious
-     - Not built in this pass; the replica column is still schematic with
-       the wire from the drawn column.
-     - design note on the bitline split over corners
+     - The segment dummies and wire are drawn in a strip beside the two
+       replica slices, and each segment carries 1.00 to 1.02 times a data
+       wordline's charge on the extracted views. The replica column's row
+       holds RBL against twice an extracted BL over one swing, both
+       extracted, since the schematic and extracted views cannot meet in
+       one configuration (8.5).
+     - replica_column.toml rbl_charge and its fault; design note on the
+       drawn replica column
    * - 7.1
      - The read figures moved by up to 0.4 ns and 30 mV between a 0.1 ns
        and a 0.02 ns step.
@@ -350,3 +354,27 @@ figures come from the whole sign-off run recorded in the README.
      - moderate
      - As 4.5.
      - read testbench, wl_after_sae_ps
+   * - 8.1
+     - Abutted as the replica column, the data slice's wordline, WDE and
+       SAE straps would join column 15 and the other replica slice.
+     - serious
+     - Replica variants of the bitcell, write driver and sense amplifier
+       whose straps stop 0.07 um inside each edge, with WDE, D and SAE tied
+       to VSS inside them and the second slice's straps tied to its VSS
+       rails. The core's LVS over both boundaries is not built yet.
+     - LVS in replica_column.toml
+   * - 8.2
+     - Tying Q to VSS makes the replica cell 13 % to 17 % stronger than the
+       data cell.
+     - serious
+     - The drawn replica cell ties QB to VDD and reads Q through MPD1, as
+       the schematic replica cell.
+     - LVS in replica_column.toml
+   * - 8.5
+     - A row on C_RBL / C_BL between schematic and extracted views fails by
+       construction or tests nothing.
+     - moderate
+     - The replica column's row is RBL's charge against twice an extracted
+       BL's over the same swing, both extracted, and fails at 1.01 when the
+       second slice's join to RBL is left out.
+     - replica_column.toml rbl_charge and its fault

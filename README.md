@@ -29,8 +29,8 @@ The macro is built as shown below. The address, data and WEN latches are kit sky
 | Block | View | File |
 |-------|------|------|
 | bitcell, replica_cell, bitline_load, precharge, write_driver, sense_amp, out_latch, predecoder, wl_driver, replica_timing, control | xschem | `xschem/NAME.sch` |
-| column, replica_column, row_decoder, kresram | SPICE | `spice/NAME.spice` |
-| column slice, drawn | Magic Tcl | `layout/column.tcl`, which places the cells of `layout/NAME.tcl` |
+| column, replica_column, replica_path, row_decoder, kresram | SPICE | `spice/NAME.spice` |
+| column slice and replica column, drawn | Magic Tcl | `layout/column.tcl` and `layout/replica_column.tcl`, which place the cells of `layout/NAME.tcl` |
 
 ## 2. Ports
 
@@ -85,7 +85,7 @@ The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 
 
 ![Column slice](doc/column_layout.png)
 
-`make layout` runs `layout/column.tcl` in Magic, and `make extract` runs `signoff extract signoff/column.toml column`, which writes `build/extracted/column.spice`. `python/kresram/extracted_loads.py` then takes twice the capacitance on BL and 16 times the wordline's for the replica column (`build/spice/rbl_wire.inc`). The extraction gives BL 28.85 fF of wire and each wordline 1.56 fF per column. The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn in the same 5.0 um by 4.25 um cell with the wordline strap raised to clear the longer access gate.
+`make layout` runs `layout/column.tcl` and `layout/replica_column.tcl` in Magic, and `make extract` runs `signoff extract` on `signoff/column.toml` and `signoff/replica_column.toml`, which writes `build/extracted/column.spice` and `build/extracted/replica_column.spice`. The extraction gives BL 28.85 fF of wire and each wordline 1.56 fF per column. The replica column (15.8 um by 124.0 um) is two replica slices whose BL tracks are joined as RBL, beside a strip that holds each trim segment's dummy access gates and wire (design note on the drawn replica column). The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn in the same 5.0 um by 4.25 um cell with the wordline strap raised to clear the longer access gate.
 
 ## 5. Use
 
@@ -112,7 +112,8 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
 | read | whole macro at the least CLK high time (5.3 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v |
 | macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step (2 ns while idle) | correct_bits, idd_ua |
-| bitline_cap | column and replica column as at sensing, BL and RBL pulled down over their swings by a source whose charge is integrated (`benches/extra_runs.toml`) | c_bl_ff, c_rbl_ff, ratio |
+| bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
+| wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
 | model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
 | model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
