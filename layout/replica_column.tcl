@@ -2,10 +2,10 @@
 # replica_column.tcl : two replica slices and the segment load strip
 # ------------------------------------------------------------------------------
 
-# Run from the folder that is to hold the cells, as column.tcl. The slices
-# are the data slice's blocks, with the wordline, WDE and SAE straps of the
-# replica variants stopped 0.07 um inside each edge, so that none of them
-# joins the data column or the other slice when abutted.
+# Run from the folder that is to hold the cells, as column.tcl.
+# The wordline, WDE and SAE straps of the replica variants stop 0.07 um inside
+# each edge, since a full-pitch strap would join the data column or the other
+# slice when abutted.
 
 set here [file dirname [file normalize [info script]]]
 foreach block {bitcell precharge bitline_load write_driver sense_amp} {
@@ -270,7 +270,7 @@ namespace eval replica {
     rect via1 [expr {$strip - 0.360}] 0.075 [expr {$strip - 0.100}] 0.335
 }
 
-# A via1 on a met2 lane or track, centred at x, with its met1 pad
+# A via1 on a met2 lane or track, centred at x, inside a met1 pad from y1 to y2
 proc replica::lane_via {x y1 y2} {
     rect via1 [expr {$x - 0.130}] [expr {$y1 + 0.015}] [expr {$x + 0.130}] [expr {$y2 - 0.015}]
 }
