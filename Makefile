@@ -114,7 +114,8 @@ pytest: venv
 # Every configuration is run whole, side by side, since each one's tail is a
 # few long runs. A run of the whole macro holds about 2.8 GB, and nine at
 # once ran the machine out of memory, so the macro configuration gets JOBS
-# less three cores, the crossings two and the column one. Only SIGNOFF FAIL
+# less three cores, the crossings two and the column one. The replica column
+# takes one more for about half a minute at 0.4 GB. Only SIGNOFF FAIL
 # or ERROR stops the build, because an open item is already listed in
 # signoff/pending.
 signoff: all
