@@ -51,14 +51,19 @@ Both testbenches give the same figures at half their step (1 ps against 2 ps) to
 
 ## 4. Split at the bounding points
 
-With the replica column simulated from its extraction in `signoff/kresram.toml`, the read testbench gave the figures below at TRIM = 15 (`signoff sim signoff/kresram.toml read --corner NAME --at vdd=V`). The figures before the change are those of the README's clean-clone run.
+With the replica column simulated from its extraction in `signoff/kresram.toml` and `signoff/crossings.toml`, the read testbench gave the figures below at TRIM = 15 (`signoff sim signoff/kresram.toml read --corner NAME --at vdd=V`, or `signoff sim signoff/crossings.toml read --corner NAME` for a crossing). The figures before the change are those of the README's clean-clone run. Each run held 2.87 GB at its peak.
 
-| Corner, supply | Split, drawn replica column | Split before | Clock to Q | Wordlines after SAE | CPU time | Peak memory |
-|----------------|-----------------------------|--------------|------------|---------------------|----------|-------------|
-| fs_105C_1v95, 1.5 V | 110.2 mV to 110.6 mV | 117.2 mV to 117.6 mV | 2.64 ns | 98.8 ps | 210 s | 2.87 GB |
-| sf_n40C_1v50, 1.95 V | 163.2 mV to 163.9 mV | 196.4 mV to 197.6 mV | 1.65 ns | 40.1 ps | 244 s | 2.87 GB |
+| Corner, supply | Split, drawn replica column | Split before | Clock to Q | Wordlines after SAE | CPU time |
+|----------------|-----------------------------|--------------|------------|---------------------|----------|
+| fs_105C_1v95, 1.5 V | 110.2 mV to 110.6 mV | 117.2 mV to 117.6 mV | 2.64 ns | 98.8 ps | 210 s |
+| ff_105C_1v95, 1.5 V | 107.8 mV to 108.1 mV | 118.4 mV to 118.7 mV | 2.21 ns | 79.6 ps | 254 s |
+| ff_105C_1v50_high_rc (crossing) | 106.4 mV to 106.7 mV | 116.1 mV (lowest crossing) | 2.25 ns | 80.4 ps | 194 s |
+| fs_105C_1v50_low_rc (crossing) | 111.3 mV to 111.6 mV | | 2.62 ns | 98.5 ps | 254 s |
+| sf_n40C_1v50, 1.95 V | 163.2 mV to 163.9 mV | 196.4 mV to 197.6 mV | 1.65 ns | 40.1 ps | 244 s |
+| ss_n40C_1v50, 1.95 V | 164.1 mV to 164.8 mV | 189.0 mV to 190.0 mV | 1.84 ns | 56.1 ps | 280 s |
+| sf_n40C_1v95_high_rc (crossing) | 163.3 mV to 164.0 mV | 196.1 mV (highest crossing) | 1.66 ns | 41.4 ps | 283 s |
 
-Both ends stay inside the 105 mV to 205 mV that the design keeps, and the spread between them falls from 1.69 to 1.49. The split has not been centred again. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
+Every point run stays inside the 105 mV to 205 mV that the design keeps, but the low end now lies at ff, 105 C, 1.5 V with high capacitance, 1.4 mV above 105 mV, and the high end at ss_n40C_1v50, 1.95 V. The spread between the ends falls from 1.69 to 1.55. The split has not been centred again, and the other locked points were not run. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps at sf_n40C_1v50, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
 
 ## 5. Segment loads of the schematic replica column
 
