@@ -4,7 +4,7 @@
 
 The replica column is two replica slices beside a strip of segment loads, drawn by `layout/replica_column.tcl` from the same block scripts as the data slice. It is 15.8 um wide and 124.0 um tall (1959.2 um2), with the strip at x = 0 to 5.8 um, the first slice at 5.8 um and the second at 10.8 um. Each slice holds 16 replica cells and its own precharge, bitline load, write driver and sense amplifier in the data slice's floorplan and 4.25 um row pitch. The BL tracks of both slices are joined as RBL on met3 in the spacer above the precharge, and each BLB track is tied to VDD there on met2. The replica cell is the bitcell with QB tied to the VDD li strap, so that Q reads 0 through the access device and MPD1 in series, as in a read of the data cell.
 
-The wordline, WDE and SAE straps of the replica variants (replica_bitcell, replica_write_driver, replica_sense_amp) stop 0.07 um inside each edge, so that no strap joins the data column on the left or the other slice. WDE and SAE are tied to VSS inside each variant, and D is tied to VSS on met3. PCB runs across the strip and both slices, because RBL is precharged with the bitlines. The first slice's straps are bridged on met1 to the five segment lanes, and the second slice's straps are tied down to their own VSS rails.
+The wordline, WDE and SAE straps of the replica variants (replica_bitcell, replica_write_driver, replica_sense_amp) stop 0.07 um inside each edge, so that no strap joins the data column on the left or the other slice. WDE and SAE are tied to VSS inside each variant, and D is tied to VSS on met3. PCB runs across the strip and both slices, because RBL is precharged with the bitlines. The first slice's straps are bridged on met1 to the five segment lanes, and the second slice's straps are tied down to their own VSS rails. The data column placed at the replica column's left edge in one Magic cell, checked outside CI with Magic's full DRC and its extraction, gave no DRC error and joined only PCB and VSS across the boundary. The core's own LVS is not built yet.
 
 The block has the following ports, each labelled on metal in the top cell.
 
