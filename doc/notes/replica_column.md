@@ -67,6 +67,6 @@ Every point run stays inside the 105 mV to 205 mV that the design keeps, but the
 
 ## 5. Segment loads of the schematic replica column
 
-The schematic replica column that the drawn one replaces carried each segment's dummies as one gate of the summed width with source and drain at VSS, and 25.0 fF of estimated wire. Put through the same wordline charge testbench in place of the drawn replica column, its segments carried 1.17 to 1.42 times a data wordline's charge (RWL0 1.330 to 1.417, RWL4 1.174 to 1.220 over the five corners), because a dummy at VSS inverts fully while half the access gates of a data row never invert. The replica wordline therefore rose later than the data wordline, by most at sf_n40C_1v50, where the segment drivers' PMOS is slowest. The drawn segments carry 1.00 to 1.02 times a data wordline's charge, so RBL starts to fall sooner and SAE fires earlier, which is consistent with the lower split of section 4 and with its larger fall at sf_n40C_1v50. The read testbench was not run with the old segment loads on the drawn column, so the share of each change in the split has not been measured apart.
+The schematic replica column that the drawn one replaces carried each segment's dummies as one gate of the summed width with source and drain at VSS, and 25.0 fF of estimated wire. Put through the same wordline charge testbench in place of the drawn replica column, its segments carried 1.17 to 1.42 times a data wordline's charge (RWL0 1.330 to 1.417, RWL4 1.174 to 1.220 over the five corners), because a dummy at VSS inverts fully while half the access gates of a data row never invert. The replica wordline therefore rose later than the data wordline, by most at sf_n40C_1v50, where the segment drivers' PMOS is slowest. The drawn segments carry 1.00 to 1.02 times a data wordline's charge, so RBL starts to fall sooner and SAE fires earlier, which is consistent with the lower split of section 4 and with its larger fall at sf_n40C_1v50. To measure that share, the read testbench was run outside CI at sf_n40C_1v50, 1.95 V on the extracted replica column with every dummy gate's source and drain moved to VSS, which restores the schematic's segment charge. It gave 191.0 mV to 191.8 mV against 163.2 mV to 163.9 mV as drawn, so the dummies' bias accounts for about 28 mV of the 33 mV fall there (293 s of CPU, 2.87 GB).
 
 RBL also moved. Over the same half-supply swing the schematic replica column gave 1.941 to 1.953 times BL (tt_27C_1v80, sf_n40C_1v50 and fs_105C_1v95), because its single precharge had both sides on RBL and no equalizer junction to VDD. The two slices give 2.004 to 2.006, which alone would raise the split by about 3 %.
