@@ -63,7 +63,7 @@ With the replica column simulated from its extraction in `signoff/kresram.toml` 
 | ss_n40C_1v50, 1.95 V | 164.1 mV to 164.8 mV | 189.0 mV to 190.0 mV | 1.84 ns | 56.1 ps | 280 s |
 | sf_n40C_1v95_high_rc (crossing) | 163.3 mV to 164.0 mV | 196.1 mV (highest crossing) | 1.66 ns | 41.4 ps | 283 s |
 
-Every point run stays inside the 105 mV to 205 mV that the design keeps, but the low end now lies at ff, 105 C, 1.5 V with high capacitance, 1.4 mV above 105 mV, and the high end at ss_n40C_1v50, 1.95 V. The spread between the ends falls from 1.69 to 1.55. The split has not been centred again, and the other locked points were not run. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps at sf_n40C_1v50, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
+Every point run stays inside the 105 mV to 205 mV that the design keeps, but the low end now lies at ff, 105 C, 1.5 V with high capacitance, 1.4 mV above 105 mV, and the high end at ss_n40C_1v50, 1.95 V. The spread between the ends falls from 1.69 to 1.55. The split has not been centred again, and the other locked points were not run. The macro testbench at tt_27C_1v80 (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`) read all 256 bits right at 1.8 V and at 1.35 V and drew 283.4 uA at 1.8 V against 286.8 uA before, in 1230 s of CPU for both supplies at 2.86 GB. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps at sf_n40C_1v50, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
 
 ## 5. Segment loads of the schematic replica column
 
