@@ -63,10 +63,10 @@ With the replica column simulated from its extraction in `signoff/kresram.toml` 
 | ss_n40C_1v50, 1.95 V | 164.1 mV to 164.8 mV | 189.0 mV to 190.0 mV | 1.84 ns | 56.1 ps | 280 s |
 | sf_n40C_1v95_high_rc (crossing) | 163.3 mV to 164.0 mV | 196.1 mV (highest crossing) | 1.66 ns | 41.4 ps | 283 s |
 
-Every point run stays inside the 105 mV to 205 mV that the design keeps, but the low end now lies at ff, 105 C, 1.5 V with high capacitance, 1.4 mV above 105 mV, and the high end at ss_n40C_1v50, 1.95 V. The spread between the ends falls from 1.69 to 1.55. The split has not been centred again, and the other locked points were not run. The macro testbench at tt_27C_1v80 (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`) read all 256 bits right at 1.8 V and at 1.35 V and drew 283.4 uA at 1.8 V against 286.8 uA before, in 1230 s of CPU for both supplies at 2.86 GB. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps at sf_n40C_1v50, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
+Every point run stays inside the 105 mV to 205 mV that the design keeps, but the low end now lies at ff, 105 C, 1.5 V with high capacitance, 1.4 mV above 105 mV, and the high end at ss_n40C_1v50, 1.95 V. The ratio of the high end to the low end falls from 1.70 to 1.55. The split has not been centred again, and the other locked points were not run. The macro testbench at tt_27C_1v80 (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80`) read all 256 bits right at 1.8 V and at 1.35 V and drew 283.4 uA at 1.8 V against 286.8 uA before, in 1230 s of CPU for both supplies at 2.86 GB. Note that the read testbench at 1.95 V prints a bitline slew of 0.927 mV/ps at sf_n40C_1v50, which the bitline_slew row does not judge, since that row holds at 1.5 V alone.
 
 ## 5. Segment loads of the schematic replica column
 
-The schematic replica column that the drawn one replaces carried each segment's dummies as one gate of the summed width with source and drain at VSS, and 25.0 fF of estimated wire. Put through the same wordline charge testbench in place of the drawn replica column, its segments carried 1.17 to 1.42 times a data wordline's charge (RWL0 1.330 to 1.417, RWL4 1.174 to 1.220 over the five corners), because a dummy at VSS inverts fully while half the access gates of a data row never invert. The replica wordline therefore rose later than the data wordline, by most at sf_n40C_1v50, where the segment drivers' PMOS is slowest. The drawn segments carry 1.00 to 1.02 times a data wordline's charge, so RBL starts to fall sooner and SAE fires earlier, which is consistent with the lower split of section 4 and with its larger fall at sf_n40C_1v50. To measure that share, the read testbench was run outside CI at sf_n40C_1v50, 1.95 V on the extracted replica column with every dummy gate's source and drain moved to VSS, which restores the schematic's segment charge. It gave 191.0 mV to 191.8 mV against 163.2 mV to 163.9 mV as drawn, so the dummies' bias accounts for about 28 mV of the 33 mV fall there (293 s of CPU, 2.87 GB).
+The schematic replica column that the drawn one replaces carried each segment's dummies as one gate of the summed width with source and drain at VSS, and 25.0 fF of estimated wire. Put through the same wordline charge testbench in place of the drawn replica column, its segments carried 1.17 to 1.42 times a data wordline's charge (RWL0 1.330 to 1.417, RWL4 1.174 to 1.220 over the five corners), because a dummy at VSS inverts fully while half the access gates of a data row never invert. The replica wordline therefore rose later than the data wordline, by most at sf_n40C_1v50, where the segment drivers' PMOS is slowest. The drawn segments carry 1.00 to 1.02 times a data wordline's charge, so RBL starts to fall sooner and SAE fires earlier, which is consistent with the lower split of section 4 and with its larger fall at sf_n40C_1v50. To measure that share, the read testbench was run outside CI at sf_n40C_1v50, 1.95 V on the extracted replica column with every dummy gate's source and drain moved to VSS, which gives each segment the schematic's dummies. It gave 191.0 mV to 191.8 mV against 163.2 mV to 163.9 mV as drawn, so the dummies' bias accounts for about 28 mV of the 33 mV fall there (293 s of CPU, 2.87 GB).
 
-RBL also moved. Over the same half-supply swing the schematic replica column gave 1.941 to 1.953 times BL (tt_27C_1v80, sf_n40C_1v50 and fs_105C_1v95), because its single precharge had both sides on RBL and no equalizer junction to VDD. The two slices give 2.004 to 2.006, which alone would raise the split by about 3 %.
+RBL also moved. Over the same half-supply swing the schematic replica column with its estimated wire gave 1.941 to 1.953 times BL (bitline_cap at tt_27C_1v80, sf_n40C_1v50 and fs_105C_1v95, outside CI). Its single precharge had both sides on RBL, so it lacked the junctions of the two equalizers that now join RBL to VDD. The two drawn slices give 2.004 to 2.006, which by itself would raise the split by about 3 %.
