@@ -79,6 +79,8 @@ SENSE_C_BL_SWING_V = 0.25     # C_BL of the sense amplifiers' bitlines, over a f
 # over about 9 ps (16 reads at tt_27C_1v80); one read at 0.01 ns put them
 # within 2 ps of those reads' mean.
 WORDLINE_STEP_NS = 0.01
+# SPICE levels above the leaf cells, in include order
+MACRO_LEVELS = ("column", "row_decoder", "replica_column", "replica_path", "kresram")
 
 
 class BenchError(RuntimeError):
@@ -89,30 +91,28 @@ class BenchError(RuntimeError):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def macro_netlist(path):
-    """The macro's SPICE levels with their includes resolved, less the column.
+def defines(name, netlist):
+    return re.search(r"^\.subckt\s+%s\s" % name, Path(netlist).read_text(), re.M | re.I) is not None
 
-    The column comes from $SIGNOFF_NETLIST (extracted), so the schematic
-    copy that kresram.spice includes is left out.
+
+def macro_netlist(path, netlist):
+    """The macro's SPICE levels with their includes resolved, less the drawn blocks.
+
+    The drawn blocks come from $SIGNOFF_NETLIST (extracted), so a level that
+    it already defines is left out.
     """
     text = []
-    for name in ("row_decoder.spice", "replica_column.spice"):
-        body = (ROOT / "spice" / name).read_text()
-        wire = (ROOT / "build" / "spice" / "rbl_wire.inc")
-        if ".include ../build/spice/rbl_wire.inc" in body:
-            if not wire.is_file():
-                raise BenchError("no %s: run make extract" % wire)
-            body = body.replace(".include ../build/spice/rbl_wire.inc", wire.read_text())
-        text.append(body)
-    top = (ROOT / "spice" / "kresram.spice").read_text()
-    top = "\n".join(line for line in top.splitlines() if not line.lower().startswith(".include"))
-    text.append(top)
+    for name in MACRO_LEVELS:
+        if defines(name, netlist):
+            continue
+        body = (ROOT / "spice" / (name + ".spice")).read_text()
+        text.append("\n".join(line for line in body.splitlines() if not line.lower().startswith(".include")))
     Path(path).write_text("\n".join(text) + "\n")
 
 
 def kit_cell(name, netlist):
     """A kit cell's subcircuit, unless the netlist already defines it."""
-    if re.search(r"^\.subckt\s+%s\s" % name, Path(netlist).read_text(), re.M | re.I):
+    if defines(name, netlist):
         return ""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / KIT_CELLS
     match = re.search(r"^\.subckt %s .*?^\.ends" % name, library.read_text(), re.M | re.S)
@@ -379,7 +379,7 @@ def charge_deck(env, vdd, ramp_ns=RAMP_NS, path="charge.txt"):
     lines.append("xcol %s column" % column_pins(wordlines, "vdd", "0", "0", "0", "s", "sb", "bl", "blb"))
     lines.append("vbl bl 0 " + ramp)
     lines.append("vblb blb 0 %g" % vdd)
-    lines.append("xrep 0 vdd vdd vdd vdd vdd rbl vdd 0 replica_column")
+    lines.append("xrep 0 vdd vdd vdd vdd vdd rbl vdd 0 replica_path")
     lines.append("xrt rbl 0 vdd sae doneb done wlrdb vdd 0 replica_timing")
     lines.append("vrbl rbl 0 " + ramp)
     lines.append("csae sae 0 1f")
@@ -435,7 +435,7 @@ def replica_path(env, vdd, code, title, suffix=""):
     lines.append("vrwlx%s rwlx%s 0 pwl(0 %g %gn %g %gn 0)" % (
         n, n, vdd, DETECTOR_RWLEN_NS, vdd, DETECTOR_RWLEN_NS + DETECTOR_EDGE_NS))
     lines.append("xrwlen%s done%s rwlx%s 0 0 vdd vdd rwlen%s sky130_fd_sc_hd__nor2_4" % (n, n, n, n))
-    lines.append("xrep%s rwlen%s %s pcb rbl%s vdd 0 replica_column" % (n, n, trims, n))
+    lines.append("xrep%s rwlen%s %s pcb rbl%s vdd 0 replica_path" % (n, n, trims, n))
     lines.append("xrt%s rbl%s rwlen%s vdd sae%s doneb%s done%s wlrdb%s vdd 0 replica_timing" % (n, n, n, n, n, n, n))
     return lines
 
@@ -789,7 +789,7 @@ def high_line_table(waves, vdd):
 
 def block_parameters(folder, env, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    macro_netlist(folder / "macro.spice")
+    macro_netlist(folder / "macro.spice", env["netlist"])
 
     run_ngspice(folder, "replica_iv.sp", replica_current_deck(env, vdd))
     bitline_levels, wordline_levels, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
@@ -996,7 +996,7 @@ def main(argv):
 
     if not args.model_only:
         vdd = env["vdd"]
-        macro_netlist(folder / "macro.spice")
+        macro_netlist(folder / "macro.spice", env["netlist"])
         highs = reference_highs(models[vdd])
         run_ngspice(folder, "reference.sp", reference_deck(env, vdd, highs))
         trip = parameters[vdd].detector.trip
