@@ -14,16 +14,8 @@ xctl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D
 xrt RBL RWLEN ACT SAE DONEB DONE WLRDB VDD VSS replica_timing
 xrep RWLEN TRIM0 TRIM1 TRIM2 TRIM3 PCB RBL VDD VSS replica_column
 
-* Dummy wordline: precharge and the input latches wait for it
-* It carries the 32 access gates of a data wordline as one gate of their
-* length and about its 22 fF of extracted wire as a MIM, so that it falls
-* no sooner than the selected row.
-xwldum  VDD VDD WLEN WLDUM VDD VSS wl_driver
-xgwldum VSS WLDUM VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=13.44 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xcwldum WLDUM VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
 * Rows
-xrow AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+xrow AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLDUM VDD VSS row_decoder
 
 * Column slices and output latches
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCB WDE DL0 SAE S0 SB0 BL0 BLB0 VDD VSS column

@@ -4,7 +4,7 @@
 
 .subckt row_decoder A0 A1 A2 A3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS
++ WLDUM VDD VSS
 
 * ----------------------------------------------------------------------------
 * Predecode
@@ -35,21 +35,15 @@ xwl14  PL2 PH3 WLEN WL14  VDD VSS wl_driver
 xwl15  PL3 PH3 WLEN WL15  VDD VSS wl_driver
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads
+* Dummy wordline
 * ----------------------------------------------------------------------------
 
-* Metal at 0.2 fF/um. Each predecoded line and WLEN runs along 16 rows of
-* 4.25 um (68 um). The wordlines' own wire is in the extracted columns.
-
-
-cwire_pl0    PL0   VSS 13.6f
-cwire_pl1    PL1   VSS 13.6f
-cwire_pl2    PL2   VSS 13.6f
-cwire_pl3    PL3   VSS 13.6f
-cwire_ph0    PH0   VSS 13.6f
-cwire_ph1    PH1   VSS 13.6f
-cwire_ph2    PH2   VSS 13.6f
-cwire_ph3    PH3   VSS 13.6f
-cwire_wlen   WLEN  VSS 13.6f
+* Precharge and the input latches wait for WLDUM. Its load stands for the 32
+* access gates of a data wordline, as one gate of their length, and about its
+* 22 fF of extracted wire, as a MIM, so that it falls no sooner than the
+* selected row.
+xwldum  VDD VDD WLEN WLDUM VDD VSS wl_driver
+xgwldum VSS WLDUM VSS VSS sky130_fd_pr__nfet_01v8 L=0.60 W=13.44 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+xcwldum WLDUM VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 .ends row_decoder
