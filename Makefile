@@ -48,12 +48,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Column slice: layout, schematic for LVS, extraction, replica loads
+# Drawn blocks: layout, schematics for LVS, extraction, replica loads
 # ----------------------------------------------------------------------------
 
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 COLUMN    := bitcell bitline_load precharge write_driver sense_amp
-DRAWN     := column
+DECODER   := predecoder wl_driver
+DRAWN     := column row_decoder
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -73,10 +74,19 @@ build/spice/column.spice: spice/column.spice $(COLUMN:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $(COLUMN:%=build/xschem/%.spice) spice/column.spice >$@
 
-extract: build/spice/rbl_wire.inc
+# LVS compares the drawn row decoder with spice/row_decoder.spice and its
+# leaf cells.
+build/spice/row_decoder.spice: spice/row_decoder.spice $(DECODER:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(DECODER:%=build/xschem/%.spice) spice/row_decoder.spice >$@
+
+extract: build/spice/rbl_wire.inc build/extracted/row_decoder.spice
 
 build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 	signoff extract signoff/column.toml column
+
+build/extracted/row_decoder.spice: build/layout/row_decoder.mag build/spice/row_decoder.spice
+	signoff extract signoff/row_decoder.toml row_decoder
 
 build/spice/rbl_wire.inc: build/extracted/column.spice python/kresram/extracted_loads.py $(VENV)/ready
 	$(PYTHON) python/kresram/extracted_loads.py $< $@
