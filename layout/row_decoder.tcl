@@ -39,12 +39,13 @@ namespace eval decoder {
         PL3     decoder_gate
     }
 
-    # met2 tracks, left to right
+    # met2 tracks, left to right, with WLEN apart beside the rows
     variable track_names {
-        WLEN A0 A1 A2 A3 A0B A1B A2B A3B PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3
+        A0 A1 A2 A3 A0B A1B A2B A3B PL0 PL1 PL2 PL3 PH0 PH1 PH2 PH3 WLEN
     }
     variable track_width 0.340
     variable track_pitch 0.600
+    variable wlen_pitch  1.600
     variable strap_width 1.000
 
     # in-row heights: rails, devices, gate contacts, lanes and outputs
@@ -495,11 +496,13 @@ draw_decoder_load
 decoder::new_cell row_decoder
 
 namespace eval decoder {
-    # track centres
+    # Track centres. WLEN is timed against the replica wordline, so it takes
+    # the track next to the rows, for the shortest taps, and keeps clear of
+    # the other tracks.
     set x [expr {$row_x - 0.500 - $track_width / 2}]
     foreach name [lreverse $track_names] {
         set track($name) $x
-        set x [expr {$x - $track_pitch}]
+        set x [expr {$x - ($name eq "WLEN" ? $wlen_pitch : $track_pitch)}]
     }
     set track(VDD) [expr {$x - $strap_width / 2 + $track_width / 2}]
     set track(VSS) [expr {$track(VDD) - $strap_width - 0.400}]
@@ -646,14 +649,16 @@ namespace eval decoder {
 # ------------------------------------------------------------------------------
 
 namespace eval decoder {
-    # address and WLEN inputs enter at the bottom edge
-    foreach name {WLEN A0 A1 A2 A3} {
+    # The address enters at the bottom edge, by the predecoders, and WLEN at
+    # the top edge, so that its track spans only the drivers.
+    foreach name {A0 A1 A2 A3} {
         set low($name) 0
     }
+    set high(WLEN) $top_y
     foreach name $track_names {
         set x $track($name)
-        rect metal2 [expr {$x - $track_width / 2}] [expr {$low($name) - 0.200}] \
-                    [expr {$x + $track_width / 2}] [expr {$high($name) + 0.200}]
+        rect metal2 [expr {$x - $track_width / 2}] [expr {max(0, $low($name) - 0.200)}] \
+                    [expr {$x + $track_width / 2}] [expr {min($top_y, $high($name) + 0.200)}]
     }
     foreach name {VDD VSS} {
         set x $track($name)
@@ -676,10 +681,13 @@ namespace eval decoder {
 # ------------------------------------------------------------------------------
 
 namespace eval decoder {
-    foreach name {A0 A1 A2 A3 WLEN} {
+    foreach name {A0 A1 A2 A3} {
         set x $track($name)
         pin metal2 $name [expr {$x - $track_width / 2}] 0 [expr {$x + $track_width / 2}] 0.400
     }
+    set x $track(WLEN)
+    pin metal2 WLEN [expr {$x - $track_width / 2}] [expr {$top_y - 0.400}] \
+                    [expr {$x + $track_width / 2}] $top_y
     for {set row 0} {$row < $rows} {incr row} {
         set y1 [at $row $w1]
         set y2 [at $row $w2]
