@@ -67,6 +67,17 @@ The deck runs with `.tran 5p 64n 0 5p`. At 2.5 ps (`signoff sim ... --corner ss_
 
 The data wordline now rises and falls about 20 ps later against the replica wordline, which is not in the decoder, so the split falls by 7 mV at 1.5 V and the wordlines end later after SAE. The cause is WLEN's wire. The runs took 267 s and 241 s (514 s and 473 s of CPU) and held 2.83 GB and 2.91 GB at most.
 
+At fs_105C_1v95, where the split is lowest, the same testbench on commit 4f256fa gave the figures below (270 s, 508 s of CPU, 2.91 GB). The schematic decoder's figures are those of the clean-clone run on commit 012b104 in the README, whose circuits and testbenches are those of commit 07e8782.
+
+| Figure | Schematic decoder | Drawn decoder |
+|--------|-------------------|---------------|
+| Clock to Q, 1.5 V (ns) | 2.66 | 2.649 to 2.663 |
+| Split, 1.5 V (mV) | 117.2 to 117.6 | 113.1 to 113.6 |
+| Split, 1.95 V (mV) | 147.3 to 147.7 | 144.7 to 145.3 |
+| Wordlines after SAE, 1.5 V (ps) | 98.9 | 118.8 to 119.9 |
+
+The split stays above the 105 mV budget and the wordlines within 150 ps of SAE there, but with 20 ps less margin.
+
 ## 5. Failures met
 
 **Spacing in the first draw.** Magic's rules found poly contacts 0.215 um from the PMOS diffusion where licon.9 with psdm.5a needs 0.235 um, rail contacts of mirrored rows 0.13 um apart across the boundary (mcon.2 and li.3), an N-tap whose well ended at the cell's edge, and a met3 landing under 0.24 um2. The PMOS was moved up by 0.05 um, the rail contacts 0.10 um in from the row edge, the N-tap 0.18 um inside the row, and the landing enlarged.
