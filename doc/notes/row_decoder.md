@@ -19,7 +19,7 @@ The row cells are listed below.
 
 A PMOS finger has 1.5 um of the row beside the NMOS, the row of gate contacts and the rails, so the 2 um PMOS of WLEN in the driver and of the predecoder's output inverter are folded into two 1 um fingers. The MIM's met3 plate is tied to the VSS strap on metal 3, and its capm reaches WLDUM through metal 4 beside it.
 
-The address and predecoded lines run vertically on metal 2, 0.34 um wide at a 0.6 um pitch, left of the row cells. Each row taps them on metal 1 lanes under its NMOS, and each predecoder output returns to its track on metal 3. WLEN has a track of its own next to the rows, 1.26 um clear of the others, and spans only the driver rows, because its wire sets when the data wordline rises against the replica wordline (section 4).
+The address and predecoded lines run vertically on metal 2, 0.34 um wide at a 0.6 um pitch, left of the row cells. Each row taps them on metal 1, one input on the row of gate contacts and the others under the NMOS, and each predecoder output returns to its track on metal 3. WLEN has a track of its own next to the rows, 1.26 um clear of the others, and spans only the driver rows, because its wire sets when the data wordline rises against the replica wordline (section 4).
 
 The ports are labelled in the top cell as listed below.
 
