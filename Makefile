@@ -54,7 +54,8 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 COLUMN    := bitcell bitline_load precharge write_driver sense_amp
 REPLICA   := replica_cell bitline_load precharge write_driver sense_amp
-DRAWN     := column replica_column
+DECODER   := predecoder wl_driver
+DRAWN     := column replica_column row_decoder
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -78,13 +79,23 @@ build/spice/replica_column.spice: spice/replica_column.spice $(REPLICA:%=build/x
 	@mkdir -p $(@D)
 	cat $(REPLICA:%=build/xschem/%.spice) spice/replica_column.spice >$@
 
-extract: build/extracted/column.spice build/extracted/replica_column.spice
+# LVS compares the drawn row decoder with spice/row_decoder.spice and its
+# leaf cells.
+build/spice/row_decoder.spice: spice/row_decoder.spice $(DECODER:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(DECODER:%=build/xschem/%.spice) spice/row_decoder.spice >$@
+
+extract: build/extracted/column.spice build/extracted/replica_column.spice \
+         build/extracted/row_decoder.spice
 
 build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 	signoff extract signoff/column.toml column
 
 build/extracted/replica_column.spice: build/layout/replica_column.mag build/spice/replica_column.spice
 	signoff extract signoff/replica_column.toml replica_column
+
+build/extracted/row_decoder.spice: build/layout/row_decoder.mag build/spice/row_decoder.spice
+	signoff extract signoff/row_decoder.toml row_decoder
 
 # Picture of the drawn column for the README (committed)
 png: build/extracted/column.spice
