@@ -49,15 +49,7 @@ N 690 -40 760 -40 {lab=LDONE}
 N 840 -40 900 -40 {lab=LDONE2B}
 N 900 -40 960 -40 {lab=LDONE2B}
 N 1040 -40 1100 -40 {lab=LDONE2}
-N 1100 -40 1100 -160 {lab=LDONE2}
-N 1100 -160 1160 -160 {lab=LDONE2}
-N 1240 -160 1300 -160 {lab=LDONE3B}
-N 1300 -160 1360 -160 {lab=LDONE3B}
-N 1440 -160 1480 -160 {lab=LDONE3}
-N 1480 -160 1480 -80 {lab=LDONE3}
-N 1480 -80 1120 -80 {lab=LDONE3}
-N 1120 -80 1120 -40 {lab=LDONE3}
-N 1120 -40 1140 -40 {lab=LDONE3}
+N 1100 -40 1140 -40 {lab=LDONE2}
 N 1260 -20 1300 -20 {lab=WLRDB}
 N -400 210 160 210 {lab=RBL}
 N 180 140 160 140 {lab=RBL}
@@ -119,10 +111,10 @@ C {sky130_stdcells/inv_16.sym} 1040 130 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD 
 T {three in parallel for about 270 fF of sense-amplifier gates and extracted wire} 940 365 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} -200 -40 0 0 {name=xleadin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {gives the copy a falling input like RBL} -260 0 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MLEADP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {copy of MDETP} 110 -135 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MLEADP W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {narrower than MDETP, so its slower rise trims the lead (read testbench)} 110 -135 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} 400 -40 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {six stages set the lead against the detector delay (read testbench)} 360 -110 0 0 0.2 0.2 {layer=8}
+T {four stages set the lead against the detector delay} 360 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_1.sym} 600 -40 0 0 {name=xlead2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 800 -40 0 0 {name=xlead3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 1000 -40 0 0 {name=xlead4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -135,8 +127,6 @@ C {lab_wire.sym} 900 520 0 1 {name=l14 sig_type=std_logic lab=SDB}
 C {lab_wire.sym} 1080 520 0 0 {name=l15 sig_type=std_logic lab=DONES}
 C {sky130_stdcells/inv_2.sym} 1000 60 0 0 {name=xoff1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {ends the data wordline just after SAE} 780 20 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 1200 -160 0 0 {name=xlead5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 1400 -160 0 0 {name=xlead6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand2_4.sym} 1200 -20 0 0 {name=xwlrd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_fd_pr/nfet_01v8.sym} 200 290 0 0 {name=MDETN W=0.42 L=0.50 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {long NMOS half: the trip level sets the split} 310 295 0 0 0.2 0.2 {layer=8}
@@ -150,8 +140,6 @@ C {lab_wire.sym} 500 -40 0 1 {name=l3 sig_type=std_logic lab=LDONEB}
 C {lab_wire.sym} 690 -40 0 1 {name=l4 sig_type=std_logic lab=LDONE}
 C {lab_wire.sym} 900 -40 0 1 {name=l8 sig_type=std_logic lab=LDONE2B}
 C {lab_wire.sym} 1090 -40 0 1 {name=l9 sig_type=std_logic lab=LDONE2}
-C {lab_wire.sym} 1300 -160 0 1 {name=l16 sig_type=std_logic lab=LDONE3B}
-C {lab_wire.sym} 1300 -80 0 1 {name=l17 sig_type=std_logic lab=LDONE3}
 C {lab_wire.sym} 1070 60 0 1 {name=l10 sig_type=std_logic lab=DONEB2}
 C {lab_wire.sym} 320 210 0 0 {name=l5 sig_type=std_logic lab=DET}
 C {lab_wire.sym} 720 210 0 1 {name=l6 sig_type=std_logic lab=DONE}
