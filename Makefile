@@ -97,9 +97,11 @@ build/extracted/replica_column.spice: build/layout/replica_column.mag build/spic
 build/extracted/row_decoder.spice: build/layout/row_decoder.mag build/spice/row_decoder.spice
 	signoff extract signoff/row_decoder.toml row_decoder
 
-# Picture of the drawn column for the README (committed)
-png: build/extracted/column.spice
-	klayout -b -r tools/layout_png.py -rd gds=build/extracted/column.gds -rd png=doc/column_layout.png
+# Pictures of the drawn blocks for the README (committed)
+png: $(DRAWN:%=build/extracted/%.spice)
+	@for cell in $(DRAWN); do \
+	  klayout -b -r tools/layout_png.py -rd gds=build/extracted/$$cell.gds -rd png=doc/$${cell}_layout.png; \
+	done
 
 # ----------------------------------------------------------------------------
 # Stimulus of the macro testbenches

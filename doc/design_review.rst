@@ -370,6 +370,29 @@ figures come from the whole sign-off run recorded in the README.
      - The drawn replica cell ties QB to VDD and reads Q through MPD1, as
        the schematic replica cell.
      - LVS in replica_column.toml
+   * - 8.3
+     - The systematic sense offset with mismatch off is 7.1 mV to 7.9 mV on
+       the extracted column, from the sense amplifier's layout: D couples
+       0.387 fF to one latch node and 0.104 fF to the other, and the VSS
+       metal beside the two nodes differs.
+     - serious
+     - D crosses the sense amplifier on the column's axis, the straps from
+       the output stages to the opposite latch node cross in the middle,
+       and the substrate tap and source strips are matched. The bitcell is
+       unchanged. The offset with mismatch off is 0.20 mV to 0.54 mV at
+       the five locked corners.
+     - sense_offset with --samples 0 at the five corners; design note on
+       the sense offset
+   * - 8.4
+     - Array-sized runs added as configurations of their own would start
+       beside the seven macro runs that already fill the machine.
+     - moderate
+     - The drawn blocks' configurations (column, replica column, row
+       decoder), whose runs hold about 0.4 GB, run one after another on
+       the core that the column had, so no configuration starts a further
+       large run. Every ngspice run prints its peak memory, and the README
+       gives it beside the CPU time.
+     - make signoff; tools/run_times.py
    * - 8.5
      - A row on C_RBL / C_BL between schematic and extracted views fails by
        construction or tests nothing.
@@ -378,3 +401,40 @@ figures come from the whole sign-off run recorded in the README.
        BL's over the same swing, both extracted, and fails at 1.01 when the
        second slice's join to RBL is left out.
      - replica_column.toml rbl_charge and its fault
+   * - 8.6
+     - The datasheet gives no least CLK low time, and the read testbench's
+       low phase of 4.7 ns was close to the 4.04 ns that precharge needs
+       after a write at ss_n40C_1v50, 1.5 V.
+     - moderate
+     - The read testbench prints the precharge completion after every
+       cycle (every bitline, RBL and sense output within 10 mV of VDD).
+       The least CLK low time is 1.3 times the slowest, 4.05 ns after a
+       write at ss_n40C_1v50, 1.5 V, so 5.3 ns, and the read testbench
+       runs at 5.3 ns high and 5.3 ns low. Two rows of the design hold the
+       completion at most 4.07 ns.
+     - read testbench, precharge_write_ns and precharge_read_ns, rows
+       precharge_after_write and precharge_after_read
+   * - 8.7
+     - The supply current has 4 % of margin, and about 130 uA of it is not
+       accounted for by a hand count of the charge a cycle must move.
+     - moderate
+     - Not built yet: the charge per cycle of each block's supply branch
+       comes with the assembled core.
+     - macro testbench, idd_ua (286.8 uA before the drawn blocks)
+   * - 8.8
+     - The converged figures of 7.1 came from a hand rerun without
+       signoff's start-up file.
+     - moderate
+     - Every hand rerun loads the start-up file, and the halved-step
+       checks of the design note on the time step were made that way.
+     - design note on the time step
+   * - 8.9
+     - bl_low_v was the read bitline's lowest level over the whole cycle,
+       which is the sense amplifier's reset after SAE falls, not the read
+       swing.
+     - moderate
+     - bl_low_v is now the lowest level while the selected wordline is
+       above half the supply, and bl_reset_v the lowest level from the
+       wordline's fall to the next rising edge. The precharge completion
+       after a read includes the recovery from that dip.
+     - read testbench, bl_low_v and bl_reset_v; tests/test_readback.py

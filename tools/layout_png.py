@@ -1,8 +1,9 @@
 # ============================================================================
-# layout_png.py    picture of the drawn column for the README
+# layout_png.py    picture of a drawn block for the README
 # ============================================================================
-# Writes doc/column_layout.png from the column's GDS, which `signoff extract`
-# leaves in build/extracted. Run by KLayout in batch mode:
+# Writes a PNG from a drawn block's GDS, which `signoff extract` leaves in
+# build/extracted, 960 pixels tall and as wide as the block's aspect. Run by
+# KLayout in batch mode:
 #   klayout -b -r tools/layout_png.py -rd gds=build/extracted/column.gds -rd png=doc/column_layout.png
 
 import pya
@@ -42,5 +43,6 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 300, 960)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, max(200, round(960 * box.width() / box.height()) + 60), 960)
 print("wrote %s" % png)

@@ -51,9 +51,9 @@ READ_HIGH_NS = 5.3
 
 # Least CLK low time: the slowest precharge completion (every bitline, RBL
 # and the sense outputs within 10 mV of the supply) after a write or a read
-# plus 30 %. The read testbench gave 4.05 ns after a write at ss_n40C_1v50 and
-# 1.5 V, so 1.3 x 4.05 ns is rounded up to 5.3 ns.
-READ_LOW_NS = 5.3
+# plus 30 %. The read testbench gave 4.08 ns after a write at ss_n40C_1v50 and
+# 1.5 V, so 1.3 x 4.08 ns is rounded up to 5.4 ns.
+READ_LOW_NS = 5.4
 READ_PERIOD_NS = READ_HIGH_NS + READ_LOW_NS
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 kresram is a 16-word by 16-bit single-port synchronous SRAM hard macro in SKY130, the scratchpad of a radiation-tolerant payload processor. Each row of the array is one word, so every access reads or writes all 16 columns. The bitcell is a 6T cell of nfet_01v8 and pfet_01v8 with a kit MIM capacitor between its storage nodes, which raises the critical charge without strengthening the pull-up. Sense enable comes from a replica bitline whose discharge is set by a 4-bit trim code.
 
-Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The column slice (16 bitcells, bitline load, precharge, write driver and sense amplifier) is drawn in Magic Tcl in `layout/`, and its extracted netlist takes the place of the column schematic in every macro testbench.
+Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The column slice (16 bitcells, bitline load, precharge, write driver and sense amplifier), the replica column and the row decoder are drawn in Magic Tcl in `layout/`, and their extracted netlists take the place of their schematics in every macro testbench.
 
 ## 1. Block diagram
 
@@ -30,7 +30,7 @@ The macro is built as shown below. The address, data and WEN latches are kit sky
 |-------|------|------|
 | bitcell, replica_cell, bitline_load, precharge, write_driver, sense_amp, out_latch, predecoder, wl_driver, replica_timing, control | xschem | `xschem/NAME.sch` |
 | column, replica_column, replica_path, row_decoder, kresram | SPICE | `spice/NAME.spice` |
-| column slice and replica column, drawn | Magic Tcl | `layout/column.tcl` and `layout/replica_column.tcl`, which place the cells of `layout/NAME.tcl` |
+| column slice, replica column and row decoder, drawn | Magic Tcl | `layout/column.tcl`, `layout/replica_column.tcl` and `layout/row_decoder.tcl`, which draw and place the cells of `layout/NAME.tcl` |
 
 ## 2. Ports
 
@@ -81,11 +81,23 @@ The macro pattern drew 226.2 uA to 342.6 uA at the other corners, which the spec
 
 ## 4. Layout
 
-The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 5.0 um by 4.25 um (21.25 um2). From the bottom, the slice holds the sense amplifier (12.75 um), the write driver (12.25 um), the bitline load (24.3 um), the precharge (6.0 um), a 0.7 um spacer and the 16 bitcells, with odd rows mirrored. VSS, BL, VDD and BLB run the whole height on met2 at x = 0, 1.25, 2.5 and 3.75 um (VSS shared with the next column at x = 5.0 um), each cell's MIM sits on met3 and met4 over it, and the bitline load's MIM uses met4 and met5. The picture below is written by `make png` (`tools/layout_png.py`).
+Three blocks are drawn, each in the array's 124.0 um height so that they abut with no routing: the row decoder on the left, the 16 column slices, and the replica column beside column 15. The core that places them is not drawn yet. The pictures below are written by `make png` (`tools/layout_png.py`).
 
-![Column slice](doc/column_layout.png)
+| Block | Size | Content |
+|-------|------|---------|
+| column | 5.0 um x 124.0 um (620 um2) | 16 bitcells, bitline load, precharge, write driver, sense amplifier |
+| replica_column | 15.8 um x 124.0 um (1959.2 um2) | two replica slices joined on RBL, and a strip with each trim segment's dummy access gates and wire |
+| row_decoder | 25.4 um x 124.0 um (3149.6 um2) | two 2:4 predecoders, 16 wordline drivers in the 4.25 um rows, the dummy wordline driver and its load |
 
-`make layout` runs `layout/column.tcl` and `layout/replica_column.tcl` in Magic, and `make extract` runs `signoff extract` on `signoff/column.toml` and `signoff/replica_column.toml`, which writes `build/extracted/column.spice` and `build/extracted/replica_column.spice`. The extraction gives BL 28.85 fF of wire and each wordline 1.56 fF per column. The replica column (15.8 um by 124.0 um) is two replica slices whose BL tracks are joined as RBL, beside a strip that holds each trim segment's dummy access gates and wire (design note on the drawn replica column). The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn in the same 5.0 um by 4.25 um cell with the wordline strap raised to clear the longer access gate.
+One bitcell is 5.0 um by 4.25 um (21.25 um2). From the bottom, the slice holds the sense amplifier (12.75 um), the write driver (12.25 um), the bitline load (24.3 um), the precharge (6.0 um), a 0.7 um spacer and the 16 bitcells, with odd rows mirrored. VSS, BL, VDD and BLB run the whole height on met2 at x = 0, 1.25, 2.5 and 3.75 um (VSS shared with the next column at x = 5.0 um), each cell's MIM sits on met3 and met4 over it, and the bitline load's MIM uses met4 and met5. D crosses the sense amplifier on met3 on the column's axis, midway between the two latch nodes (design note on the sense offset). The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn with the wordline strap raised to clear the longer access gate.
+
+The replica column is a variant of the slice with the same devices, whose wordline, WDE and SAE straps stop inside each edge (design note on the drawn replica column). Its five segment drivers stay schematic in `spice/replica_path.spice`, the level that the macro instantiates. The row decoder's driver outputs land on each row's wordline strap at x = 0 (design note on the drawn row decoder).
+
+| Column slice | Replica column | Row decoder |
+|--------------|----------------|-------------|
+| ![Column slice](doc/column_layout.png) | ![Replica column](doc/replica_column_layout.png) | ![Row decoder](doc/row_decoder_layout.png) |
+
+`make layout` runs each block's script in Magic, and `make extract` runs `signoff extract` on each block's configuration, which writes `build/extracted/NAME.spice`. The extraction gives BL 28.88 fF of wire, each wordline 1.56 fF per column, RBL 58.3 fF and WLEN 22.5 fF.
 
 ## 5. Use
 
@@ -95,7 +107,7 @@ Two commands set everything up and run:
 
 | Command | What it does |
 |---------|--------------|
-| `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the column, runs the macro pattern at one corner and prints every word written and read (about 12 minutes) |
+| `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the drawn blocks, runs the macro pattern at one corner and prints every word written and read (about 12 minutes) |
 | `make test` | Does the same set-up, runs pytest, runs `signoff run` whole on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.8 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.

@@ -66,3 +66,22 @@ The second pass cut the cell's read current by lengthening the access device to 
 Three lessons came out of these runs. The data wordline must end after SAE rather than before it. A split frozen by the wordline pulse (attempts 5 and 10) follows the bitline slope, which is 2.2 times larger at 1.95 V than at 1.5 V at sf_n40C_1v50, while a split read by SAE follows the SAE path as well, whose PMOS-driven edges slow at low supply as the cell current falls. The lead cannot be stretched far with gates, because its rising edges (LDONE, WLEN and the wordline) are PMOS-driven and at sf and ss at 1.5 V it then outlasts the replica path, so the wordline pulse vanishes (attempts 4, 8 and 9). And a wordline turned off from DONEB is too early at sf, while one turned off through four stages after DONE is too late at fs.
 
 Attempt 12 is kept. DONE turns off the replica wordline through a nor2_4 (with RWLX, the nand2_2 of ACT and WENL) and the data wordline through an inv_2, the nand2_4 WLRDB and the nand2_8 WLEN, while SAE waits for two more stages (inv_2 and inv_4) ahead of its nand2_8 and inv_16 drivers, so that both wordlines fall 40 ps to 100 ps after SAE. The lead holds six inverters after the detector copy. On the redrawn, extracted column, `signoff sim signoff/kresram.toml read` gave the split at TRIM = 15 between 116.0 mV (fs_105C_1v95 at 1.5 V) and 197.4 mV (sf_n40C_1v50 at 1.95 V), clock to Q of at most 3.81 ns (ss_n40C_1v50), the wordlines at most 99.7 ps after SAE and the bitline slope at most 0.556 mV/ps at 1.5 V.
+
+# Sense timing on the drawn replica column and row decoder
+
+Drawing the replica column and the row decoder moved the split down at every point. The drawn segments carry a data wordline's charge (the schematic segments carried 1.17 to 1.42 times it, design note on the drawn replica column), so the replica wordline now rises earlier against the data wordline, and the drawn WLEN carries 22.5 fF of wire against the 13.6 fF estimate, so the data wordline rises about 20 ps later (design note on the drawn row decoder). With both blocks extracted, the low end fell under the 105 mV budget. The lead copy was then shortened, since a timing offset between the two wordlines is what changed, and its PMOS was narrowed to take back part of the cut, because the PMOS-driven rise of the copy's first stage slows most where the split is highest (sf and ss at 1.95 V).
+
+Each attempt below is the read testbench at TRIM = 15 on the extracted column, replica column and, from attempt 3, row decoder (`signoff sim signoff/crossings.toml read --corner ff_105C_1v50_high_rc,sf_n40C_1v95_high_rc` and `signoff sim signoff/kresram.toml read --corner ss_n40C_1v50 --at vdd=1.95`), on working copies of the project with the change in `xschem/replica_timing.sch` alone. Each figure is the range over the three reads.
+
+| Attempt | Change | ff, 105 C, 1.5 V, high RC | sf, -40 C, 1.95 V, high RC | ss_n40C_1v50, 1.95 V |
+|---------|--------|---------------------------|----------------------------|----------------------|
+| 0 | drawn replica column, decoder schematic | 106.4 mV to 106.7 mV | 163.3 mV to 164.0 mV | 164.1 mV to 164.8 mV |
+| 1 | detector NMOS 0.84/0.50 (was 0.42/0.50), decoder schematic | 112.5 mV to 112.8 mV | | 171.9 mV to 172.4 mV |
+| 2 | lead of four inverters, decoder schematic | 128.8 mV to 129.2 mV | | 206.1 mV to 207.0 mV |
+| 3 | lead of four inverters, drawn decoder | 124.4 mV to 124.9 mV | 206.1 mV to 207.3 mV | 200.7 mV to 201.7 mV |
+| 4 | attempt 3, lead PMOS 0.84/0.15 (was 1.26/0.15) | 122.6 mV to 123.1 mV | 199.5 mV to 200.8 mV | 194.6 mV to 195.6 mV |
+| 5 | attempt 3, lead PMOS 0.42/0.15 | 114.4 mV to 114.9 mV | 166.0 mV to 167.0 mV | 169.8 mV to 170.7 mV |
+| 6 | attempt 3, lead PMOS 0.70/0.15 | 121.4 mV to 121.9 mV | 194.3 mV to 195.6 mV | 189.5 mV to 190.5 mV |
+| 7 | attempt 3, lead PMOS 0.60/0.15 | 119.9 mV to 120.4 mV | 187.8 mV to 188.9 mV | 183.2 mV to 184.5 mV |
+
+Attempt 7 is kept: the lead holds the input inverter, the copy stage with a 0.60/0.15 PMOS and four inverters, and the split lies 15 mV inside each end of the 105 mV to 205 mV budget at these points. The detector NMOS (attempt 1) moves both ends by about 5 %, far less than the offset of the wordlines. The lead PMOS acts strongly below 0.84 um, because the copy stage's output then rises slowly through it where the PMOS is slow and cold, and 0.42 um (attempt 5) overshoots. The figures at every locked point and crossing are in the README.
