@@ -122,10 +122,11 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | bitcell_write | one bitcell, bisection on the bitline level where the stored high node loses its state | write_margin_mv, write_time_ps |
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
-| read | whole macro at the least CLK high time (5.3 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v |
+| read | whole macro at the least CLK high and low times (5.3 ns and 5.4 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
 | macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step (2 ns while idle) | correct_bits, idd_ua |
 | bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
+| wordline_rise | extracted row decoder, each row selected in turn through kit buffers, every wordline carrying the dummy wordline's load (`signoff/row_decoder.toml`, row wordline_rise) | rise_ps |
 | model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
 | model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
@@ -138,9 +139,17 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %. The converged read testbench at 1.5 V gave at most 3.81 ns from CLK to Q and 4.07 ns from CLK to the last written cell, both at ss_n40C_1v50 (clean-clone run on commit 7ea52b0), so the least CLK high time is 1.3 x 4.07 ns, taken as 5.3 ns. The longer access device slows the write, so write completion now sets it.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %, and the least CLK low time the slower of precharge completion after a write and after a read (every bitline, RBL and sense output within 10 mV of VDD) plus 30 %. At ss_n40C_1v50 and 1.5 V the last written cell crossed half the supply 4.07 ns after CLK and the written bitlines were precharged 4.08 ns after CLK fell, so the high time is 5.3 ns and the low time 5.4 ns, a shortest cycle of 10.7 ns (design note on the cycle time).
 
-The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps) and the read bitline's lowest level (bl_low_v). kresram.toml holds the first at most 150 ps at both supply ends and the second at most 0.8 mV/ps at 1.5 V, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
+The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps), the read bitline's lowest level while the wordline is on (bl_low_v) and its lowest level in the sense amplifier's reset after it (bl_reset_v), and for every cycle the precharge completion. kresram.toml holds the first at most 150 ps at both supply ends, the second at most 0.8 mV/ps at 1.5 V and the precharge completion at most 4.15 ns, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
+
+Each drawn block has a configuration of kind analog with one row on that block alone, run with its DRC, LVS and planted layout fault. The rows are listed below.
+
+| Configuration | Row | Limit | Planted fault |
+|---------------|-----|-------|---------------|
+| column.toml | sense-amplifier offset sigma, 30 samples | at most 15 mV (locked) | met2 tracks across the spacer drawn with no height (LVS) |
+| replica_column.toml | RBL's charge against twice an extracted BL's, VDD to half the supply | 1.94 to 2.06 | second slice's BL not joined to RBL (rbl_charge) |
+| row_decoder.toml | wordline rise at the driver, 10 % to 90 %, dummy wordline's load on every row | at most 385 ps, the schematic's 349.2 ps plus 10 % for the drawn wire | driver's far PMOS drain left off the output strap (wordline_rise, LVS) |
 
 ## 7. Run times
 

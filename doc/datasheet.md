@@ -4,7 +4,7 @@
 
 kresram is a 16-word by 16-bit single-port synchronous SRAM hard macro in SKY130 for the scratchpad of a radiation-tolerant payload processor. Each row is one word, so every access reads or writes all 16 bits. The bitcell is a 6T cell with a kit MIM capacitor between its storage nodes, which raises the critical charge of both nodes without strengthening the pull-ups. Sense enable comes from a replica bitline whose discharge is set by a 4-bit trim code, and each die is trimmed once by a BIST march at 1.5 V and 27 C.
 
-Every figure below names the run that made it and its view: model (the Python split or upset model), schematic (leaf cells simulated as drawn in xschem) or extracted (the drawn column slice simulated from its extracted netlist).
+Every figure below names the run that made it and its view: model (the Python split or upset model), schematic (leaf cells simulated as drawn in xschem) or extracted (the drawn column slice, replica column and row decoder simulated from their extracted netlists).
 
 ## 2. Ports
 
@@ -39,7 +39,7 @@ TRIM  ===================== static while CLK is high ======
 | VDD | 1.5 V to 1.95 V |
 | Junction temperature | -40 C to 105 C |
 | Process corners signed off | tt, ss, ff, sf, fs (sf is fast NMOS with slow PMOS in this kit) |
-| Clock | 50 MHz, CLK high at least 5.3 ns |
+| Clock | up to 93 MHz, CLK high at least 5.3 ns and low at least 5.4 ns (section 5) |
 | Q load | 20 fF |
 
 ## 4. Trim procedure
@@ -62,7 +62,9 @@ The figures below come from the clean-clone run of `.ci/run` on commit 012b104 (
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
 | Clock to Q at 1.5 V, TRIM = 15 | 3.81 ns at ss_n40C_1v50 (extracted) |
-| Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50 (extracted) |
+| Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50, 1.5 V (extracted) |
+| Least CLK low time | 5.4 ns, 1.3 x 4.08 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
+| Shortest cycle | 10.7 ns (93 MHz), the least high and low times, at which the read testbench runs |
 | Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 286.8 uA (extracted) |
 | Wordlines after SAE | at most 98.9 ps (extracted) |
 | Bitline slope at SAE, 1.5 V | at most 0.563 mV/ps (extracted) |
@@ -210,6 +212,8 @@ Each storage node has a rectangular sensitive volume at the drain that collects 
 
 ## 11. Layout
 
-The column slice is 5.0 um wide and 124.0 um tall (620 um2), and one bitcell is 5.0 um by 4.25 um. The slice is clean in DRC and matches its schematic in LVS (signoff/column.toml).
+Three blocks are drawn in the array's 124.0 um height, to be abutted with no routing: the row decoder (25.4 um x 124.0 um, 3149.6 um2), the column slice (5.0 um x 124.0 um, 620 um2, 16 of them) and the replica column (15.8 um x 124.0 um, 1959.2 um2), about 15 030 um2 in all before the control, replica timing and output latches. One bitcell is 5.0 um by 4.25 um. Each block is clean in DRC and matches its schematic in LVS in its own configuration (signoff/column.toml, signoff/replica_column.toml, signoff/row_decoder.toml).
 
-![Column slice](column_layout.png)
+| Column slice | Replica column | Row decoder |
+|--------------|----------------|-------------|
+| ![Column slice](column_layout.png) | ![Replica column](replica_column_layout.png) | ![Row decoder](row_decoder_layout.png) |
