@@ -278,6 +278,10 @@ GATE_STEP_V = 0.05            # gate grid of the coupling and precharge tables
 LINE_ABOVE_V = 0.1            # the precharge table reaches this far above VDD
 COUPLING_HZ = 1e6             # small-signal frequency of the gate capacitance
 
+# RBL's precharges as the replica column's two slices hold them: the BLB
+# side at VDD, so each equalizer is a second pull-up onto RBL.
+RBL_PRECHARGES = ["xpre0 line vdd pcb vdd precharge", "xpre1 line vdd pcb vdd precharge"]
+
 
 def gate_grid(vdd):
     return np.round(np.arange(0, vdd + GATE_STEP_V / 2, GATE_STEP_V), 6)
@@ -290,14 +294,15 @@ def precharge_grid(vdd):
 def coupling_deck(env, vdd):
     """The gate capacitance onto each line, at each gate level.
 
-    From PCB onto a precharge that sits as on RBL (both sides on the
-    line), from a replica cell's wordline onto RBL, and from the data
+    From PCB onto RBL's two precharges (one side each on the line, the
+    other at VDD, as in the replica column's two slices), from a replica
+    cell's wordline onto RBL, and from the data
     wordline of cell 0 (holding its 0 on BL, as in the current tables) onto
     BL. Each line is held at VDD, where it is as the gate rises in a read.
     """
     lines = [deck_head("gate coupling onto the lines", env)]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xpre line line pcb vdd precharge")
+    lines += RBL_PRECHARGES
     lines.append("vline line 0 %g" % vdd)
     lines.append("vpcb pcb 0 dc 0 ac 1")
     lines.append("xrc rbl rwl vdd 0 replica_cell")
@@ -328,7 +333,7 @@ def precharge_deck(env, vdd):
     """RBL's precharge current, swept over the line at each PCB level."""
     lines = [deck_head("precharge current into RBL", env)]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xpre line line pcb vdd precharge")
+    lines += RBL_PRECHARGES
     lines.append("vline line 0 %g" % vdd)
     lines.append("vpcb pcb 0 0")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]

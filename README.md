@@ -87,7 +87,7 @@ Three blocks are drawn, each in the array's 124.0 um height so that they abut wi
 |-------|------|---------|
 | column | 5.0 um x 124.0 um (620 um2) | 16 bitcells, bitline load, precharge, write driver, sense amplifier |
 | replica_column | 15.8 um x 124.0 um (1959.2 um2) | two replica slices joined on RBL, and a strip with each trim segment's dummy access gates and wire |
-| row_decoder | 25.4 um x 124.0 um (3149.6 um2) | two 2:4 predecoders, 16 wordline drivers in the 4.25 um rows, the dummy wordline driver and its load |
+| row_decoder | 25.4 um x 124.0 um (3152.8 um2) | two 2:4 predecoders, 16 wordline drivers in the 4.25 um rows, the dummy wordline driver and its load |
 
 One bitcell is 5.0 um by 4.25 um (21.25 um2). From the bottom, the slice holds the sense amplifier (12.75 um), the write driver (12.25 um), the bitline load (24.3 um), the precharge (6.0 um), a 0.7 um spacer and the 16 bitcells, with odd rows mirrored. VSS, BL, VDD and BLB run the whole height on met2 at x = 0, 1.25, 2.5 and 3.75 um (VSS shared with the next column at x = 5.0 um), each cell's MIM sits on met3 and met4 over it, and the bitline load's MIM uses met4 and met5. D crosses the sense amplifier on met3 on the column's axis, midway between the two latch nodes (design note on the sense offset). The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn with the wordline strap raised to clear the longer access gate.
 

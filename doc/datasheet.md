@@ -212,7 +212,7 @@ Each storage node has a rectangular sensitive volume at the drain that collects 
 
 ## 11. Layout
 
-Three blocks are drawn in the array's 124.0 um height, to be abutted with no routing: the row decoder (25.4 um x 124.0 um, 3149.6 um2), the column slice (5.0 um x 124.0 um, 620 um2, 16 of them) and the replica column (15.8 um x 124.0 um, 1959.2 um2), about 15 030 um2 in all before the control, replica timing and output latches. One bitcell is 5.0 um by 4.25 um. Each block is clean in DRC and matches its schematic in LVS in its own configuration (signoff/column.toml, signoff/replica_column.toml, signoff/row_decoder.toml).
+Three blocks are drawn in the array's 124.0 um height, to be abutted with no routing: the row decoder (25.4 um x 124.0 um, 3152.8 um2), the column slice (5.0 um x 124.0 um, 620 um2, 16 of them) and the replica column (15.8 um x 124.0 um, 1959.2 um2), about 15 030 um2 in all before the control, replica timing and output latches. One bitcell is 5.0 um by 4.25 um. Each block is clean in DRC and matches its schematic in LVS in its own configuration (signoff/column.toml, signoff/replica_column.toml, signoff/row_decoder.toml).
 
 | Column slice | Replica column | Row decoder |
 |--------------|----------------|-------------|
