@@ -191,8 +191,15 @@ def held_column(vdd):
     return ["vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd), ".nodeset " + " ".join(nodes)]
 
 
+# The replica table is swept on the drawn replica column's widest segment
+# (RWL4, rows 8 to 15) and divided by its cells. A drawn replica cell reads
+# about 5 % more than the schematic replica_cell, which put the model's RBL
+# trip up to 4 % late.
+REPLICA_TABLE_CELLS = 8
+
+
 def replica_current_deck(env, vdd):
-    """I(V_RBL, V_RWL) of one replica cell.
+    """I(V_RBL, V_RWL) of the drawn replica column's RWL4 segment.
 
     The data cell's own table (cell 0 of the extracted column against V_BL
     and V_WL) is no longer swept: the model reads the data bitlines off
@@ -201,7 +208,7 @@ def replica_current_deck(env, vdd):
     """
     lines = [deck_head("replica cell read current table", env)]
     lines.append("vdd vdd 0 %g" % vdd)
-    lines.append("xrc rbl rwl vdd 0 replica_cell")
+    lines.append("xrep 0 0 0 0 rwl vdd rbl vdd 0 replica_column")
     lines.append("vrbl rbl 0 %g" % vdd)
     lines.append("vrwl rwl 0 %g" % vdd)
     lines.append(".option klu")
@@ -798,6 +805,7 @@ def block_parameters(folder, env, vdd):
 
     run_ngspice(folder, "replica_iv.sp", replica_current_deck(env, vdd))
     bitline_levels, wordline_levels, replica = read_grid_table(folder / "replica_iv.txt", "i(vrbl)", vdd)
+    replica = replica / REPLICA_TABLE_CELLS
 
     run_ngspice(folder, "coupling.sp", coupling_deck(env, vdd))
     run_ngspice(folder, "precharge.sp", precharge_deck(env, vdd))

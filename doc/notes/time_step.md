@@ -94,3 +94,5 @@ The waveforms were compared as well as the printed figures. At sf_n40C_1v50, 1.5
 Since the model reads its bitlines off the high-line block run (design note on the split model), that run's 0.01 ns step was halved again on its own, on the block runs of the clean-clone run on commit 7ea52b0: with the 0.005 ns run in place of the committed one, the model's split moved by at most 0.02 mV over the 16 codes at fs_105C_1v95 (1.95 V) and 0.01 mV at sf_n40C_1v50 (1.5 V), and its SAE not at all, since RBL does not use that run. The 0.01 ns step is kept.
 
 The read testbench at CEIL_CODE (`benches/read_ceil.sp`, TRIM = 14) runs the read testbench's own body and step. Its deck from the clean-clone run on commit 012b104 at sf_n40C_1v95 was run again with the step and the maximum step halved (0.01 ns and 0.05 ns): the split moved from 206.11 mV to 207.34 mV to 206.23 mV to 207.23 mV, clock to Q and write completion by at most 0.3 ps, and wl_after_sae_ps not at all, so the step is kept.
+
+The precharge completion that sets the least CLK low time was checked the same way. The read deck that `make signoff` wrote on commit 90581a1 at ss_n40C_1v50, 1.5 V, with the stimulus of the 5.4 ns low phase, was run by hand under signoff's start-up file at its own step (0.02 ns, 0.1 ns maximum) and at half of both. Precharge after a write gave 4.0839 ns and 4.0837 ns, after a read 2.8800 ns and 2.8806 ns, the splits 144.35 mV to 145.62 mV and 144.70 mV to 145.94 mV, and clock to Q 3.7532 ns and 3.7524 ns, with 48 of 48 bits right in both (each run about 4.7 minutes of CPU and 2.95 GB at its peak).
