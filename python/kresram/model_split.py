@@ -191,10 +191,11 @@ def held_column(vdd):
     return ["vhold xcol.xcell%d_qb 0 %g" % (REFERENCE_ROW, vdd), ".nodeset " + " ".join(nodes)]
 
 
-# The replica table is swept on the drawn replica column's widest segment
-# (RWL4, rows 8 to 15) and divided by its cells. A drawn replica cell reads
-# about 5 % more than the schematic replica_cell, which put the model's RBL
-# trip up to 4 % late.
+# The replica current and wordline coupling are taken on the drawn replica
+# column's widest segment (RWL4, rows 8 to 15) and divided by its cells. A
+# drawn replica cell reads about 5 % more than the schematic replica_cell,
+# which put the model's RBL trip up to 4 % late, and its strap and lane add
+# about 0.2 fF of coupling onto RBL.
 REPLICA_TABLE_CELLS = 8
 
 
@@ -303,16 +304,16 @@ def coupling_deck(env, vdd):
 
     From PCB onto RBL's two precharges (one side each on the line, the
     other at VDD, as in the replica column's two slices), from a replica
-    cell's wordline onto RBL, and from the data
-    wordline of cell 0 (holding its 0 on BL, as in the current tables) onto
-    BL. Each line is held at VDD, where it is as the gate rises in a read.
+    cell's wordline onto RBL (the drawn RWL4 segment's, per cell), and
+    from the data wordline of cell 0 (holding its 0 on BL, as in the
+    current tables) onto BL. Each line is held at VDD, where it is as the gate rises in a read.
     """
     lines = [deck_head("gate coupling onto the lines", env)]
     lines.append("vdd vdd 0 %g" % vdd)
     lines += RBL_PRECHARGES
     lines.append("vline line 0 %g" % vdd)
     lines.append("vpcb pcb 0 dc 0 ac 1")
-    lines.append("xrc rbl rwl vdd 0 replica_cell")
+    lines.append("xrep 0 0 0 0 rwl vdd rbl vdd 0 replica_column")
     lines.append("vrbl rbl 0 %g" % vdd)
     lines.append("vrwl rwl 0 dc 0 ac 1")
     lines.append("xcol %s column" % column_pins(["wl0"] + ["0"] * 15, "vdd", "0", "0", "0", "s", "sb",
@@ -328,7 +329,7 @@ def coupling_deck(env, vdd):
         lines += ["alter vpcb dc = %g" % level, "alter vrwl dc = %g" % level, "alter vwl dc = %g" % level,
                   "ac lin 1 %g %g" % (COUPLING_HZ, COUPLING_HZ),
                   "let c_pcb = imag(i(vline)) / %.10g" % omega,
-                  "let c_rwl = imag(i(vrbl)) / %.10g" % omega,
+                  "let c_rwl = imag(i(vrbl)) / %.10g" % (omega * REPLICA_TABLE_CELLS),
                   "let c_wl = imag(i(vbl)) / %.10g" % omega,
                   "wrdata coupling.txt c_pcb c_rwl c_wl",
                   "destroy all"]
