@@ -100,6 +100,16 @@ Above 1.1 V the two agree within 2 mV. Between 1.0 V and 0.7 V the transient's B
 
 In the clean-clone run of `.ci/run` on commit 012b104, with the data cell's DC table no longer swept, model_split gave the same: 6.39 mV at ff_105C_1v95, 8.64 mV at fs_105C_1v95, 9.44 mV at sf_n40C_1v50, 6.72 mV at ss_n40C_1v50 and 5.57 mV at tt_27C_1v80, and 5.67 mV at sf_n40C_1v95 (crossings.toml, model_bound). The row is met at every locked corner and at the bound point, below the 8 mV design target at three corners of five. `make kept-code` on that run gives FLOOR_CODE = 15 and CEIL_CODE = 14, now in `rtl/kept_code.svh`, and the read testbench at code 14 at sf_n40C_1v95 gave 206.1 mV to 207.3 mV in the same run.
 
+## The model on the drawn replica column
+
+With the replica column and row decoder simulated from their extractions, model_split missed by 37.2 mV (ss_n40C_1v50) to 45.3 mV (ff_105C_1v95) in `make signoff` on commit 90581a1, at the slow codes, where the split is near 1 V. The model's RBL reached its trip 3 % to 4 % late at code 0 and about 1 % late at code 15, a fixed charge or current error rather than a timing one. Three changes were made, each in the model's block runs alone, so that every table comes from the circuit that the reference simulates.
+
+1. RBL's precharge and PCB coupling runs held one precharge with both sides on the line, as the schematic replica column had. The drawn column has two, one in each slice, whose BLB side sits at VDD, so each equalizer is a second pull-up onto RBL. With both runs changed, `signoff sim signoff/kresram.toml model_split --corner ff_105C_1v95` gave 43.54 mV, and `signoff sim signoff/crossings.toml model_split --corner sf_n40C_1v95` 67.62 mV, so this was not the cause.
+2. One drawn replica cell reads 80.05 uA at ff_105C_1v95, 1.95 V, against 76.57 uA for the schematic replica_cell, and 70.94 uA against 67.61 uA at tt_27C_1v80, 1.8 V (DC runs by hand under signoff's start-up file, RBL and the segment's wordline at VDD). The replica current table is now swept on the drawn replica column's RWL4 segment (rows 8 to 15) and divided by its 8 cells. The model alone at the locked corners (`signoff sim benches/extra_runs.toml model_corners`), set against the transistor splits of the run on 90581a1, then missed by at most 11.26 mV (ss_n40C_1v50), 10.21 mV (ff_105C_1v95), 15.05 mV (sf_n40C_1v50, code 7) and 7.29 mV (fs_105C_1v95), and the full comparison at sf_n40C_1v95 gave 10.57 mV.
+3. The drawn segment's strap and lane couple about 0.2 fF more per cell from the replica wordline onto RBL than the schematic cell's gate (0.28 fF against 0.11 fF with the wordline low, 0.74 fF against 0.56 fF at half the supply, sf_n40C_1v50, 1.5 V, AC runs by hand). The wordline coupling is taken from the same segment. The same comparison then gave 8.90 mV, 7.32 mV, 12.52 mV (sf_n40C_1v50, code 7) and 8.18 mV.
+
+The remaining error is the model's split lying 5 mV to 12 mV under the column's at mid codes at the cold corners, with SAE within a few picoseconds of the reference's, so it lies in the read bitlines' part of the model rather than in RBL. The figures of the whole sign-off run are in the README.
+
 ## A runaway while the windows were changed
 
 While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and each Python process that built it (two model_split runs and the test runs of the same code) grew to 10 GB to 19 GB until the kernel ended it for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
