@@ -108,7 +108,7 @@ With the replica column and row decoder simulated from their extractions, model_
 2. One drawn replica cell reads 80.05 uA at ff_105C_1v95, 1.95 V, against 76.57 uA for the schematic replica_cell, and 70.94 uA against 67.61 uA at tt_27C_1v80, 1.8 V (DC runs by hand under signoff's start-up file, RBL and the segment's wordline at VDD). The replica current table is now swept on the drawn replica column's RWL4 segment (rows 8 to 15) and divided by its 8 cells. The model alone at the locked corners (`signoff sim benches/extra_runs.toml model_corners`), set against the transistor splits of the run on 90581a1, then missed by at most 11.26 mV (ss_n40C_1v50), 10.21 mV (ff_105C_1v95), 15.05 mV (sf_n40C_1v50, code 7) and 7.29 mV (fs_105C_1v95), and the full comparison at sf_n40C_1v95 gave 10.57 mV.
 3. The drawn segment's strap and lane couple about 0.2 fF more per cell from the replica wordline onto RBL than the schematic cell's gate (0.28 fF against 0.11 fF with the wordline low, 0.74 fF against 0.56 fF at half the supply, sf_n40C_1v50, 1.5 V, AC runs by hand). The wordline coupling is taken from the same segment. The same comparison then gave 8.90 mV, 7.32 mV, 12.52 mV (sf_n40C_1v50, code 7) and 8.18 mV.
 
-The remaining error is the model's split lying 5 mV to 12 mV under the column's at mid codes at the cold corners, with SAE within a few picoseconds of the reference's, so it lies in the read bitlines' part of the model rather than in RBL. The figures of the whole sign-off run are in the README.
+The remaining error is the model's split lying 5 mV to 12 mV under the column's at mid codes at the cold corners. At sf_n40C_1v50, 1.5 V the model's SAE comes 6 ps after the reference's at code 7 (3083 ps against 3077 ps from CLK) and 17 ps after it at code 15, while its split is 12.5 mV and 9.7 mV low, so the error lies in the read bitlines' part of the model rather than in RBL. It was not traced further. The figures of the whole sign-off run are in the README.
 
 ## A runaway while the windows were changed
 
