@@ -408,10 +408,10 @@ figures come from the whole sign-off run recorded in the README.
      - moderate
      - The read testbench prints the precharge completion after every
        cycle (every bitline, RBL and sense output within 10 mV of VDD).
-       The least CLK low time is 1.3 times the slowest, 4.05 ns after a
-       write at ss_n40C_1v50, 1.5 V, so 5.3 ns, and the read testbench
-       runs at 5.3 ns high and 5.3 ns low. Two rows of the design hold the
-       completion at most 4.07 ns.
+       The least CLK low time is 1.3 times the slowest, 4.08 ns after a
+       write at ss_n40C_1v50, 1.5 V, so 5.4 ns, and the read testbench
+       runs at 5.3 ns high and 5.4 ns low. Two rows of the design hold the
+       completion at most 4.15 ns.
      - read testbench, precharge_write_ns and precharge_read_ns, rows
        precharge_after_write and precharge_after_read
    * - 8.7
