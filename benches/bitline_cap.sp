@@ -52,6 +52,7 @@ let c_bl_ff  = 1e15 * abs(charge_bl) / (v(bl)[0] - v(bl)[last])
 let c_rbl_ff = 1e15 * abs(charge_rbl) / (v(rbl)[0] - v(rbl)[last])
 let ratio    = c_rbl_ff / c_bl_ff
 print c_bl_ff c_rbl_ff ratio
+rusage space
 .endc
 
 .end

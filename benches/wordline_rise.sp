@@ -109,6 +109,7 @@ foreach line wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl
   let rise = 1e12 * edge
   echo "rise_ps = $&rise"
 end
+rusage space
 .endc
 
 .end

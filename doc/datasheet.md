@@ -48,39 +48,40 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.15 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (3.81 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 012b104 at the five locked corners (both supply ends) and six crossings. Code 15's least model split is 115.8 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 202.2 mV (sf_n40C_1v50, 1.95 V). The model before the fourth attempt on the circuit of the second pass (design note on the split model) gave the same two codes on the run on commit 7ea52b0, with 119.1 mV and 204.6 mV. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 09f332f at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn. Code 15's least model split is 120.2 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 196.8 mV (sf_n40C_1v50, 1.95 V). The runs on commits 012b104 and 7ea52b0, before the blocks were drawn, gave the same two codes. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
 
-CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 206.1 mV to 207.3 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run and in `signoff sim signoff/crossings.toml read_ceil --corner sf_n40C_1v95` before it), with clock to Q of at most 1.68 ns.
+CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 199.7 mV to 200.9 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run), with clock to Q of at most 1.66 ns.
 
-On the extracted column TRIM = 15 gives 117.2 mV to 197.6 mV at every locked point and supply end and 116.1 mV to 196.1 mV at the crossings, inside 105 mV to 205 mV (same run).
+On the extracted column TRIM = 15 gives 121.9 mV to 190.8 mV at every locked point and supply end and 119.9 mV to 188.9 mV at the crossings, inside 105 mV to 205 mV (same run).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 012b104 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 09f332f (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
-| Clock to Q at 1.5 V, TRIM = 15 | 3.81 ns at ss_n40C_1v50 (extracted) |
+| Replica column, row decoder | 15.8 um x 124.0 um (1959.2 um2), 25.4 um x 124.0 um (3152.8 um2) |
+| Clock to Q at 1.5 V, TRIM = 15 | 3.75 ns at ss_n40C_1v50 (extracted) |
 | Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50, 1.5 V (extracted) |
 | Least CLK low time | 5.4 ns, 1.3 x 4.08 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
 | Shortest cycle | 10.7 ns (93 MHz), the least high and low times, at which the read testbench runs |
-| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 286.8 uA (extracted) |
-| Wordlines after SAE | at most 98.9 ps (extracted) |
-| Bitline slope at SAE, 1.5 V | at most 0.563 mV/ps (extracted) |
+| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 290.0 uA (extracted) |
+| Wordlines after SAE | at most 120.2 ps (extracted) |
+| Bitline slope at SAE, 1.5 V | at most 0.568 mV/ps (extracted) |
 | BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 012b104 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 09f332f (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
-| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.757 to 2.773 ns | schematic |
-| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.784 to 3.806 ns | schematic |
-| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.221 to 2.233 ns | schematic |
-| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.389 to 3.414 ns | schematic |
-| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.648 to 2.661 ns | schematic |
+| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.719 to 2.735 ns | schematic |
+| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.733 to 3.753 ns | schematic |
+| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.191 to 2.202 ns | schematic |
+| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.341 to 3.365 ns | schematic |
+| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.619 to 2.631 ns | schematic |
 | read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 358.5 to 434.4 mV | schematic |
 | read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 356.1 to 424.9 mV | schematic |
 | read_snm | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 341.4 to 426.2 mV | schematic |
@@ -96,34 +97,34 @@ Every row of the specification at every corner is listed below from the clean-cl
 | write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 140.7 to 141.3 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.95 | 172.1 to 172.8 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.5 | 151.8 to 152.8 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.95 | 189 to 190 mV | schematic |
-| bitline_split | ff_105C_1v95 vdd=1.5 | 118.4 to 118.7 mV | schematic |
-| bitline_split | ff_105C_1v95 vdd=1.95 | 148.6 to 149 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 154.1 to 155.4 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.95 | 196.4 to 197.6 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.5 | 117.2 to 117.6 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.95 | 147.3 to 147.7 mV | schematic |
-| sense_offset | tt_27C_1v80, sigma of 30 samples | 7.33 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 141.4 to 142.1 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.95 | 174.1 to 174.9 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.5 | 144.3 to 145.6 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.95 | 183.4 to 184.4 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.5 | 123.2 to 123.7 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.95 | 155.6 to 156.2 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 141.3 to 142.9 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.95 | 189.5 to 190.8 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.5 | 121.9 to 122.4 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.95 | 152.5 to 153.2 mV | schematic |
+| sense_offset | tt_27C_1v80, sigma of 30 samples | 7.349 mV | schematic |
 | qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
 | qcrit | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
-| supply_current | tt_27C_1v80 | 286.8 uA | schematic |
+| supply_current | tt_27C_1v80 | 290 uA | schematic |
 | function_typical | tt_27C_1v80 | 256 | schematic |
 | function_corners | tt_27C_1v80 | 256 | schematic |
 | function_corners | ss_n40C_1v50 | 256 | schematic |
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 5.57 mV | schematic |
-| model_split | ss_n40C_1v50 | 6.72 mV | schematic |
-| model_split | ff_105C_1v95 | 6.39 mV | schematic |
-| model_split | sf_n40C_1v50 | 9.44 mV | schematic |
-| model_split | fs_105C_1v95 | 8.64 mV | schematic |
+| model_split | tt_27C_1v80 | 6.71 mV | schematic |
+| model_split | ss_n40C_1v50 | 9.12 mV | schematic |
+| model_split | ff_105C_1v95 | 7.33 mV | schematic |
+| model_split | sf_n40C_1v50 | 12.14 mV | schematic |
+| model_split | fs_105C_1v95 | 8.16 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
 | bist_route | tt_27C_1v80 | 0 | configured |
@@ -135,33 +136,53 @@ Every row of the specification at every corner is listed below from the clean-cl
 | qcrit_stretch | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
 | function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 86.1 to 87 ps | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 56.2 to 56.8 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 84.8 to 86 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 56.5 to 57.1 ps | schematic |
-| wordline_at_sae | ff_105C_1v95 vdd=1.5 | 79.3 to 80.2 ps | schematic |
-| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 49.5 to 50.2 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 58.3 to 59.8 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 42.3 to 43 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.5 | 97.9 to 98.9 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 65.5 to 66.2 ps | schematic |
-| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.41 to 0.411 mV/ps | schematic |
-| bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.39 mV/ps | schematic |
-| bitline_slew | ff_105C_1v95 vdd=1.5 | 0.414 mV/ps | schematic |
-| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.561 to 0.563 mV/ps | schematic |
-| bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 mV/ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 105.7 to 106.5 ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 67.4 to 67.9 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 112.9 to 114.1 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 71.5 to 72.1 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.5 | 92 to 92.8 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 57 to 57.7 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 77.1 to 78.4 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 54 to 54.8 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.5 | 119.2 to 120.2 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 77.3 to 77.9 ps | schematic |
+| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.412 mV/ps | schematic |
+| bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.388 to 0.39 mV/ps | schematic |
+| bitline_slew | ff_105C_1v95 vdd=1.5 | 0.42 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.567 to 0.568 mV/ps | schematic |
+| bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 to 0.296 mV/ps | schematic |
+| precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.98 to 2.988 ns | schematic |
+| precharge_after_write | tt_27C_1v80 vdd=1.95 | 2.013 to 2.018 ns | schematic |
+| precharge_after_write | ss_n40C_1v50 vdd=1.5 | 4.068 to 4.084 ns | schematic |
+| precharge_after_write | ss_n40C_1v50 vdd=1.95 | 2.326 to 2.333 ns | schematic |
+| precharge_after_write | ff_105C_1v95 vdd=1.5 | 2.435 to 2.443 ns | schematic |
+| precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.805 to 1.814 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.777 to 3.79 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.95 | 2.136 to 2.142 ns | schematic |
+| precharge_after_write | fs_105C_1v95 vdd=1.5 | 2.821 to 2.831 ns | schematic |
+| precharge_after_write | fs_105C_1v95 vdd=1.95 | 2.017 to 2.023 ns | schematic |
+| precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.076 to 2.084 ns | schematic |
+| precharge_after_read | tt_27C_1v80 vdd=1.95 | 1.422 to 1.423 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.874 to 2.88 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.95 | 1.66 to 1.662 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.668 to 1.67 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.25 to 1.253 ns | schematic |
+| precharge_after_read | sf_n40C_1v50 vdd=1.5 | 2.718 to 2.724 ns | schematic |
+| precharge_after_read | sf_n40C_1v50 vdd=1.95 | 1.543 to 1.546 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.903 to 1.908 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.384 to 1.389 ns | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 9.44 mV (sf_n40C_1v50, code 7), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 5.67 mV of the column at every code (crossings.toml, row model_bound, same run). Before the fourth attempt (design note on the split model) code 0 at fs_105C_1v95 was 15.88 mV over.
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.14 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.20 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 149.5 | 149.1 | 6.4 |
-| fs_105C_1v95 | 1.95 | 147.5 | 147.9 | 8.6 |
-| sf_n40C_1v50 | 1.5 | 146.1 | 154.5 | 9.4 |
-| ss_n40C_1v50 | 1.5 | 145.1 | 151.9 | 6.7 |
-| tt_27C_1v80 | 1.8 | 161.6 | 162.8 | 5.6 |
+| ff_105C_1v95 | 1.95 | 157.7 | 156.0 | 7.3 |
+| fs_105C_1v95 | 1.95 | 153.7 | 153.0 | 8.2 |
+| sf_n40C_1v50 | 1.5 | 132.7 | 142.6 | 12.1 |
+| ss_n40C_1v50 | 1.5 | 138.9 | 145.3 | 9.1 |
+| tt_27C_1v80 | 1.8 | 164.0 | 164.0 | 6.7 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -169,32 +190,32 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 012b104 (offset mean 4.73 mV and sigma 7.33 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 09f332f (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
 
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1407 | 9.60e-88 | 1.000000 | 1734 | 3.77e-88 | 1.000000 |
-| 1 | 893 | 4.23e-86 | 1.000000 | 1058 | 7.17e-87 | 1.000000 |
-| 2 | 611 | 2.84e-83 | 1.000000 | 740 | 6.29e-85 | 1.000000 |
-| 3 | 472 | 4.93e-80 | 1.000000 | 575 | 1.25e-82 | 1.000000 |
-| 4 | 388 | 1.54e-76 | 1.000000 | 473 | 4.59e-80 | 1.000000 |
-| 5 | 331 | 6.33e-73 | 1.000000 | 404 | 2.40e-77 | 1.000000 |
-| 6 | 289 | 3.07e-69 | 1.000000 | 354 | 1.47e-74 | 1.000000 |
-| 7 | 257 | 1.52e-65 | 1.000000 | 316 | 1.03e-71 | 1.000000 |
-| 8 | 230 | 1.49e-61 | 1.000000 | 282 | 1.84e-68 | 1.000000 |
-| 9 | 209 | 4.96e-58 | 1.000000 | 258 | 1.34e-65 | 1.000000 |
-| 10 | 192 | 1.31e-54 | 1.000000 | 238 | 9.12e-63 | 1.000000 |
-| 11 | 178 | 2.30e-51 | 1.000000 | 221 | 4.85e-60 | 1.000000 |
-| 12 | 165 | 3.47e-48 | 1.000000 | 205 | 3.09e-57 | 1.000000 |
-| 13 | 155 | 2.30e-45 | 1.000000 | 193 | 9.74e-55 | 1.000000 |
-| 14 | 146 | 1.15e-42 | 1.000000 | 182 | 2.65e-52 | 1.000000 |
-| 15 | 138 | 2.89e-40 | 1.000000 | 173 | 5.03e-50 | 1.000000 |
+| 0 | 1402 | 5.64e-88 | 1.000000 | 1719 | 2.61e-88 | 1.000000 |
+| 1 | 880 | 1.80e-86 | 1.000000 | 1036 | 3.72e-87 | 1.000000 |
+| 2 | 600 | 8.78e-84 | 1.000000 | 724 | 2.46e-85 | 1.000000 |
+| 3 | 463 | 1.31e-80 | 1.000000 | 562 | 4.18e-83 | 1.000000 |
+| 4 | 380 | 3.50e-77 | 1.000000 | 463 | 1.29e-80 | 1.000000 |
+| 5 | 325 | 1.33e-73 | 1.000000 | 395 | 6.15e-78 | 1.000000 |
+| 6 | 284 | 6.52e-70 | 1.000000 | 347 | 3.68e-75 | 1.000000 |
+| 7 | 252 | 3.42e-66 | 1.000000 | 309 | 2.62e-72 | 1.000000 |
+| 8 | 229 | 8.46e-63 | 1.000000 | 281 | 1.28e-69 | 1.000000 |
+| 9 | 209 | 2.35e-59 | 1.000000 | 257 | 7.33e-67 | 1.000000 |
+| 10 | 192 | 4.90e-56 | 1.000000 | 238 | 3.67e-64 | 1.000000 |
+| 11 | 178 | 7.41e-53 | 1.000000 | 221 | 1.54e-61 | 1.000000 |
+| 12 | 167 | 5.48e-50 | 1.000000 | 207 | 4.54e-59 | 1.000000 |
+| 13 | 156 | 3.06e-47 | 1.000000 | 195 | 1.10e-56 | 1.000000 |
+| 14 | 147 | 1.18e-44 | 1.000000 | 185 | 2.13e-54 | 1.000000 |
+| 15 | 139 | 2.99e-42 | 1.000000 | 176 | 3.21e-52 | 1.000000 |
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 012b104). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 09f332f). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|
