@@ -121,7 +121,8 @@ $(PATTERNS) &: python/kresram/pattern.py $(VENV)/ready
 
 test: all pytest signoff pending
 
-pytest: venv
+# The probe tests read the extracted column and the written stimulus.
+pytest: venv netlists extract patterns
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. A run of the whole macro holds about

@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -138,24 +139,53 @@ def read_error_table(rows, offsets):
 # Cross section against LET
 # ----------------------------------------------------------------------------
 
+def saturated_cross_section():
+    """Cross section per bit (um2) once every chord through a box upsets it."""
+    states = len(upset.STATES)
+    return sum(upset.STRIKES[strike].surface / 4.0
+               for pair in upset.STATES.values() for strike in pair) / states
+
+
 def cross_section(run):
     folders = sorted((run / "spec" / "bitcell_qcrit").glob("*"))
     figure, axes = plt.subplots(figsize=(5, 3.6))
     chords = upset.draw_chords()
+    curve_lets = np.geomspace(1.0, 100.0, 41)
     print("\nUpset cross section per bit (um2), from each corner's Qcrit at 1.5 V:\n")
     print("| Corner | Least Qcrit (fC) | " + " | ".join("LET %g" % let for let in upset.LETS) + " |")
     print("|---|---|" + "---|" * len(upset.LETS))
     for folder in folders:
+        corner = folder.name.split("_vdd")[0]
         qcrit = upset.read_qcrit(folder / "run.log")
-        results = [upset.bit_cross_section(qcrit, let, chords) for let in upset.LETS]
-        values = [r[0] for r in results]
-        axes.plot(upset.LETS, values, "o-", ms=3, label=folder.name.split("_vdd")[0])
-        print("| %s | %.2f | %s |" % (folder.name.split("_vdd")[0], min(qcrit.values()),
+        values = [upset.bit_cross_section(qcrit, let, chords)[0] for let in upset.LETS]
+        curve = np.array([upset.bit_cross_section(qcrit, let, chords)[0] for let in curve_lets])
+
+        # zero cross sections below the threshold have no place on a log axis
+        shown = curve > 0
+        line, = axes.plot(curve_lets[shown], curve[shown], lw=1, label=corner)
+        tabled = np.array(values) > 0
+        axes.plot(np.array(upset.LETS)[tabled], np.array(values)[tabled], "o",
+                  ms=3, color=line.get_color())
+        print("| %s | %.2f | %s |" % (corner, min(qcrit.values()),
                                      " | ".join("%.4f" % v for v in values)))
+
+    saturated = saturated_cross_section()
+    print("\nSaturated cross section per bit: %.4f um2" % saturated)
+    axes.axhline(saturated, color="black", ls="--", lw=0.8)
+    axes.annotate("saturated %.3f um2" % saturated, (1.1, saturated), xytext=(0, 3),
+                  textcoords="offset points", fontsize=7)
     axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(1.0, 100.0)
+    axes.set_ylim(saturated / 1e4, saturated * 3)
+    ticks = (1, 2, 5, 10, 20, 50, 100)
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([str(tick) for tick in ticks])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("LET (MeV.cm2/mg)")
     axes.set_ylabel("cross section per bit (um2)")
-    axes.legend(fontsize=7)
+    axes.grid(True, which="major", lw=0.3)
+    axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(DOC / "cross_section.png", dpi=110)
     plt.close(figure)
