@@ -225,6 +225,8 @@ Each storage node has a rectangular sensitive volume at the drain that collects 
 | ss_n40C_1v50 | 22.88 | 0.0016 | 0.7528 | 0.9309 | 1.0112 | 1.0758 |
 | tt_27C_1v80 | 19.88 | 0.0243 | 0.7984 | 0.9559 | 1.0271 | 1.0842 |
 
+The plot draws the same model on log axes over LET 1 to 100 MeV.cm2/mg, the tabled LETs marked. The cross section saturates at 1.145 um2 a bit, a quarter of each struck box's surface averaged over both stored values, the figure at which every chord through a box upsets its node (dashed line).
+
 ![Cross section against LET](cross_section.png)
 
 ## 10. Read stability
