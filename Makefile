@@ -55,7 +55,8 @@ MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 COLUMN    := bitcell bitline_load precharge write_driver sense_amp
 REPLICA   := replica_cell bitline_load precharge write_driver sense_amp
 DECODER   := predecoder wl_driver
-DRAWN     := column replica_column row_decoder
+DRAWN     := column replica_column row_decoder core
+CORE      := $(sort $(COLUMN) $(REPLICA) $(DECODER))
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -85,8 +86,15 @@ build/spice/row_decoder.spice: spice/row_decoder.spice $(DECODER:%=build/xschem/
 	@mkdir -p $(@D)
 	cat $(DECODER:%=build/xschem/%.spice) spice/row_decoder.spice >$@
 
+# The core's LVS schematic holds every block that it places.
+build/spice/core.spice: spice/core.spice spice/column.spice spice/replica_column.spice \
+                        spice/row_decoder.spice $(CORE:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(CORE:%=build/xschem/%.spice) spice/column.spice spice/replica_column.spice \
+	  spice/row_decoder.spice spice/core.spice >$@
+
 extract: build/extracted/column.spice build/extracted/replica_column.spice \
-         build/extracted/row_decoder.spice
+         build/extracted/row_decoder.spice build/extracted/core.spice
 
 build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 	signoff extract signoff/column.toml column
@@ -96,6 +104,9 @@ build/extracted/replica_column.spice: build/layout/replica_column.mag build/spic
 
 build/extracted/row_decoder.spice: build/layout/row_decoder.mag build/spice/row_decoder.spice
 	signoff extract signoff/row_decoder.toml row_decoder
+
+build/extracted/core.spice: build/layout/core.mag build/spice/core.spice
+	signoff extract signoff/core.toml core
 
 # Pictures of the drawn blocks for the README (committed)
 png: $(DRAWN:%=build/extracted/%.spice)
