@@ -9,26 +9,16 @@
 # the column places it.
 
 set here [file dirname [file normalize [info script]]]
-foreach block {bitcell precharge bitline_load write_driver sense_amp} {
+foreach block {floorplan bitcell precharge bitline_load write_driver sense_amp} {
     source [file join $here $block.tcl]
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan (um), bottom to top
+# Floorplan (um)
 # ------------------------------------------------------------------------------
 
 namespace eval column {
-    variable pitch        5.000
-    variable sense_y      0.000
-    variable write_y     12.750
-    variable load_y      25.000
-    variable precharge_y 49.300
-    variable spacer_y    55.300
-    variable array_y     56.000
-    variable top_y      124.000
-
-    # met2 tracks, x ranges
-    variable tracks {VSS 0.000 0.170 BL 1.100 1.400 VDD 2.350 2.650 BLB 3.600 3.900}
+    slice_floorplan
     variable vss_right {4.830 5.000}
 
     # write-driver D stub on met3, in the write driver's own frame

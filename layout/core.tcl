@@ -7,15 +7,17 @@
 # column's frame: column 0 starts at x = 0 and the row decoder lies to its
 # left.
 
+set here [file dirname [file normalize [info script]]]
+source [file join $here floorplan.tcl]
+
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
 
 namespace eval core {
-    variable pitch      5.000
+    slice_floorplan
     variable columns    16
     variable replica_x  80.000
-    variable top_y     124.000
 
     # supply straps on met3 above the array, y ranges
     variable vdd_strap  {124.300 124.800}

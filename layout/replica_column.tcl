@@ -8,32 +8,22 @@
 # slice when abutted.
 
 set here [file dirname [file normalize [info script]]]
-foreach block {bitcell precharge bitline_load write_driver sense_amp} {
+foreach block {floorplan bitcell precharge bitline_load write_driver sense_amp} {
     source [file join $here $block.tcl]
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan (um), bottom to top and left to right
+# Floorplan (um), left to right
 # ------------------------------------------------------------------------------
 
 namespace eval replica {
-    variable pitch        5.000
-    variable sense_y      0.000
-    variable write_y     12.750
-    variable load_y      25.000
-    variable precharge_y 49.300
-    variable spacer_y    55.300
-    variable array_y     56.000
-    variable top_y      124.000
+    slice_floorplan
     variable rows        16
 
     # strip of segment loads, then the first and second slice
     variable strip       5.800
     variable first_x     $strip
     variable second_x    [expr {$strip + $pitch}]
-
-    # met2 tracks of a slice, as in column.tcl
-    variable tracks {VSS 0.000 0.170 BL 1.100 1.400 VDD 2.350 2.650 BLB 3.600 3.900}
 
     # segments: name and rows
     variable segments {
