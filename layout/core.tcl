@@ -16,8 +16,10 @@ source [file join $here floorplan.tcl]
 
 namespace eval core {
     slice_floorplan
-    variable columns    16
-    variable replica_x  80.000
+    variable columns        16
+    variable rows           16
+    variable replica_x      80.000
+    variable replica_width  15.800
 
     # supply straps on met3 above the array, y ranges
     variable vdd_strap  {124.300 124.800}
@@ -118,7 +120,7 @@ namespace eval core {
 # to the replica column, and VSS meets across the decoder's edge only through
 # the substrate. Two met3 straps above the array join every supply track.
 namespace eval core {
-    set right [expr {$replica_x + 15.800}]
+    set right [expr {$replica_x + $replica_width}]
     rect metal3 [lindex $decoder_vss 0] [lindex $vdd_strap 0] $right [lindex $vdd_strap 1]
     rect metal3 [lindex $decoder_vss 0] [lindex $vss_strap 0] $right [lindex $vss_strap 1]
 
@@ -145,7 +147,7 @@ namespace eval core {
     foreach name {A0 A1 A2 A3 WLEN WLDUM} {
         lift $decoder_pins $name $name
     }
-    for {set row 0} {$row < 16} {incr row} {
+    for {set row 0} {$row < $rows} {incr row} {
         lift $decoder_pins WL$row WL$row
     }
 
