@@ -65,7 +65,14 @@ The deck runs with `.tran 10p 36.2n 0 10p uic`. At 5 ps, with only the step chan
 
 ## 5. Run time and memory
 
-Each run of the testbench on the extracted core holds 2.26 GB (`rusage space`, 2.30 GB under `/usr/bin/time`), because ngspice keeps a copy of the kit's model cards for each of the core's 2,781 MOS instances. `signoff run signoff/core.toml -j 1` ended SIGNOFF PASS in 12.7 minutes of wall time and 12.8 minutes of CPU. Its three testbench runs took about 4 minutes each, one after another, and DRC, LVS, extraction and the fault took under a minute together. The runs at each corner are given below.
+Each run of the testbench on the extracted core holds 2.26 GB (`rusage space`, 2.30 GB under `/usr/bin/time`), because ngspice keeps a copy of the kit's model cards for each of the core's 2,781 MOS instances. Both sign-off runs below ended SIGNOFF PASS with the same figures. The times are those of `/usr/bin/time` around `signoff run`, and the testbench's own share comes from `tools/run_times.py build/signoff/core`.
+
+| Command | Wall time | CPU time | Testbench runs | Memory held at once |
+|---------|-----------|----------|----------------|---------------------|
+| `signoff run signoff/core.toml -j 1` | 12.7 min | 12.8 min | 3, one after another, about 4 minutes each | 2.3 GB |
+| `signoff run signoff/core.toml -j 2` | 8.4 min | 12.7 min | 3, two at a time (12.2 CPU minutes) | 4.6 GB |
+
+DRC, LVS, extraction and the planted fault take under a minute together. The single runs made while the row was set are given below.
 
 | Run | CPU time | Peak memory |
 |-----|----------|-------------|
