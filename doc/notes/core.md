@@ -43,7 +43,9 @@ The core then passes DRC in the KLayout deck and in Magic's rules, LVS matches 2
 
 The core's row is the wordline rise, 10 % to 90 %, at column 15, the far end of every row. In `benches/wordline_far.sp` the address comes through buf_2 cells, and WLEN and PCB through buf_8 cells (the control's nand2_8 and buf_8 drive them). Every row is read in turn in cycles of 2.2 ns: the address moves 0.5 ns before its cycle, precharge is released at 0.35 ns, WLEN is high from 0.55 ns to 1.4 ns and precharge returns at 1.9 ns. The cells hold a checkerboard set by `.ic`, WDE, SAE, D and RWL0 to RWL4 are held at VSS, and WLDUM, which rises in every cycle, is printed apart (dummy_rise_ps) and not judged.
 
-The extraction is capacitance only, so each wordline is one node in the extracted netlist. That node carries the driver's output, all 32 access gates of its row and 24.9 fF to 25.1 fF of wire, so its voltage is also the gate voltage of column 15's cell. The resistance left out is that of the metal 1 strap, 0.23 um wide and about 84 um from the driver's drains to column 15's far cell, which is about 46 ohm at 0.125 ohm per square (53 ohm with high resistance). With about 70 fF spread along it this puts the far end about 1.6 ps behind the driver (Elmore delay, 1.9 ps with high resistance), under 1 % of the rise, and adds less than that to the 10 % to 90 % time.
+The extraction is capacitance only, so each wordline is one node in the extracted netlist. That node carries the driver's output, all 32 access gates of its row and 24.9 fF to 25.1 fF of wire, so its voltage is also the gate voltage of column 15's cell. The resistance left out is that of the metal 1 strap, 0.23 um wide and about 84 um from the driver's drains to column 15's far cell, which is about 46 ohm at 0.125 ohm per square (53 ohm with high resistance). With about 70 fF spread along it this puts the far end about 1.6 ps behind the driver (Elmore delay, 1.9 ps with high resistance), under 1 % of the rise.
+
+To check that estimate, the core was extracted once with `parasitics = "rc"` for the cell (a copy of the configuration outside the project) and rows 0 to 3 were read at ss_n40C_1v50 with the testbench's deck cut to 9.8 ns and probes added on the driver's drains and on both access gates of column 15's cell. That netlist also holds each gate's poly and contact resistance. The rise was 250.1 ps to 254.0 ps at the driver's drains and 251.2 ps to 255.6 ps at column 15's gates, which crossed 10 % and 90 % 6 ps to 7 ps after the drains. The capacitance-only netlist gives 243.5 ps to 244.2 ps for the same rows, so the resistance left out adds at most 4.7 % to the figure and 1.6 ps to the far end's rise over the driver's. The run took 688 s of CPU and held 2.36 GB. Its `.ic` reaches only the main piece of each net under `uic`, so the cells started from pieces at 0 V, which does not change the wordline's load.
 
 The figures are given below. The schematic figures come from `signoff sim signoff/core.toml wordline_far --corner NAME --schematic`, and the extracted ones from `signoff run signoff/core.toml -j 1`, which ended SIGNOFF PASS, both on the testbench as committed.
 
@@ -53,7 +55,7 @@ The figures are given below. The schematic figures come from `signoff sim signof
 | ss_n40C_1v50 | 162.99 to 163.39 | 243.49 to 244.45 | 1.50 | 349.25, 354.22 |
 | ff_105C_1v95 | 93.56 to 93.93 | 126.53 to 126.93 | 1.35 | 179.96, 175.03 |
 
-The schematic carries no wordline wire, and the extraction adds 25 fF of strap to each row. Set against the row decoder's testbench, where the same driver takes 349.2 ps at ss_n40C_1v50 into the dummy wordline's known load, the schematic figures put about 45 fF of gates and driver drain on each row, so the extracted rise is 1.35 to 1.50 times the schematic's. The limit is 265 ps, the schematic's worst 163.4 ps with 55 % for the strap and 5 % for its resistance, which leaves 8 % over the extracted worst. The 16 rows rise within 1 ps of each other at every corner.
+The schematic carries no wordline wire, and the extraction adds 25 fF of strap to each row. Set against the row decoder's testbench, where the same driver takes 349.2 ps at ss_n40C_1v50 into the dummy wordline's known load, the schematic figures put about 45 fF of gates and driver drain on each row, so the extracted rise is 1.35 to 1.50 times the schematic's. The limit is 265 ps, the schematic's worst 163.4 ps with 55 % for the strap and 5 % for the resistance left out, which leaves 8 % over the extracted worst and 3.7 % over the figure with resistance. The 16 rows rise within 1 ps of each other at every corner.
 
 WLDUM rises within 1 ps of its figures in the row decoder's own configuration (205.0 ps, 353.5 ps and 174.2 ps), since its load lies inside the decoder. Its 10 % to 90 % time is 1.38 to 1.45 times that of the far end of a data wordline, because its load (one gate of the 32 access gates' area held in inversion and a 3.2 um MIM) is heavier than a data row's with its wire. The fall of either line was not measured.
 
