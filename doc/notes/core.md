@@ -55,7 +55,7 @@ The figures are given below. The schematic figures come from `signoff sim signof
 | ss_n40C_1v50 | 162.99 to 163.39 | 243.49 to 244.45 | 1.50 | 349.25, 354.22 |
 | ff_105C_1v95 | 93.56 to 93.93 | 126.53 to 126.93 | 1.35 | 179.96, 175.03 |
 
-The schematic carries no wordline wire, and the extraction adds 25 fF of strap to each row. Set against the row decoder's testbench, where the same driver takes 349.2 ps at ss_n40C_1v50 into the dummy wordline's known load, the schematic figures put about 45 fF of gates and driver drain on each row, so the extracted rise is 1.35 to 1.50 times the schematic's. The limit is 265 ps, the schematic's worst 163.4 ps with 55 % for the strap and 5 % for the resistance left out, which leaves 8 % over the extracted worst and 3.7 % over the figure with resistance. The 16 rows rise within 1 ps of each other at every corner.
+The schematic carries no wordline wire, and the extraction adds 25 fF of strap to each row. Set against the row decoder's testbench, where the same driver takes 349.2 ps at ss_n40C_1v50 into the dummy wordline's known load, the schematic figures put about 45 fF of gates and driver drain on each row, so the extracted rise is 1.35 to 1.50 times the schematic's. The limit is 265 ps, the schematic's worst 163.4 ps with 55 % for the strap and 5 % for the resistance left out, which leaves 8 % over the extracted worst and 3.7 % over rows 0 to 3 with resistance. The 16 rows rise within 1 ps of each other at every corner.
 
 WLDUM rises within 1 ps of its figures in the row decoder's own configuration (205.0 ps, 353.5 ps and 174.2 ps), since its load lies inside the decoder. Its 10 % to 90 % time is 1.38 to 1.45 times that of the far end of a data wordline, because its load (one gate of the 32 access gates' area held in inversion and a 3.2 um MIM) is heavier than a data row's with its wire. The fall of either line was not measured.
 
