@@ -45,7 +45,7 @@ The core's row is the wordline rise, 10 % to 90 %, at column 15, the far end of 
 
 The extraction is capacitance only, so each wordline is one node in the extracted netlist. That node carries the driver's output, all 32 access gates of its row and 24.9 fF to 25.1 fF of wire, so its voltage is also the gate voltage of column 15's cell. The resistance left out is that of the metal 1 strap, 0.23 um wide and about 84 um from the driver's drains to column 15's far cell, which is about 46 ohm at 0.125 ohm per square (53 ohm with high resistance). With about 70 fF spread along it this puts the far end about 1.6 ps behind the driver (Elmore delay, 1.9 ps with high resistance), under 1 % of the rise.
 
-To check that estimate, the core was extracted once with `parasitics = "rc"` for the cell (a copy of the configuration outside the project) and rows 0 to 3 were read at ss_n40C_1v50 with the testbench's deck cut to 9.8 ns and probes added on the driver's drains and on both access gates of column 15's cell. That netlist also holds each gate's poly and contact resistance. The rise was 250.1 ps to 254.0 ps at the driver's drains and 251.2 ps to 255.6 ps at column 15's gates, which crossed 10 % and 90 % 6 ps to 7 ps after the drains. The capacitance-only netlist gives 243.5 ps to 244.2 ps for the same rows, so the resistance left out adds at most 4.7 % to the figure and 1.6 ps to the far end's rise over the driver's. The run took 688 s of CPU and held 2.36 GB. Its `.ic` reaches only the main piece of each net under `uic`, so the cells started from pieces at 0 V, which does not change the wordline's load.
+To check that estimate, the core was extracted once with `parasitics = "rc"` for the cell (a copy of the configuration outside the project) and rows 0 to 3 were read at ss_n40C_1v50 with the testbench's deck cut to 9.8 ns and probes added on the driver's drains and on both access gates of column 15's cell. That netlist also holds each gate's poly and contact resistance. The rise was 250.1 ps to 254.0 ps at the driver's drains and 251.2 ps to 255.6 ps at column 15's gates, which crossed 10 % and 90 % 6 ps to 7 ps after the drains. The capacitance-only netlist gives 243.6 ps to 244.2 ps for the same rows, so the resistance left out adds at most 4.9 % to the figure and 1.6 ps to the far end's rise over the driver's. The run took 688 s of CPU and held 2.36 GB. Its `.ic` reaches only the main piece of each net under `uic`, so the cells started from pieces at 0 V, which does not change the wordline's load.
 
 The figures are given below. The schematic figures come from `signoff sim signoff/core.toml wordline_far --corner NAME --schematic`, and the extracted ones from `signoff run signoff/core.toml -j 1`, which ended SIGNOFF PASS, both on the testbench as committed.
 
