@@ -137,20 +137,22 @@ pytest: venv netlists extract patterns
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. A run of the whole macro holds about
-# 2.8 GB, and nine at once ran the machine out of memory, so the macro
+# 2.9 GB, and nine at once ran the machine out of memory, so the macro
 # configuration gets JOBS less three cores and the crossings two, side by
-# side, while the drawn blocks' own configurations, whose runs are small,
-# take the last core one after another. Only SIGNOFF FAIL or ERROR stops the
-# build, because an open item is already listed in signoff/pending.
-LARGE := kresram crossings
+# side, while the leaf blocks' own configurations, whose runs are small,
+# take the last core one after another. A run of the array core holds
+# 2.3 GB, which beside seven macro runs would fill the machine, so the core
+# follows the crossings in their two jobs. Only SIGNOFF FAIL or ERROR stops
+# the build, because an open item is already listed in signoff/pending.
+LARGE := kresram crossings core
 SMALL := $(filter-out $(LARGE),$(basename $(notdir $(CONFIGS))))
 
 signoff: all
-	@for name in $(LARGE); do \
-	  jobs=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
-	  [ $$name = crossings ] && jobs=$$(( $(JOBS) > 4 ? 2 : 1 )); \
-	  signoff run signoff/$$name.toml -j $$jobs >build/$$name.signoff.log 2>&1 & \
-	done; \
+	@macro=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
+	share=$$(( $(JOBS) > 4 ? 2 : 1 )); \
+	signoff run signoff/kresram.toml -j $$macro >build/kresram.signoff.log 2>&1 & \
+	{ signoff run signoff/crossings.toml -j $$share >build/crossings.signoff.log 2>&1; \
+	  signoff run signoff/core.toml -j $$share >build/core.signoff.log 2>&1; } & \
 	for name in $(SMALL); do \
 	  signoff run signoff/$$name.toml -j 1 >build/$$name.signoff.log 2>&1; \
 	done; wait
