@@ -18,6 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kresram import pattern  # noqa: E402
+from kresram.waves import (WaveformError, crossing, has_signal, load, peak_slew,  # noqa: E402
+                           signal, supply, value_at)
 
 WIDTH = pattern.WIDTH
 
@@ -29,89 +31,9 @@ REPLICA_WORDLINES = ["xrep.rwl0", "xrep.rwl1", "xrep.rwl2", "xrep.rwl3", "xrep.r
 PRECHARGE_WINDOW_V = 0.010
 
 
-class WaveformError(ValueError):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Waveform file
-# ----------------------------------------------------------------------------
-
-def load(path):
-    """Returns {name: array} from a wrdata file with a header of vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError("no waveform file %s" % path)
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WaveformError("empty waveform file %s" % path)
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveformError("unreadable number in %s: %s" % (path, error))
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
-        raise WaveformError("%s has %s values for %d names" % (path, data.shape, len(names)))
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise WaveformError("time runs backwards in %s" % path)
-    return {name: data[:, i] for i, name in enumerate(names)}
-
-
-def signal(waves, name):
-    for key in (name, "v(%s)" % name, "v(xdut.%s)" % name):
-        if key in waves:
-            return waves[key]
-    raise WaveformError("no vector %s in the waveform file" % name)
-
-
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def crossing(time, values, level, start, stop, rising=None):
-    """First time in [start, stop] at which values cross level, or None."""
-    above = values >= level
-    for i in range(1, len(time)):
-        if time[i] < start or time[i - 1] > stop:
-            continue
-        if above[i] == above[i - 1]:
-            continue
-        if rising is not None and above[i] != rising:
-            continue
-        fraction = (level - values[i - 1]) / (values[i] - values[i - 1])
-        when = time[i - 1] + fraction * (time[i] - time[i - 1])
-        if start <= when <= stop:
-            return when
-    return None
-
-
-def has_signal(waves, name):
-    try:
-        signal(waves, name)
-    except WaveformError:
-        return False
-    return True
-
-
-def peak_slew(time, values, start, stop, width=20e-12):
-    """Steepest fall in V/s over any window of width between start and stop."""
-    if stop - start < width:
-        raise WaveformError("a slew window of %g s is shorter than %g s" % (stop - start, width))
-    grid = np.arange(start, stop - width, width / 4)
-    return float(np.max(np.interp(grid, time, values) - np.interp(grid + width, time, values)) / width)
-
-
-def value_at(time, values, when):
-    if when < time[0] or when > time[-1]:
-        raise WaveformError("sample at %g s lies outside the run" % when)
-    return float(np.interp(when, time, values))
-
-
-def supply(waves):
-    vdd = signal(waves, "vdd")
-    return float(np.median(vdd))
-
 
 def read_words(waves, times_ns):
     """Q sampled at each time, as words, against half the supply."""
