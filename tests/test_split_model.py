@@ -267,18 +267,6 @@ def test_slow_ramp_curve_is_taken_at_a_slow_code():
 # Bench inputs
 # ----------------------------------------------------------------------------
 
-def test_sweep_file_missing_fails(tmp_path):
-    with pytest.raises(model_split.BenchError):
-        model_split.load_sweep(tmp_path / "none.txt")
-
-
-def test_sweep_file_garbled_fails(tmp_path):
-    path = tmp_path / "cell_iv.txt"
-    path.write_text(" v-sweep i(vbl)\n 0.0 1e-6\n 0.025 1.2e-6 7\n")
-    with pytest.raises(model_split.BenchError):
-        model_split.load_sweep(path)
-
-
 def test_grid_of_wrong_size_fails(tmp_path):
     path = tmp_path / "cell_iv.txt"
     path.write_text(" v-sweep i(vbl)\n" + "".join(" %g 1e-6\n" % (0.025 * k) for k in range(61)))
@@ -292,8 +280,12 @@ def test_environment_must_be_set(monkeypatch):
         model_split.environment()
 
 
+def line_grid(top, step=0.025):
+    return np.round(np.arange(0, top + step / 2, step), 6)
+
+
 def test_flipped_points_are_filled(tmp_path):
-    grid = model_split.bitline_grid(1.5)
+    grid = line_grid(1.5)
     levels = model_split.wordline_grid(1.5)
     lines = []
     for level in levels:
@@ -308,7 +300,7 @@ def test_flipped_points_are_filled(tmp_path):
 
 
 def test_many_flipped_points_fail(tmp_path):
-    grid = model_split.bitline_grid(1.5)
+    grid = line_grid(1.5)
     lines = []
     for level in model_split.wordline_grid(1.5):
         lines.append(" v-sweep i(vbl) v(q)")
@@ -430,8 +422,8 @@ def write_coupling(folder, levels, c_pcb=2e-15, c_rwl=0.2e-15, c_wl=0.3e-15):
     lines = []
     for _ in levels:
         lines.append(" v-sweep i(vline)")
-        lines += [" %g %g" % (v, 1e-4 * (VDD - v)) for v in model_split.precharge_grid(VDD)]
-    (folder / "precharge_iv.txt").write_text("\n".join(lines) + "\n")
+        lines += [" %g %g" % (v, 1e-4 * (VDD - v)) for v in line_grid(VDD + 0.1)]
+    (folder / "precharge.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_coupling_charge_is_capacitance_times_level(tmp_path):
@@ -441,7 +433,7 @@ def test_coupling_charge_is_capacitance_times_level(tmp_path):
     assert pcb.at(VDD) == pytest.approx(2e-15 * VDD, rel=1e-9)
     assert rwl.at(VDD / 2) == pytest.approx(0.2e-15 * VDD / 2, rel=1e-9)
     assert wl.at(0.0) == 0.0
-    assert precharge.current.shape == (model_split.precharge_grid(VDD).size, levels.size)
+    assert precharge.current.shape == (line_grid(VDD + 0.1).size, levels.size)
 
 
 def test_negative_coupling_fails(tmp_path):
@@ -481,3 +473,83 @@ def test_wordlines_are_held_to_the_detector_stop():
         assert read.time[-1] > model_split.DETECTOR_STOP_NS * 1e-9
         assert read.data_at(model_split.DETECTOR_STOP_NS * 1e-9) == pytest.approx(VDD)
         assert read.pcb_at(model_split.DETECTOR_STOP_NS * 1e-9, VDD) == pytest.approx(VDD)
+
+
+# ----------------------------------------------------------------------------
+# Block decks
+# ----------------------------------------------------------------------------
+
+DECK = """probe deck
+.include $SIGNOFF_HEADER
+.include shared.inc
+.include run_data.inc
+.param ramp = 2n
+v1 a 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0)
+.end
+"""
+
+
+def deck_folders(tmp_path, monkeypatch):
+    decks, run = tmp_path / "decks", tmp_path / "run"
+    decks.mkdir()
+    run.mkdir()
+    (decks / "probe.sp").write_text(DECK)
+    (decks / "shared.inc").write_text("* shared\n")
+    (run / "run_data.inc").write_text("* data\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setattr(model_split, "DECKS", decks)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    return decks, run
+
+
+def test_render_fills_includes_and_appends_parameters(tmp_path, monkeypatch):
+    decks, run = deck_folders(tmp_path, monkeypatch)
+    text = model_split.render("probe", run, {"vdd": 1.5, "ramp": "20n"})
+    lines = text.splitlines()
+    assert lines[0] == "probe deck"
+    assert ".include %s" % (tmp_path / "header.spice") in lines
+    assert ".include %s" % (decks / "shared.inc").resolve() in lines
+    assert ".include run_data.inc" in lines
+    # ngspice keeps the last value given, so the run's lines follow the deck's
+    assert lines.index(".param ramp = 20n") > lines.index(".param ramp = 2n")
+    assert lines.index(".param vdd = 1.5") < lines.index(".end")
+
+
+def test_render_refuses_an_unknown_parameter(tmp_path, monkeypatch):
+    _, run = deck_folders(tmp_path, monkeypatch)
+    with pytest.raises(model_split.BenchError):
+        model_split.render("probe", run, {"slope": 1})
+
+
+def test_render_refuses_a_missing_include(tmp_path, monkeypatch):
+    _, run = deck_folders(tmp_path, monkeypatch)
+    (run / "run_data.inc").unlink()
+    with pytest.raises(model_split.BenchError):
+        model_split.render("probe", run, {})
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(model_split.BenchError):
+        model_split.render("probe", run, {})
+
+
+def test_every_block_deck_declares_its_run_parameters(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    for path in (library, tmp_path / "header.spice", tmp_path / "cells.spice"):
+        path.write_text("* stand-in\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    for name in ("macro.spice", "grids.inc", "reference_sources.inc", "wordline_sources.inc",
+                 "high_line_wordline.inc"):
+        (tmp_path / name).write_text("* data\n")
+    runs = {
+        "replica_iv": {}, "coupling": {}, "precharge": {}, "trip": {},
+        "detector": {"trim_code": 7, "sae_wire": "121f", "t_stop": "11n"},
+        "sense": {"trim_code": 0, "c_bl": "107f", "sae_wire": "121f", "t_stop": "11n"},
+        "charge": {"ramp_start": "1n", "ramp": "2n"},
+        "wordline": {"t_stop": "14n"}, "high_line": {"shift": "2n", "t_stop": "13n"},
+        "reference": {"t_stop": "100n"},
+    }
+    for deck, parameters in runs.items():
+        text = model_split.render(deck, tmp_path, dict(parameters, vdd=1.5))
+        assert "wrdata %s.txt" % deck in text

@@ -26,7 +26,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kresram import bist_sim, model_split, split_model  # noqa: E402
+from kresram import bist_sim, model_split, split_model, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 HEADER = ROOT / "rtl" / "kept_code.svh"
@@ -221,6 +221,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (DieError, bist_sim.BistError, model_split.BenchError, split_model.ModelError) as error:
+    except (DieError, bist_sim.BistError, model_split.BenchError, split_model.ModelError,
+            waves.WaveformError) as error:
         print("bist_bench: %s" % error, file=sys.stderr)
         sys.exit(1)
