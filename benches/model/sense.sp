@@ -31,8 +31,8 @@ sense amplifier share of the split
 .param current = {c_bl * fraction * vdd / (pulse_stop - pulse_start - 20p)}
 xsa    bl blb sae s sb vdd 0 sense_amp
 cbl    bl  0 {c_bl}
-cblb   blb 0 {c_bl}
 rhold  bl  vdd 1g
+cblb   blb 0 {c_bl}
 rholdb blb vdd 1g
 ipull  bl  0 pwl(0 0 {pulse_start} 0 {pulse_start + 10p} {current}
 + {pulse_stop - 10p} {current} {pulse_stop} 0)

@@ -139,7 +139,9 @@ def simulate(folder, deck, parameters, run=None):
     """Runs a deck of benches/model in folder as RUN.sp and returns its waveform file.
 
     Every deck writes DECK.txt, which is renamed RUN.txt after the run, so
-    that a deck run at several codes or ramps keeps each run's waves.
+    that a deck run at several codes or ramps keeps each run's waves. Such a
+    deck takes a run name at every run, because a run under the deck's own
+    name would lose its waves to the next.
     """
     run = run or deck
     text = render(deck, folder, parameters)
@@ -575,7 +577,8 @@ def block_parameters(folder, env, vdd):
 
     # BL and RBL charge, RBL again as slow as code 0's fall
     ramp = dict(supply, ramp_start="%gn" % RAMP_START_NS)
-    bitline, replica_line = ramp_curves(simulate(folder, "charge", dict(ramp, ramp="%gn" % RAMP_NS)), "bl", "rbl")
+    path = simulate(folder, "charge", dict(ramp, ramp="%gn" % RAMP_NS), "charge_fast")
+    bitline, replica_line = ramp_curves(path, "bl", "rbl")
     slowest = float(np.min(detector.slopes))
     path = simulate(folder, "charge", dict(ramp, ramp="%gn" % (1e9 * vdd / slowest)), "charge_slow")
     replica_line_slow, = ramp_curves(path, "rbl")

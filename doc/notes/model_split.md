@@ -2,6 +2,31 @@
 
 The model (`python/kresram/split_model.py`) integrates the cell and replica cell currents over each line's charge curve from the CLK edge, finds the RBL trip, adds the detector and SAE buffer delay for the RBL slope there, and reads the bitline at that time. Its parameters come from five block simulations made by the model_split testbench at the same corner: the cell and replica cell read current against bitline and wordline voltage (DC), the charge drawn from BL and RBL as each is pulled down (transient), the detector's DC trip, the detector and SAE buffer delay against RBL slope with SAE loaded by 16 sense amplifiers and the drawn SAE wire, and the wordline edges of one read with RBL held at VDD. The reference is the macro with the extracted column, reading row 0 once at each code, TRIM stepped between reads. Since the fourth attempt on the circuit of the second pass the split is read off the block run of the read bitlines instead of the integrated bitline (below).
 
+## Block decks
+
+Every block run and the reference is a plain ngspice deck in `benches/model/`, with its title line, its parameters as `.param` lines with default values, and its sweeps, measures and `wrdata` lines. `python/kresram/model_split.py` holds which runs are made, their parameters, and how each table is taken from the waveforms, and it runs each deck in the bench's folder under signoff (`blocks_1.5V/detector_7.sp` and so on). There the includes of `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$PDK_ROOT` are filled in from the environment, and a relative include is taken from beside the deck or else from the run folder. The run's parameters are placed as `.param` lines just before `.end`, because ngspice keeps the last value given to a parameter, and the supply enters as vdd in the same way over the header's own value. The waveforms of the runs are read by `python/kresram/waves.py`, which the testbenches' readback.py also uses.
+
+Data that only the model can make is written into the run folder as an include: macro.spice (the SPICE levels above the drawn blocks), grids.inc (the gate levels of the DC decks, as control variables), the CLK and TRIM sources and the array contents of the wordline and reference runs, and the data wordline that the high-line run replays. Each deck writes its waveforms to a file of its own name, which is renamed after the run where a deck runs more than once (detector_7.txt, sense_0.txt, charge_fast.txt and charge_slow.txt). A rendered deck rerun by hand therefore writes detector.txt, and it must load signoff's start-up file like every hand rerun.
+
+The decks and the parameters that each run sets are listed below.
+
+| Deck | Block run | Parameters set for the run | Data include |
+|------|-----------|----------------------------|--------------|
+| replica_iv.sp | replica cell current against RBL and RWL, per cell of the drawn RWL4 segment | vdd | grids.inc |
+| coupling.sp | gate capacitance from PCB, RWL and WL0 onto RBL and BL at 1 MHz | vdd | grids.inc |
+| precharge.sp | RBL's precharge current against the line and PCB | vdd | grids.inc |
+| trip.sp | DC transfer of the detector | vdd | |
+| detector.sp | RBL slope, detector and SAE buffer delay, at eight codes | vdd, trim_code, sae_wire, t_stop | |
+| charge.sp | BL and RBL charge on a 2 ns ramp (charge_fast), and on a ramp as slow as code 0's fall (charge_slow) | vdd, ramp_start, ramp | |
+| sense.sp | the sense amplifiers' share of the split, at codes 0 and 15 | vdd, trim_code, c_bl, sae_wire, t_stop | |
+| wordline.sp | wordline and PCB edges of free reads at codes 0 and 15 | vdd, t_stop | wordline_sources.inc |
+| high_line.sp | cell 0 read on free bitlines under code 0's data wordline | vdd, shift, t_stop | high_line_wordline.inc |
+| reference.sp | the macro reading row 0 once at each code | vdd, t_stop | reference_sources.inc |
+
+The detector and sense decks share `replica_read.inc`, and the wordline and reference decks share `macro_bench.inc`. Rendered with the parameters of the clean-clone run on commit 09f332f, each deck gave that run's netlist once ngspice had expanded both (`listing expand`), but for three changes. The detector and sense decks drive the TRIM pins from `benches/trim_sources.inc`, where the generated text tied them to VDD or VSS. The sense deck's 16 bitline pairs are instances of one subcircuit, whose pull-down current is now computed from C_BL as rounded for its capacitors (4e-5 of the current at most). The coupling deck gives its .nodeset in eight lines.
+
+## First attempts
+
 The three attempts below were made at tt_27C_1v80, 1.8 V, against the 15 mV limit.
 
 1. Charge curves from a 20 ns ramp, SAE loaded by 16 extracted columns, reference at a 0.1 ns step with 20 ns cycles, run by hand outside signoff: worst difference 56 mV (code 1), 25 mV at code 5 and under 14 mV at the other codes. The slow ramp lets the sense amplifier's inner nodes follow BL below the isolation PMOS threshold, which a read does not, so C_BL came out high where BL falls past about 0.8 V.
