@@ -84,8 +84,8 @@ class BenchError(RuntimeError):
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)(.*)$", re.I | re.M)
 END = re.compile(r"^\.end\s*$", re.I | re.M)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.I | re.M)
-ERRORS = re.compile(r"^\s*error|simulation\(s\) aborted|no such vector|timestep too small|singular matrix",
-                    re.M | re.I)
+ERRORS = re.compile(r"^\s*error|simulation\(s\) aborted|no such vector|timestep too small|singular matrix"
+                    r"|undefined parameter|cannot compute substitute", re.M | re.I)
 
 
 def expand(name):
