@@ -27,7 +27,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kresram import extracted_loads, pattern, split_model, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-DECKS = ROOT / "benches" / "model"
+BENCHES = ROOT / "benches"
+DECKS = BENCHES / "model"
 
 SUPPLY_ENDS = (1.5, 1.95)
 CODES = range(16)
@@ -96,6 +97,15 @@ def expand(name):
     return re.sub(r"\$(\w+)", variable, name)
 
 
+def inline(match, vdd):
+    """An include of the project's benches, in place, its bare supply as a number."""
+    path = Path(match.group(2))
+    if BENCHES not in path.resolve().parents:
+        return match.group(0)
+    text = path.read_text().replace("{vdd}", "%g" % vdd)
+    return "* %s\n%s" % (path.relative_to(ROOT), text)
+
+
 def render(deck, folder, parameters):
     """The text of benches/model/DECK.sp as it runs in folder.
 
@@ -122,6 +132,14 @@ def render(deck, folder, parameters):
         return match.group(1) + name + match.group(3)
 
     text = INCLUDE.sub(include, text)
+
+    # The supply is written as a number wherever a deck or its own include
+    # takes it bare. ngspice puts {vdd} 2.2e-16 V off 1.5 V and 1.95 V, and
+    # the reference's clock edges, which follow the model's SAE to 0.1 ps,
+    # then moved by a step and its splits by up to 0.9 mV at sf_n40C_1v50.
+    if "vdd" in parameters:
+        text = INCLUDE.sub(lambda match: inline(match, parameters["vdd"]), text)
+        text = text.replace("{vdd}", "%g" % parameters["vdd"])
     declared = set(name.lower() for name in PARAMETER.findall(text)) | {"vdd"}
     lines = []
     for name, value in parameters.items():
@@ -409,10 +427,11 @@ def reference_contents():
     return contents
 
 
-def read_sources(path, highs, codes=CODES, start=pattern.START_NS):
+def read_sources(path, vdd, highs, codes=CODES, start=pattern.START_NS):
     """Writes CLK, TRIM and the array contents for one read at each code.
 
-    TRIM moves in the CLK low phase.
+    TRIM moves in the CLK low phase. The supply is written as a number, as
+    in the rendered decks.
     """
     edges, highs, _ = reference_clock(highs, start)
     level = ("0", "{vdd}")
@@ -432,7 +451,7 @@ def read_sources(path, highs, codes=CODES, start=pattern.START_NS):
         lines.append("vtrim%d trim%d 0 pwl(%s)" % (bit, bit, " ".join(points)))
     lines += pattern.initial_conditions(reference_contents())
     lines += pattern.output_conditions(REFERENCE_WORD ^ pattern.MASK)
-    data_file(path, lines)
+    data_file(path, [line.replace("{vdd}", "%g" % vdd) for line in lines])
 
 
 def wordline_edges(run, vdd):
@@ -595,7 +614,7 @@ def block_parameters(folder, env, vdd):
 
     # wordline edges of free reads
     highs = [WORDLINE_HIGH_NS] * len(WORDLINE_CODES)
-    read_sources(folder / "wordline_sources.inc", highs, WORDLINE_CODES, WORDLINE_START_NS)
+    read_sources(folder / "wordline_sources.inc", vdd, highs, WORDLINE_CODES, WORDLINE_START_NS)
     edges, _, _ = reference_clock(highs, WORDLINE_START_NS)
     path = simulate(folder, "wordline", dict(supply, t_stop="%gn" % (edges[-1] + WORDLINE_HIGH_NS + 0.5)))
     slow, fast = wordline_edges(waves.load(path), vdd)
@@ -662,7 +681,7 @@ def main(argv):
         vdd = env["vdd"]
         macro_netlist(folder / "macro.spice", env["netlist"])
         highs = reference_highs(models[vdd])
-        read_sources(folder / "reference_sources.inc", highs)
+        read_sources(folder / "reference_sources.inc", vdd, highs)
         _, _, end = reference_clock(highs)
         path = simulate(folder, "reference", {"vdd": vdd, "t_stop": "%gn" % (end + 1.0)})
         trip = parameters[vdd].detector.trip
