@@ -84,20 +84,108 @@ cq15 q15 0 20f
 * while the macro is idle, which took 43 % of the points off a run and moved
 * the supply current by 0.01 % (design note on the time step).
 .option klu trtol=1
+
+* The simulator's junction conductance (gmin) would otherwise stand for part
+* of the standby leakage.
+.option gmin=1e-15
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
++ @r.xdut.rmeter_control[i] @r.xdut.rmeter_timing[i] @r.xdut.rmeter_replica[i]
++ @r.xdut.rmeter_decoder[i] @r.xdut.rmeter_array[i] @r.xdut.rmeter_output[i]
 .tran 0.1n {t_stop} 0 2n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* ----------------------------------------------------------------------------
+* Supply devices read by name
+* ----------------------------------------------------------------------------
+
+* The column slice has one VDD net, so the sense amplifiers' share is the
+* channel current of their PMOS on VDD in the extracted column (latch pair,
+* output precharge and keepers). Gate overlap and junction charge to VDD are
+* left out, a few percent of a block's charge. The input latches are read
+* the same way, from the kit cell's PMOS on VPWR. ngspice gives a PMOS's id
+* as positive from source to drain whichever terminal the netlist calls the
+* drain, so each term is current drawn from VDD.
+set dot = "."
+set columns = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set sense_pmos = ( x1 x22 x34 x35 x62 x116 x139 x150 )
+set pmos = ".msky130_fd_pr__pfet_01v8[id]"
+set latches = ( xcen xwen xa0 xa1 xa2 xa3 xd0 xd1 xd2 xd3 xd4 xd5 xd6 xd7 xd8 xd9 xd10 xd11 xd12 xd13 xd14 xd15 )
+set latch_pmos = ( x1 x4 x5 x7 x8 x13 x14 )
+set pmos_hvt = ".msky130_fd_pr__pfet_01v8_hvt[id]"
+foreach column $columns
+  foreach device $sense_pmos
+    save @m.xdut.xcol$column$dot$device$pmos
+  end
+end
+foreach latch $latches
+  foreach device $latch_pmos
+    save @m.xdut.xctl$dot$latch$dot$device$pmos_hvt
+  end
+end
+
 run
-let t_end = time[length(time) - 1]
-meas tran idd_avg avg i(vdd) from=10n to=$&t_end
+
+* ----------------------------------------------------------------------------
+* Supply current of the pattern
+* ----------------------------------------------------------------------------
+
+meas tran idd_avg avg i(vdd) from=10n to=$&t_pattern
 let idd_ua = -1e6 * idd_avg
 print idd_ua
+
+* ----------------------------------------------------------------------------
+* Charge per cycle of each supply branch
+* ----------------------------------------------------------------------------
+
+let i_sense = 0 * time
+foreach column $columns
+  foreach device $sense_pmos
+    let i_sense = i_sense + @m.xdut.xcol$column$dot$device$pmos
+  end
+end
+let i_input = 0 * time
+foreach latch $latches
+  foreach device $latch_pmos
+    let i_input = i_input + @m.xdut.xctl$dot$latch$dot$device$pmos_hvt
+  end
+end
+let i_total = -i(vdd)
+let i_array = @r.xdut.rmeter_array[i] - i_sense
+let i_control = @r.xdut.rmeter_control[i] - i_input
+let i_timing = @r.xdut.rmeter_timing[i]
+let i_replica = @r.xdut.rmeter_replica[i]
+let i_decoder = @r.xdut.rmeter_decoder[i]
+let i_output = @r.xdut.rmeter_output[i]
+
+* Each cycle runs from its rising edge to the next one, so a cycle's
+* charge includes its own precharge and the input latches taking the next
+* cycle's inputs.
+let read_end = t_read + t_period
+let write_end = t_write + t_period
+set fc = "_fc"
+foreach branch total array sense replica decoder control timing input output
+  meas tran q_read_$branch integ i_$branch from=$&t_read to=$&read_end
+  meas tran q_write_$branch integ i_$branch from=$&t_write to=$&write_end
+  let q_read_$branch$fc = 1e15 * q_read_$branch
+  let q_write_$branch$fc = 1e15 * q_write_$branch
+  print q_read_$branch$fc q_write_$branch$fc
+end
+
+* ----------------------------------------------------------------------------
+* Standby, CEN high
+* ----------------------------------------------------------------------------
+
+meas tran idd_low avg i(vdd) from=$&t_low_from to=$&t_low_to
+meas tran idd_high avg i(vdd) from=$&t_high_from to=$&t_high_to
+let idd_standby_na = -1e9 * idd_low
+let idd_standby_clk_high_na = -1e9 * idd_high
+print idd_standby_na idd_standby_clk_high_na
+
 wrdata macro_waves.txt v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage space
 .endc
-
 .end

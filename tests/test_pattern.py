@@ -95,3 +95,27 @@ def test_write_data_reaches_the_data_sources():
     assert lines["vs_d1"].endswith("pwl(0 0)")
     assert lines["vs_wen"] == "vs_wen s_wen 0 pwl(0 0 11n 0 11.05n {vdd})"
     assert lines["vs_a0"].endswith("pwl(0 {vdd})") and lines["vs_a1"].endswith("pwl(0 0)")
+
+
+def test_standby_follows_the_pattern_with_cen_high():
+    cycles = pattern.macro_cycles()
+    lines = {line.split()[0]: line for line in pattern.stimulus(
+        cycles, pattern.MACRO_PERIOD_NS, pattern.MACRO_HIGH_NS, standby=True)}
+    stop = pattern.stop_ns(cycles, pattern.MACRO_PERIOD_NS)
+    cen = _times(lines["vs_cen"])
+    assert cen[0] == stop and stop < cen[1] < cen[2]
+    clock = _times(lines["vs_clk"])
+    last_fall = pattern.rising_edges(cycles, pattern.MACRO_PERIOD_NS)[-1] + pattern.MACRO_HIGH_NS
+    assert max(time for time in clock if time < cen[1]) <= last_fall + pattern.EDGE_NS
+    low, high = pattern.standby_times(cycles, pattern.MACRO_PERIOD_NS)
+    assert cen[2] < low[0] < low[1] <= clock[-2] < clock[-1] < high[0] < high[1]
+
+
+def test_charge_cycles_are_a_full_write_and_the_read_after_it():
+    cycles = pattern.macro_cycles()
+    write, read = cycles[pattern.MACRO_CHARGE_WRITE], cycles[pattern.MACRO_CHARGE_READ]
+    assert write.op == "write" and read.op == "read"
+    assert pattern.MACRO_CHARGE_READ == pattern.MACRO_CHARGE_WRITE + 1
+    before = [c.data for c in cycles[:pattern.MACRO_CHARGE_WRITE]
+              if c.op == "write" and c.address == write.address]
+    assert before and before[-1] ^ write.data == pattern.MASK

@@ -35,6 +35,19 @@ MACRO_LAG = 3
 MACRO_PERIOD_NS = 20.0
 MACRO_HIGH_NS = 10.0
 
+# Standby after the pattern: CEN is raised in the low phase after the last
+# cycle, CLK is held low for STANDBY_NS and then high for STANDBY_NS. Each
+# standby current is the average over the last STANDBY_WINDOW_NS of its
+# level, once the leakage currents have settled.
+STANDBY_NS = 400.0
+STANDBY_WINDOW_NS = 200.0
+
+# Cycles whose supply charge the macro testbench reports, by position in
+# macro_cycles(): a write of the complement over its own word (every cell
+# flips) and the read that follows it.
+MACRO_CHARGE_WRITE = 15
+MACRO_CHARGE_READ = 16
+
 # ----------------------------------------------------------------------------
 # Read pattern
 # ----------------------------------------------------------------------------
@@ -161,8 +174,20 @@ def _pwl(levels, times):
     return "pwl(" + " ".join(points) + ")"
 
 
-def stimulus(cycles, period_ns, high_ns):
-    """SPICE lines of the bench sources, named as the macro pins with an s_ prefix."""
+def standby_times(cycles, period_ns):
+    """Start and end of the standby windows (CLK low, then CLK high), in ns."""
+    stop = stop_ns(cycles, period_ns)
+    low = (stop + STANDBY_NS - STANDBY_WINDOW_NS, stop + STANDBY_NS)
+    high = (stop + 2 * STANDBY_NS - STANDBY_WINDOW_NS, stop + 2 * STANDBY_NS)
+    return low, high
+
+
+def stimulus(cycles, period_ns, high_ns, standby=False):
+    """SPICE lines of the bench sources, named as the macro pins with an s_ prefix.
+
+    With standby, CEN rises 1 ns after the pattern's end, while CLK is low,
+    and CLK rises once more STANDBY_NS later and stays high.
+    """
     edges = rising_edges(cycles, period_ns)
     lines = []
 
@@ -172,8 +197,17 @@ def stimulus(cycles, period_ns, high_ns):
         clock.append("%gn {vdd}" % (edge + EDGE_NS))
         clock.append("%gn {vdd}" % (edge + high_ns))
         clock.append("%gn 0" % (edge + high_ns + EDGE_NS))
-    lines.append("vs_clk s_clk 0 pwl(" + " ".join(clock) + ")")
-    lines.append("vs_cen s_cen 0 0")
+    if standby:
+        stop = stop_ns(cycles, period_ns)
+        clock.append("%gn 0" % (stop + STANDBY_NS))
+        clock.append("%gn {vdd}" % (stop + STANDBY_NS + EDGE_NS))
+        # The point at the pattern's end puts a time step exactly where the
+        # supply current's window closes.
+        lines.append("vs_cen s_cen 0 pwl(0 0 %gn 0 %gn 0 %gn {vdd})"
+                     % (stop, stop + CHANGE_NS, stop + CHANGE_NS + EDGE_NS))
+    else:
+        lines.append("vs_cen s_cen 0 0")
+    lines.insert(0, "vs_clk s_clk 0 pwl(" + " ".join(clock) + ")")
 
     # Inputs of cycle n change while CLK is high in cycle n - 1, just after
     # the hold time, as a processor's flops would change them.
@@ -236,8 +270,18 @@ def write_includes(folder):
 
     macro = macro_cycles()
     check_cycles(macro)
-    text = banner + "\n".join(stimulus(macro, MACRO_PERIOD_NS, MACRO_HIGH_NS))
-    text += "\n.param t_stop=%gn\n" % stop_ns(macro, MACRO_PERIOD_NS)
+    edges = rising_edges(macro, MACRO_PERIOD_NS)
+    assert macro[MACRO_CHARGE_WRITE].op == "write" and macro[MACRO_CHARGE_READ].op == "read"
+    pattern_end = stop_ns(macro, MACRO_PERIOD_NS)
+    low, high = standby_times(macro, MACRO_PERIOD_NS)
+    text = banner + "\n".join(stimulus(macro, MACRO_PERIOD_NS, MACRO_HIGH_NS, standby=True))
+    text += "\n.param t_stop=%gn\n" % high[1]
+    times = [("t_pattern", pattern_end),
+             ("t_write", edges[MACRO_CHARGE_WRITE]), ("t_read", edges[MACRO_CHARGE_READ]),
+             ("t_period", MACRO_PERIOD_NS),
+             ("t_low_from", low[0]), ("t_low_to", low[1]),
+             ("t_high_from", high[0]), ("t_high_to", high[1])]
+    text += "".join(".csparam %s=%gn\n" % item for item in times)
     (folder / "macro_stimulus.inc").write_text(text)
     start = initial_conditions({row: 0 for row in range(16)}) + output_conditions(0)
     (folder / "macro_start.inc").write_text(banner + "\n".join(start) + "\n")
