@@ -161,15 +161,18 @@ let i_replica = @r.xdut.rmeter_replica[i]
 let i_decoder = @r.xdut.rmeter_decoder[i]
 let i_output = @r.xdut.rmeter_output[i]
 
-* Each cycle runs from its rising edge to the next one, so a cycle's
-* charge includes its own precharge and the input latches taking the next
-* cycle's inputs.
-let read_end = t_read + t_period
-let write_end = t_write + t_period
+* Each cycle runs from 1 ns before its rising edge to 1 ns before the next
+* one, so a cycle's charge includes its own precharge and the input latches
+* taking the next cycle's inputs. meas integrates to the first point past
+* its end, which must lie where the macro is quiet, not on the next edge.
+let read_from = t_read - 1e-9
+let read_end = read_from + t_period
+let write_from = t_write - 1e-9
+let write_end = write_from + t_period
 set fc = "_fc"
 foreach branch total array sense replica decoder control timing input output
-  meas tran q_read_$branch integ i_$branch from=$&t_read to=$&read_end
-  meas tran q_write_$branch integ i_$branch from=$&t_write to=$&write_end
+  meas tran q_read_$branch integ i_$branch from=$&read_from to=$&read_end
+  meas tran q_write_$branch integ i_$branch from=$&write_from to=$&write_end
   let q_read_$branch$fc = 1e15 * q_read_$branch
   let q_write_$branch$fc = 1e15 * q_write_$branch
   print q_read_$branch$fc q_write_$branch$fc

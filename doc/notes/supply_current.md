@@ -24,21 +24,21 @@ The testbench prints the charge of each branch over one write (cycle 15, rising 
 
 ## 2. Charge per cycle
 
-The deck that `signoff sim signoff/kresram.toml macro --corner tt_27C_1v80` writes on commit 55e351d, run under signoff's start-up file, gave the charges below at 1.8 V. The mean over all 16 reads and the 14 writes after the first three comes from the waveforms of the same deck with the default gmin (section 6), whose figures agree with it within 0.01 %.
+The deck prints the charges with ngspice's meas, which integrates to the first time point past the window's end. With windows from one rising edge to the next, that point lay on the next edge, and at half the step (section 6) the read's total moved from 5898.5 fC to 5964.7 fC and the write's from 5999.8 fC to 6042.2 fC, against the 1 % allowed. The windows now run from 1 ns before each rising edge, where the macro is quiet. The figures below are integrated over those windows, with interpolation at both ends, from the waveforms of the deck with the default gmin at tt_27C_1v80, 1.8 V (section 6), whose figures agree with the deck's within 0.01 %. The deck with the shifted windows has not been run yet. The mean is over all 16 reads and the 14 writes after the first three, each from its own rising edge.
 
 | Branch | Read (fC) | Write (fC) | Mean read (fC) | Mean write (fC) |
 |--------|-----------|------------|----------------|-----------------|
-| array | 1025.0 | 3962.9 | 1094.0 | 3779.0 |
-| sense | 598.1 | 330.6 | 596.7 | 295.4 |
-| replica | 1103.0 | 14.8 | 1103.3 | 1.5 |
-| decoder | 584.9 | 526.9 | 513.1 | 545.1 |
-| control | 589.7 | 795.1 | 557.4 | 849.0 |
-| timing | 1106.8 | -8.5 | 1107.0 | 0.0 |
-| input | 470.6 | 377.7 | 490.0 | 347.3 |
-| output | 420.4 | 0.5 | 347.4 | 0.3 |
-| total | 5898.5 | 5999.8 | 5809.0 | 5817.7 |
+| array | 1106.2 | 3909.7 | 1094.0 | 3779.0 |
+| sense | 598.0 | 330.7 | 596.7 | 295.4 |
+| replica | 1104.3 | 0.4 | 1103.3 | 1.5 |
+| decoder | 590.0 | 535.6 | 513.1 | 545.1 |
+| control | 569.4 | 850.5 | 557.4 | 849.0 |
+| timing | 1106.5 | 0.7 | 1107.0 | 0.0 |
+| input | 470.9 | 377.7 | 490.0 | 347.3 |
+| output | 415.6 | 2.0 | 347.4 | 0.3 |
+| total | 5960.9 | 6007.4 | 5809.0 | 5817.7 |
 
-A read and a write together move 11.6 pC, which at 25 MHz of each is the 290 uA. Between the edges the macro draws no static current: in every window from 2 ns after an edge to the next edge the branches move less than 30 fC, so there is no fight between precharge and a write driver, or between any other pair of devices. In a write PCB crosses half the supply 0.80 ns after the rising edge and WDE 0.96 ns after it, and the precharge devices conduct 13 fC in all before they are off.
+The mean read and write together move 11.6 pC, which at 25 MHz of each is the 290 uA. Between the edges the macro draws no static current: in every window from 2 ns after an edge to the next edge the branches move less than 30 fC, so there is no fight between precharge and a write driver, or between any other pair of devices. In a write PCB crosses half the supply 0.80 ns after the rising edge and WDE 0.96 ns after it, and the precharge devices conduct 13 fC in all before they are off.
 
 ## 3. Count of the switched nodes
 
@@ -74,16 +74,16 @@ By branch the count and the measurement compare as follows.
 
 | Branch | Count, read (fC) | Measured, read (fC) | Count, write (fC) | Measured, write (fC) |
 |--------|------------------|---------------------|-------------------|----------------------|
-| array and sense | 1466 | 1623 | 4040 | 4294 |
-| replica | 1086 | 1103 | 0 | 15 |
-| decoder | 457 | 585 | 457 | 527 |
-| control | 651 | 590 | 1111 | 795 |
-| timing | 1047 | 1107 | 0 | -9 |
+| array and sense | 1466 | 1704 | 4040 | 4240 |
+| replica | 1086 | 1104 | 0 | 0 |
+| decoder | 457 | 590 | 457 | 536 |
+| control | 651 | 569 | 1111 | 851 |
+| timing | 1047 | 1107 | 0 | 1 |
 | input | 375 | 471 | 375 | 378 |
-| output | 307 | 420 | 0 | 0 |
-| total | 5389 | 5899 | 5983 | 6000 |
+| output | 307 | 416 | 0 | 2 |
+| total | 5389 | 5961 | 5983 | 6007 |
 
-The count closes on the measurement within 10 % in a read and 1 % in a write. The control branch comes out below its count because the gates are not all in strong inversion over the whole swing, and the rest of the difference in a read, about 0.5 pC or 13 uA, is crossing current in the output drivers, the sense amplifiers' regeneration and the decoder's inverters.
+The count falls 10 % short of the measurement in a read and within 1 % of it in a write. The control branch comes out below its count because the gates are not all in strong inversion over the whole swing, and the rest of the difference in a read, about 0.57 pC or 14 uA, is crossing current in the output drivers, the sense amplifiers' regeneration and the decoder's inverters.
 
 ## 4. Where the current goes
 
@@ -109,7 +109,10 @@ The design target is 250 uA. Every item of section 4 is either a load that sets 
 
 | Attempt | Change | idd_ua at tt_27C_1v80, 1.8 V | Kept |
 |---------|--------|------------------------------|------|
-CUT_ROWS
+| 0 | none, the deck on commit 55e351d | 289.95 | |
+| 1 | the 16 data latches opened only when WEN is low (their gate from an or2_4 of LATCHN and WEN), so that they do not switch before a read | 287.28 | no |
+
+Attempt 1 was a hand run of the tt_27C_1v80 deck with the control netlist changed, 256 of 256 bits right, standby unchanged (89.31 nA). It saves 2.7 uA, less than 1 %, and it makes the data inputs' setup time depend on WEN's, which the datasheet would have to state, so it is not kept. No attempt reached 250 uA, and 289.95 uA stands, held by the periphery's clocked loads of section 4.
 
 The cuts that would reach 250 uA move the read timing or need the column slice redrawn, and are left for a later pass:
 
@@ -129,7 +132,7 @@ The whole run uses `.option gmin=1e-15`, so that the simulator's 1 pS across eac
 | meters and standby, default gmin, with the probes of section 2 | 289.96 | 256 | 93.64 | 74.52 | 765 s | 6740 |
 | meters and standby, gmin 1e-15 (the deck) | 289.95 | 256 | 89.30 | 70.13 | 772 s | 6740 |
 | the deck, standby resumed with reltol 1e-6, vntol 1e-10, abstol 1e-15 | 289.95 | 256 | 89.29 | 70.07 | 1307 s | 7716 |
-| the deck at half the step (`.tran 0.05n t_stop 0 1n`) | HALF_IDD | HALF_BITS | HALF_LOW | HALF_HIGH | HALF_CPU | HALF_POINTS |
+| the deck at half the step (`.tran 0.05n t_stop 0 1n`) | 289.95 | 256 | 89.36 | 70.07 | 905 s | 7309 |
 
 The standby windows add 6 % to the run's CPU time. The run with tight tolerances after the pattern gave the same standby currents within 0.1 %, so node wander within the default tolerances does not limit them, and the deck keeps the default.
 
@@ -143,7 +146,7 @@ The standby windows add 6 % to the run's CPU time. The run with tight tolerances
 | ss_n40C_1v50 | 1.5 V | 237.99 | 237.97 | 28.75 | 12.30 | 256 | 887 s | 2966 MB |
 | ff_105C_1v95 | 1.95 V | 346.85 | 346.86 | 20668 | 20646 | 256 | 759 s | 2964 MB |
 | sf_n40C_1v50 | 1.5 V | 227.94 | 227.99 | 22.09 | 9.34 | 256 | 880 s | 2966 MB |
-| fs_105C_1v95 | 1.95 V | FS_IDD | 345.93 | FS_LOW | FS_HIGH | FS_BITS | FS_CPU | FS_MEM |
+| fs_105C_1v95 | 1.95 V | 345.93 | 345.93 | 9676 | 9650 | 256 | 786 s | 2964 MB |
 | tt_27C_1v80 | 1.35 V | 208.63 | 208.64 | 55.06 | 33.95 | 256 | 820 s | 2964 MB |
 
 The tt figure at 1.8 V is the hand run of section 6, the deck on that commit. CPU time is that of the whole `signoff sim` command on a machine shared with other runs, and peak memory the largest resident size that `/usr/bin/time` recorded, in thousands of kilobytes.
