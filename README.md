@@ -85,13 +85,14 @@ The supply current is 290.0 uA against 286.8 uA before the blocks were drawn, an
 
 ## 4. Layout
 
-Three blocks are drawn, each in the array's 124.0 um height so that they abut with no routing: the row decoder on the left, the 16 column slices, and the replica column beside column 15. The core that places them is not drawn yet. The pictures below are written by `make png` (`tools/layout_png.py`).
+Three blocks are drawn, each in the array's 124.0 um height, and the array core places them by abutment with no routing: the row decoder on the left, the 16 column slices, and the replica column beside column 15. The pictures below are written by `make png` (`tools/layout_png.py`).
 
 | Block | Size | Content |
 |-------|------|---------|
 | column | 5.0 um x 124.0 um (620 um2) | 16 bitcells, bitline load, precharge, write driver, sense amplifier |
 | replica_column | 15.8 um x 124.0 um (1959.2 um2) | two replica slices joined on RBL, and a strip with each trim segment's dummy access gates and wire |
 | row_decoder | 25.4 um x 124.0 um (3152.8 um2) | two 2:4 predecoders, 16 wordline drivers in the 4.25 um rows, the dummy wordline driver and its load |
+| core | 121.2 um x 125.6 um (15,222.7 um2) | the row decoder, 16 column slices and the replica column abutted, with VDD and VSS straps on met3 above the array |
 
 One bitcell is 5.0 um by 4.25 um (21.25 um2). From the bottom, the slice holds the sense amplifier (12.75 um), the write driver (12.25 um), the bitline load (24.3 um), the precharge (6.0 um), a 0.7 um spacer and the 16 bitcells, with odd rows mirrored. VSS, BL, VDD and BLB run the whole height on met2 at x = 0, 1.25, 2.5 and 3.75 um (VSS shared with the next column at x = 5.0 um), each cell's MIM sits on met3 and met4 over it, and the bitline load's MIM uses met4 and met5. D crosses the sense amplifier on met3 on the column's axis, midway between the two latch nodes (design note on the sense offset). The bitcell's access devices are 0.42 um wide and 0.60 um long and its pull-ups 0.42 um by 0.45 um, drawn with the wordline strap raised to clear the longer access gate.
 
@@ -101,7 +102,11 @@ The replica column is a variant of the slice with the same devices, whose wordli
 |--------------|----------------|-------------|
 | ![Column slice](doc/column_layout.png) | ![Replica column](doc/replica_column_layout.png) | ![Row decoder](doc/row_decoder_layout.png) |
 
-`make layout` runs each block's script in Magic, and `make extract` runs `signoff extract` on each block's configuration, which writes `build/extracted/NAME.spice`. The extraction gives BL 28.88 fF of wire, each wordline 1.56 fF per column, RBL 58.3 fF and WLEN 22.5 fF.
+The core keeps the column's frame, so column k starts at x = 5k um, the row decoder lies from x = -25.4 um to 0 and the replica column from 80.0 um to 95.8 um. The blocks join VDD only through the core's two met3 straps at the top, which every block's supply tracks reach on met2. Its LVS over every abutment, run in `signoff/core.toml`, found no wordline, PCB, WDE or SAE strap joined across an edge (design note on the array core). The macro testbenches still simulate the three blocks from their own extractions, and the core's extraction serves its own configuration alone.
+
+![Array core](doc/core_layout.png)
+
+`make layout` runs each block's script in Magic (the slice's floorplan constants are in `layout/floorplan.tcl`), and `make extract` runs `signoff extract` on each block's configuration, which writes `build/extracted/NAME.spice`. The extraction gives BL 28.88 fF of wire, each wordline 1.56 fF per column, RBL 58.3 fF and WLEN 22.5 fF.
 
 ## 5. Use
 
@@ -118,7 +123,7 @@ CI runs `.ci/run`, which installs the Debian packages that it needs and then cal
 
 ## 6. Testbenches
 
-Each testbench is a plain ngspice deck in `benches/`. The macro and read testbenches feed every input through kit buffers, load each Q with 20 fF, and change A, D and WEN 1 ns after the rising edge, while CLK is high.
+Each testbench is a plain ngspice deck in `benches/`, and each block run of the split model a plain deck in `benches/model/`. The macro and read testbenches feed every input through kit buffers, load each Q with 20 fF, and change A, D and WEN 1 ns after the rising edge, while CLK is high.
 
 | Testbench | Circuit | Figures |
 |-----------|---------|---------|
@@ -127,11 +132,12 @@ Each testbench is a plain ngspice deck in `benches/`. The macro and read testben
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
 | read | whole macro at the least CLK high and low times (5.3 ns and 5.4 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
-| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, 0.1 ns step (2 ns while idle) | correct_bits, idd_ua |
+| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, then CEN high with CLK held low and then high, 0.1 ns step (2 ns while idle), gmin 1e-15 | correct_bits, idd_ua, each block's charge in one read and one write (q_read_array_fc and so on), idd_standby_na, idd_standby_clk_high_na |
 | bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
 | wordline_rise | extracted row decoder, each row selected in turn through kit buffers, every wordline carrying the dummy wordline's load (`signoff/row_decoder.toml`, row wordline_rise) | rise_ps |
-| model_split | command (`python/kresram/model_split.py`): block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
+| wordline_far | extracted array core, each row read in turn through kit buffers, taken at column 15 (`signoff/core.toml`, row wordline_far) | rise_ps, dummy_rise_ps |
+| model_split | command (`python/kresram/model_split.py`) running the decks in `benches/model/`: block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
 | model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
 | read_ceil (crossings) | the read testbench at CEIL_CODE (TRIM = 14) at sf_n40C_1v95 | split_mv and the read's other figures |
@@ -147,13 +153,14 @@ The least CLK high time is the slower of read and write completion at the worst 
 
 The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps), the read bitline's lowest level while the wordline is on (bl_low_v) and its lowest level in the sense amplifier's reset after it (bl_reset_v), and for every cycle the precharge completion. kresram.toml holds the first at most 150 ps at both supply ends, the second at most 0.8 mV/ps at 1.5 V and the precharge completion at most 4.15 ns, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
 
-Each drawn block has a configuration of kind analog with one row on that block alone, run with its DRC, LVS and planted layout fault. The rows are listed below.
+Each drawn block and the array core have a configuration of kind analog with one row on that block alone, run with its DRC, LVS and planted layout fault. The rows are listed below.
 
 | Configuration | Row | Limit | Planted fault |
 |---------------|-----|-------|---------------|
 | column.toml | sense-amplifier offset sigma, 30 samples | at most 15 mV (locked) | met2 tracks across the spacer drawn with no height (LVS) |
 | replica_column.toml | RBL's charge against twice an extracted BL's, VDD to half the supply | 1.94 to 2.06 | second slice's BL not joined to RBL (rbl_charge) |
 | row_decoder.toml | wordline rise at the driver, 10 % to 90 %, dummy wordline's load on every row | at most 385 ps, the schematic's 349.2 ps plus 10 % for the drawn wire | driver's far PMOS drain left off the output strap (wordline_rise, LVS) |
+| core.toml | far-end wordline rise at column 15, 10 % to 90 %, every row | at most 265 ps, the schematic's 163.4 ps plus 55 % for the strap and 5 % for its resistance | replica segment bridges drawn from the strip's edge onto column 15's wordlines (LVS) |
 
 ## 7. Run times
 

@@ -62,6 +62,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 09f332f (
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
 | Replica column, row decoder | 15.8 um x 124.0 um (1959.2 um2), 25.4 um x 124.0 um (3152.8 um2) |
+| Array core | 121.2 um x 125.6 um (15,222.7 um2) |
 | Clock to Q at 1.5 V, TRIM = 15 | 3.75 ns at ss_n40C_1v50 (extracted) |
 | Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50, 1.5 V (extracted) |
 | Least CLK low time | 5.4 ns, 1.3 x 4.08 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
@@ -235,8 +236,10 @@ The plot draws the same model on log axes over LET 1 to 100 MeV.cm2/mg, the tabl
 
 ## 11. Layout
 
-Three blocks are drawn in the array's 124.0 um height, to be abutted with no routing: the row decoder (25.4 um x 124.0 um, 3152.8 um2), the column slice (5.0 um x 124.0 um, 620 um2, 16 of them) and the replica column (15.8 um x 124.0 um, 1959.2 um2), about 15 030 um2 in all before the control, replica timing and output latches. One bitcell is 5.0 um by 4.25 um. Each block is clean in DRC and matches its schematic in LVS in its own configuration (signoff/column.toml, signoff/replica_column.toml, signoff/row_decoder.toml).
+Three blocks are drawn in the array's 124.0 um height and abutted with no routing into the array core: the row decoder (25.4 um x 124.0 um, 3152.8 um2), the column slice (5.0 um x 124.0 um, 620 um2, 16 of them) and the replica column (15.8 um x 124.0 um, 1959.2 um2). Two met3 straps above them join every block's VDD and VSS, so the core is 121.2 um x 125.6 um (15,222.7 um2) before the control, replica timing and output latches. One bitcell is 5.0 um by 4.25 um. Each block is clean in DRC and matches its schematic in LVS in its own configuration (signoff/column.toml, signoff/replica_column.toml, signoff/row_decoder.toml), and so is the core over every abutment (signoff/core.toml).
 
 | Column slice | Replica column | Row decoder |
 |--------------|----------------|-------------|
 | ![Column slice](column_layout.png) | ![Replica column](replica_column_layout.png) | ![Row decoder](row_decoder_layout.png) |
+
+![Array core](core_layout.png)
