@@ -361,8 +361,10 @@ figures come from the whole sign-off run recorded in the README.
      - Replica variants of the bitcell, write driver and sense amplifier
        whose straps stop 0.07 um inside each edge, with WDE, D and SAE tied
        to VSS inside them and the second slice's straps tied to its VSS
-       rails. The core's LVS over both boundaries is not built yet.
-     - LVS in replica_column.toml
+       rails. The core's LVS over every abutment found no strap joined
+       across an edge, and a planted fault that draws the replica segment
+       bridges onto column 15's wordlines fails it.
+     - LVS in replica_column.toml and core.toml
    * - 8.2
      - Tying Q to VSS makes the replica cell 13 % to 17 % stronger than the
        data cell.
@@ -390,8 +392,10 @@ figures come from the whole sign-off run recorded in the README.
      - The drawn blocks' configurations (column, replica column, row
        decoder), whose runs hold about 0.4 GB, run one after another on
        the core that the column had, so no configuration starts a further
-       large run. Every ngspice run prints its peak memory, and the README
-       gives it beside the CPU time.
+       large run. The array core's runs hold 2.3 GB, so the core's
+       configuration follows the crossings in their two jobs. Every ngspice
+       run prints its peak memory, and the README gives it beside the CPU
+       time.
      - make signoff; tools/run_times.py
    * - 8.5
      - A row on C_RBL / C_BL between schematic and extracted views fails by
@@ -400,7 +404,12 @@ figures come from the whole sign-off run recorded in the README.
      - The replica column's row is RBL's charge against twice an extracted
        BL's over the same swing, both extracted, and fails at 1.01 when the
        second slice's join to RBL is left out.
-     - replica_column.toml rbl_charge and its fault
+       The standby current comes from the macro testbench with CEN high,
+       run with gmin 1e-15 at every corner. In the whole macro gmin was
+       5 % of the figure at tt_27C_1v80, because the periphery's leakage
+       dominates.
+     - replica_column.toml rbl_charge and its fault; macro testbench,
+       idd_standby_na
    * - 8.6
      - The datasheet gives no least CLK low time, and the read testbench's
        low phase of 4.7 ns was close to the 4.04 ns that precharge needs
@@ -418,9 +427,17 @@ figures come from the whole sign-off run recorded in the README.
      - The supply current has 4 % of margin, and about 130 uA of it is not
        accounted for by a hand count of the charge a cycle must move.
      - moderate
-     - Not built yet: the charge per cycle of each block's supply branch
-       comes with the assembled core.
-     - macro testbench, idd_ua (286.8 uA before the drawn blocks)
+     - The macro testbench gives each block's charge in one read and one
+       write. The count of 160 uA left out most of the periphery (PCB,
+       WLEN and WDE, the sense amplifiers' latch nodes, SAE and the DONE
+       chain, the input latches, the replica segments), and the node
+       count now matches the measured charge within 1 % for a write and
+       10 % for a read, the rest being crossing current. No static
+       current and no fight between precharge and a write driver was
+       found. The 250 uA target is not reached: the cuts that would reach
+       it move the read timing or need the column redrawn (design note on
+       the supply current).
+     - macro testbench, q_read_*_fc and q_write_*_fc, idd_ua
    * - 8.8
      - The converged figures of 7.1 came from a hand rerun without
        signoff's start-up file.
