@@ -24,7 +24,23 @@ The testbench prints the charge of each branch over one write (cycle 15, rising 
 
 ## 2. Charge per cycle
 
-The deck prints the charges with ngspice's meas, which integrates to the first time point past the window's end. With windows from one rising edge to the next, that point lay on the next edge, and at half the step (section 6) the read's total moved from 5898.5 fC to 5964.7 fC and the write's from 5999.8 fC to 6042.2 fC, against the 1 % allowed. The windows now run from 1 ns before each rising edge, where the macro is quiet. The figures below are integrated over those windows, with interpolation at both ends, from the waveforms of the deck with the default gmin at tt_27C_1v80, 1.8 V (section 6), whose figures agree with the deck's within 0.01 %. The deck with the shifted windows has not been run yet. The mean is over all 16 reads and the 14 writes after the first three, each from its own rising edge.
+The deck prints the charges with ngspice's meas, which integrates to the first time point past the window's end. With windows from one rising edge to the next, that point lay on the next edge, and at half the step (section 6) the read's total moved from 5898.5 fC to 5964.7 fC and the write's from 5999.8 fC to 6042.2 fC. The windows now run from 1 ns before each rising edge, where the macro is quiet.
+
+The deck as committed was run at tt_27C_1v80, 1.8 V (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80 --at vdd=1.8`, 779 s of CPU, 2.96 GB), and the deck of that run again by hand at half the step (`.tran 0.05n t_stop 0 1n`, under signoff's start-up file, 832 s, 2.97 GB). Both figures are given below. The totals agree within 0.5 % and idd_ua to 0.001 %, but the branches do not: the read's control and input branches moved by 7 % and 6 %, and the write's decoder and control branches by 2 % and 3 %. The split between branches whose supplies meet through 1 mohm is therefore good to a few percent at this step, and the tables below are read to that.
+
+| Branch | Read, 0.1 ns (fC) | Read, 0.05 ns (fC) | Write, 0.1 ns (fC) | Write, 0.05 ns (fC) |
+|--------|-------------------|--------------------|--------------------|---------------------|
+| array | 1100.8 | 1122.0 | 3993.9 | 3959.0 |
+| sense | 598.0 | 596.1 | 330.7 | 330.6 |
+| replica | 1099.4 | 1112.4 | 13.7 | -0.1 |
+| decoder | 594.6 | 584.2 | 532.6 | 544.6 |
+| control | 586.2 | 544.1 | 794.5 | 819.6 |
+| timing | 1109.8 | 1083.8 | -7.6 | 1.1 |
+| input | 470.0 | 498.3 | 377.6 | 377.0 |
+| output | 415.5 | 405.6 | -1.1 | -0.1 |
+| total | 5974.2 | 5946.5 | 6034.4 | 6031.7 |
+
+The figures below were integrated, with interpolation at both ends, from the waveforms of the deck with the default gmin at tt_27C_1v80, 1.8 V (section 6), over the same windows. They agree with the committed deck's within the spread above. The mean is over all 16 reads and the 14 writes after the first three, each from its own rising edge.
 
 | Branch | Read (fC) | Write (fC) | Mean read (fC) | Mean write (fC) |
 |--------|-----------|------------|----------------|-----------------|
