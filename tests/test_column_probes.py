@@ -34,8 +34,14 @@ def probes(text):
     return {(int(column), name.lower()) for column, name in PROBE.findall(text)}
 
 
+# The core's testbench names nodes down the core's own hierarchy
+# (xdut.xcol0.xcell0.q), which signoff maps onto the core's extraction.
+CORE_DECKS = {"wordline_far.sp"}
+
+
 def deck_texts():
-    texts = {path.name: path.read_text() for path in (ROOT / "benches").glob("*.sp")}
+    texts = {path.name: path.read_text() for path in (ROOT / "benches").glob("*.sp")
+             if path.name not in CORE_DECKS}
     folder = ROOT / "build" / "benches"
     pattern.write_includes(folder)
     texts.update({path.name: path.read_text() for path in folder.glob("*.inc")})
