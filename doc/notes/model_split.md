@@ -25,18 +25,18 @@ The decks and the parameters that each run sets are listed below.
 
 The detector and sense decks share `replica_read.inc`, and the wordline and reference decks share `macro_bench.inc`. Rendered with the parameters of the clean-clone run on commit 09f332f, each deck gave that run's netlist once ngspice had expanded both (`listing expand`), but for three changes. The detector and sense decks drive the TRIM pins from `benches/trim_sources.inc`, where the generated text tied them to VDD or VSS. The sense deck's 16 bitline pairs are instances of one subcircuit, whose pull-down current is now computed from C_BL as rounded for its capacitors (4e-5 of the current at most). The coupling deck gives its .nodeset in eight lines.
 
-The bench was then run at every locked corner (`signoff sim signoff/kresram.toml model_split --corner C`) and at the bound point (`signoff sim signoff/crossings.toml model_split --corner sf_n40C_1v95`) and set against the clean-clone run on commit 09f332f. The model's split moved by at most 0.06 mV at any code, corner and supply, and the table below gives the worst error and the largest change of the transistors' split at a code.
+The bench was then run at every locked corner (`signoff sim signoff/kresram.toml model_split --corner C`) and at the bound point (`signoff sim signoff/crossings.toml model_split --corner sf_n40C_1v95`) and set against the clean-clone run on commit 09f332f. The first runs of the decks took the supply as {vdd}, which ngspice reads 2.2e-16 V above a literal 1.5 V or 1.95 V (at 1.8 V the two agree). The model's SAE then moved by up to 0.16 ps, and the reference's CLK, which falls 1.2 times the model's SAE plus 0.4 ns after each rising edge and is written to 0.1 ps, moved by a step at some codes. At sf_n40C_1v50 that moved the transistors' split by up to 0.94 mV (code 10) and split_error_mv from 12.14 mV to 12.27 mV. The supply is therefore written as a number into each rendered deck, its own includes and the written sources, as the generated text had it. The table below gives the runs with that change.
 
-| Corner | split_error_mv on 09f332f | split_error_mv from the decks | Largest change of the transistors' split |
-|--------|---------------------------|-------------------------------|------------------------------------------|
-| tt_27C_1v80 | 6.71 | 6.71 | 0.00 mV |
-| ss_n40C_1v50 | 9.12 | 9.13 | 0.39 mV (code 8) |
-| ff_105C_1v95 | 7.33 | 7.32 | 0.05 mV (code 6) |
-| sf_n40C_1v50 | 12.14 | 12.27 | 0.94 mV (code 10) |
-| fs_105C_1v95 | 8.16 | 8.16 | 0.07 mV (code 11) |
-| sf_n40C_1v95 (crossings) | 7.20 | 7.21 | 0.11 mV (code 15) |
+| Corner | split_error_mv on 09f332f | split_error_mv from the decks | Largest change of the model's split | Largest change of the transistors' split |
+|--------|---------------------------|-------------------------------|-------------------------------------|------------------------------------------|
+| tt_27C_1v80 | 6.71 | 6.71 | 0.002 mV | 0.00 mV |
+| ss_n40C_1v50 | 9.12 | 8.84 | 0.056 mV | 0.28 mV (code 3, 1.5 V) |
+| ff_105C_1v95 | 7.33 | 7.32 | 0.002 mV | 0.03 mV (code 8, 1.95 V) |
+| sf_n40C_1v50 | 12.14 | 12.14 | 0.005 mV | 0.62 mV (code 11, 1.5 V) |
+| fs_105C_1v95 | 8.16 | 8.16 | 0.012 mV | 0.00 mV |
+| sf_n40C_1v95 (crossings) | 7.20 | 7.21 | 0.002 mV | 0.11 mV (code 9) |
 
-The changes are the reference's own response to inputs that differ by rounding alone. The decks set the supply through {vdd}, which ngspice reads 2.2e-16 V above a literal 1.5 V or 1.95 V (at 1.8 V the two agree, and tt_27C_1v80 gave the same figures to the last digit). The model's SAE moved by up to 0.16 ps (the detector run at code 1, ss_n40C_1v50, 1.5 V), and the reference's CLK falls 1.2 times the model's SAE plus 0.4 ns after each rising edge, written to 0.1 ps, so edges moved by 0.1 ps to 0.2 ps at sf_n40C_1v50 and ss_n40C_1v50. The reference of the clean-clone run at sf_n40C_1v50, rerun by hand with its supply written as ngspice reads {vdd}, gave exactly the deck run's changes at codes 1 to 8 (up to 0.46 mV), and rerun with only code 8's falling edge moved by 0.1 ps it moved by up to 0.39 mV at codes 9 to 15. The reference at its 0.02 ns step thus reproduces its split within about 1 mV at sf_n40C_1v50, where the bitlines fall fastest, and not within the 0.5 mV that was sought. Writing the CLK high time to 10 ps instead of 0.1 ps would keep the model's femtosecond changes out of the reference's edges.
+The tt row comes from the first runs, where {vdd} and a literal 1.8 V agree. The model's split is the same within 0.06 mV everywhere. At sf_n40C_1v50 the transistors' split is now the same to 0.05 mV at codes 0 to 10, and code 11's falling CLK edge, rounded to 0.1 ps, still lands one step away (74.4692 ns against 74.4693 ns), which moves codes 11 to 15 by up to 0.62 mV. The small remaining differences in the model's SAE come from the detector and sense decks, which drive the TRIM pins from sources where the generated text tied them. A reference of the clean-clone run at sf_n40C_1v50, rerun by hand with only code 8's falling edge moved by 0.1 ps, moved by up to 0.39 mV at codes 9 to 15, so the reference at its 0.02 ns step reproduces its split within about 0.5 mV to 1 mV where the bitlines fall fastest. The 0.5 mV sought is met at every code and corner but codes 11 to 15 at sf_n40C_1v50.
 
 ## First attempts
 
