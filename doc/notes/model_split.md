@@ -36,7 +36,7 @@ The bench was then run at every locked corner (`signoff sim signoff/kresram.toml
 | fs_105C_1v95 | 8.16 | 8.16 | 0.012 mV | 0.00 mV |
 | sf_n40C_1v95 (crossings) | 7.20 | 7.21 | 0.002 mV | 0.11 mV (code 9) |
 
-The tt row comes from the first runs, where {vdd} and a literal 1.8 V agree. The model's split is the same within 0.06 mV everywhere. At sf_n40C_1v50 the transistors' split is now the same to 0.05 mV at codes 0 to 10, and code 11's falling CLK edge, rounded to 0.1 ps, still lands one step away (74.4692 ns against 74.4693 ns), which moves codes 11 to 15 by up to 0.62 mV. The small remaining differences in the model's SAE come from the detector and sense decks, which drive the TRIM pins from sources where the generated text tied them. A reference of the clean-clone run at sf_n40C_1v50, rerun by hand with only code 8's falling edge moved by 0.1 ps, moved by up to 0.39 mV at codes 9 to 15, so the reference at its 0.02 ns step reproduces its split within about 0.5 mV to 1 mV where the bitlines fall fastest. The 0.5 mV sought is met at every code and corner but codes 11 to 15 at sf_n40C_1v50.
+The tt row comes from the first runs, where {vdd} and a literal 1.8 V agree. The model's split is the same within 0.06 mV everywhere. At sf_n40C_1v50 the transistors' split is now the same to 0.05 mV at codes 0 to 10, and code 11's falling CLK edge, rounded to 0.1 ps, still lands one step away (74.4692 ns against 74.4693 ns), which moves codes 11 to 15 by up to 0.62 mV. The small remaining differences in the model's SAE come from the detector and sense decks, which drive the TRIM pins from sources where the generated text tied them. A reference of the clean-clone run at sf_n40C_1v50, rerun by hand with only code 8's falling edge moved by 0.1 ps, moved by up to 0.39 mV at codes 9 to 15, so the reference at its 0.02 ns step reproduces its split within about 0.5 mV to 1 mV where the bitlines fall fastest. The 0.5 mV sought is met at every code and corner but code 11 at sf_n40C_1v50 (0.62 mV).
 
 ## First attempts
 
