@@ -1,7 +1,7 @@
 // ============================================================================
 // kept_code.svh    written by python/kresram/kept_code.py
 // ============================================================================
-// From the model splits of the clean-clone sign-off run on commit 09f332f (model_split at the five locked corners, model_corners at the six crossings).
+// From the model splits of the clean-clone sign-off run on commit 97d05d3 (model_split at the five locked corners, model_corners at the six crossings).
 
 `ifndef KEPT_CODE_SVH
 `define KEPT_CODE_SVH

@@ -48,15 +48,15 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.15 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (3.81 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 09f332f at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn. Code 15's least model split is 120.2 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 196.8 mV (sf_n40C_1v50, 1.95 V). The runs on commits 012b104 and 7ea52b0, before the blocks were drawn, gave the same two codes. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 97d05d3 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn. Code 15's least model split is 120.2 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 196.8 mV (sf_n40C_1v50, 1.95 V). The runs on commits 012b104 and 7ea52b0, before the blocks were drawn, and on commit 09f332f gave the same two codes. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
 
-CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 199.7 mV to 200.9 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run), with clock to Q of at most 1.66 ns.
+CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 199.7 mV to 200.9 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run), with clock to Q of at most 1.65 ns.
 
-On the extracted column TRIM = 15 gives 121.9 mV to 190.8 mV at every locked point and supply end and 119.9 mV to 188.9 mV at the crossings, inside 105 mV to 205 mV (same run).
+On the extracted column TRIM = 15 gives 121.9 mV to 190.8 mV at every locked point and supply end and 119.9 mV to 189.0 mV at the crossings, inside 105 mV to 205 mV (same run).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 09f332f (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 97d05d3 (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
@@ -67,19 +67,33 @@ The figures below come from the clean-clone run of `.ci/run` on commit 09f332f (
 | Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50, 1.5 V (extracted) |
 | Least CLK low time | 5.4 ns, 1.3 x 4.08 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
 | Shortest cycle | 10.7 ns (93 MHz), the least high and low times, at which the read testbench runs |
-| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 290.0 uA (extracted) |
+| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 289.95 uA (extracted) |
+| Standby current, CEN high, CLK low, 1.8 V, 27 C | 89.3 nA (extracted) |
 | Wordlines after SAE | at most 120.2 ps (extracted) |
-| Bitline slope at SAE, 1.5 V | at most 0.568 mV/ps (extracted) |
+| Bitline slope at SAE, 1.5 V | at most 0.569 mV/ps (extracted) |
 | BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
+
+The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern of alternating writes and reads at 50 MHz. In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 58 % lower.
+
+| Corner | Supply | Active, 50 MHz (uA) | Standby, CEN high, CLK low (nA) | Standby, CLK high (nA) |
+|--------|--------|---------------------|---------------------------------|------------------------|
+| tt_27C_1v80 | 1.8 V | 289.95 | 89.30 | 70.13 |
+| tt_27C_1v80 | 1.35 V | 208.63 | 55.06 | 33.95 |
+| ss_n40C_1v50 | 1.5 V | 237.99 | 28.75 | 12.30 |
+| sf_n40C_1v50 | 1.5 V | 227.94 | 22.09 | 9.34 |
+| ff_105C_1v95 | 1.95 V | 346.85 | 20668 | 20646 |
+| fs_105C_1v95 | 1.95 V | 345.93 | 9676 | 9650 |
+
+Each block's share of a read's and a write's charge is in the design note on the supply current. Most of the active current is the periphery's clocked nets (PCB, WLEN, WDE, SAE), the replica segments and RBL, and the written bitlines with their bitline load.
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 09f332f (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 97d05d3 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
-| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.719 to 2.735 ns | schematic |
-| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.733 to 3.753 ns | schematic |
+| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.718 to 2.735 ns | schematic |
+| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.733 to 3.754 ns | schematic |
 | clock_to_q | ff_105C_1v95 vdd=1.5 | 2.191 to 2.202 ns | schematic |
 | clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.341 to 3.365 ns | schematic |
 | clock_to_q | fs_105C_1v95 vdd=1.5 | 2.619 to 2.631 ns | schematic |
@@ -98,16 +112,16 @@ Every row of the specification at every corner is listed below from the clean-cl
 | write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 141.4 to 142.1 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 141.1 to 142.1 mV | schematic |
 | bitline_split | tt_27C_1v80 vdd=1.95 | 174.1 to 174.9 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.5 | 144.3 to 145.6 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.5 | 144.6 to 145.6 mV | schematic |
 | bitline_split | ss_n40C_1v50 vdd=1.95 | 183.4 to 184.4 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.5 | 123.2 to 123.7 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.95 | 155.6 to 156.2 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 141.3 to 142.9 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 141.9 to 142.9 mV | schematic |
 | bitline_split | sf_n40C_1v50 vdd=1.95 | 189.5 to 190.8 mV | schematic |
 | bitline_split | fs_105C_1v95 vdd=1.5 | 121.9 to 122.4 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.95 | 152.5 to 153.2 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.95 | 152.5 to 153.1 mV | schematic |
 | sense_offset | tt_27C_1v80, sigma of 30 samples | 7.349 mV | schematic |
 | qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
@@ -121,10 +135,10 @@ Every row of the specification at every corner is listed below from the clean-cl
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 6.71 mV | schematic |
-| model_split | ss_n40C_1v50 | 9.12 mV | schematic |
-| model_split | ff_105C_1v95 | 7.33 mV | schematic |
-| model_split | sf_n40C_1v50 | 12.14 mV | schematic |
+| model_split | tt_27C_1v80 | 6.74 mV | schematic |
+| model_split | ss_n40C_1v50 | 9.22 mV | schematic |
+| model_split | ff_105C_1v95 | 7.35 mV | schematic |
+| model_split | sf_n40C_1v50 | 12.06 mV | schematic |
 | model_split | fs_105C_1v95 | 8.16 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
@@ -142,47 +156,47 @@ Every row of the specification at every corner is listed below from the clean-cl
 | wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 112.9 to 114.1 ps | schematic |
 | wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 71.5 to 72.1 ps | schematic |
 | wordline_at_sae | ff_105C_1v95 vdd=1.5 | 92 to 92.8 ps | schematic |
-| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 57 to 57.7 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 77.1 to 78.4 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 57 to 57.6 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 77 to 78.6 ps | schematic |
 | wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 54 to 54.8 ps | schematic |
 | wordline_at_sae | fs_105C_1v95 vdd=1.5 | 119.2 to 120.2 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 77.3 to 77.9 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 77.2 to 77.9 ps | schematic |
 | bitline_slew | tt_27C_1v80 vdd=1.5 | 0.412 mV/ps | schematic |
 | bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.388 to 0.39 mV/ps | schematic |
 | bitline_slew | ff_105C_1v95 vdd=1.5 | 0.42 mV/ps | schematic |
-| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.567 to 0.568 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.567 to 0.569 mV/ps | schematic |
 | bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 to 0.296 mV/ps | schematic |
-| precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.98 to 2.988 ns | schematic |
+| precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.98 to 2.989 ns | schematic |
 | precharge_after_write | tt_27C_1v80 vdd=1.95 | 2.013 to 2.018 ns | schematic |
 | precharge_after_write | ss_n40C_1v50 vdd=1.5 | 4.068 to 4.084 ns | schematic |
 | precharge_after_write | ss_n40C_1v50 vdd=1.95 | 2.326 to 2.333 ns | schematic |
 | precharge_after_write | ff_105C_1v95 vdd=1.5 | 2.435 to 2.443 ns | schematic |
-| precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.805 to 1.814 ns | schematic |
-| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.777 to 3.79 ns | schematic |
+| precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.806 to 1.813 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.776 to 3.79 ns | schematic |
 | precharge_after_write | sf_n40C_1v50 vdd=1.95 | 2.136 to 2.142 ns | schematic |
 | precharge_after_write | fs_105C_1v95 vdd=1.5 | 2.821 to 2.831 ns | schematic |
-| precharge_after_write | fs_105C_1v95 vdd=1.95 | 2.017 to 2.023 ns | schematic |
-| precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.076 to 2.084 ns | schematic |
+| precharge_after_write | fs_105C_1v95 vdd=1.95 | 2.016 to 2.023 ns | schematic |
+| precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.076 to 2.085 ns | schematic |
 | precharge_after_read | tt_27C_1v80 vdd=1.95 | 1.422 to 1.423 ns | schematic |
-| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.874 to 2.88 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.875 to 2.88 ns | schematic |
 | precharge_after_read | ss_n40C_1v50 vdd=1.95 | 1.66 to 1.662 ns | schematic |
 | precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.668 to 1.67 ns | schematic |
-| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.25 to 1.253 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.248 to 1.253 ns | schematic |
 | precharge_after_read | sf_n40C_1v50 vdd=1.5 | 2.718 to 2.724 ns | schematic |
 | precharge_after_read | sf_n40C_1v50 vdd=1.95 | 1.543 to 1.546 ns | schematic |
 | precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.903 to 1.908 ns | schematic |
-| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.384 to 1.389 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.384 to 1.387 ns | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.14 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.20 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.06 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.20 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
 | ff_105C_1v95 | 1.95 | 157.7 | 156.0 | 7.3 |
 | fs_105C_1v95 | 1.95 | 153.7 | 153.0 | 8.2 |
-| sf_n40C_1v50 | 1.5 | 132.7 | 142.6 | 12.1 |
-| ss_n40C_1v50 | 1.5 | 138.9 | 145.3 | 9.1 |
+| sf_n40C_1v50 | 1.5 | 132.7 | 142.2 | 12.1 |
+| ss_n40C_1v50 | 1.5 | 138.9 | 145.1 | 9.2 |
 | tt_27C_1v80 | 1.8 | 164.0 | 164.0 | 6.7 |
 
 In the plot the lines are the model and the points the extracted column.
@@ -191,7 +205,7 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 09f332f (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 97d05d3 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
 
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
@@ -208,7 +222,7 @@ The table gives the probability that one column reads a word wrong, and the yiel
 | 8 | 229 | 8.46e-63 | 1.000000 | 281 | 1.28e-69 | 1.000000 |
 | 9 | 209 | 2.35e-59 | 1.000000 | 257 | 7.33e-67 | 1.000000 |
 | 10 | 192 | 4.90e-56 | 1.000000 | 238 | 3.67e-64 | 1.000000 |
-| 11 | 178 | 7.41e-53 | 1.000000 | 221 | 1.54e-61 | 1.000000 |
+| 11 | 178 | 7.42e-53 | 1.000000 | 221 | 1.54e-61 | 1.000000 |
 | 12 | 167 | 5.48e-50 | 1.000000 | 207 | 4.54e-59 | 1.000000 |
 | 13 | 156 | 3.06e-47 | 1.000000 | 195 | 1.10e-56 | 1.000000 |
 | 14 | 147 | 1.18e-44 | 1.000000 | 185 | 2.13e-54 | 1.000000 |
@@ -216,7 +230,7 @@ The table gives the probability that one column reads a word wrong, and the yiel
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 09f332f). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 97d05d3). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|
