@@ -51,37 +51,38 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 09f332f on this machine, with an empty HOME, which ran the five configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench. Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 97d05d3 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench. Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
 | Clock to Q, 1.5 V | at most 5 ns | 3.75 ns | ss_n40C_1v50 | extracted | met |
 | Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 121.9 mV and 190.8 mV | fs_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | extracted | met |
 | Wordlines after SAE | at most 150 ps | 120.2 ps | fs_105C_1v95 at 1.5 V | extracted | met |
-| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.568 mV/ps | sf_n40C_1v50 | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.569 mV/ps | sf_n40C_1v50 | extracted | met |
 | Precharge after a write or a read | at most 4.15 ns | 4.08 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 290.0 uA | tt_27C_1v80 | extracted | met |
+| Supply current, 50 MHz, 1.8 V | at most 300 uA | 289.95 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and 1.35 V at tt | extracted | met |
-| Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV | tt_27C_1v80 | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.14 mV (sf_n40C_1v50, code 7), 9.12 mV (ss_n40C_1v50), 8.16 mV (fs_105C_1v95), 7.33 mV (ff_105C_1v95), 6.71 mV (tt_27C_1v80) | five corners | model against extracted | met |
+| Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV (7.32 mV in column.toml) | tt_27C_1v80 | extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.06 mV (sf_n40C_1v50, code 7), 9.22 mV (ss_n40C_1v50), 8.16 mV (fs_105C_1v95), 7.35 mV (ff_105C_1v95), 6.74 mV (tt_27C_1v80) | five corners | model against extracted | met |
 | Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.20 mV | sf_n40C_1v95 | model against extracted | met |
 | Bitline split at CEIL_CODE, TRIM = 14 (crossings) | 90 mV to 220 mV | 199.7 mV to 200.9 mV | sf_n40C_1v95 | extracted | met |
 | RBL charge against twice BL's (replica_column.toml) | 1.94 to 2.06 | 2.002 to 2.004 | five corners | extracted | met |
 | Wordline rise at the driver (row_decoder.toml) | at most 385 ps | 353.5 ps (WLDUM) | ss_n40C_1v50 | extracted | met |
+| Far-end wordline rise at column 15 (core.toml) | at most 265 ps | 244.4 ps | ss_n40C_1v50 | extracted | met |
 
 The read testbench gave the figures below in the same run, at CLK high 5.3 ns and low 5.4 ns. Each range covers the three reads at that point, and each precharge figure is the slower of the two cycles of its kind.
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) | Precharge after a write, 1.5 V (ns) | Precharge after a read, 1.5 V (ns) |
 |--------|--------------------------|---------------------|----------------------|--------------------------|-------------------------------------|------------------------------------|
-| tt_27C_1v80 | 2.73 | 141.4 to 142.1 | 174.1 to 174.9 | 2.85 | 2.99 | 2.08 |
-| ss_n40C_1v50 | 3.75 | 144.3 to 145.6 | 183.4 to 184.4 | 4.07 | 4.08 | 2.88 |
+| tt_27C_1v80 | 2.73 | 141.1 to 142.1 | 174.1 to 174.9 | 2.85 | 2.99 | 2.08 |
+| ss_n40C_1v50 | 3.75 | 144.6 to 145.6 | 183.4 to 184.4 | 4.07 | 4.08 | 2.88 |
 | ff_105C_1v95 | 2.20 | 123.2 to 123.7 | 155.6 to 156.2 | 2.27 | 2.44 | 1.67 |
-| sf_n40C_1v50 | 3.36 | 141.3 to 142.9 | 189.5 to 190.8 | 3.52 | 3.79 | 2.72 |
-| fs_105C_1v95 | 2.63 | 121.9 to 122.4 | 152.5 to 153.2 | 2.84 | 2.83 | 1.91 |
+| sf_n40C_1v50 | 3.37 | 141.9 to 142.9 | 189.5 to 190.8 | 3.52 | 3.79 | 2.72 |
+| fs_105C_1v95 | 2.63 | 121.9 to 122.4 | 152.5 to 153.1 | 2.84 | 2.83 | 1.91 |
 
-The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 119.9 mV (ff, 105 C, 1.5 V, high capacitance) to 188.9 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.61 ns, in the same run. The drawn segments, which carry a data wordline's charge, and the drawn WLEN wire moved the split down, and the lead copy was shortened to centre it again (design note on sense timing). The read bitline falls to at least 1.355 V while its wordline is on and to 1.088 V in the sense amplifier's reset after it, at 1.5 V.
+The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 119.9 mV (ff, 105 C, 1.5 V, high capacitance) to 189.0 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.61 ns, in the same run. The drawn segments, which carry a data wordline's charge, and the drawn WLEN wire moved the split down, and the lead copy was shortened to centre it again (design note on sense timing). The read bitline falls to at least 1.355 V while its wordline is on and to 1.088 V in the sense amplifier's reset after it, at 1.5 V.
 
-The supply current is 290.0 uA against 286.8 uA before the blocks were drawn, and the macro pattern drew 228.0 uA to 346.9 uA at the other corners, which the specification does not limit. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
+The supply current is 289.95 uA, and the macro pattern drew 227.9 uA to 346.9 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 89.3 nA at tt_27C_1v80, 1.8 V, 22.1 nA to 20.7 uA over the locked corners (datasheet, section 5). The macro testbench prints each block's charge in a read and a write, and the design note on the supply current sets each against a count of the nodes it switches. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
 
 ## 4. Layout
 
@@ -116,10 +117,10 @@ Two commands set everything up and run:
 
 | Command | What it does |
 |---------|--------------|
-| `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the drawn blocks, runs the macro pattern at one corner and prints every word written and read (9 minutes on the clean clone of commit 09f332f, 256 of 256 bits right at tt_27C_1v80) |
+| `make run CORNER=tt_27C_1v80` | Makes the Python environment, netlists the cells, draws and extracts the drawn blocks, runs the macro pattern at one corner and prints every word written and read (11 minutes on the clean clone of commit 97d05d3 after its CI run, 256 of 256 bits right at tt_27C_1v80) |
 | `make test` | Does the same set-up, runs pytest, runs `signoff run` whole on each configuration in `signoff/` side by side, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.8 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
+CI runs `.ci/run`, which installs the Debian packages that it needs and then calls `make test`. Each whole-macro run holds about 2.9 GB, so on a 24 GB machine `make run` must not run while `make test` does. Tried together, the kernel ended the macro run of `make run`. An unknown corner or a missing kit stops `make run` with a message before anything is written.
 
 ## 6. Testbenches
 
@@ -164,27 +165,28 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 09f332f (empty HOME, 8 cores) exited 0 in 52 min 7 s, against a target of 45 minutes. Every configuration ended SIGNOFF PASS, with all six planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, while the column, replica column and row decoder configurations took the last core one after another and ended 7, 8 and 11 minutes after the build. crossings ended after 43 minutes and kresram after 52. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`; a dash is a testbench with no such line).
+The clean-clone run of `.ci/run` on commit 97d05d3 (empty HOME, 8 cores) exited 0 in 60 min 24 s, against a target of 45 minutes and 52 min 7 s on commit 09f332f. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 8, 9 and 12 minutes after the build. crossings ended after 47 minutes, the core after 54 and kresram after 59. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 90.3 | 18.1 min | 2887 |
-| kresram | macro | 6 | 62.5 | 10.4 min | 2883 |
-| kresram | read | 10 | 40.0 | 4.0 min | 2889 |
-| kresram | sense_offset | 30 | 6.6 | 13 s | 408 |
-| kresram | bist_bench | 1 | 4.1 | 4.1 min | 2881 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 4.9 | 0.6 s | 40 |
-| kresram | bist_flow, bist_reset | 2 | 1.5 | 0.8 min | - |
-| crossings | model_corners | 6 | 47.1 | 7.9 min | 2881 |
-| crossings | model_split | 1 | 16.3 | 16.3 min | 2887 |
-| crossings | read | 4 | 15.4 | 3.9 min | 2889 |
-| crossings | read_ceil | 1 | 4.0 | 4.0 min | 2889 |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.6 | 0.6 s | 40 |
-| column | sense_offset | 30 | 12.8 | 26 s | 408 |
-| replica_column | bitline_cap | 5 | 0.6 | 7 s | - |
-| row_decoder | wordline_rise | 3 | 2.3 | 46 s | - |
+| kresram | model_split | 5 | 105.6 | 21.1 min | 2892 |
+| kresram | macro | 6 | 68.3 | 11.4 min | 2917 |
+| kresram | read | 10 | 45.0 | 4.5 min | 2889 |
+| kresram | sense_offset | 30 | 7.8 | 16 s | 408 |
+| kresram | bist_bench | 1 | 4.8 | 4.8 min | 2886 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.2 | 0.7 s | 40 |
+| kresram | bist_flow, bist_reset | 2 | 2.0 | 1.0 min | - |
+| crossings | model_corners | 6 | 52.8 | 8.8 min | 2886 |
+| crossings | read | 4 | 18.0 | 4.5 min | 2889 |
+| crossings | model_split | 1 | 17.0 | 17.0 min | 2892 |
+| crossings | read_ceil | 1 | 4.9 | 4.9 min | 2889 |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.7 | 0.7 s | 40 |
+| column | sense_offset | 30 | 15.9 | 32 s | 408 |
+| core | wordline_far | 3 | 10.6 | 3.5 min | 2258 |
+| replica_column | bitline_cap | 5 | 0.7 | 8 s | 365 |
+| row_decoder | wordline_rise | 3 | 3.1 | 62 s | 305 |
 
-That is 309 CPU-minutes of testbenches, with the faults and the build on top, against 338 on commit 012b104 (62 min 7 s). The bitline_cap and wordline_rise decks print their peak memory from the commit after this run on; their runs held about 0.41 GB and 0.31 GB under `/usr/bin/time`. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, and two more than seven ran it out of memory while this pass was built, when the kernel ended the crossings' model_split reference. So kresram and crossings take 5 and 2 parallel runs and the drawn blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, whose runs start in the order of the locked limits file's rows. Seven runs at a time over about 310 CPU-minutes cannot end much before 45 minutes even if packed perfectly, and the 45-minute target is not met (`signoff/pending`, ci-time).
+That is 362 CPU-minutes of testbenches, with the faults and the build on top, against 309 on commit 09f332f. Of the 53 minutes more, the core's runs are 10.6 and the macro testbench's standby window about 4. The rest is the same decks running slower: the read testbench, whose deck did not change, took 4.5 minutes a run against 4.0, and sense_offset and the bitcell testbenches grew by the same 10 % to 20 %, so the machine ran slower than in the run on commit 09f332f. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 
