@@ -71,7 +71,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 97d05d3 (
 | Standby current, CEN high, CLK low, 1.8 V, 27 C | 89.3 nA (extracted) |
 | Wordlines after SAE | at most 120.2 ps (extracted) |
 | Bitline slope at SAE, 1.5 V | at most 0.569 mV/ps (extracted) |
-| BIST after routing | 310 cells, setup slack 3.65 ns, hold slack 0.136 ns, no violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate; `signoff sim signoff/kresram.toml bist_flow` on commit 3919281, with the kept codes of section 4) |
+| BIST after routing | setup slack 3.85 ns, hold slack 0.162 ns, no routing violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
 
 The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern of alternating writes and reads at 50 MHz. In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 58 % lower.
 
