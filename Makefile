@@ -17,7 +17,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK_ROOT
 
-.PHONY: all venv netlists layout extract patterns png test pytest signoff pending run kept-code datasheet clean
+.PHONY: all venv netlists layout extract views patterns png test pytest signoff pending run kept-code datasheet clean
 
 all: venv netlists layout extract patterns
 
@@ -40,12 +40,16 @@ $(VENV)/ready: requirements.txt
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when several start together and HOME has no
-# .xschem folder, so the folder is made first.
+# .xschem folder, so the folder is made first. Symbols of the project's own
+# cells (in_latch.sym) are found in xschem/.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >$(@D)/$*.log 2>&1
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/xschem/control.spice: xschem/in_latch.sch xschem/in_latch.sym
 
 # ----------------------------------------------------------------------------
 # Drawn blocks: layout, schematics for LVS, extraction
@@ -94,7 +98,7 @@ build/spice/core.spice: spice/core.spice spice/column.spice spice/replica_column
 	  spice/row_decoder.spice spice/core.spice >$@
 
 extract: build/extracted/column.spice build/extracted/replica_column.spice \
-         build/extracted/row_decoder.spice build/extracted/core.spice
+         build/extracted/row_decoder.spice build/extracted/core.spice views
 
 build/extracted/column.spice: build/layout/column.mag build/spice/column.spice
 	signoff extract signoff/column.toml column
@@ -107,6 +111,28 @@ build/extracted/row_decoder.spice: build/layout/row_decoder.mag build/spice/row_
 
 build/extracted/core.spice: build/layout/core.mag build/spice/core.spice
 	signoff extract signoff/core.toml core
+
+# ----------------------------------------------------------------------------
+# Views of control and replica timing with the kit cells extracted
+# ----------------------------------------------------------------------------
+
+# The kit's SPICE netlists give their standard cells no junction areas and no
+# wiring. Every bench therefore simulates control and replica timing from a
+# view that puts each kit cell's own layout, extracted (signoff/kresram.toml
+# lists them), ahead of the schematic.
+KITCELLS  := clkbuf_1 inv_1 inv_2 inv_4 inv_8 inv_16 nand2_2 nand2_4 nand2_8 \
+             nor2_2 nor2_4
+KIT       := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+VIEWS     := build/views/control.spice build/views/replica_timing.spice
+
+views: $(VIEWS)
+
+$(KIT) &: signoff/kresram.toml
+	signoff extract signoff/kresram.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
+
+build/views/%.spice: build/xschem/%.spice $(KIT)
+	@mkdir -p $(@D)
+	cat $(KIT) $< >$@
 
 # Pictures of the drawn blocks for the README (committed)
 png: $(DRAWN:%=build/extracted/%.spice)

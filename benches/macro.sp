@@ -106,7 +106,7 @@ set wr_vecnames
 * channel current of their PMOS on VDD in the extracted column (latch pair,
 * output precharge and keepers). Gate overlap and junction charge to VDD are
 * left out, a few percent of a block's charge. The input latches are read
-* the same way, from the kit cell's PMOS on VPWR. ngspice gives a PMOS's id
+* the same way, from their PMOS on VDD. ngspice gives a PMOS's id
 * as positive from source to drain whichever terminal the netlist calls the
 * drain, so each term is current drawn from VDD.
 set dot = "."
@@ -114,8 +114,7 @@ set columns = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set sense_pmos = ( x1 x22 x34 x35 x62 x116 x139 x150 )
 set pmos = ".msky130_fd_pr__pfet_01v8[id]"
 set latches = ( xcen xwen xa0 xa1 xa2 xa3 xd0 xd1 xd2 xd3 xd4 xd5 xd6 xd7 xd8 xd9 xd10 xd11 xd12 xd13 xd14 xd15 )
-set latch_pmos = ( x1 x4 x5 x7 x8 x13 x14 )
-set pmos_hvt = ".msky130_fd_pr__pfet_01v8_hvt[id]"
+set latch_pmos = ( xmpd xmpf xmpy xmpq )
 foreach column $columns
   foreach device $sense_pmos
     save @m.xdut.xcol$column$dot$device$pmos
@@ -123,7 +122,7 @@ foreach column $columns
 end
 foreach latch $latches
   foreach device $latch_pmos
-    save @m.xdut.xctl$dot$latch$dot$device$pmos_hvt
+    save @m.xdut.xctl$dot$latch$dot$device$pmos
   end
 end
 
@@ -150,7 +149,7 @@ end
 let i_input = 0 * time
 foreach latch $latches
   foreach device $latch_pmos
-    let i_input = i_input + @m.xdut.xctl$dot$latch$dot$device$pmos_hvt
+    let i_input = i_input + @m.xdut.xctl$dot$latch$dot$device$pmos
   end
 end
 let i_total = -i(vdd)

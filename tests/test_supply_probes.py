@@ -2,7 +2,6 @@
 # test_supply_probes.py    supply devices that the macro deck reads by name
 # ============================================================================
 
-import os
 import re
 from pathlib import Path
 
@@ -11,8 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "macro.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "column.spice"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / \
-    "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LATCH = ROOT / "build" / "xschem" / "in_latch.spice"
 
 SENSE_NODES = {"s", "sb", "xsense_nbl", "xsense_nblb"}
 
@@ -44,13 +42,11 @@ def test_sense_devices_are_the_sense_amplifier_pmos_on_vdd():
     assert set(deck_list("sense_pmos")) == expected
 
 
-def test_latch_devices_are_the_kit_latch_pmos_on_vpwr():
-    if not KIT_CELLS.is_file():
-        pytest.fail("no kit cell library at %s" % KIT_CELLS)
-    text = KIT_CELLS.read_text()
-    body = re.search(r"^\.subckt sky130_fd_sc_hd__dlxtn_1 .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-    assert body
-    devices = pmos_on(body.group(0).splitlines(), "vpwr")
+def test_latch_devices_are_the_input_latch_pmos_on_vdd():
+    if not LATCH.is_file():
+        pytest.fail("no input latch netlist at %s: run make netlists" % LATCH)
+    devices = pmos_on(LATCH.read_text().splitlines(), "vdd")
+    assert len(devices) == 4
     assert set(deck_list("latch_pmos")) == set(devices)
 
 
@@ -59,5 +55,6 @@ def test_every_input_latch_is_read():
     if not control.is_file():
         pytest.fail("no control netlist at %s: run make netlists" % control)
     latches = {line.split()[0].lower() for line in control.read_text().splitlines()
-               if line.lower().startswith("x") and "dlxtn" in line}
+               if line.lower().startswith("x") and line.split()[-1] == "in_latch"}
+    assert len(latches) == 22
     assert set(deck_list("latches")) == latches

@@ -27,12 +27,11 @@ N 320 0 340 0 {lab=CENL}
 N 460 -20 480 -20 {lab=ACT}
 N 480 -140 480 -20 {lab=ACT}
 N 480 -20 480 20 {lab=ACT}
-N 480 20 480 100 {lab=ACT}
 N 480 20 540 20 {lab=ACT}
 N 480 -140 640 -140 {lab=ACT}
 N 600 -100 640 -100 {lab=WLDUM}
-N 760 -120 840 -120 {lab=PCBI}
-N 840 -120 910 -120 {lab=PCBI}
+N 760 -120 840 -120 {lab=PCBB}
+N 840 -120 910 -120 {lab=PCBB}
 N 990 -120 1100 -120 {lab=PCB}
 N 1100 -120 1100 -60 {lab=PCB}
 N 1100 -60 1190 -60 {lab=PCB}
@@ -41,30 +40,24 @@ N 1100 -170 1060 -170 {lab=PCB}
 N -20 -260 1160 -260 {lab=CLKI}
 N 1160 -260 1160 -100 {lab=CLKI}
 N 1160 -100 1190 -100 {lab=CLKI}
-N 1310 -80 1550 -80 {lab=LATCHN}
-N 1550 -80 1800 -80 {lab=LATCHN}
+N 1310 -80 1550 -80 {lab=LATCH}
+N 1550 -80 1610 -80 {lab=LATCH}
+N 1690 -80 1800 -80 {lab=LATCHN}
+N 1550 -80 1550 -120 {lab=LATCH}
+N 1550 -120 2200 -120 {lab=LATCH}
+N 2200 -120 2200 640 {lab=LATCH}
 N 1800 -80 1800 660 {lab=LATCHN}
-N 480 100 760 100 {lab=ACT}
-N 840 100 920 100 {lab=ACTB}
-N 920 100 990 100 {lab=ACTB}
 N 660 310 710 310 {lab=WEN}
 N 680 660 680 330 {lab=LATCHN}
 N 680 330 710 330 {lab=LATCHN}
 N 890 310 950 310 {lab=WENL}
 N 950 310 950 220 {lab=WENL}
-N 950 220 950 140 {lab=WENL}
-N 950 140 990 140 {lab=WENL}
 N 950 310 950 480 {lab=WENL}
 N 950 480 1140 480 {lab=WENL}
 N 1100 520 1140 520 {lab=ACT}
 N 1260 500 1270 500 {lab=RWLX}
 N 1270 500 1270 460 {lab=RWLX}
 N 1270 460 1290 460 {lab=RWLX}
-N 1110 120 1180 120 {lab=WR}
-N 1180 120 1250 120 {lab=WR}
-N 1250 120 1310 120 {lab=WR}
-N 1250 120 1250 240 {lab=WR}
-N 1250 240 1270 240 {lab=WR}
 N 1350 240 1390 240 {lab=WRB}
 N 1220 280 1390 280 {lab=WLRDB}
 N 1220 420 1290 420 {lab=DONE}
@@ -210,58 +203,162 @@ C {iopin.sym} -400 720 0 1 {name=p52 lab=VDD}
 C {iopin.sym} -400 760 0 1 {name=p53 lab=VSS}
 C {sky130_stdcells/clkbuf_1.sym} -200 120 0 0 {name=xclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {clock buffer, light load} -260 160 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/dlxtn_1.sym} 100 60 0 0 {name=xcen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {in_latch.sym} 100 60 0 0 {name=xcen}
 T {CEN held from the rising edge} 20 100 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 100 -80 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/nor2_2.sym} 400 -20 0 0 {name=xact VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {ACT fans out to five gates} 340 40 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/or2_1.sym} 700 -120 0 0 {name=xpcbor VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 100 -80 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_4.sym} 400 -20 0 0 {name=xact VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {ACT drives five gates, SAE enable among them} 340 40 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/nor2_4.sym} 700 -120 0 0 {name=xpcbor VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {precharge waits for the dummy wordline} 620 -200 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/buf_8.sym} 950 -120 0 0 {name=xpcb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_8.sym} 950 -120 0 0 {name=xpcb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {16 precharge stages, RBL precharge and wire} 890 -80 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/or2_4.sym} 1250 -80 0 0 {name=xlatch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {closes on CLK for a short hold, opens on PCB, 21 latch gates} 1190 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/dlxtn_1.sym} 800 320 0 0 {name=xwen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_2.sym} 1250 -80 0 0 {name=xlatch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {LATCH closes on CLK for a short hold, opens on PCB} 1190 -20 0 0 0.2 0.2 {layer=8}
+C {in_latch.sym} 800 320 0 0 {name=xwen}
 T {opens only once CLK is low and the wordlines are low} 720 360 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/dlxtn_1.sym} 500 760 0 0 {name=xa0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 500 860 0 0 {name=xa1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 500 960 0 0 {name=xa2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 500 1060 0 0 {name=xa3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 500 1160 0 0 {name=xd0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1000 760 0 0 {name=xd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1000 860 0 0 {name=xd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1000 960 0 0 {name=xd3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1000 1060 0 0 {name=xd4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1000 1160 0 0 {name=xd5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1500 760 0 0 {name=xd6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1500 860 0 0 {name=xd7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1500 960 0 0 {name=xd8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1500 1060 0 0 {name=xd9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 1500 1160 0 0 {name=xd10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 2000 760 0 0 {name=xd11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 2000 860 0 0 {name=xd12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 2000 960 0 0 {name=xd13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 2000 1060 0 0 {name=xd14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/dlxtn_1.sym} 2000 1160 0 0 {name=xd15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 800 100 0 0 {name=xactb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/nor2_1.sym} 1050 120 0 0 {name=xwr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {write while CLK is high} 990 160 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/buf_4.sym} 1350 120 0 0 {name=xwde VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {in_latch.sym} 500 760 0 0 {name=xa0}
+C {in_latch.sym} 500 860 0 0 {name=xa1}
+C {in_latch.sym} 500 960 0 0 {name=xa2}
+C {in_latch.sym} 500 1060 0 0 {name=xa3}
+C {in_latch.sym} 500 1160 0 0 {name=xd0}
+C {in_latch.sym} 1000 760 0 0 {name=xd1}
+C {in_latch.sym} 1000 860 0 0 {name=xd2}
+C {in_latch.sym} 1000 960 0 0 {name=xd3}
+C {in_latch.sym} 1000 1060 0 0 {name=xd4}
+C {in_latch.sym} 1000 1160 0 0 {name=xd5}
+C {in_latch.sym} 1500 760 0 0 {name=xd6}
+C {in_latch.sym} 1500 860 0 0 {name=xd7}
+C {in_latch.sym} 1500 960 0 0 {name=xd8}
+C {in_latch.sym} 1500 1060 0 0 {name=xd9}
+C {in_latch.sym} 1500 1160 0 0 {name=xd10}
+C {in_latch.sym} 2000 760 0 0 {name=xd11}
+C {in_latch.sym} 2000 860 0 0 {name=xd12}
+C {in_latch.sym} 2000 960 0 0 {name=xd13}
+C {in_latch.sym} 2000 1060 0 0 {name=xd14}
+C {in_latch.sym} 2000 1160 0 0 {name=xd15}
+C {sky130_stdcells/inv_4.sym} 1350 120 0 0 {name=xwde VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {16 write drivers and wire} 1300 70 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/nand2_2.sym} 1200 500 0 0 {name=xrwlx VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nor2_4.sym} 1350 440 0 0 {name=xrwl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {five replica segment drivers and the lead copy} 1290 520 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 1310 240 0 0 {name=xwrb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand2_4.sym} 1290 240 0 0 {name=xwrb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand2_8.sym} 1450 260 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {17 wordline drivers and wire} 1300 310 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} -100 120 0 0 {name=l1 sig_type=std_logic lab=CLKI}
 C {lab_wire.sym} 220 -80 0 0 {name=l2 sig_type=std_logic lab=CLKB}
 C {lab_wire.sym} 250 50 0 0 {name=l3 sig_type=std_logic lab=CENL}
-C {lab_wire.sym} 840 -120 0 0 {name=l4 sig_type=std_logic lab=PCBI}
-C {lab_wire.sym} 1550 -80 0 0 {name=l5 sig_type=std_logic lab=LATCHN}
-C {lab_wire.sym} 920 100 0 0 {name=l6 sig_type=std_logic lab=ACTB}
+C {lab_wire.sym} 840 -120 0 0 {name=l4 sig_type=std_logic lab=PCBB}
+C {lab_wire.sym} 1760 -80 0 0 {name=l5 sig_type=std_logic lab=LATCHN}
 C {lab_wire.sym} 950 220 0 1 {name=l7 sig_type=std_logic lab=WENL}
-C {lab_wire.sym} 1180 120 0 0 {name=l8 sig_type=std_logic lab=WR}
 C {lab_wire.sym} 1270 480 0 0 {name=l11 sig_type=std_logic lab=RWLX}
 C {lab_wire.sym} 1100 520 0 0 {name=l10 sig_type=std_logic lab=ACT}
 C {lab_wire.sym} 1370 240 0 0 {name=l9 sig_type=std_logic lab=WRB}
+C {sky130_stdcells/inv_2.sym} 1650 -80 0 0 {name=xlatchn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_wire.sym} 1450 -80 0 0 {name=l12 sig_type=std_logic lab=LATCH}
+N 2200 640 1820 640 {lab=LATCH}
+N 1820 640 1320 640 {lab=LATCH}
+N 1320 640 820 640 {lab=LATCH}
+N 820 640 320 640 {lab=LATCH}
+N 320 640 320 790 {lab=LATCH}
+N 320 790 320 890 {lab=LATCH}
+N 320 890 320 990 {lab=LATCH}
+N 320 990 320 1090 {lab=LATCH}
+N 320 1090 320 1190 {lab=LATCH}
+N 320 790 410 790 {lab=LATCH}
+N 320 890 410 890 {lab=LATCH}
+N 320 990 410 990 {lab=LATCH}
+N 320 1090 410 1090 {lab=LATCH}
+N 320 1190 410 1190 {lab=LATCH}
+N 820 640 820 790 {lab=LATCH}
+N 820 790 820 890 {lab=LATCH}
+N 820 890 820 990 {lab=LATCH}
+N 820 990 820 1090 {lab=LATCH}
+N 820 1090 820 1190 {lab=LATCH}
+N 820 790 910 790 {lab=LATCH}
+N 820 890 910 890 {lab=LATCH}
+N 820 990 910 990 {lab=LATCH}
+N 820 1090 910 1090 {lab=LATCH}
+N 820 1190 910 1190 {lab=LATCH}
+N 1320 640 1320 790 {lab=LATCH}
+N 1320 790 1320 890 {lab=LATCH}
+N 1320 890 1320 990 {lab=LATCH}
+N 1320 990 1320 1090 {lab=LATCH}
+N 1320 1090 1320 1190 {lab=LATCH}
+N 1320 790 1410 790 {lab=LATCH}
+N 1320 890 1410 890 {lab=LATCH}
+N 1320 990 1410 990 {lab=LATCH}
+N 1320 1090 1410 1090 {lab=LATCH}
+N 1320 1190 1410 1190 {lab=LATCH}
+N 1820 640 1820 790 {lab=LATCH}
+N 1820 790 1820 890 {lab=LATCH}
+N 1820 890 1820 990 {lab=LATCH}
+N 1820 990 1820 1090 {lab=LATCH}
+N 1820 1090 1820 1190 {lab=LATCH}
+N 1820 790 1910 790 {lab=LATCH}
+N 1820 890 1910 890 {lab=LATCH}
+N 1820 990 1910 990 {lab=LATCH}
+N 1820 1090 1910 1090 {lab=LATCH}
+N 1820 1190 1910 1190 {lab=LATCH}
+C {lab_pin.sym} 10 110 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 190 110 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 10 90 0 0 {name=l22 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 710 370 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 890 370 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 710 350 0 0 {name=l25 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 410 810 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 810 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 910 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 910 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 1010 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 1010 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 1110 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 1110 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 410 1210 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 1210 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 810 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1090 810 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 910 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1090 910 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 1010 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1090 1010 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 1110 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1090 1110 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 1210 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1090 1210 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 810 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 810 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 910 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 910 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 1010 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 1010 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 1110 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 1110 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 1210 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 1210 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 810 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2090 810 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 910 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2090 910 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 1010 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2090 1010 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 1110 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2090 1110 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 1210 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2090 1210 0 1 {name=l65 sig_type=std_logic lab=VSS}
+N 1350 240 1390 240 {lab=WRB}
+C {lab_pin.sym} 1230 220 0 0 {name=l66 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 1230 260 0 0 {name=l67 sig_type=std_logic lab=WENB}
+C {sky130_stdcells/inv_1.sym} 1060 380 0 0 {name=xwenb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1020 380 0 0 {name=l68 sig_type=std_logic lab=WENL}
+C {lab_pin.sym} 1100 380 0 1 {name=l69 sig_type=std_logic lab=WENB}
+T {a write ends one gate after ACT falls} 1200 170 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 2300 90 0 0 {name=C1 m=1 value=10f footprint=1206 device="estimated wire"}
+N 2200 60 2300 60 {lab=LATCH}
+N 2300 120 2300 160 {lab=VSS}
+C {lab_pin.sym} 2300 160 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {capa.sym} 1900 90 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire"}
+N 1800 60 1900 60 {lab=LATCHN}
+N 1900 120 1900 160 {lab=VSS}
+C {lab_pin.sym} 1900 160 0 1 {name=l71 sig_type=std_logic lab=VSS}
+T {estimated wire, 22 latches on about 100 um of metal} 1900 190 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1310 120 0 0 {name=l80 sig_type=std_logic lab=WRB}
