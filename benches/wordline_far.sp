@@ -35,7 +35,7 @@ vs_wlen s_wlen 0 pulse(0 {vdd} {start + 0.55n} {edge} {edge} {0.85n - edge} {cyc
 vs_pcb  s_pcb  0 pulse(0 {vdd} {start + 0.35n} {edge} {edge} {1.55n - edge} {cycle})
 
 * The address buffers match the control's address latches. WLEN and PCB get
-* x8 buffers, the drive of the control's nand2_8 and buf_8.
+* x8 buffers, the output stage of the control's nand2_8 and inv_8.
 xb_a0   s_a0   vss vss vddb vddb a0   sky130_fd_sc_hd__buf_2
 xb_a1   s_a1   vss vss vddb vddb a1   sky130_fd_sc_hd__buf_2
 xb_a2   s_a2   vss vss vddb vddb a2   sky130_fd_sc_hd__buf_2

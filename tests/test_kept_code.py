@@ -36,9 +36,9 @@ def test_floor_moves_down_when_the_fastest_code_is_short():
 
 def test_ceiling_held_by_sae_delay():
     # Every code's split is small, so only the SAE delay at 1.5 V bounds CEIL:
-    # 0.1 ns a code allows 11 codes below FLOOR within 1.15 ns
+    # 0.1 ns a code allows 7 codes below FLOOR within 0.75 ns
     table = rows({("a", 1.5): [120.0] * 16}, sae_step_ns=0.1)
-    assert kept_code.codes(table) == (15, 4)
+    assert kept_code.codes(table) == (15, 8)
 
 
 def test_no_code_above_the_floor_fails():

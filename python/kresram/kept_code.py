@@ -29,10 +29,11 @@ HEADER = ROOT / "rtl" / "kept_code.svh"
 FLOOR_MV = 105.0
 CEIL_MV = 205.0
 
-# Clock to Q at the kept code was at most 3.81 ns (read testbench, extracted
-# column, ss_n40C_1v50, clean-clone run on commit 7ea52b0), so a slower code
-# may add 1.15 ns of SAE delay within the 5 ns limit.
-CTQ_SLACK_NS = 1.15
+# Clock to Q at the kept code was at most 4.24 ns (read testbench, extracted
+# column, kit cells extracted, ss_n40C_1v50, clean-clone run on commit
+# b3c7684), so a slower code may add 0.75 ns of SAE delay within the 5 ns
+# limit.
+CTQ_SLACK_NS = 0.75
 
 
 class KeptCodeError(ValueError):
