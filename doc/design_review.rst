@@ -50,8 +50,8 @@ figures come from the whole sign-off run recorded in the README.
      - A flop and the decoder after the clock edge put clock to Q at 4.8 ns
        to 7.0 ns at ss_n40C and 1.5 V.
      - serious
-     - Inputs latched by sky130_fd_sc_hd__dlxtn_1 while CLK is low, so the
-       predecoder settles before the edge.
+     - Inputs latched (in_latch) while CLK is low, so the predecoder
+       settles before the edge.
      - read testbench, clk_to_q_ns at every corner and both supply ends
    * - 1.4
      - The detector delay term left a 4 mV window for the ratio term of the
@@ -142,7 +142,7 @@ figures come from the whole sign-off run recorded in the README.
        model split holds 205 mV and whose SAE stays within 5 ns at every
        corner, is flagged. Both codes come from the model's splits by
        python/kresram/kept_code.py.
-     - bist_bench against rtl/kept_code.svh (FLOOR_CODE 15, CEIL_CODE 14).
+     - bist_bench against rtl/kept_code.svh (FLOOR_CODE 15, CEIL_CODE 13).
        The nominal die keeps FLOOR_CODE, TRIM = 15 of the timing
        testbenches; the read testbench at CEIL_CODE holds the split at
        sf_n40C_1v95 (crossings.toml bitline_split_ceil)
@@ -242,7 +242,7 @@ figures come from the whole sign-off run recorded in the README.
      - read testbench and crossings.toml at TRIM = 15. bist_bench fails
        when the BIST's result on the nominal die differs from
        benches/kept_trim.inc, or when benches/ceil_trim.inc differs from
-       CEIL_CODE; with FLOOR_CODE 15 and CEIL_CODE 14 it does not
+       CEIL_CODE; with FLOOR_CODE 15 and CEIL_CODE 13 it does not
    * - 5.4
      - Capacitances summed from a netlist leave out the devices, about 9 %
        of C_BL.
@@ -301,7 +301,7 @@ figures come from the whole sign-off run recorded in the README.
        crossings.
      - serious
      - crossings.toml holds the model against the extracted column at
-       sf_n40C_1v95, where the model's split at code 14 is largest and
+       sf_n40C_1v95, where the model's split at CEIL_CODE is largest and
        CEIL_CODE is set (row model_bound, block runs at that supply).
        FLOOR_CODE is the fastest code and rests on no point.
      - crossings.toml model_bound
@@ -455,3 +455,10 @@ figures come from the whole sign-off run recorded in the README.
        wordline's fall to the next rising edge. The precharge completion
        after a read includes the recovery from that dip.
      - read testbench, bl_low_v and bl_reset_v; tests/test_readback.py
+   * - 8.10
+     - Kit cells simulated without junctions or wiring hid 20 uA. Extracted,
+       the macro drew 309.7 uA.
+     - moderate
+     - Kit cells extracted. Own input latches on a shared gate, shorter PCB
+       and WDE paths.
+     - macro testbench, idd_ua; tests/test_kit_views.py

@@ -57,15 +57,16 @@ READ_FAR = 15
 READ_WORD = 0x5555
 
 # Least CLK high time: the slower of read and write completion at the worst
-# corner plus 30 %. The read testbench at 1.5 V and a 0.02 ns step gave about
-# 3.8 ns to Q and 4.08 ns to the last written cell at ss_n40C_1v50, so
-# 1.3 x 4.08 ns is rounded up to 5.3 ns.
+# corner plus 30 %. With the kit cells from their plain netlists the read
+# testbench gave 4.08 ns to the last written cell at ss_n40C_1v50, 1.5 V, so
+# 5.3 ns. With them extracted it gives 4.24 ns to Q, so the datasheet's time
+# is 5.6 ns, and the testbench keeps 5.3 ns, which leaves less room.
 READ_HIGH_NS = 5.3
 
 # Least CLK low time: the slowest precharge completion (every bitline, RBL
 # and the sense outputs within 10 mV of the supply) after a write or a read
 # plus 30 %. The read testbench gave 4.08 ns after a write at ss_n40C_1v50 and
-# 1.5 V, so 1.3 x 4.08 ns is rounded up to 5.4 ns.
+# 1.5 V, so 1.3 x 4.08 ns is rounded up to 5.4 ns (3.76 ns now).
 READ_LOW_NS = 5.4
 READ_PERIOD_NS = READ_HIGH_NS + READ_LOW_NS
 

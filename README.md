@@ -2,11 +2,11 @@
 
 kresram is a 16-word by 16-bit single-port synchronous SRAM hard macro in SKY130, the scratchpad of a radiation-tolerant payload processor. Each row of the array is one word, so every access reads or writes all 16 columns. The bitcell is a 6T cell of nfet_01v8 and pfet_01v8 with a kit MIM capacitor between its storage nodes, which raises the critical charge without strengthening the pull-up. Sense enable comes from a replica bitline whose discharge is set by a 4-bit trim code.
 
-Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The column slice (16 bitcells, bitline load, precharge, write driver and sense amplifier), the replica column and the row decoder are drawn in Magic Tcl in `layout/`, and their extracted netlists take the place of their schematics in every macro testbench.
+Every block is a transistor-level circuit on the kit under PDK_ROOT. Leaf cells are xschem schematics in `xschem/`, and the levels above them are hand-written SPICE in `spice/`. The column slice (16 bitcells, bitline load, precharge, write driver and sense amplifier), the replica column and the row decoder are drawn in Magic Tcl in `layout/`, and their extracted netlists take the place of their schematics in every macro testbench. The kit standard cells of control and replica timing are simulated from the kit's own layouts of those cells, extracted, since the kit's SPICE netlists give them no junction areas and no wiring.
 
 ## 1. Block diagram
 
-The macro is built as shown below. The address, data and WEN latches are kit sky130_fd_sc_hd__dlxtn_1 cells that are transparent only while CLK is low and the wordlines are off.
+The macro is built as shown below. The CEN, WEN, address and data inputs pass through the project's own input latch (in_latch), a clocked inverter with a keeper. The 22 latches share one two-phase gate, so no latch buffers its own clock, and they are transparent only while CLK is low and the wordlines are off. The rest of control and replica timing is kit standard cells.
 
 ```
    A[3:0] WEN D[15:0] CEN                                   TRIM[3:0]
@@ -28,7 +28,7 @@ The macro is built as shown below. The address, data and WEN latches are kit sky
 
 | Block | View | File |
 |-------|------|------|
-| bitcell, replica_cell, bitline_load, precharge, write_driver, sense_amp, out_latch, predecoder, wl_driver, replica_timing, control | xschem | `xschem/NAME.sch` |
+| bitcell, replica_cell, bitline_load, precharge, write_driver, sense_amp, out_latch, predecoder, wl_driver, replica_timing, control, in_latch | xschem | `xschem/NAME.sch` (in_latch also has `xschem/in_latch.sym`, placed in control) |
 | column, replica_column, replica_path, row_decoder, kresram | SPICE | `spice/NAME.spice` |
 | column slice, replica column and row decoder, drawn | Magic Tcl | `layout/column.tcl`, `layout/replica_column.tcl` and `layout/row_decoder.tcl`, which draw and place the cells of `layout/NAME.tcl` |
 
@@ -47,25 +47,25 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one, static while CLK is high |
 | VDD, VSS | supply | | 1.5 V to 1.95 V |
 
-Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: `rtl/kept_code.svh`, derived from the model's splits by `python/kresram/kept_code.py`, holds FLOOR_CODE = 15 and CEIL_CODE = 14. A die that needs one code more margin keeps TRIM = 14 unflagged, and `benches/read_ceil.sp` runs the read testbench at that code (`benches/ceil_trim.inc`) where the model puts its split highest (datasheet, section 4).
+Every timing testbench takes the trim code from `benches/kept_trim.inc`, which holds TRIM = 15 (16 replica cells), the code at which the split holds its limits at every corner, supply end and crossing. It is also the code that the BIST keeps on a nominal die: `rtl/kept_code.svh`, derived from the model's splits by `python/kresram/kept_code.py`, holds FLOOR_CODE = 15 and CEIL_CODE = 13. A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and `benches/read_ceil.sp` runs the read testbench at TRIM = 13 (`benches/ceil_trim.inc`) where the model puts its split highest (datasheet, section 4).
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 97d05d3 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench. Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit fd9e219 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
-| Clock to Q, 1.5 V | at most 5 ns | 3.75 ns | ss_n40C_1v50 | extracted | met |
-| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 121.9 mV and 190.8 mV | fs_105C_1v95 at 1.5 V, sf_n40C_1v50 at 1.95 V | extracted | met |
-| Wordlines after SAE | at most 150 ps | 120.2 ps | fs_105C_1v95 at 1.5 V | extracted | met |
-| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.569 mV/ps | sf_n40C_1v50 | extracted | met |
-| Precharge after a write or a read | at most 4.15 ns | 4.08 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
-| Supply current, 50 MHz, 1.8 V | at most 300 uA | 289.95 uA | tt_27C_1v80 | extracted | met |
+| Clock to Q, 1.5 V | at most 5 ns | 4.24 ns | ss_n40C_1v50 | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.6 mV and 171.9 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
+| Wordlines after SAE | at most 150 ps | 82.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.417 mV/ps | sf_n40C_1v50 | extracted | met |
+| Precharge after a write or a read | at most 4.15 ns | 3.76 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
+| Supply current, 50 MHz, 1.8 V (also the project's row supply_current_kit_layouts) | at most 300 uA | 295.08 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and 1.35 V at tt | extracted | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV (7.32 mV in column.toml) | tt_27C_1v80 | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.06 mV (sf_n40C_1v50, code 7), 9.22 mV (ss_n40C_1v50), 8.16 mV (fs_105C_1v95), 7.35 mV (ff_105C_1v95), 6.74 mV (tt_27C_1v80) | five corners | model against extracted | met |
-| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.20 mV | sf_n40C_1v95 | model against extracted | met |
-| Bitline split at CEIL_CODE, TRIM = 14 (crossings) | 90 mV to 220 mV | 199.7 mV to 200.9 mV | sf_n40C_1v95 | extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.62 mV (sf_n40C_1v50, code 7), 9.71 mV (ss_n40C_1v50), 8.11 mV (tt_27C_1v80), 7.82 mV (ff_105C_1v95), 6.84 mV (fs_105C_1v95) | five corners | model against extracted | met |
+| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.73 mV | sf_n40C_1v95 | model against extracted | met |
+| Bitline split at CEIL_CODE, TRIM = 13 (crossings) | 90 mV to 220 mV | 195.2 mV to 196.4 mV | sf_n40C_1v95 | extracted | met |
 | RBL charge against twice BL's (replica_column.toml) | 1.94 to 2.06 | 2.002 to 2.004 | five corners | extracted | met |
 | Wordline rise at the driver (row_decoder.toml) | at most 385 ps | 353.5 ps (WLDUM) | ss_n40C_1v50 | extracted | met |
 | Far-end wordline rise at column 15 (core.toml) | at most 265 ps | 244.4 ps | ss_n40C_1v50 | extracted | met |
@@ -74,15 +74,15 @@ The read testbench gave the figures below in the same run, at CLK high 5.3 ns an
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) | Precharge after a write, 1.5 V (ns) | Precharge after a read, 1.5 V (ns) |
 |--------|--------------------------|---------------------|----------------------|--------------------------|-------------------------------------|------------------------------------|
-| tt_27C_1v80 | 2.73 | 141.1 to 142.1 | 174.1 to 174.9 | 2.85 | 2.99 | 2.08 |
-| ss_n40C_1v50 | 3.75 | 144.6 to 145.6 | 183.4 to 184.4 | 4.07 | 4.08 | 2.88 |
-| ff_105C_1v95 | 2.20 | 123.2 to 123.7 | 155.6 to 156.2 | 2.27 | 2.44 | 1.67 |
-| sf_n40C_1v50 | 3.37 | 141.9 to 142.9 | 189.5 to 190.8 | 3.52 | 3.79 | 2.72 |
-| fs_105C_1v95 | 2.63 | 121.9 to 122.4 | 152.5 to 153.1 | 2.84 | 2.83 | 1.91 |
+| tt_27C_1v80 | 3.04 | 134.3 to 135.0 | 165.5 to 166.3 | 2.87 | 2.84 | 2.06 |
+| ss_n40C_1v50 | 4.24 | 127.7 to 128.6 | 170.1 to 171.2 | 4.10 | 3.76 | 2.86 |
+| ff_105C_1v95 | 2.43 | 118.5 to 119.0 | 148.6 to 149.1 | 2.29 | 2.28 | 1.67 |
+| sf_n40C_1v50 | 3.77 | 108.6 to 109.5 | 170.9 to 171.9 | 3.52 | 3.41 | 2.65 |
+| fs_105C_1v95 | 2.92 | 118.5 to 119.2 | 147.8 to 148.2 | 2.89 | 2.68 | 1.91 |
 
-The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 119.9 mV (ff, 105 C, 1.5 V, high capacitance) to 189.0 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.61 ns, in the same run. The drawn segments, which carry a data wordline's charge, and the drawn WLEN wire moved the split down, and the lead copy was shortened to centre it again (design note on sense timing). The read bitline falls to at least 1.355 V while its wordline is on and to 1.088 V in the sense amplifier's reset after it, at 1.5 V.
+The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 116.0 mV (ff, 105 C, 1.5 V, high capacitance) to 172.3 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.90 ns, in the same run. Against the run on commit 97d05d3, with the kit cells extracted and control changed, the split fell by 3 % to 24 %, most at sf_n40C_1v50 and 1.5 V, and clock to Q rose by 10 % to 13 % at 1.5 V (design note on the supply current). The read bitline falls to at least 1.392 V while its wordline is on and to 1.246 V in the sense amplifier's reset after it, at 1.5 V.
 
-The supply current is 289.95 uA, and the macro pattern drew 227.9 uA to 346.9 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 89.3 nA at tt_27C_1v80, 1.8 V, 22.1 nA to 20.7 uA over the locked corners (datasheet, section 5). The macro testbench prints each block's charge in a read and a write, and the design note on the supply current sets each against a count of the nodes it switches. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
+The supply current is 295.08 uA, and the macro pattern drew 231.6 uA to 353.6 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 92.4 nA at tt_27C_1v80, 1.8 V, 22.9 nA to 21.5 uA over the locked corners (datasheet, section 5). With the kit cells simulated from the kit's plain netlists, which carry no junction areas or wiring, the earlier design drew 289.95 uA, and the same design drew 309.74 uA once they were extracted. The 22 kit input latches, each of which buffered its own gate, were replaced by the project's in_latch on a shared two-phase gate, and the PCB and write paths were shortened to bring precharge after a write back inside its row (design note on the supply current). The macro testbench prints each block's charge in a read and a write. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
 
 ## 4. Layout
 
@@ -132,7 +132,7 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | bitcell_write | one bitcell, bisection on the bitline level where the stored high node loses its state | write_margin_mv, write_time_ps |
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
-| read | whole macro at the least CLK high and low times (5.3 ns and 5.4 ns), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
+| read | whole macro at CLK high 5.3 ns and low 5.4 ns, under the least cycle (datasheet, section 5), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
 | macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, then CEN high with CLK held low and then high, 0.1 ns step (2 ns while idle), gmin 1e-15 | correct_bits, idd_ua, each block's charge in one read and one write (q_read_array_fc and so on), idd_standby_na, idd_standby_clk_high_na |
 | bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
@@ -141,7 +141,7 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | model_split | command (`python/kresram/model_split.py`) running the decks in `benches/model/`: block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
 | model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
 | model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
-| read_ceil (crossings) | the read testbench at CEIL_CODE (TRIM = 14) at sf_n40C_1v95 | split_mv and the read's other figures |
+| read_ceil (crossings) | the read testbench at CEIL_CODE (TRIM = 13) at sf_n40C_1v95 | split_mv and the read's other figures |
 | bist_bench | command (`python/kresram/bist_bench.py`): dies drawn from the model at 1.5 V, the BIST run on each in Icarus against a behavioural macro | failures |
 | bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
 | bist_flow | `flow/bist_flow.sh`, the stock flow for sky130hd to routing with slow and fast corners and a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
@@ -150,7 +150,7 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %, and the least CLK low time the slower of precharge completion after a write and after a read (every bitline, RBL and sense output within 10 mV of VDD) plus 30 %. At ss_n40C_1v50 and 1.5 V the last written cell crossed half the supply 4.07 ns after CLK and the written bitlines were precharged 4.08 ns after CLK fell, so the high time is 5.3 ns and the low time 5.4 ns, a shortest cycle of 10.7 ns (design note on the cycle time).
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %, and the least CLK low time the slower of precharge completion after a write and after a read (every bitline, RBL and sense output within 10 mV of VDD) plus 30 %. At ss_n40C_1v50 and 1.5 V Q settles 4.24 ns after CLK, the last written cell crosses half the supply 4.10 ns after it and the written bitlines are precharged 3.76 ns after CLK falls, so the high time is 5.6 ns and the low time 5.4 ns, a shortest cycle of 11.0 ns (design note on the cycle time). The read testbench runs at 5.3 ns high and 5.4 ns low, the least times before the kit cells were extracted, which leaves every completion less room.
 
 The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps), the read bitline's lowest level while the wordline is on (bl_low_v) and its lowest level in the sense amplifier's reset after it (bl_reset_v), and for every cycle the precharge completion. kresram.toml holds the first at most 150 ps at both supply ends, the second at most 0.8 mV/ps at 1.5 V and the precharge completion at most 4.15 ns, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
 
@@ -165,28 +165,28 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 97d05d3 (empty HOME, 8 cores) exited 0 in 60 min 24 s, against a target of 45 minutes and 52 min 7 s on commit 09f332f. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 8, 9 and 12 minutes after the build. crossings ended after 47 minutes, the core after 54 and kresram after 59. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
+The clean-clone run of `.ci/run` on commit fd9e219 (empty HOME, 8 cores) exited 0 in 67 min 25 s, against a target of 45 minutes and 60 min 24 s on commit 97d05d3. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 8, 9 and 12 minutes after the build. crossings ended after 53 minutes, the core after 63 and kresram after 66. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 105.6 | 21.1 min | 2892 |
-| kresram | macro | 6 | 68.3 | 11.4 min | 2917 |
-| kresram | read | 10 | 45.0 | 4.5 min | 2889 |
-| kresram | sense_offset | 30 | 7.8 | 16 s | 408 |
-| kresram | bist_bench | 1 | 4.8 | 4.8 min | 2886 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.2 | 0.7 s | 40 |
-| kresram | bist_flow, bist_reset | 2 | 2.0 | 1.0 min | - |
-| crossings | model_corners | 6 | 52.8 | 8.8 min | 2886 |
-| crossings | read | 4 | 18.0 | 4.5 min | 2889 |
-| crossings | model_split | 1 | 17.0 | 17.0 min | 2892 |
-| crossings | read_ceil | 1 | 4.9 | 4.9 min | 2889 |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.7 | 0.7 s | 40 |
-| column | sense_offset | 30 | 15.9 | 32 s | 408 |
-| core | wordline_far | 3 | 10.6 | 3.5 min | 2258 |
+| kresram | model_split | 5 | 119.2 | 23.8 min | 2890 |
+| kresram | macro | 6 | 76.7 | 12.8 min | 2908 |
+| kresram | read | 10 | 44.6 | 4.5 min | 2886 |
+| kresram | sense_offset | 30 | 7.4 | 15 s | 408 |
+| kresram | bist_bench | 1 | 5.8 | 5.8 min | 2884 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.0 | 0.7 s | 40 |
+| kresram | bist_flow, bist_reset | 2 | 2.6 | 1.3 min | - |
+| crossings | model_corners | 6 | 62.4 | 10.4 min | 2884 |
+| crossings | read | 4 | 18.7 | 4.7 min | 2886 |
+| crossings | model_split | 1 | 18.3 | 18.3 min | 2890 |
+| crossings | read_ceil | 1 | 5.1 | 5.1 min | 2886 |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.6 | 0.6 s | 39 |
+| column | sense_offset | 30 | 16.1 | 32 s | 408 |
+| core | wordline_far | 3 | 13.8 | 4.6 min | 2258 |
 | replica_column | bitline_cap | 5 | 0.7 | 8 s | 365 |
-| row_decoder | wordline_rise | 3 | 3.1 | 62 s | 305 |
+| row_decoder | wordline_rise | 3 | 2.6 | 52 s | 305 |
 
-That is 362 CPU-minutes of testbenches, with the faults and the build on top, against 309 on commit 09f332f. Of the 53 minutes more, the core's runs are 10.6 and the macro testbench's standby window about 4. The rest is the same decks running slower: the read testbench, whose deck did not change, took 4.5 minutes a run against 4.0, and sense_offset and the bitcell testbenches grew by the same 10 % to 20 %, so the machine ran slower than in the run on commit 09f332f. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
+That is 400 CPU-minutes of testbenches, with the faults and the build on top, against 362 on commit 97d05d3. Against that run the model's runs (model_split and model_corners) grew by 24 CPU-minutes and the macro testbench by 8. Every run that holds control and replica timing now carries the extracted kit cells' wire capacitors and junctions, and how much of the growth they cause, rather than the machine's speed, was not measured. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 

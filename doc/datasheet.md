@@ -4,7 +4,7 @@
 
 kresram is a 16-word by 16-bit single-port synchronous SRAM hard macro in SKY130 for the scratchpad of a radiation-tolerant payload processor. Each row is one word, so every access reads or writes all 16 bits. The bitcell is a 6T cell with a kit MIM capacitor between its storage nodes, which raises the critical charge of both nodes without strengthening the pull-ups. Sense enable comes from a replica bitline whose discharge is set by a 4-bit trim code, and each die is trimmed once by a BIST march at 1.5 V and 27 C.
 
-Every figure below names the run that made it and its view: model (the Python split or upset model), schematic (leaf cells simulated as drawn in xschem) or extracted (the drawn column slice, replica column and row decoder simulated from their extracted netlists).
+Every figure below names the run that made it and its view: model (the Python split or upset model), schematic (leaf cells simulated as drawn in xschem) or extracted (the drawn column slice, replica column and row decoder simulated from their extracted netlists). Wherever control and replica timing are simulated, their kit standard cells come from the kit's layouts of those cells, extracted, with their junctions and internal wiring.
 
 ## 2. Ports
 
@@ -39,64 +39,64 @@ TRIM  ===================== static while CLK is high ======
 | VDD | 1.5 V to 1.95 V |
 | Junction temperature | -40 C to 105 C |
 | Process corners signed off | tt, ss, ff, sf, fs (sf is fast NMOS with slow PMOS in this kit) |
-| Clock | up to 93 MHz, CLK high at least 5.3 ns and low at least 5.4 ns (section 5) |
+| Clock | up to 90.9 MHz, CLK high at least 5.6 ns and low at least 5.4 ns (section 5) |
 | Q load | 20 fF |
 
 ## 4. Trim procedure
 
 TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, and so how long the bitlines discharge before SAE. TRIM = 15 is the fastest code with the smallest split. The BIST (`rtl/bist.sv`) runs March C- (up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0) over the 16 words in backgrounds 0x0000 and 0xFFFF at 1.5 V and 27 C, starting at TRIM = 15 and stepping one code slower after any failing read, until a code passes or code 0 fails. One code takes 323 cycles, so a die that passes at once is done in 6.5 us at 50 MHz. With p the fastest passing code, the BIST keeps p - (15 - FLOOR_CODE). It sets its flag when no code passes, when that result is below 0, or when it is below CEIL_CODE. The kept code is written once and used at every corner.
 
-FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 1.15 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (3.81 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
+FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 0.75 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (4.24 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 14, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit 97d05d3 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn. Code 15's least model split is 120.2 mV (ff_105C_1v50_high_rc, 1.5 V) and code 14's largest 196.8 mV (sf_n40C_1v50, 1.95 V). The runs on commits 012b104 and 7ea52b0, before the blocks were drawn, and on commit 09f332f gave the same two codes. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one code more margin keeps TRIM = 14 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the same run).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 13, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit b3c7684 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn and the kit cells of control and replica timing extracted. Code 15's least model split is 114.7 mV (sf_n40C_1v50, 1.5 V) and code 13's largest 193.3 mV (sf_n40C_1v50, 1.95 V), while code 12 reaches 207.6 mV there. Earlier runs, whose kit cells came from the kit's plain netlists, gave CEIL_CODE = 14, because their splits were 3 % to 24 % larger. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the clean-clone run on commit fd9e219).
 
-CEIL_CODE is held on transistors where the model puts code 14's split highest: the read testbench at TRIM = 14 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 199.7 mV to 200.9 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the same run), with clock to Q of at most 1.65 ns.
+CEIL_CODE is held on transistors where the model puts code 13's split highest: the read testbench at TRIM = 13 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 195.2 mV to 196.4 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the run on commit fd9e219), with clock to Q of at most 1.84 ns.
 
-On the extracted column TRIM = 15 gives 121.9 mV to 190.8 mV at every locked point and supply end and 119.9 mV to 189.0 mV at the crossings, inside 105 mV to 205 mV (same run).
+On the extracted column TRIM = 15 gives 108.6 mV to 171.9 mV at every locked point and supply end and 116.0 mV to 172.3 mV at the crossings, inside 105 mV to 205 mV (run on commit fd9e219).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit 97d05d3 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit fd9e219 (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
 | Column slice | 5.0 um x 124.0 um (620 um2), bitcell 5.0 um x 4.25 um |
 | Replica column, row decoder | 15.8 um x 124.0 um (1959.2 um2), 25.4 um x 124.0 um (3152.8 um2) |
 | Array core | 121.2 um x 125.6 um (15,222.7 um2) |
-| Clock to Q at 1.5 V, TRIM = 15 | 3.75 ns at ss_n40C_1v50 (extracted) |
-| Least CLK high time | 5.3 ns, 1.3 x 4.07 ns to the last written cell at ss_n40C_1v50, 1.5 V (extracted) |
-| Least CLK low time | 5.4 ns, 1.3 x 4.08 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
-| Shortest cycle | 10.7 ns (93 MHz), the least high and low times, at which the read testbench runs |
-| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 289.95 uA (extracted) |
-| Standby current, CEN high, CLK low, 1.8 V, 27 C | 89.3 nA (extracted) |
-| Wordlines after SAE | at most 120.2 ps (extracted) |
-| Bitline slope at SAE, 1.5 V | at most 0.569 mV/ps (extracted) |
-| BIST after routing | setup slack 3.85 ns, hold slack 0.162 ns, no routing violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
+| Clock to Q at 1.5 V, TRIM = 15 | 4.24 ns at ss_n40C_1v50 (extracted) |
+| Least CLK high time | 5.6 ns, 1.3 x 4.24 ns from CLK to Q at ss_n40C_1v50, 1.5 V, where the last written cell takes 4.10 ns (extracted) |
+| Least CLK low time | 5.4 ns, more than 1.3 x 3.76 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
+| Shortest cycle | 11.0 ns (90.9 MHz), the least high and low times. The read testbench runs at 5.3 ns high and 5.4 ns low, with less room |
+| Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 295.08 uA (extracted) |
+| Standby current, CEN high, CLK low, 1.8 V, 27 C | 92.4 nA (extracted) |
+| Wordlines after SAE | at most 82.0 ps (extracted) |
+| Bitline slope at SAE, 1.5 V | at most 0.417 mV/ps (extracted) |
+| BIST after routing | setup slack 3.68 ns, hold slack 0.122 ns, no routing violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
 
-The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern of alternating writes and reads at 50 MHz. In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 58 % lower.
+The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern of alternating writes and reads at 50 MHz. In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
 
 | Corner | Supply | Active, 50 MHz (uA) | Standby, CEN high, CLK low (nA) | Standby, CLK high (nA) |
 |--------|--------|---------------------|---------------------------------|------------------------|
-| tt_27C_1v80 | 1.8 V | 289.95 | 89.30 | 70.13 |
-| tt_27C_1v80 | 1.35 V | 208.63 | 55.06 | 33.95 |
-| ss_n40C_1v50 | 1.5 V | 237.99 | 28.75 | 12.30 |
-| sf_n40C_1v50 | 1.5 V | 227.94 | 22.09 | 9.34 |
-| ff_105C_1v95 | 1.95 V | 346.85 | 20668 | 20646 |
-| fs_105C_1v95 | 1.95 V | 345.93 | 9676 | 9650 |
+| tt_27C_1v80 | 1.8 V | 295.08 | 92.38 | 73.62 |
+| tt_27C_1v80 | 1.35 V | 212.12 | 56.78 | 36.22 |
+| ss_n40C_1v50 | 1.5 V | 242.37 | 29.49 | 13.72 |
+| sf_n40C_1v50 | 1.5 V | 231.58 | 22.88 | 10.84 |
+| ff_105C_1v95 | 1.95 V | 353.01 | 21513 | 21493 |
+| fs_105C_1v95 | 1.95 V | 353.64 | 10335 | 10309 |
 
 Each block's share of a read's and a write's charge is in the design note on the supply current. Most of the active current is the periphery's clocked nets (PCB, WLEN, WDE, SAE), the replica segments and RBL, and the written bitlines with their bitline load.
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 97d05d3 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit fd9e219 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
-| clock_to_q | tt_27C_1v80 vdd=1.5 | 2.718 to 2.735 ns | schematic |
-| clock_to_q | ss_n40C_1v50 vdd=1.5 | 3.733 to 3.754 ns | schematic |
-| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.191 to 2.202 ns | schematic |
-| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.341 to 3.365 ns | schematic |
-| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.619 to 2.631 ns | schematic |
+| clock_to_q | tt_27C_1v80 vdd=1.5 | 3.03 to 3.043 ns | schematic |
+| clock_to_q | ss_n40C_1v50 vdd=1.5 | 4.221 to 4.238 ns | schematic |
+| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.421 to 2.431 ns | schematic |
+| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.755 to 3.775 ns | schematic |
+| clock_to_q | fs_105C_1v95 vdd=1.5 | 2.909 to 2.92 ns | schematic |
 | read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 358.5 to 434.4 mV | schematic |
 | read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 356.1 to 424.9 mV | schematic |
 | read_snm | ff_105C_1v95 vdd=1.5, 3sigma of 30 samples | 341.4 to 426.2 mV | schematic |
@@ -112,92 +112,93 @@ Every row of the specification at every corner is listed below from the clean-cl
 | write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 141.1 to 142.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.95 | 174.1 to 174.9 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.5 | 144.6 to 145.6 mV | schematic |
-| bitline_split | ss_n40C_1v50 vdd=1.95 | 183.4 to 184.4 mV | schematic |
-| bitline_split | ff_105C_1v95 vdd=1.5 | 123.2 to 123.7 mV | schematic |
-| bitline_split | ff_105C_1v95 vdd=1.95 | 155.6 to 156.2 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 141.9 to 142.9 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.95 | 189.5 to 190.8 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.5 | 121.9 to 122.4 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.95 | 152.5 to 153.1 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 134.2 to 135 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.95 | 165.5 to 166.3 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.5 | 127.7 to 128.6 mV | schematic |
+| bitline_split | ss_n40C_1v50 vdd=1.95 | 170.1 to 171.2 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.5 | 118.5 to 119 mV | schematic |
+| bitline_split | ff_105C_1v95 vdd=1.95 | 148.6 to 149.1 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 108.6 to 109.5 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.95 | 170.9 to 171.8 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.5 | 118.5 to 119.2 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.95 | 147.8 to 148.2 mV | schematic |
 | sense_offset | tt_27C_1v80, sigma of 30 samples | 7.349 mV | schematic |
 | qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
 | qcrit | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
-| supply_current | tt_27C_1v80 | 290 uA | schematic |
+| supply_current | tt_27C_1v80 | 295.1 uA | schematic |
 | function_typical | tt_27C_1v80 | 256 | schematic |
 | function_corners | tt_27C_1v80 | 256 | schematic |
 | function_corners | ss_n40C_1v50 | 256 | schematic |
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 6.74 mV | schematic |
-| model_split | ss_n40C_1v50 | 9.22 mV | schematic |
-| model_split | ff_105C_1v95 | 7.35 mV | schematic |
-| model_split | sf_n40C_1v50 | 12.06 mV | schematic |
-| model_split | fs_105C_1v95 | 8.16 mV | schematic |
+| model_split | tt_27C_1v80 | 8.11 mV | schematic |
+| model_split | ss_n40C_1v50 | 9.71 mV | schematic |
+| model_split | ff_105C_1v95 | 7.82 mV | schematic |
+| model_split | sf_n40C_1v50 | 12.62 mV | schematic |
+| model_split | fs_105C_1v95 | 6.84 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
 | bist_route | tt_27C_1v80 | 0 | configured |
-| bist_setup_slack | tt_27C_1v80 | 3.849 ns | configured |
-| bist_hold_slack | tt_27C_1v80 | 0.162 ns | configured |
+| bist_setup_slack | tt_27C_1v80 | 3.677 ns | configured |
+| bist_hold_slack | tt_27C_1v80 | 0.122 ns | configured |
 | qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
 | qcrit_stretch | sf_n40C_1v50 vdd=1.5 | 19.65 fC | schematic |
 | qcrit_stretch | fs_105C_1v95 vdd=1.5 | 20 fC | schematic |
 | function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 105.7 to 106.5 ps | schematic |
-| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 67.4 to 67.9 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 112.9 to 114.1 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 71.5 to 72.1 ps | schematic |
-| wordline_at_sae | ff_105C_1v95 vdd=1.5 | 92 to 92.8 ps | schematic |
-| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 57 to 57.6 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 77 to 78.6 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 54 to 54.8 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.5 | 119.2 to 120.2 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 77.2 to 77.9 ps | schematic |
-| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.412 mV/ps | schematic |
-| bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.388 to 0.39 mV/ps | schematic |
-| bitline_slew | ff_105C_1v95 vdd=1.5 | 0.42 mV/ps | schematic |
-| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.567 to 0.569 mV/ps | schematic |
-| bitline_slew | fs_105C_1v95 vdd=1.5 | 0.295 to 0.296 mV/ps | schematic |
-| precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.98 to 2.989 ns | schematic |
-| precharge_after_write | tt_27C_1v80 vdd=1.95 | 2.013 to 2.018 ns | schematic |
-| precharge_after_write | ss_n40C_1v50 vdd=1.5 | 4.068 to 4.084 ns | schematic |
-| precharge_after_write | ss_n40C_1v50 vdd=1.95 | 2.326 to 2.333 ns | schematic |
-| precharge_after_write | ff_105C_1v95 vdd=1.5 | 2.435 to 2.443 ns | schematic |
-| precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.806 to 1.813 ns | schematic |
-| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.776 to 3.79 ns | schematic |
-| precharge_after_write | sf_n40C_1v50 vdd=1.95 | 2.136 to 2.142 ns | schematic |
-| precharge_after_write | fs_105C_1v95 vdd=1.5 | 2.821 to 2.831 ns | schematic |
-| precharge_after_write | fs_105C_1v95 vdd=1.95 | 2.016 to 2.023 ns | schematic |
-| precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.076 to 2.085 ns | schematic |
-| precharge_after_read | tt_27C_1v80 vdd=1.95 | 1.422 to 1.423 ns | schematic |
-| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.875 to 2.88 ns | schematic |
-| precharge_after_read | ss_n40C_1v50 vdd=1.95 | 1.66 to 1.662 ns | schematic |
-| precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.668 to 1.67 ns | schematic |
-| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.248 to 1.253 ns | schematic |
-| precharge_after_read | sf_n40C_1v50 vdd=1.5 | 2.718 to 2.724 ns | schematic |
-| precharge_after_read | sf_n40C_1v50 vdd=1.95 | 1.543 to 1.546 ns | schematic |
-| precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.903 to 1.908 ns | schematic |
-| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.384 to 1.387 ns | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.5 | 66.4 to 67.4 ps | schematic |
+| wordline_at_sae | tt_27C_1v80 vdd=1.95 | 46.5 to 47.2 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 52.7 to 54.1 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 46.4 to 47.3 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.5 | 63.5 to 64.5 ps | schematic |
+| wordline_at_sae | ff_105C_1v95 vdd=1.95 | 39.8 to 40.5 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 19.3 to 20.3 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 30.6 to 31.4 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.5 | 80.9 to 82 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 56.1 to 56.7 ps | schematic |
+| bitline_slew | tt_27C_1v80 vdd=1.5 | 0.406 mV/ps | schematic |
+| bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.36 to 0.361 mV/ps | schematic |
+| bitline_slew | ff_105C_1v95 vdd=1.5 | 0.41 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.415 to 0.417 mV/ps | schematic |
+| bitline_slew | fs_105C_1v95 vdd=1.5 | 0.293 mV/ps | schematic |
+| precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.741 to 2.842 ns | schematic |
+| precharge_after_write | tt_27C_1v80 vdd=1.95 | 1.864 to 1.889 ns | schematic |
+| precharge_after_write | ss_n40C_1v50 vdd=1.5 | 3.733 to 3.756 ns | schematic |
+| precharge_after_write | ss_n40C_1v50 vdd=1.95 | 2.156 to 2.191 ns | schematic |
+| precharge_after_write | ff_105C_1v95 vdd=1.5 | 2.237 to 2.281 ns | schematic |
+| precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.661 to 1.679 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.407 to 3.412 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.95 | 1.958 to 1.994 ns | schematic |
+| precharge_after_write | fs_105C_1v95 vdd=1.5 | 2.622 to 2.683 ns | schematic |
+| precharge_after_write | fs_105C_1v95 vdd=1.95 | 1.88 to 1.901 ns | schematic |
+| precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.055 to 2.063 ns | schematic |
+| precharge_after_read | tt_27C_1v80 vdd=1.95 | 1.407 to 1.409 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.853 to 2.861 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.95 | 1.643 to 1.646 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.659 to 1.667 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.242 to 1.245 ns | schematic |
+| precharge_after_read | sf_n40C_1v50 vdd=1.5 | 2.649 to 2.654 ns | schematic |
+| precharge_after_read | sf_n40C_1v50 vdd=1.95 | 1.511 to 1.513 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.901 to 1.909 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.376 to 1.38 ns | schematic |
+| supply_current_kit_layouts | tt_27C_1v80 | 295.1 uA | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.06 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.20 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.62 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.73 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 157.7 | 156.0 | 7.3 |
-| fs_105C_1v95 | 1.95 | 153.7 | 153.0 | 8.2 |
-| sf_n40C_1v50 | 1.5 | 132.7 | 142.2 | 12.1 |
-| ss_n40C_1v50 | 1.5 | 138.9 | 145.1 | 9.2 |
-| tt_27C_1v80 | 1.8 | 164.0 | 164.0 | 6.7 |
+| ff_105C_1v95 | 1.95 | 151.4 | 148.9 | 7.8 |
+| fs_105C_1v95 | 1.95 | 148.8 | 148.1 | 6.8 |
+| sf_n40C_1v50 | 1.5 | 114.7 | 109.8 | 12.6 |
+| ss_n40C_1v50 | 1.5 | 123.9 | 128.4 | 9.7 |
+| tt_27C_1v80 | 1.8 | 156.2 | 156.3 | 8.1 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -205,32 +206,32 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 97d05d3 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit fd9e219 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
 
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1402 | 5.64e-88 | 1.000000 | 1719 | 2.61e-88 | 1.000000 |
-| 1 | 880 | 1.80e-86 | 1.000000 | 1036 | 3.72e-87 | 1.000000 |
-| 2 | 600 | 8.78e-84 | 1.000000 | 724 | 2.46e-85 | 1.000000 |
-| 3 | 463 | 1.31e-80 | 1.000000 | 562 | 4.18e-83 | 1.000000 |
-| 4 | 380 | 3.50e-77 | 1.000000 | 463 | 1.29e-80 | 1.000000 |
-| 5 | 325 | 1.33e-73 | 1.000000 | 395 | 6.15e-78 | 1.000000 |
-| 6 | 284 | 6.52e-70 | 1.000000 | 347 | 3.68e-75 | 1.000000 |
-| 7 | 252 | 3.42e-66 | 1.000000 | 309 | 2.62e-72 | 1.000000 |
-| 8 | 229 | 8.46e-63 | 1.000000 | 281 | 1.28e-69 | 1.000000 |
-| 9 | 209 | 2.35e-59 | 1.000000 | 257 | 7.33e-67 | 1.000000 |
-| 10 | 192 | 4.90e-56 | 1.000000 | 238 | 3.67e-64 | 1.000000 |
-| 11 | 178 | 7.42e-53 | 1.000000 | 221 | 1.54e-61 | 1.000000 |
-| 12 | 167 | 5.48e-50 | 1.000000 | 207 | 4.54e-59 | 1.000000 |
-| 13 | 156 | 3.06e-47 | 1.000000 | 195 | 1.10e-56 | 1.000000 |
-| 14 | 147 | 1.18e-44 | 1.000000 | 185 | 2.13e-54 | 1.000000 |
-| 15 | 139 | 2.99e-42 | 1.000000 | 176 | 3.21e-52 | 1.000000 |
+| 0 | 1404 | 5.60e-88 | 1.000000 | 1721 | 2.60e-88 | 1.000000 |
+| 1 | 881 | 1.77e-86 | 1.000000 | 1036 | 3.72e-87 | 1.000000 |
+| 2 | 599 | 9.22e-84 | 1.000000 | 722 | 2.59e-85 | 1.000000 |
+| 3 | 460 | 1.63e-80 | 1.000000 | 558 | 5.01e-83 | 1.000000 |
+| 4 | 377 | 5.61e-77 | 1.000000 | 458 | 1.88e-80 | 1.000000 |
+| 5 | 320 | 3.33e-73 | 1.000000 | 390 | 1.16e-77 | 1.000000 |
+| 6 | 278 | 2.56e-69 | 1.000000 | 340 | 1.00e-74 | 1.000000 |
+| 7 | 246 | 2.27e-65 | 1.000000 | 302 | 1.04e-71 | 1.000000 |
+| 8 | 223 | 9.33e-62 | 1.000000 | 274 | 7.57e-69 | 1.000000 |
+| 9 | 202 | 4.47e-58 | 1.000000 | 250 | 6.65e-66 | 1.000000 |
+| 10 | 185 | 1.61e-54 | 1.000000 | 230 | 5.18e-63 | 1.000000 |
+| 11 | 171 | 4.18e-51 | 1.000000 | 214 | 3.42e-60 | 1.000000 |
+| 12 | 159 | 4.95e-48 | 1.000000 | 200 | 1.55e-57 | 1.000000 |
+| 13 | 149 | 4.34e-45 | 1.000000 | 187 | 5.72e-55 | 1.000000 |
+| 14 | 140 | 2.54e-42 | 1.000000 | 177 | 1.64e-52 | 1.000000 |
+| 15 | 132 | 9.36e-40 | 1.000000 | 167 | 3.62e-50 | 1.000000 |
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 97d05d3). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit fd9e219). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|

@@ -41,7 +41,7 @@ The core then passes DRC in the KLayout deck and in Magic's rules, LVS matches 2
 
 ## 3. Far-end wordline rise
 
-The core's row is the wordline rise, 10 % to 90 %, at column 15, the far end of every row. In `benches/wordline_far.sp` the address comes through buf_2 cells, and WLEN and PCB through buf_8 cells (the control's nand2_8 and buf_8 drive them). Every row is read in turn in cycles of 2.2 ns: the address moves 0.5 ns before its cycle, precharge is released at 0.35 ns, WLEN is high from 0.55 ns to 1.4 ns and precharge returns at 1.9 ns. The cells hold a checkerboard set by `.ic`, WDE, SAE, D and RWL0 to RWL4 are held at VSS, and WLDUM, which rises in every cycle, is printed apart (dummy_rise_ps) and not judged.
+The core's row is the wordline rise, 10 % to 90 %, at column 15, the far end of every row. In `benches/wordline_far.sp` the address comes through buf_2 cells, and WLEN and PCB through buf_8 cells, whose output stage is that of the control's nand2_8 and inv_8. Every row is read in turn in cycles of 2.2 ns: the address moves 0.5 ns before its cycle, precharge is released at 0.35 ns, WLEN is high from 0.55 ns to 1.4 ns and precharge returns at 1.9 ns. The cells hold a checkerboard set by `.ic`, WDE, SAE, D and RWL0 to RWL4 are held at VSS, and WLDUM, which rises in every cycle, is printed apart (dummy_rise_ps) and not judged.
 
 The extraction is capacitance only, so each wordline is one node in the extracted netlist. That node carries the driver's output, all 32 access gates of its row and 24.9 fF to 25.1 fF of wire, so its voltage is also the gate voltage of column 15's cell. The resistance left out is that of the metal 1 strap, 0.23 um wide and about 84 um from the driver's drains to column 15's far cell, which is about 46 ohm at 0.125 ohm per square (53 ohm with high resistance). With about 70 fF spread along it this puts the far end about 1.6 ps behind the driver (Elmore delay, 1.9 ps with high resistance), under 1 % of the rise.
 

@@ -1,5 +1,5 @@
 # Input latches closing on PCB
 
-The address, data and WEN latches were first gated by PCB alone, so that they open only once the wordlines are low. They then closed only when PCB rose, which is the clock buffer, the ACT NOR, the PCB OR and buf_8 after the clock edge. At ss_n40C_1v50 and sf_n40C_1v50 run at 1.5 V that took longer than 1 ns, and the testbench inputs, which change 1 ns after the rising edge, were captured for the wrong cycle (read testbench, first control: a write cycle read instead).
+The address, data and WEN latches were first gated by PCB alone, so that they open only once the wordlines are low. They then closed only when PCB rose, which was the clock buffer, the ACT NOR and the PCB gates after the clock edge. At ss_n40C_1v50 and sf_n40C_1v50 run at 1.5 V that took longer than 1 ns, and the testbench inputs, which change 1 ns after the rising edge, were captured for the wrong cycle (read testbench, first control: a write cycle read instead).
 
-The latch gate is now LATCHN, the OR of the buffered clock and PCB. The latches close on the clock edge through one OR gate, and still open only once CLK is low and PCB has fallen after the dummy wordline.
+The latches are now open while LATCH is high, the NOR of the buffered clock and PCB, and LATCHN, its inverse, drives their other clocked devices. They close on the clock edge through that one NOR gate, and still open only once CLK is low and PCB has fallen after the dummy wordline. The CEN latch is open while CLK is low, on CLKB and the buffered clock.

@@ -85,3 +85,7 @@ Each attempt below is the read testbench at TRIM = 15 on the extracted column, r
 | 7 | attempt 3, lead PMOS 0.60/0.15 | 119.9 mV to 120.4 mV | 187.8 mV to 188.9 mV | 183.2 mV to 184.5 mV |
 
 Attempt 7 is kept: the lead holds the input inverter, the copy stage with a 0.60/0.15 PMOS and four inverters, and the split lies 15 mV inside each end of the 105 mV to 205 mV budget at these points. The detector NMOS (attempt 1) moves both ends by about 5 %, far less than the offset of the wordlines. The lead PMOS acts strongly below 0.84 um, because the copy stage's output then rises slowly through it where the PMOS is slow and cold, and 0.42 um (attempt 5) overshoots. The figures at every locked point and crossing are in the README.
+
+# Sense timing with the kit cells extracted
+
+With the kit cells of control and replica timing simulated from the kit's layouts of those cells, extracted, and with the control changes of the design note on the supply current, the split at TRIM = 15 lies between 108.6 mV (sf_n40C_1v50, 1.5 V) and 172.3 mV (sf, -40 C, 1.95 V, high RC) over the locked points and the crossings (clean-clone run of `.ci/run` on commit b3c7684). It moved down by 3 % to 24 % against the run on commit 97d05d3, most at sf_n40C_1v50 and 1.5 V, which is now 3.6 mV above the 105 mV budget. The lead was not retuned: every row holds, and the model keeps FLOOR_CODE = 15 with 114.7 mV at that point.
