@@ -118,17 +118,17 @@ build/extracted/core.spice: build/layout/core.mag build/spice/core.spice
 
 # The kit's SPICE netlists give their standard cells no junction areas and no
 # wiring. Every bench therefore simulates control and replica timing from a
-# view that puts each kit cell's own layout, extracted (signoff/kresram.toml
-# lists them), ahead of the schematic.
-KITCELLS  := clkbuf_1 inv_1 inv_2 inv_4 inv_8 inv_16 nand2_2 nand2_4 nand2_8 \
-             nor2_2 nor2_4
-KIT       := $(KITCELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+# view that puts each kit cell's own layout, extracted, ahead of the
+# schematic. The kit cells are the [[cell]] entries of signoff/kresram.toml,
+# and tests/test_kit_views.py fails if one that the blocks use is missing.
+KITCELLS  := $(shell sed -n 's/^name *= *"\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/kresram.toml)
+KIT       := $(KITCELLS:%=build/extracted/%.spice)
 VIEWS     := build/views/control.spice build/views/replica_timing.spice
 
 views: $(VIEWS)
 
 $(KIT) &: signoff/kresram.toml
-	signoff extract signoff/kresram.toml $(KITCELLS:%=sky130_fd_sc_hd__%)
+	signoff extract signoff/kresram.toml $(KITCELLS)
 
 build/views/%.spice: build/xschem/%.spice $(KIT)
 	@mkdir -p $(@D)

@@ -4,7 +4,7 @@ The macro testbench draws 295.08 uA from VDD at tt_27C_1v80, 1.8 V, against the 
 
 ## 1. Kit cells' junctions and wiring
 
-The kit's SPICE netlists of its standard cells give their transistors no junction areas (ad, as, pd, ps) and no wiring, and every testbench simulated the kit cells of control and replica timing from them. Those cells switch in every cycle. With them the macro testbench gave 289.95 uA. The Makefile's views target now runs `signoff extract` on each kit cell that control and replica timing use (signoff/kresram.toml lists them with `parasitics = "c"`) and writes `build/views/control.spice` and `build/views/replica_timing.spice`, each with those extracted cells ahead of the xschem netlist. The macro, read and model testbenches of kresram.toml, crossings.toml and benches/extra_runs.toml simulate both blocks from these views, and `tests/test_kit_views.py` checks that every kit cell in them is the extracted one.
+The kit's SPICE netlists of its standard cells give their transistors no junction areas (ad, as, pd, ps) and no wiring, and every testbench simulated the kit cells of control and replica timing from them. Those cells switch in every cycle. With them the macro testbench gave 289.95 uA. The Makefile's views target now runs `signoff extract` on each kit cell that control and replica timing use (signoff/kresram.toml lists them with `parasitics = "c"`) and writes `build/views/control.spice` and `build/views/replica_timing.spice`, each with those extracted cells ahead of the xschem netlist. The macro, read and model testbenches of kresram.toml, crossings.toml and benches/extra_runs.toml simulate both blocks from these views, and `tests/test_kit_views.py` checks that every kit cell in them is the extracted one. signoff applies `parasitics = "c"` to a kit cell that a deck instantiates itself (the testbenches' input buffers, were they listed), but inside a listed cell's schematic it keeps the kit's netlist (seen in the cells.spice of a read run), so the two blocks come in through the `netlist` key.
 
 On the views, with the circuit unchanged, the pattern drew 309.74 uA (`signoff sim signoff/kresram.toml macro --corner tt_27C_1v80 --at vdd=1.8`, 579 s of CPU, 2.96 GB, with the testbench's CLK buffer extracted as well). Extracting one group at a time, with the others from the kit's netlists, gave the shares below.
 
