@@ -60,6 +60,10 @@ With the default tolerance the read after a write moved 2.8 mV between 0.02 ns a
 
 The macro deck at tt_27C_1v80, 1.8 V gave 286.77 uA at 0.2 ns (683 s), 286.86 uA at 0.1 ns (about 13 minutes, two runs at once) and 286.66 uA at 0.05 ns (1052 s), with 256 of 256 bits right at each. The deck keeps its 0.1 ns step, which agrees with 0.05 ns within 0.07 %. The 0.2 ns step agreed too under signoff's start-up file, so the review's figures of 287.5 uA against 279.1 uA do not hold for this circuit.
 
+## 3a. Read testbench with the kit cells extracted
+
+With the kit cells of control and replica timing extracted and the input latches on a shared gate, the read decks of the clean-clone run on commit fd9e219 at ss_n40C_1v50 and sf_n40C_1v50, 1.5 V, were run by hand under signoff's start-up file at half their step and maximum step (0.01 ns and 0.05 ns, 5.5 and 5.4 minutes of CPU, 2.95 GB each). The split moved by at most 0.54 mV (sf_n40C_1v50, 108.62 mV to 109.54 mV against 109.16 mV to 109.88 mV), clock to Q, write completion and both precharge completions by at most 2.4 ps, wl_after_sae_ps by at most 0.4 ps, and 48 of 48 bits were right in each. The macro testbench at half its step is in the design note on the supply current. The model_split bench at sf_n40C_1v50 was run in a copy with every step halved as in section 5 (`signoff sim`, 29.3 minutes of CPU, 2.95 GB): over the 16 codes at both supply ends the model's split moved by at most 0.82 mV and its SAE by 1.3 ps, the reference's split by at most 1.15 mV and its SAE by 1.4 ps, and split_error_mv from 12.62 mV to 12.60 mV.
+
 ## 4. Longer steps while the macro is idle
 
 ngspice's internal step is capped at the `.tran` step unless a larger maximum step is given. A cycle of the macro testbench is 20 ns, of which the macro switches for a few nanoseconds, so most of its points were spent where nothing moves. The read and macro decks now give a maximum step above their step, and the truncation-error control sets the step while the macro switches. Table 5 gives the read testbench at sf_n40C_1v50 (`signoff sim signoff/kresram.toml read --corner sf_n40C_1v50` with the deck's `.tran` line changed) and the clean-clone run on commit b12c94a, which ran the deck at a fixed 0.02 ns.
