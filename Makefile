@@ -141,16 +141,23 @@ png: $(DRAWN:%=build/extracted/%.spice)
 	done
 
 # ----------------------------------------------------------------------------
-# Stimulus of the macro testbenches
+# Stimulus and supply meters of the macro testbenches
 # ----------------------------------------------------------------------------
 
 PATTERNS := build/benches/macro_stimulus.inc build/benches/macro_start.inc \
             build/benches/read_stimulus.inc
 
-patterns: $(PATTERNS)
+# The macro testbench reads each block's supply current from its own copy of
+# the top level, which has a 1 mohm meter on each block's VDD.
+METERED  := build/benches/kresram_metered.spice
+
+patterns: $(PATTERNS) $(METERED)
 
 $(PATTERNS) &: python/kresram/pattern.py $(VENV)/ready
 	$(PYTHON) python/kresram/pattern.py build/benches
+
+$(METERED): spice/kresram.spice python/kresram/metered_top.py $(VENV)/ready
+	$(PYTHON) python/kresram/metered_top.py spice/kresram.spice $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

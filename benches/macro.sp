@@ -3,7 +3,9 @@ macro testbench: eight words in both polarities at 50 MHz
 * macro.sp    whole macro, alternating writes and trailing reads
 * ============================================================================
 
-.include ../spice/kresram.spice
+* The macro with a supply meter on each block: the shipped top level, with
+* each block's VDD taken through 1 mohm (python/kresram/metered_top.py).
+.include ../build/benches/kresram_metered.spice
 .include kept_trim.inc
 .include ../build/benches/macro_stimulus.inc
 

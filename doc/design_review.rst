@@ -462,3 +462,8 @@ figures come from the whole sign-off run recorded in the README.
      - Kit cells extracted. Own input latches on a shared gate, shorter PCB
        and WDE paths.
      - macro testbench, idd_ua; tests/test_kit_views.py
+   * - 8.11
+     - The top level fed each block through an ideal 1 mohm supply meter.
+     - low
+     - Meters only in the macro testbench's generated copy of the top level.
+     - tests/test_product_netlist.py; tests/test_metered_top.py

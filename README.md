@@ -133,7 +133,7 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
 | read | whole macro at CLK high 5.3 ns and low 5.4 ns, under the least cycle (datasheet, section 5), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
-| macro | whole macro, eight words in both polarities at 50 MHz, each read three writes after its own write, then CEN high with CLK held low and then high, 0.1 ns step (2 ns while idle), gmin 1e-15 | correct_bits, idd_ua, each block's charge in one read and one write (q_read_array_fc and so on), idd_standby_na, idd_standby_clk_high_na |
+| macro | whole macro, in the testbench's copy of the top level with a 1 mohm meter on each block's VDD (`python/kresram/metered_top.py`), eight words in both polarities at 50 MHz, each read three writes after its own write, then CEN high with CLK held low and then high, 0.1 ns step (2 ns while idle), gmin 1e-15 | correct_bits, idd_ua, each block's charge in one read and one write (q_read_array_fc and so on), idd_standby_na, idd_standby_clk_high_na |
 | bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
 | wordline_rise | extracted row decoder, each row selected in turn through kit buffers, every wordline carrying the dummy wordline's load (`signoff/row_decoder.toml`, row wordline_rise) | rise_ps |

@@ -34,7 +34,7 @@ Attempt 5 removes three cells that switched in every cycle or every write, so it
 
 ## 2. Supply branches
 
-In `spice/kresram.spice` every block takes VDD through a 1 mohm resistor of its own (rmeter_control, rmeter_timing, rmeter_replica, rmeter_decoder, rmeter_array, rmeter_output), whose current the testbench reads. The drop is under 50 uV at the highest peak, and idd_ua was 289.96 uA with and without the meters on the design of section 4. A 0 V source in the same place is the usual ammeter, but with KLU it made the macro transient more than ten times slower (50 ns of the pattern took over 13 minutes of CPU against 54 s), so resistors are used. The macro's port list stays as the specification gives it, so every testbench and the model's decks instantiate the macro unchanged. The top level is hand-written SPICE that no LVS reads today, and its LVS must treat the six meters as shorts once the top level is drawn.
+The macro testbench reads the macro from its own copy of the top level, `build/benches/kresram_metered.spice`, which `python/kresram/metered_top.py` writes from `spice/kresram.spice` with each block taking VDD through a 1 mohm resistor of its own (rmeter_control, rmeter_timing, rmeter_replica, rmeter_decoder, rmeter_array, rmeter_output). The testbench reads their currents. The shipped top level has no meters, and `tests/test_metered_top.py` checks that the copy differs from it only by the meters and each block's supply net. The drop is under 50 uV at the highest peak, and idd_ua was 289.96 uA with and without the meters on the design of section 4. A 0 V source in the same place is the usual ammeter, but with KLU it made the macro transient more than ten times slower (50 ns of the pattern took over 13 minutes of CPU against 54 s), so resistors are used. The macro's port list stays as the specification gives it, and every other testbench and the model's decks instantiate the shipped top level.
 
 The column slice has one VDD net for the cells, precharge, write driver and sense amplifier, and the input latches sit inside the control cell. Their shares are the channel currents of the PMOS devices on VDD, saved by name: in each extracted column the eight PMOS of the sense amplifier that have VDD on a channel terminal (latch pair, output precharge and keepers), and in each of the 22 input latches the four PMOS on VDD (input, keeper, inverter and output). `tests/test_supply_probes.py` checks both lists against the extraction and the latch's netlist. This route leaves out the gate overlap and junction charge that reach VDD through those devices, which on a test inverter was 3 % of its supply charge.
 
