@@ -33,11 +33,16 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n start}]
 
 set_load 0.02 [all_outputs]
 
-# The macro's input latches and predecoder get the last 5 ns before the
-# edge. The latches close behind the macro's own clock buffer, so every
-# output holds for 0.5 ns after the edge.
+# The processor takes done, flag and kept_code with 5 ns before its edge and
+# 0.5 ns of hold after it.
 set_output_delay -clock clk -max 5.0 [all_outputs]
 set_output_delay -clock clk -min -0.5 [all_outputs]
+
+# The datasheet's input timing (its ports section): CEN, WEN, A and D stable
+# from 9.7 ns before the macro's rising edge until 1 ns after it.
+set macro_inputs [get_ports {cen wen address* data*}]
+set_output_delay -clock clk -max 9.7 $macro_inputs
+set_output_delay -clock clk -min -1.0 $macro_inputs
 
 # TRIM moves in an idle cycle and must settle by the falling edge.
 set_output_delay -clock clk -max [expr {$period / 2}] [get_ports trim*]

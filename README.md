@@ -60,7 +60,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fd9e
 | Wordlines after SAE | at most 150 ps | 82.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
 | Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.417 mV/ps | sf_n40C_1v50 | extracted | met |
 | Precharge after a write or a read | at most 4.15 ns | 3.76 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
-| Supply current, 50 MHz, 1.8 V (also the project's row supply_current_kit_layouts) | at most 300 uA | 295.08 uA | tt_27C_1v80 | extracted | met |
+| Supply current, 50 MHz, 1.8 V, the macro testbench's data (datasheet, section 5; also the project's row supply_current_kit_layouts) | at most 300 uA | 295.08 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and 1.35 V at tt | extracted | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV (7.32 mV in column.toml) | tt_27C_1v80 | extracted | met |
 | Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.62 mV (sf_n40C_1v50, code 7), 9.71 mV (ss_n40C_1v50), 8.11 mV (tt_27C_1v80), 7.82 mV (ff_105C_1v95), 6.84 mV (fs_105C_1v95) | five corners | model against extracted | met |

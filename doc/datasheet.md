@@ -21,7 +21,7 @@ The macro has the following ports.
 | TRIM | input | 4 | Replica cell count less one (n = TRIM + 1), static while CLK is high |
 | VDD, VSS | supply | | One supply for array and periphery |
 
-CEN, WEN, A and D pass through latches that are transparent while CLK is low and the wordlines are off, and are held from the rising edge. They must be stable by the rising edge and may change once the hold time after it has passed. A read drives Q within the clock-to-Q time and holds it until the next read. TRIM must not change while CLK is high.
+CEN, WEN, A and D pass through latches that are transparent while CLK is low and the wordlines are off, and are held from the rising edge. They must be stable from 9.7 ns before the rising edge until 1 ns after it, the timing of the read testbench, which changes them 1 ns after each rising edge in a cycle of 10.7 ns (5.3 ns high, 5.4 ns low). Shorter setup and hold times are not characterised. At ss_n40C_1v50, 1.5 V the latches close 0.56 ns to 0.95 ns after CLK (design note on the input latches), so inputs that change with the rising edge can be taken for the wrong cycle, and inputs launched by flip-flops on the macro's own clock edge need delay after them to hold for 1 ns, as the BIST's routed netlist has (section 5). A read drives Q within the clock-to-Q time and holds it until the next read. TRIM must not change while CLK is high.
 
 ```
 CLK   ____/‾‾‾‾‾‾‾‾‾‾‾‾\____________/‾‾‾‾‾‾‾‾‾‾‾‾\________
@@ -67,13 +67,14 @@ The figures below come from the clean-clone run of `.ci/run` on commit fd9e219 (
 | Least CLK high time | 5.6 ns, 1.3 x 4.24 ns from CLK to Q at ss_n40C_1v50, 1.5 V, where the last written cell takes 4.10 ns (extracted) |
 | Least CLK low time | 5.4 ns, more than 1.3 x 3.76 ns to precharge every bitline, RBL and sense output within 10 mV of VDD after a write at ss_n40C_1v50, 1.5 V (extracted) |
 | Shortest cycle | 11.0 ns (90.9 MHz), the least high and low times. The read testbench runs at 5.3 ns high and 5.4 ns low, with less room |
+| Input setup and hold (CEN, WEN, A, D) | stable from 9.7 ns before the rising edge until 1 ns after it, the read testbench's timing at every corner (extracted); shorter times not characterised |
 | Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 295.08 uA (extracted) |
 | Standby current, CEN high, CLK low, 1.8 V, 27 C | 92.4 nA (extracted) |
 | Wordlines after SAE | at most 82.0 ps (extracted) |
 | Bitline slope at SAE, 1.5 V | at most 0.417 mV/ps (extracted) |
 | BIST after routing | setup slack 3.68 ns, hold slack 0.122 ns, no routing violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
 
-The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern of alternating writes and reads at 50 MHz. In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
+The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern, in which eight words and then their complements are written at 50 MHz and each is read three writes after its own write, with 20 fF on each Q (README, section 6). Data that changes every bit in every access draws more, over the specification's 300 uA: with words alternating between 0xFFFF and 0x0000, each written over its complement, so that every write flips all 16 cells of its row and D and Q change in all 16 bits in 15 of 17 writes and 15 of 16 reads, the same testbench gave 312.56 uA at tt_27C_1v80, 1.8 V, with all 256 bits right (`signoff sim` of the macro testbench on a working copy of commit 2c958c9 with those words in `python/kresram/pattern.py`, 13.3 CPU-minutes, 2.9 GB). In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
 
 | Corner | Supply | Active, 50 MHz (uA) | Standby, CEN high, CLK low (nA) | Standby, CLK high (nA) |
 |--------|--------|---------------------|---------------------------------|------------------------|
