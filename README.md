@@ -51,21 +51,21 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit fd9e219 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3b31ff7 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
 | Clock to Q, 1.5 V | at most 5 ns | 4.24 ns | ss_n40C_1v50 | extracted | met |
-| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.6 mV and 171.9 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.8 mV and 171.9 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
 | Wordlines after SAE | at most 150 ps | 82.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
-| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.417 mV/ps | sf_n40C_1v50 | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.419 mV/ps | sf_n40C_1v50 | extracted | met |
 | Precharge after a write or a read | at most 4.15 ns | 3.76 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
 | Supply current, 50 MHz, 1.8 V, the macro testbench's data (datasheet, section 5; also the project's row supply_current_kit_layouts) | at most 300 uA | 295.08 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and 1.35 V at tt | extracted | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV (7.32 mV in column.toml) | tt_27C_1v80 | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.62 mV (sf_n40C_1v50, code 7), 9.71 mV (ss_n40C_1v50), 8.11 mV (tt_27C_1v80), 7.82 mV (ff_105C_1v95), 6.84 mV (fs_105C_1v95) | five corners | model against extracted | met |
-| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.73 mV | sf_n40C_1v95 | model against extracted | met |
-| Bitline split at CEIL_CODE, TRIM = 13 (crossings) | 90 mV to 220 mV | 195.2 mV to 196.4 mV | sf_n40C_1v95 | extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.00 mV (sf_n40C_1v50, code 7), 9.72 mV (ss_n40C_1v50), 8.04 mV (tt_27C_1v80), 7.83 mV (ff_105C_1v95), 6.87 mV (fs_105C_1v95) | five corners | model against extracted | met |
+| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.84 mV | sf_n40C_1v95 | model against extracted | met |
+| Bitline split at CEIL_CODE, TRIM = 13 (crossings) | 90 mV to 220 mV | 195.3 mV to 196.4 mV | sf_n40C_1v95 | extracted | met |
 | RBL charge against twice BL's (replica_column.toml) | 1.94 to 2.06 | 2.002 to 2.004 | five corners | extracted | met |
 | Wordline rise at the driver (row_decoder.toml) | at most 385 ps | 353.5 ps (WLDUM) | ss_n40C_1v50 | extracted | met |
 | Far-end wordline rise at column 15 (core.toml) | at most 265 ps | 244.4 ps | ss_n40C_1v50 | extracted | met |
@@ -74,13 +74,13 @@ The read testbench gave the figures below in the same run, at CLK high 5.3 ns an
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) | Precharge after a write, 1.5 V (ns) | Precharge after a read, 1.5 V (ns) |
 |--------|--------------------------|---------------------|----------------------|--------------------------|-------------------------------------|------------------------------------|
-| tt_27C_1v80 | 3.04 | 134.3 to 135.0 | 165.5 to 166.3 | 2.87 | 2.84 | 2.06 |
+| tt_27C_1v80 | 3.04 | 134.3 to 135.0 | 165.5 to 166.2 | 2.87 | 2.84 | 2.06 |
 | ss_n40C_1v50 | 4.24 | 127.7 to 128.6 | 170.1 to 171.2 | 4.10 | 3.76 | 2.86 |
-| ff_105C_1v95 | 2.43 | 118.5 to 119.0 | 148.6 to 149.1 | 2.29 | 2.28 | 1.67 |
-| sf_n40C_1v50 | 3.77 | 108.6 to 109.5 | 170.9 to 171.9 | 3.52 | 3.41 | 2.65 |
-| fs_105C_1v95 | 2.92 | 118.5 to 119.2 | 147.8 to 148.2 | 2.89 | 2.68 | 1.91 |
+| ff_105C_1v95 | 2.43 | 118.5 to 119.0 | 148.6 to 149.1 | 2.29 | 2.28 | 1.66 |
+| sf_n40C_1v50 | 3.78 | 108.8 to 110.3 | 171.0 to 171.9 | 3.52 | 3.41 | 2.65 |
+| fs_105C_1v95 | 2.92 | 118.6 to 119.1 | 147.8 to 148.2 | 2.89 | 2.68 | 1.91 |
 
-The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 116.0 mV (ff, 105 C, 1.5 V, high capacitance) to 172.3 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.90 ns, in the same run. Against the run on commit 97d05d3, with the kit cells extracted and control changed, the split fell by 3 % to 24 %, most at sf_n40C_1v50 and 1.5 V, and clock to Q rose by 10 % to 13 % at 1.5 V (design note on the supply current). The read bitline falls to at least 1.392 V while its wordline is on and to 1.246 V in the sense amplifier's reset after it, at 1.5 V.
+The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 116.0 mV (ff, 105 C, 1.5 V, high capacitance) to 172.4 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.90 ns, in the same run. Against the run on commit 97d05d3, with the kit cells extracted and control changed, the split fell by 3 % to 23 %, most at sf_n40C_1v50 and 1.5 V, and clock to Q rose by 10 % to 13 % at 1.5 V (design note on the supply current). The read bitline falls to at least 1.392 V while its wordline is on and to 1.246 V in the sense amplifier's reset after it, at 1.5 V.
 
 The supply current is 295.08 uA, and the macro pattern drew 231.6 uA to 353.6 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 92.4 nA at tt_27C_1v80, 1.8 V, 22.9 nA to 21.5 uA over the locked corners (datasheet, section 5). With the kit cells simulated from the kit's plain netlists, which carry no junction areas or wiring, the earlier design drew 289.95 uA, and the same design drew 309.74 uA once they were extracted. The 22 kit input latches, each of which buffered its own gate, were replaced by the project's in_latch on a shared two-phase gate, and the PCB and write paths were shortened to bring precharge after a write back inside its row (design note on the supply current). The macro testbench prints each block's charge in a read and a write. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
 
@@ -165,28 +165,28 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit fd9e219 (empty HOME, 8 cores) exited 0 in 67 min 25 s, against a target of 45 minutes and 60 min 24 s on commit 97d05d3. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 8, 9 and 12 minutes after the build. crossings ended after 53 minutes, the core after 63 and kresram after 66. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
+The clean-clone run of `.ci/run` on commit 3b31ff7 (empty HOME, 8 cores) exited 0 in 69 min 6 s, against a target of 45 minutes and 67 min 25 s on commit fd9e219. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 11, 12 and 16 minutes after the run started. crossings ended after 57 minutes, the core after 66 and kresram after 69. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 119.2 | 23.8 min | 2890 |
-| kresram | macro | 6 | 76.7 | 12.8 min | 2908 |
-| kresram | read | 10 | 44.6 | 4.5 min | 2886 |
-| kresram | sense_offset | 30 | 7.4 | 15 s | 408 |
-| kresram | bist_bench | 1 | 5.8 | 5.8 min | 2884 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.0 | 0.7 s | 40 |
-| kresram | bist_flow, bist_reset | 2 | 2.6 | 1.3 min | - |
-| crossings | model_corners | 6 | 62.4 | 10.4 min | 2884 |
-| crossings | read | 4 | 18.7 | 4.7 min | 2886 |
-| crossings | model_split | 1 | 18.3 | 18.3 min | 2890 |
-| crossings | read_ceil | 1 | 5.1 | 5.1 min | 2886 |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.6 | 0.6 s | 39 |
-| column | sense_offset | 30 | 16.1 | 32 s | 408 |
-| core | wordline_far | 3 | 13.8 | 4.6 min | 2258 |
+| kresram | model_split | 5 | 127.0 | 25.4 min | 2890 |
+| kresram | macro | 6 | 74.0 | 12.3 min | 2908 |
+| kresram | read | 10 | 51.0 | 5.1 min | 2886 |
+| kresram | sense_offset | 30 | 8.8 | 18 s | 408 |
+| kresram | bist_bench | 1 | 5.9 | 5.9 min | 2884 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.4 | 0.8 s | 40 |
+| kresram | bist_flow, bist_reset | 2 | 2.2 | 1.1 min | - |
+| crossings | model_corners | 6 | 67.1 | 11.2 min | 2884 |
+| crossings | model_split | 1 | 19.3 | 19.3 min | 2890 |
+| crossings | read | 4 | 19.0 | 4.8 min | 2886 |
+| crossings | read_ceil | 1 | 5.2 | 5.2 min | 2886 |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.7 | 0.7 s | 39 |
+| column | sense_offset | 30 | 20.0 | 40 s | 408 |
+| core | wordline_far | 3 | 13.0 | 4.3 min | 2258 |
 | replica_column | bitline_cap | 5 | 0.7 | 8 s | 365 |
-| row_decoder | wordline_rise | 3 | 2.6 | 52 s | 305 |
+| row_decoder | wordline_rise | 3 | 3.3 | 66 s | 305 |
 
-That is 400 CPU-minutes of testbenches, with the faults and the build on top, against 362 on commit 97d05d3. Against that run the model's runs (model_split and model_corners) grew by 24 CPU-minutes and the macro testbench by 8. Every run that holds control and replica timing now carries the extracted kit cells' wire capacitors and junctions, and how much of the growth they cause, rather than the machine's speed, was not measured. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
+That is 424 CPU-minutes of testbenches, with the faults and the build on top, against 400 on commit fd9e219. Against that run the testbenches whose circuits did not change took from 6 % less (the core's wordline_far) to 27 % more (the row decoder's wordline_rise) CPU time, so the machine's speed varied between the two runs. The read testbench, whose top level no longer has the supply meters, took 14 % more and the model's runs 5 % to 8 % more; how much of that the meters' removal causes was not measured. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 

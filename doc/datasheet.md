@@ -48,15 +48,15 @@ TRIM sets how many replica cells (n = TRIM + 1) discharge the replica bitline, a
 
 FLOOR_CODE is the fastest code whose model split is at least 105 mV at every corner, supply end and crossing, and CEIL_CODE the slowest whose model split stays at or below 205 mV with SAE at most 0.75 ns later than at FLOOR_CODE at 1.5 V everywhere, the room that clock to Q leaves under its 5 ns limit at the kept code (4.24 ns). `python/kresram/kept_code.py` derives both into `rtl/kept_code.svh`.
 
-The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 13, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit b3c7684 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn and the kit cells of control and replica timing extracted. Code 15's least model split is 114.7 mV (sf_n40C_1v50, 1.5 V) and code 13's largest 193.3 mV (sf_n40C_1v50, 1.95 V), while code 12 reaches 207.6 mV there. Earlier runs, whose kit cells came from the kit's plain netlists, gave CEIL_CODE = 14, because their splits were 3 % to 24 % larger. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the clean-clone run on commit fd9e219).
+The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 13, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit b3c7684 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn and the kit cells of control and replica timing extracted. Code 15's least model split is 114.7 mV (sf_n40C_1v50, 1.5 V) and code 13's largest 193.3 mV (sf_n40C_1v50, 1.95 V), while code 12 reaches 207.6 mV there. Earlier runs, whose kit cells came from the kit's plain netlists, gave CEIL_CODE = 14, because their splits were 3 % to 24 % larger. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the clean-clone run on commit 3b31ff7).
 
-CEIL_CODE is held on transistors where the model puts code 13's split highest: the read testbench at TRIM = 13 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 195.2 mV to 196.4 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the run on commit fd9e219), with clock to Q of at most 1.84 ns.
+CEIL_CODE is held on transistors where the model puts code 13's split highest: the read testbench at TRIM = 13 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 195.3 mV to 196.4 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the run on commit 3b31ff7), with clock to Q of at most 1.84 ns.
 
-On the extracted column TRIM = 15 gives 108.6 mV to 171.9 mV at every locked point and supply end and 116.0 mV to 172.3 mV at the crossings, inside 105 mV to 205 mV (run on commit fd9e219).
+On the extracted column TRIM = 15 gives 108.8 mV to 171.9 mV at every locked point and supply end and 116.0 mV to 172.4 mV at the crossings, inside 105 mV to 205 mV (run on commit 3b31ff7).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit fd9e219 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit 3b31ff7 (`make test`, every configuration run whole). The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
@@ -71,8 +71,8 @@ The figures below come from the clean-clone run of `.ci/run` on commit fd9e219 (
 | Supply current, 50 MHz, alternating read and write, 1.8 V, 27 C | 295.08 uA (extracted) |
 | Standby current, CEN high, CLK low, 1.8 V, 27 C | 92.4 nA (extracted) |
 | Wordlines after SAE | at most 82.0 ps (extracted) |
-| Bitline slope at SAE, 1.5 V | at most 0.417 mV/ps (extracted) |
-| BIST after routing | setup slack 3.68 ns, hold slack 0.122 ns, no routing violation (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
+| Bitline slope at SAE, 1.5 V | at most 0.419 mV/ps (extracted) |
+| BIST after routing | setup slack 1.57 ns, hold slack 0.135 ns, no routing violation, with CEN, WEN, A and D held to the input timing of section 2 (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
 
 The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern, in which eight words and then their complements are written at 50 MHz and each is read three writes after its own write, with 20 fF on each Q (README, section 6). Data that changes every bit in every access draws more, over the specification's 300 uA: with words alternating between 0xFFFF and 0x0000, each written over its complement, so that every write flips all 16 cells of its row and D and Q change in all 16 bits in 15 of 17 writes and 15 of 16 reads, the same testbench gave 312.56 uA at tt_27C_1v80, 1.8 V, with all 256 bits right (`signoff sim` of the macro testbench on a working copy of commit 2c958c9 with those words in `python/kresram/pattern.py`, 13.3 CPU-minutes, 2.9 GB). In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
 
@@ -89,14 +89,14 @@ Each block's share of a read's and a write's charge is in the design note on the
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit fd9e219 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit 3b31ff7 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
-| clock_to_q | tt_27C_1v80 vdd=1.5 | 3.03 to 3.043 ns | schematic |
-| clock_to_q | ss_n40C_1v50 vdd=1.5 | 4.221 to 4.238 ns | schematic |
-| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.421 to 2.431 ns | schematic |
-| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.755 to 3.775 ns | schematic |
+| clock_to_q | tt_27C_1v80 vdd=1.5 | 3.031 to 3.043 ns | schematic |
+| clock_to_q | ss_n40C_1v50 vdd=1.5 | 4.22 to 4.238 ns | schematic |
+| clock_to_q | ff_105C_1v95 vdd=1.5 | 2.421 to 2.43 ns | schematic |
+| clock_to_q | sf_n40C_1v50 vdd=1.5 | 3.756 to 3.775 ns | schematic |
 | clock_to_q | fs_105C_1v95 vdd=1.5 | 2.909 to 2.92 ns | schematic |
 | read_snm | tt_27C_1v80 vdd=1.5, 3sigma of 30 samples | 358.5 to 434.4 mV | schematic |
 | read_snm | ss_n40C_1v50 vdd=1.5, 3sigma of 30 samples | 356.1 to 424.9 mV | schematic |
@@ -113,15 +113,15 @@ Every row of the specification at every corner is listed below from the clean-cl
 | write_margin | sf_n40C_1v50 vdd=1.95, 3sigma of 30 samples | 760.4 to 831.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.5, 3sigma of 30 samples | 335.8 to 415.1 mV | schematic |
 | write_margin | fs_105C_1v95 vdd=1.95, 3sigma of 30 samples | 465.8 to 549.1 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.5 | 134.2 to 135 mV | schematic |
-| bitline_split | tt_27C_1v80 vdd=1.95 | 165.5 to 166.3 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.5 | 134.3 to 135 mV | schematic |
+| bitline_split | tt_27C_1v80 vdd=1.95 | 165.5 to 166.2 mV | schematic |
 | bitline_split | ss_n40C_1v50 vdd=1.5 | 127.7 to 128.6 mV | schematic |
 | bitline_split | ss_n40C_1v50 vdd=1.95 | 170.1 to 171.2 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.5 | 118.5 to 119 mV | schematic |
 | bitline_split | ff_105C_1v95 vdd=1.95 | 148.6 to 149.1 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.5 | 108.6 to 109.5 mV | schematic |
-| bitline_split | sf_n40C_1v50 vdd=1.95 | 170.9 to 171.8 mV | schematic |
-| bitline_split | fs_105C_1v95 vdd=1.5 | 118.5 to 119.2 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.5 | 108.8 to 110.3 mV | schematic |
+| bitline_split | sf_n40C_1v50 vdd=1.95 | 171 to 171.9 mV | schematic |
+| bitline_split | fs_105C_1v95 vdd=1.5 | 118.6 to 119.1 mV | schematic |
 | bitline_split | fs_105C_1v95 vdd=1.95 | 147.8 to 148.2 mV | schematic |
 | sense_offset | tt_27C_1v80, sigma of 30 samples | 7.349 mV | schematic |
 | qcrit | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
@@ -136,16 +136,16 @@ Every row of the specification at every corner is listed below from the clean-cl
 | function_corners | ff_105C_1v95 | 256 | schematic |
 | function_corners | sf_n40C_1v50 | 256 | schematic |
 | function_corners | fs_105C_1v95 | 256 | schematic |
-| model_split | tt_27C_1v80 | 8.11 mV | schematic |
-| model_split | ss_n40C_1v50 | 9.71 mV | schematic |
-| model_split | ff_105C_1v95 | 7.82 mV | schematic |
-| model_split | sf_n40C_1v50 | 12.62 mV | schematic |
-| model_split | fs_105C_1v95 | 6.84 mV | schematic |
+| model_split | tt_27C_1v80 | 8.04 mV | schematic |
+| model_split | ss_n40C_1v50 | 9.72 mV | schematic |
+| model_split | ff_105C_1v95 | 7.83 mV | schematic |
+| model_split | sf_n40C_1v50 | 12 mV | schematic |
+| model_split | fs_105C_1v95 | 6.87 mV | schematic |
 | bist_bench | tt_27C_1v80 | 0 | schematic |
 | bist_reset | tt_27C_1v80 | 0 | configured |
 | bist_route | tt_27C_1v80 | 0 | configured |
-| bist_setup_slack | tt_27C_1v80 | 3.677 ns | configured |
-| bist_hold_slack | tt_27C_1v80 | 0.122 ns | configured |
+| bist_setup_slack | tt_27C_1v80 | 1.568 ns | configured |
+| bist_hold_slack | tt_27C_1v80 | 0.135 ns | configured |
 | qcrit_stretch | tt_27C_1v80 vdd=1.5 | 19.88 fC | schematic |
 | qcrit_stretch | ss_n40C_1v50 vdd=1.5 | 22.88 fC | schematic |
 | qcrit_stretch | ff_105C_1v95 vdd=1.5 | 17.28 fC | schematic |
@@ -154,18 +154,18 @@ Every row of the specification at every corner is listed below from the clean-cl
 | function_1v35 | tt_27C_1v80 vdd=1.35 | 256 | schematic |
 | wordline_at_sae | tt_27C_1v80 vdd=1.5 | 66.4 to 67.4 ps | schematic |
 | wordline_at_sae | tt_27C_1v80 vdd=1.95 | 46.5 to 47.2 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 52.7 to 54.1 ps | schematic |
-| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 46.4 to 47.3 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.5 | 52.6 to 54.1 ps | schematic |
+| wordline_at_sae | ss_n40C_1v50 vdd=1.95 | 46.4 to 47.2 ps | schematic |
 | wordline_at_sae | ff_105C_1v95 vdd=1.5 | 63.5 to 64.5 ps | schematic |
 | wordline_at_sae | ff_105C_1v95 vdd=1.95 | 39.8 to 40.5 ps | schematic |
-| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 19.3 to 20.3 ps | schematic |
+| wordline_at_sae | sf_n40C_1v50 vdd=1.5 | 19.1 to 20.7 ps | schematic |
 | wordline_at_sae | sf_n40C_1v50 vdd=1.95 | 30.6 to 31.4 ps | schematic |
 | wordline_at_sae | fs_105C_1v95 vdd=1.5 | 80.9 to 82 ps | schematic |
-| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 56.1 to 56.7 ps | schematic |
+| wordline_at_sae | fs_105C_1v95 vdd=1.95 | 56 to 56.7 ps | schematic |
 | bitline_slew | tt_27C_1v80 vdd=1.5 | 0.406 mV/ps | schematic |
 | bitline_slew | ss_n40C_1v50 vdd=1.5 | 0.36 to 0.361 mV/ps | schematic |
 | bitline_slew | ff_105C_1v95 vdd=1.5 | 0.41 mV/ps | schematic |
-| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.415 to 0.417 mV/ps | schematic |
+| bitline_slew | sf_n40C_1v50 vdd=1.5 | 0.413 to 0.419 mV/ps | schematic |
 | bitline_slew | fs_105C_1v95 vdd=1.5 | 0.293 mV/ps | schematic |
 | precharge_after_write | tt_27C_1v80 vdd=1.5 | 2.741 to 2.842 ns | schematic |
 | precharge_after_write | tt_27C_1v80 vdd=1.95 | 1.864 to 1.889 ns | schematic |
@@ -173,33 +173,33 @@ Every row of the specification at every corner is listed below from the clean-cl
 | precharge_after_write | ss_n40C_1v50 vdd=1.95 | 2.156 to 2.191 ns | schematic |
 | precharge_after_write | ff_105C_1v95 vdd=1.5 | 2.237 to 2.281 ns | schematic |
 | precharge_after_write | ff_105C_1v95 vdd=1.95 | 1.661 to 1.679 ns | schematic |
-| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.407 to 3.412 ns | schematic |
-| precharge_after_write | sf_n40C_1v50 vdd=1.95 | 1.958 to 1.994 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.5 | 3.408 to 3.412 ns | schematic |
+| precharge_after_write | sf_n40C_1v50 vdd=1.95 | 1.958 to 1.993 ns | schematic |
 | precharge_after_write | fs_105C_1v95 vdd=1.5 | 2.622 to 2.683 ns | schematic |
 | precharge_after_write | fs_105C_1v95 vdd=1.95 | 1.88 to 1.901 ns | schematic |
 | precharge_after_read | tt_27C_1v80 vdd=1.5 | 2.055 to 2.063 ns | schematic |
 | precharge_after_read | tt_27C_1v80 vdd=1.95 | 1.407 to 1.409 ns | schematic |
-| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.853 to 2.861 ns | schematic |
+| precharge_after_read | ss_n40C_1v50 vdd=1.5 | 2.854 to 2.861 ns | schematic |
 | precharge_after_read | ss_n40C_1v50 vdd=1.95 | 1.643 to 1.646 ns | schematic |
-| precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.659 to 1.667 ns | schematic |
-| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.242 to 1.245 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.5 | 1.659 to 1.665 ns | schematic |
+| precharge_after_read | ff_105C_1v95 vdd=1.95 | 1.242 to 1.244 ns | schematic |
 | precharge_after_read | sf_n40C_1v50 vdd=1.5 | 2.649 to 2.654 ns | schematic |
 | precharge_after_read | sf_n40C_1v50 vdd=1.95 | 1.511 to 1.513 ns | schematic |
-| precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.901 to 1.909 ns | schematic |
-| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.376 to 1.38 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.5 | 1.901 to 1.908 ns | schematic |
+| precharge_after_read | fs_105C_1v95 vdd=1.95 | 1.377 to 1.38 ns | schematic |
 | supply_current_kit_layouts | tt_27C_1v80 | 295.1 uA | schematic |
 
 ## 7. Split against trim code
 
-The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.62 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.73 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
+The model (`python/kresram/split_model.py`) takes its parameters from block simulations at each corner and is compared with the macro reading row 0 once at each code (model_split in the same run). The split is read off the block run of the read bitlines (cell 0 of the extracted column on free bitlines under the read's own data wordline) at the time that the replica path sets. The worst difference over the 16 codes is given below. The row model_split (at most 15 mV) is met at all five corners, at worst 12.00 mV (sf_n40C_1v50, code 7, the model low), and at sf_n40C_1v95, where CEIL_CODE is set, the model is within 7.84 mV of the column at every code (crossings.toml, row model_bound, same run). With the replica column drawn, the model's replica current and wordline coupling come from the drawn segment (design note on the split model).
 
 | Corner | VDD (V) | Code 15 model (mV) | Code 15 transistors (mV) | Worst difference (mV) |
 |---|---|---|---|---|
-| ff_105C_1v95 | 1.95 | 151.4 | 148.9 | 7.8 |
-| fs_105C_1v95 | 1.95 | 148.8 | 148.1 | 6.8 |
-| sf_n40C_1v50 | 1.5 | 114.7 | 109.8 | 12.6 |
+| ff_105C_1v95 | 1.95 | 151.5 | 149.0 | 7.8 |
+| fs_105C_1v95 | 1.95 | 148.8 | 148.1 | 6.9 |
+| sf_n40C_1v50 | 1.5 | 114.7 | 108.8 | 12.0 |
 | ss_n40C_1v50 | 1.5 | 123.9 | 128.4 | 9.7 |
-| tt_27C_1v80 | 1.8 | 156.2 | 156.3 | 8.1 |
+| tt_27C_1v80 | 1.8 | 156.2 | 156.3 | 8.0 |
 
 In the plot the lines are the model and the points the extracted column.
 
@@ -207,7 +207,7 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit fd9e219 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit 3b31ff7 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
 
 The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated.
 
@@ -224,15 +224,15 @@ The table gives the probability that one column reads a word wrong, and the yiel
 | 8 | 223 | 9.33e-62 | 1.000000 | 274 | 7.57e-69 | 1.000000 |
 | 9 | 202 | 4.47e-58 | 1.000000 | 250 | 6.65e-66 | 1.000000 |
 | 10 | 185 | 1.61e-54 | 1.000000 | 230 | 5.18e-63 | 1.000000 |
-| 11 | 171 | 4.18e-51 | 1.000000 | 214 | 3.42e-60 | 1.000000 |
+| 11 | 171 | 4.19e-51 | 1.000000 | 214 | 3.42e-60 | 1.000000 |
 | 12 | 159 | 4.95e-48 | 1.000000 | 200 | 1.55e-57 | 1.000000 |
 | 13 | 149 | 4.34e-45 | 1.000000 | 187 | 5.72e-55 | 1.000000 |
 | 14 | 140 | 2.54e-42 | 1.000000 | 177 | 1.64e-52 | 1.000000 |
-| 15 | 132 | 9.36e-40 | 1.000000 | 167 | 3.62e-50 | 1.000000 |
+| 15 | 132 | 9.37e-40 | 1.000000 | 167 | 3.62e-50 | 1.000000 |
 
 ## 9. Single-event upsets
 
-Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit fd9e219). Each figure has a statistical error under 0.0004 um2.
+Each storage node has a rectangular sensitive volume at the drain that collects when the node is struck (the off NMOS drain with the access junction for a high node, 0.80 um x 0.565 um x 1.0 um, and the off PMOS drain for a low node, 0.42 um x 0.285 um x 0.5 um, design note on upsets). Chords through each box are drawn with isotropic incidence and a fixed seed, 10.3 fC/um per MeV.cm2/mg is deposited along each, and a chord upsets where its charge reaches that node's Qcrit from bitcell_qcrit at the same corner. The table gives the cross section per bit, averaged over both stored values (model, Qcrit schematic, the clean-clone run of `.ci/run` on commit 3b31ff7). Each figure has a statistical error under 0.0004 um2.
 
 | Corner | Least Qcrit (fC) | LET 1.83 | LET 10.2 | LET 18.5 | LET 30.4 | LET 60 |
 |---|---|---|---|---|---|---|

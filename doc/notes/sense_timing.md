@@ -88,4 +88,4 @@ Attempt 7 is kept: the lead holds the input inverter, the copy stage with a 0.60
 
 # Sense timing with the kit cells extracted
 
-With the kit cells of control and replica timing simulated from the kit's layouts of those cells, extracted, and with the control changes of the design note on the supply current, the split at TRIM = 15 lies between 108.6 mV (sf_n40C_1v50, 1.5 V) and 172.3 mV (sf, -40 C, 1.95 V, high RC) over the locked points and the crossings (clean-clone run of `.ci/run` on commit b3c7684). It moved down by 3 % to 24 % against the run on commit 97d05d3, most at sf_n40C_1v50 and 1.5 V, which is now 3.6 mV above the 105 mV budget. The lead was not retuned: every row holds, and the model keeps FLOOR_CODE = 15 with 114.7 mV at that point.
+With the kit cells of control and replica timing simulated from the kit's layouts of those cells, extracted, and with the control changes of the design note on the supply current, the split at TRIM = 15 lies between 108.8 mV (sf_n40C_1v50, 1.5 V) and 172.4 mV (sf, -40 C, 1.95 V, high RC) over the locked points and the crossings (clean-clone run of `.ci/run` on commit 3b31ff7). It moved down by 3 % to 23 % against the run on commit 97d05d3, most at sf_n40C_1v50 and 1.5 V, which is 3.8 mV above the 105 mV budget. The lead was not retuned: every row holds, and the model keeps FLOOR_CODE = 15 with 114.7 mV at that point.
