@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from kresram import metered_top
+from kresram.extracted_loads import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "spice" / "kresram.spice"
@@ -19,15 +20,7 @@ METER = re.compile(r"^rmeter_(\w+)\s+VDD\s+VDD_(\w+)\s+1m$")
 
 
 def cards(text):
-    joined = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(" ".join(line.split()))
-    return joined
+    return [" ".join(card.split()) for card in logical_lines(text)]
 
 
 def written():

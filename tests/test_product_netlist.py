@@ -18,26 +18,14 @@ from pathlib import Path
 
 import pytest
 
+from kresram.extracted_loads import logical_lines as cards
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
 DEVICES = PDK / "sky130_fd_pr" / "spice"
 CELLS = PDK / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 WIRE = re.compile(r"^[\d.]+f$", re.IGNORECASE)
-
-
-def cards(text):
-    """Cards of a netlist, continuation lines joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
 
 
 def instance_of(card):
