@@ -175,9 +175,11 @@ pytest: venv netlists extract patterns
 # side, while the leaf blocks' own configurations, whose runs are small,
 # take the last core one after another. A run of the array core holds
 # 2.3 GB, which beside seven macro runs would fill the machine, so the core
-# follows the crossings in their two jobs. Only SIGNOFF FAIL or ERROR stops
-# the build, because an open item is already listed in signoff/pending.
-LARGE := kresram crossings core
+# follows the crossings in their two jobs. The mismatch samples of the read
+# testbench, all whole-macro runs, take every core but one once the others
+# are done. Only SIGNOFF FAIL or ERROR stops the build, because an open item
+# is already listed in signoff/pending.
+LARGE := kresram crossings core sense_mismatch
 SMALL := $(filter-out $(LARGE),$(basename $(notdir $(CONFIGS))))
 
 signoff: all
@@ -188,7 +190,9 @@ signoff: all
 	  signoff run signoff/core.toml -j $$share >build/core.signoff.log 2>&1; } & \
 	for name in $(SMALL); do \
 	  signoff run signoff/$$name.toml -j 1 >build/$$name.signoff.log 2>&1; \
-	done; wait
+	done; wait; \
+	signoff run signoff/sense_mismatch.toml -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )) \
+	  >build/sense_mismatch.signoff.log 2>&1
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/$$name.signoff.log; \

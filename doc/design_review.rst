@@ -467,3 +467,9 @@ figures come from the whole sign-off run recorded in the README.
      - low
      - Meters only in the macro testbench's generated copy of the top level.
      - tests/test_product_netlist.py; tests/test_metered_top.py
+   * - 8.12
+     - Mismatch in minimum cells of both timing chains moved the sense
+       window. A die passing the BIST at 27 C misread at sf, -40 C.
+     - high
+     - No inv_1 in either chain, two-finger detector and copy.
+     - signoff/sense_mismatch.toml

@@ -302,3 +302,41 @@ def test_precharge_without_rbl_fails():
     del waves["v(xdut.rbl)"]
     with pytest.raises(readback.WaveformError):
         readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)
+
+
+def _report(tmp_path, capsys, waves, *options):
+    path = tmp_path / "read_waves.txt"
+    _write(path, waves)
+    status = readback.main(["readback.py", "read", *options, str(path)])
+    return status, capsys.readouterr().out
+
+
+def _figures(out, name):
+    return [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(name + " =")]
+
+
+def test_right_reads_count_no_wrong_words(tmp_path, capsys):
+    status, out = _report(tmp_path, capsys, _read_waves(split_mv=140.0, q_delay_ns=2.5), "--count-wrong")
+    assert status == 0 and _figures(out, "wrong_words") == [0]
+    assert len(_figures(out, "clk_to_q_ns")) == 3
+
+
+def test_stuck_bit_counts_each_wrong_word(tmp_path, capsys):
+    # q3 held at its old 1: wrong in the reads of 0x5555, right in 0xAAAA's
+    waves = _read_waves(split_mv=140.0, q_delay_ns=2.5)
+    waves["v(q3)"] = np.full_like(waves["time"], waves["v(q3)"][0])
+    status, out = _report(tmp_path, capsys, waves, "--count-wrong")
+    assert status == 0 and _figures(out, "wrong_words") == [2]
+    assert len(_figures(out, "clk_to_q_ns")) == 0
+    assert len(_figures(out, "split_mv")) == 6
+
+
+def test_stuck_bit_fails_without_counting(tmp_path, capsys):
+    waves = _read_waves(split_mv=140.0, q_delay_ns=2.5)
+    waves["v(q3)"] = np.full_like(waves["time"], waves["v(q3)"][0])
+    status, out = _report(tmp_path, capsys, waves)
+    assert status == 1
+
+
+def test_count_wrong_is_for_the_read_testbench_alone(tmp_path):
+    assert readback.main(["readback.py", "macro", "--count-wrong", str(tmp_path / "none.txt")]) == 2

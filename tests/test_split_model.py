@@ -186,6 +186,29 @@ def test_die_yield_of_sixteen_columns():
 def test_negative_split_is_refused():
     with pytest.raises(ValueError):
         read_errors.column_error(-0.01, 0.0, 0.01, 0.0)
+    with pytest.raises(ValueError):
+        read_errors.die_yield(0.01, 0.0, 0.01, 0.0, timing_sigma=-0.1)
+
+
+def test_no_timing_spread_keeps_the_column_figures():
+    p = read_errors.column_error(0.03, 0.0, 0.01, 0.05)
+    assert read_errors.mean_column_error(0.03, 0.0, 0.01, 0.05, 0.0) == pytest.approx(p, rel=1e-12)
+    assert read_errors.die_yield(0.03, 0.0, 0.01, 0.05, timing_sigma=0.0) == pytest.approx((1 - p) ** 16)
+
+
+def test_timing_spread_known_answer():
+    # no offset spread: a column fails once its split falls under the 10 mV
+    # offset, so the die fails when 1 + eps < 0.5, at eps below -0.5 = -2.5 sigma
+    expected = 0.5 * math.erfc(2.5 / math.sqrt(2))
+    assert read_errors.mean_column_error(0.02, 0.01, 1e-9, 0.0, 0.2) == pytest.approx(expected, rel=0.05)
+    assert 1 - read_errors.die_yield(0.02, 0.01, 1e-9, 0.0, timing_sigma=0.2) == pytest.approx(expected, rel=0.05)
+
+
+def test_timing_spread_costs_yield():
+    flat = read_errors.die_yield(0.05, 0.0, 0.01, 0.05)
+    spread = read_errors.die_yield(0.05, 0.0, 0.01, 0.05, timing_sigma=0.2)
+    wider = read_errors.die_yield(0.05, 0.0, 0.01, 0.05, timing_sigma=0.3)
+    assert wider < spread < flat
 
 
 def test_charge_curve_reaches_above_its_top():

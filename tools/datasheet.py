@@ -3,11 +3,12 @@
 # ============================================================================
 """Writes the datasheet's PNG plots into doc/ and prints its tables.
 
-    python3 tools/datasheet.py [RUN_FOLDER] [CROSSINGS_FOLDER]
+    python3 tools/datasheet.py [RUN_FOLDER] [CROSSINGS_FOLDER] [MISMATCH_FOLDER]
 
-RUN_FOLDER defaults to build/signoff/kresram and CROSSINGS_FOLDER to
-build/signoff/crossings, the folders that `make signoff` leaves. This script
-writes doc/butterfly.png, doc/split_code.png and doc/cross_section.png.
+RUN_FOLDER defaults to build/signoff/kresram, CROSSINGS_FOLDER to
+build/signoff/crossings and MISMATCH_FOLDER to build/signoff/sense_mismatch,
+the folders that `make signoff` leaves. This script writes doc/butterfly.png,
+doc/split_code.png and doc/cross_section.png.
 """
 
 import csv
@@ -117,10 +118,24 @@ def split_table(rows):
                                                   float(last["transistor_split_mv"]), worst))
 
 
-def read_error_table(rows, offsets):
+def timing_spread(folder, corner="sf_n40C_1v50"):
+    """Relative sigma of a die's mean split over the mismatch samples."""
+    means = []
+    for log in sorted((folder / "spec" / "read_mismatch").glob(corner + "_sample_*/post.log")):
+        splits = run_figures(log, "split_mv")
+        if splits:
+            means.append(np.mean(splits))
+    if len(means) < 10:
+        raise SystemExit("%d read_mismatch samples at %s in %s" % (len(means), corner, folder))
+    return float(np.std(means, ddof=1) / np.mean(means)), len(means)
+
+
+def read_error_table(rows, offsets, timing):
     mean, sigma = np.mean(offsets) * 1e-3, np.std(offsets, ddof=1) * 1e-3
-    print("\nRead errors at tt_27C_1v80, offset mean %.2f mV and sigma %.2f mV, cell sigma %.0f %%:\n"
-          % (mean * 1e3, sigma * 1e3, 100 * CELL_SIGMA))
+    timing_sigma, samples = timing
+    print("\nRead errors at tt_27C_1v80, offset mean %.2f mV and sigma %.2f mV, cell sigma %.0f %%, "
+          "timing sigma %.1f %% (%d samples):\n"
+          % (mean * 1e3, sigma * 1e3, 100 * CELL_SIGMA, 100 * timing_sigma, samples))
     print("| Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |")
     print("|---|---|---|---|---|---|---|")
     tt = [r for r in rows if r["corner"] == "tt_27C_1v80"]
@@ -129,9 +144,10 @@ def read_error_table(rows, offsets):
         for vdd in ("1.5", "1.95"):
             match = [r for r in tt if int(r["code"]) == code and float(r["vdd"]) == float(vdd)]
             split = float(match[0]["model_split_mv"]) * 1e-3
-            error = read_errors.column_error(split, mean, sigma, CELL_SIGMA)
+            error = read_errors.mean_column_error(split, mean, sigma, CELL_SIGMA, timing_sigma)
             cells += ["%.0f" % (split * 1e3), "%.2e" % error,
-                      "%.6f" % read_errors.die_yield(split, mean, sigma, CELL_SIGMA)]
+                      "%.6f" % read_errors.die_yield(split, mean, sigma, CELL_SIGMA,
+                                                     timing_sigma=timing_sigma)]
         print("| " + " | ".join(cells) + " |")
 
 
@@ -219,7 +235,8 @@ def main(argv):
         offsets += run_figures(log, "offset_mv")
     if len(offsets) < 2:
         raise SystemExit("no sense_offset samples in %s" % run)
-    read_error_table(rows, offsets)
+    mismatch = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "signoff" / "sense_mismatch"
+    read_error_table(rows, offsets, timing_spread(mismatch))
     cross_section(run)
     if math.isnan(np.mean(offsets)):
         raise SystemExit("unreadable offsets")

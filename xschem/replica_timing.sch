@@ -49,7 +49,6 @@ N 690 -40 760 -40 {lab=LDONE}
 N 840 -40 900 -40 {lab=LDONE2B}
 N 900 -40 960 -40 {lab=LDONE2B}
 N 1040 -40 1100 -40 {lab=LDONE2}
-N 1100 -40 1140 -40 {lab=LDONE2}
 N 1260 -20 1300 -20 {lab=WLRDB}
 N -400 210 160 210 {lab=RBL}
 N 180 140 160 140 {lab=RBL}
@@ -101,24 +100,24 @@ C {opin.sym} 760 160 0 0 {name=p9 lab=DONE}
 C {opin.sym} 1300 -20 0 0 {name=p6 lab=WLRDB}
 C {iopin.sym} -400 -260 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -400 380 0 1 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 140 0 0 {name=MDETP W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {against the long MDETN, trips above half the supply} 310 145 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 400 210 0 0 {name=xdet1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_2.sym} 600 210 0 0 {name=xdet2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet_01v8.sym} 200 140 0 0 {name=MDETP W=2.52 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {trips above half the supply against the long MDETN, two fingers for matching} 310 145 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/inv_2.sym} 400 210 0 0 {name=xdet1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 600 210 0 0 {name=xdet2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand2_8.sym} 850 230 0 0 {name=xsaen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {SAE falls with CLK} 810 290 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_16.sym} 1040 130 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {three in parallel for about 270 fF of sense-amplifier gates and extracted wire} 940 365 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} -200 -40 0 0 {name=xleadin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {gives the copy a falling input like RBL} -260 0 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MLEADP W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {narrower than MDETP, so its slower rise trims the lead (read testbench)} 110 -135 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 400 -40 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-T {four stages set the lead against the detector delay} 360 -110 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/inv_1.sym} 600 -40 0 0 {name=xlead2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 800 -40 0 0 {name=xlead3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 1000 -40 0 0 {name=xlead4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_2.sym} 800 520 0 0 {name=xsd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} -200 -40 0 0 {name=xleadin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {gives the copy a falling input like RBL, an inv_4 for a matched trip on the slow RWLEN edge} -260 0 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MLEADP W=1.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {half of MDETP, so its slower rise trims the lead (read testbench)} 110 -135 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/inv_2.sym} 400 -40 0 0 {name=xlead1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {six stages set the lead against the detector delay. No inv_1 in either chain, for matching} 360 -110 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/inv_2.sym} 600 -40 0 0 {name=xlead2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 800 -40 0 0 {name=xlead3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_2.sym} 1000 -40 0 0 {name=xlead4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 800 520 0 0 {name=xsd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_4.sym} 1000 520 0 0 {name=xsd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {holds SAE back until the wordlines can follow it} 760 560 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} 770 210 0 1 {name=l12 sig_type=std_logic lab=DONES}
@@ -128,9 +127,9 @@ C {lab_wire.sym} 1080 520 0 0 {name=l15 sig_type=std_logic lab=DONES}
 C {sky130_stdcells/inv_2.sym} 1000 60 0 0 {name=xoff1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 T {ends the data wordline just after SAE} 780 20 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/nand2_4.sym} 1200 -20 0 0 {name=xwlrd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_fd_pr/nfet_01v8.sym} 200 290 0 0 {name=MDETN W=0.42 L=0.50 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 290 0 0 {name=MDETN W=0.84 L=0.50 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {long NMOS half: the trip level sets the split} 310 295 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MLEADN W=0.42 L=0.50 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MLEADN W=0.84 L=0.50 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {copy of MDETN} 110 65 0 0 0.2 0.2 {layer=8}
 C {sky130_stdcells/inv_16.sym} 1040 230 0 0 {name=xsae2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_16.sym} 1040 330 0 0 {name=xsae3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -144,3 +143,10 @@ C {lab_wire.sym} 1070 60 0 1 {name=l10 sig_type=std_logic lab=DONEB2}
 C {lab_wire.sym} 320 210 0 0 {name=l5 sig_type=std_logic lab=DET}
 C {lab_wire.sym} 720 210 0 1 {name=l6 sig_type=std_logic lab=DONE}
 C {lab_wire.sym} 935 230 0 1 {name=l7 sig_type=std_logic lab=SAEB}
+C {sky130_stdcells/inv_2.sym} 1000 -240 0 0 {name=xlead5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 1200 -240 0 0 {name=xlead6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_wire.sym} 960 -240 0 0 {name=l20 sig_type=std_logic lab=LDONE2}
+C {lab_wire.sym} 1040 -240 0 1 {name=l21 sig_type=std_logic lab=LDONE3B}
+C {lab_wire.sym} 1160 -240 0 0 {name=l22 sig_type=std_logic lab=LDONE3B}
+C {lab_wire.sym} 1240 -240 0 1 {name=l23 sig_type=std_logic lab=LDONE3}
+C {lab_wire.sym} 1140 -40 0 0 {name=l24 sig_type=std_logic lab=LDONE3}

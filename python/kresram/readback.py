@@ -210,24 +210,35 @@ def report_macro(waves):
     print("correct_bits = %d" % correct_bits(read, expected))
 
 
-def report_read(waves):
+def report_read(waves, count_wrong=False):
     cycles = pattern.read_cycles()
     expected = pattern.check_cycles(cycles, pattern.read_contents())
     read = read_words(waves, pattern.sample_times(cycles, pattern.READ_PERIOD_NS))
     print("read testbench: %d of %d bits right" % (correct_bits(read, expected), WIDTH * len(expected)))
+    print("wrong_words = %d" % sum(1 for got, want in zip(read, expected) if got != want))
     results = read_timing(waves, cycles, pattern.READ_PERIOD_NS, pattern.READ_WORD ^ pattern.MASK)
     for write_ns in write_times(waves, cycles, pattern.READ_PERIOD_NS, pattern.read_contents()):
         print("write_done_ns = %.4f" % write_ns)
     for result in precharge_times(waves, cycles, pattern.READ_PERIOD_NS):
         print("precharge after the %s at %g ns: %.3f ns" % (result["op"], result["edge_ns"], result["precharge_ns"]))
         print("precharge_%s_ns = %.4f" % (result["op"], result["precharge_ns"]))
-    for result in results:
-        if result["clk_to_q_ns"] is None:
+    # Under mismatch a wrong word is a result, counted above. Its read, and
+    # the read after it, whose Q bits may not change, give no clock to Q but
+    # keep their other figures.
+    wrong_before = False
+    for result, got, want in zip(results, read, expected):
+        excused = count_wrong and (got != want or wrong_before)
+        wrong_before = got != want
+        if result["clk_to_q_ns"] is None and not excused:
             raise WaveformError("%d Q bits did not change in the read at %g ns"
                                 % (result["missing"], result["edge_ns"]))
         print("read at %g ns: split from %.1f mV to %.1f mV" % (
             result["edge_ns"], min(result["splits_mv"]), max(result["splits_mv"])))
-        print("clk_to_q_ns = %.4f" % result["clk_to_q_ns"])
+        if result["clk_to_q_ns"] is None:
+            print("read at %g ns: %04x for %04x, %d Q bits unchanged" % (
+                result["edge_ns"], got, want, result["missing"]))
+        else:
+            print("clk_to_q_ns = %.4f" % result["clk_to_q_ns"])
         print("wl_after_sae_ps = %.1f" % result["wl_after_sae_ps"])
         print("slew_mv_per_ps = %.3f" % result["slew_mv_per_ps"])
         print("bl_low_v = %.3f" % result["bl_low_v"])
@@ -237,8 +248,12 @@ def report_read(waves):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("macro", "read"):
-        print("usage: readback.py macro|read [FILE]", file=sys.stderr)
+    argv = list(argv)
+    count_wrong = "--count-wrong" in argv[1:]
+    if count_wrong:
+        argv.remove("--count-wrong")
+    if len(argv) not in (2, 3) or argv[1] not in ("macro", "read") or (count_wrong and argv[1] != "read"):
+        print("usage: readback.py macro|read [--count-wrong] [FILE]", file=sys.stderr)
         return 2
     bench = argv[1]
     if len(argv) == 3:
@@ -251,7 +266,10 @@ def main(argv):
         path = os.path.join(folder, "%s_waves.txt" % bench)
     try:
         waves = load(path)
-        (report_macro if bench == "macro" else report_read)(waves)
+        if bench == "macro":
+            report_macro(waves)
+        else:
+            report_read(waves, count_wrong)
     except WaveformError as error:
         print("readback.py: %s" % error, file=sys.stderr)
         return 1

@@ -89,3 +89,29 @@ Attempt 7 is kept: the lead holds the input inverter, the copy stage with a 0.60
 # Sense timing with the kit cells extracted
 
 With the kit cells of control and replica timing simulated from the kit's layouts of those cells, extracted, and with the control changes of the design note on the supply current, the split at TRIM = 15 lies between 108.8 mV (sf_n40C_1v50, 1.5 V) and 172.4 mV (sf, -40 C, 1.95 V, high RC) over the locked points and the crossings (clean-clone run of `.ci/run` on commit 3b31ff7). It moved down by 3 % to 23 % against the run on commit 97d05d3, most at sf_n40C_1v50 and 1.5 V, which is 3.8 mV above the 105 mV budget. The lead was not retuned: every row holds, and the model keeps FLOOR_CODE = 15 with 114.7 mV at that point.
+
+# Sense timing under mismatch
+
+The data wordline and SAE are started by two separately built delays after RWLEN: the lead copy (its input inverter, the copy of the detector and the lead inverters) with the WLRDB NAND, WLEN and the row decoder, and the replica wordline, the RBL discharge and the detector chain up to the three inv_16. The bitlines develop only in the window between them, about 320 ps at sf_n40C_1v50, 1.5 V, out of about 1.6 ns. The read and macro testbenches and the model run without mismatch, so the spread of that window was not seen. The read testbench with the kit's mismatch on every device (`signoff/sense_mismatch.toml`, 20 samples, the same dies at -40 C and at 27 C, where the BIST chooses the code) gave the figures below on the design of the previous section.
+
+| Corner | Least split | Largest split | Dies under 90 mV | Words read wrong | Die's mean split, sigma |
+|--------|-------------|---------------|------------------|------------------|-------------------------|
+| sf_n40C_1v50 | 66.27 mV | 158.71 mV | 7 of 20 | 0 | 21.4 mV |
+| sf, 27 C, 1.5 V | 107.07 mV | 165.40 mV | 0 of 20 | 0 | 10.1 mV |
+
+Every die read every word right at 27 C, so the BIST keeps TRIM = 15 for each of them, and at -40 C seven of them split less than 90 mV, down to 66.27 mV (`signoff run signoff/sense_mismatch.toml` on a working copy of that design). These 20 samples read no word wrong, so with this set of seeds the fault showed in the split floor and not in the count of wrong words. A die's mean split varied twice as much at -40 C as at 27 C, so a die that the BIST passes with room at 27 C can still lose the floor when cold.
+
+A first-read copy of the read testbench with every stage's crossing saved (hand runs of `signoff sim` at sf_n40C_1v50, 1.5 V, 13 mismatch samples) put the spread in no single stage. The window varied by 34.3 ps (sigma), and the largest parts were the lead's input inv_1 on the slow RWLEN edge (14.3 ps), the lead's last inv_1 into the WLRDB NAND (9.5 ps), the RBL discharge behind the replica wordline segments (8.7 ps) and the inv_2 stages of the DONE chain (6.8 ps and 8.6 ps). Each is a minimum kit cell or a single small transistor, whose mismatch is not shared by the other path. The die's mean split followed the window at about 0.6 mV/ps, and varied by 22.4 mV, while the columns of one die varied by only 3 mV to 6 mV.
+
+The attempts below enlarged those devices, each tuned to about the same nominal split. Each figure is from that first-read copy at sf_n40C_1v50, 1.5 V, and the supply current from `signoff sim signoff/kresram.toml macro --corner tt_27C_1v80` on the same working copy.
+
+| Attempt | Change | Nominal split | Window sigma | Die split sigma | Least split, 13 samples | Supply current |
+|---------|--------|---------------|--------------|-----------------|-------------------------|----------------|
+| 0 | design of the previous section | 109.4 mV | 34.3 ps | 22.4 mV | 66.1 mV | 295.08 uA |
+| 1 | every stage of both chains four times as wide (inv_4 for inv_1, inv_8 for inv_2, inv_16 for inv_4, nand2_8 for WLRDB), four-finger detector and copy, copy PMOS 4 x 0.42/0.15 | 126 mV | 17.6 ps (copy PMOS 4 x 0.60/0.15, 13 samples) | | | 305.27 uA |
+| 2 | two-finger detector and copy, lead input and last lead stage inv_4, other lead stages inv_2, detector inverter inv_2, DONE's driver and the next stage inv_4, copy PMOS 2 x 0.42/0.20 | 127.5 mV | 20.4 ps | 15.6 mV | 100.2 mV (12) | 297.46 uA |
+| 3 | attempt 2 with a copy PMOS of 2 x 0.60/0.15, the last lead stage an inv_2 and two more lead inverters (inv_2, inv_4) | 136.3 mV | 16.2 ps | 9.7 mV | 113.3 mV | 298.45 uA |
+
+Attempt 1 halved the window's spread but drew 305.27 uA, over the 300 uA limit, because the lead and the DONE chain switch in every read. Attempt 2 stretched the lead with a longer copy PMOS, and that slow stage spread by 8.0 ps on its own. Attempt 3 takes the lead's delay from two more inverters instead and keeps the copy PMOS short.
+
+Attempt 3 is kept. No stage of either chain is an inv_1, the detector and its copy have two fingers (MDETP 2 x 1.26/0.15, MDETN and MLEADN 2 x 0.42/0.50, MLEADP 2 x 0.60/0.15), and the lead holds its input inv_4, the copy stage, five inv_2 and an inv_4 into the WLRDB NAND. On the full read testbench with mismatch (`signoff run signoff/sense_mismatch.toml` on a working copy of this design, the same 20 samples) every word of every die was read right at both temperatures, so the BIST keeps TRIM = 15 for each of them. The least split was 103.69 mV at sf_n40C_1v50 and 115.61 mV at sf, 27 C, against 90 mV, and the largest 160.97 mV. The die's mean split varied by 7.8 mV (6.1 %) at -40 C and by 4.4 mV at 27 C. The first-read copy with 6 samples at each of the other corners at 1.5 V (ss_n40C_1v50, ff and fs at 105 C, tt at 27 C; their dies' own 27 C runs were not made) read every word right with least splits of 116.5 mV, 101.3 mV, 99.3 mV and 116.1 mV, and a die's mean split varied by 5.9 mV, 2.3 mV, 2.4 mV and 3.4 mV. The previous design was not run at those corners. Without mismatch the first read's split moved from 109.4 mV to 136.3 mV at sf_n40C_1v50, 1.5 V, and lay between 110.6 mV (fs_105C_1v95 at 1.5 V) and 176.1 mV (sf_n40C_1v50 at 1.95 V) at the tuning points, and the supply current rose by 3.4 uA to 298.45 uA, because the lead and DONE stages now switch larger gates.

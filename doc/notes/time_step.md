@@ -100,3 +100,7 @@ Since the model reads its bitlines off the high-line block run (design note on t
 The read testbench at CEIL_CODE (`benches/read_ceil.sp`, TRIM = 14) runs the read testbench's own body and step. Its deck from the clean-clone run on commit 012b104 at sf_n40C_1v95 was run again with the step and the maximum step halved (0.01 ns and 0.05 ns): the split moved from 206.11 mV to 207.34 mV to 206.23 mV to 207.23 mV, clock to Q and write completion by at most 0.3 ps, and wl_after_sae_ps not at all, so the step is kept.
 
 The precharge completion that sets the least CLK low time was checked the same way. The read deck that `make signoff` wrote on commit 90581a1 at ss_n40C_1v50, 1.5 V, with the stimulus of the 5.4 ns low phase, was run by hand under signoff's start-up file at its own step (0.02 ns, 0.1 ns maximum) and at half of both. Precharge after a write gave 4.0839 ns and 4.0837 ns, after a read 2.8800 ns and 2.8806 ns, the splits 144.35 mV to 145.62 mV and 144.70 mV to 145.94 mV, and clock to Q 3.7532 ns and 3.7524 ns, with 48 of 48 bits right in both (each run about 4.7 minutes of CPU and 2.95 GB at its peak).
+
+## 6. Read testbench under mismatch
+
+`benches/read_mismatch.sp` runs the read testbench's own body and step, with a source whose breakpoints at 0.1 ps and 0.2 ps hold the first steps short. Without it the trapezoidal rule stopped some mismatch samples at the first step after the uic start (timestep too small at 0.2 ps), which Gear integration also avoided at about a quarter more run time. The deck of the sample with the least split (sf_n40C_1v50, sample 10) from `signoff run signoff/sense_mismatch.toml` on a working copy of the mended sense timing was run again by hand under signoff's start-up file with the step and the maximum step halved (0.01 ns and 0.05 ns). Every word was still read right, the least split moved from 103.69 mV to 104.02 mV and the largest from 126.60 mV to 127.38 mV, and clock to Q by at most 2 ps (5.8 minutes, 2.97 GB).
