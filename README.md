@@ -51,21 +51,22 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3b31ff7 on this machine, with an empty HOME, which ran the six configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit d6e7dc0 on this machine, with an empty HOME, which ran the seven configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
-| Clock to Q, 1.5 V | at most 5 ns | 4.24 ns | ss_n40C_1v50 | extracted | met |
-| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.8 mV and 171.9 mV | sf_n40C_1v50 at 1.5 V and at 1.95 V | extracted | met |
-| Wordlines after SAE | at most 150 ps | 82.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
-| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.419 mV/ps | sf_n40C_1v50 | extracted | met |
+| Clock to Q, 1.5 V | at most 5 ns | 4.22 ns | ss_n40C_1v50 | extracted | met |
+| Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.2 mV and 172.4 mV | fs_105C_1v95 at 1.5 V and sf_n40C_1v50 at 1.95 V | extracted | met |
+| Bitline split and words under mismatch, 20 samples, TRIM = 15, 1.5 V (sense_mismatch.toml) | at least 90 mV, no word wrong | 103.69 mV and 0 words (115.61 mV and 0 words at 27 C, where the BIST chooses the code) | sf_n40C_1v50 | extracted | met |
+| Wordlines after SAE | at most 150 ps | 106.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
+| Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.533 mV/ps | sf_n40C_1v50 | extracted | met |
 | Precharge after a write or a read | at most 4.15 ns | 3.76 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
-| Supply current, 50 MHz, 1.8 V, the macro testbench's data (datasheet, section 5; also the project's row supply_current_kit_layouts) | at most 300 uA | 295.08 uA | tt_27C_1v80 | extracted | met |
+| Supply current, 50 MHz, 1.8 V, the macro testbench's data (datasheet, section 5; also the project's row supply_current_kit_layouts) | at most 300 uA | 298.45 uA | tt_27C_1v80 | extracted | met |
 | Macro pattern, bits right | 256 | 256 | every corner, and 1.35 V at tt | extracted | met |
 | Sense offset sigma, 30 samples | at most 15 mV | 7.35 mV (7.32 mV in column.toml) | tt_27C_1v80 | extracted | met |
-| Model split against the extracted column, worst of 16 codes | at most 15 mV | 12.00 mV (sf_n40C_1v50, code 7), 9.72 mV (ss_n40C_1v50), 8.04 mV (tt_27C_1v80), 7.83 mV (ff_105C_1v95), 6.87 mV (fs_105C_1v95) | five corners | model against extracted | met |
-| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 7.84 mV | sf_n40C_1v95 | model against extracted | met |
-| Bitline split at CEIL_CODE, TRIM = 13 (crossings) | 90 mV to 220 mV | 195.3 mV to 196.4 mV | sf_n40C_1v95 | extracted | met |
+| Model split against the extracted column, worst of 16 codes | at most 15 mV | 13.95 mV (sf_n40C_1v50, code 7), 10.89 mV (ss_n40C_1v50), 8.31 mV (ff_105C_1v95), 8.03 mV (fs_105C_1v95), 7.85 mV (tt_27C_1v80) | five corners | model against extracted | met |
+| Model split where CEIL_CODE is set (crossings) | at most 15 mV | 8.53 mV | sf_n40C_1v95 | model against extracted | met |
+| Bitline split at CEIL_CODE, TRIM = 13 (crossings) | 90 mV to 220 mV | 194.1 mV to 195.0 mV | sf_n40C_1v95 | extracted | met |
 | RBL charge against twice BL's (replica_column.toml) | 1.94 to 2.06 | 2.002 to 2.004 | five corners | extracted | met |
 | Wordline rise at the driver (row_decoder.toml) | at most 385 ps | 353.5 ps (WLDUM) | ss_n40C_1v50 | extracted | met |
 | Far-end wordline rise at column 15 (core.toml) | at most 265 ps | 244.4 ps | ss_n40C_1v50 | extracted | met |
@@ -74,15 +75,15 @@ The read testbench gave the figures below in the same run, at CLK high 5.3 ns an
 
 | Corner | Clock to Q at 1.5 V (ns) | Split at 1.5 V (mV) | Split at 1.95 V (mV) | Write done at 1.5 V (ns) | Precharge after a write, 1.5 V (ns) | Precharge after a read, 1.5 V (ns) |
 |--------|--------------------------|---------------------|----------------------|--------------------------|-------------------------------------|------------------------------------|
-| tt_27C_1v80 | 3.04 | 134.3 to 135.0 | 165.5 to 166.2 | 2.87 | 2.84 | 2.06 |
-| ss_n40C_1v50 | 4.24 | 127.7 to 128.6 | 170.1 to 171.2 | 4.10 | 3.76 | 2.86 |
-| ff_105C_1v95 | 2.43 | 118.5 to 119.0 | 148.6 to 149.1 | 2.29 | 2.28 | 1.66 |
-| sf_n40C_1v50 | 3.78 | 108.8 to 110.3 | 171.0 to 171.9 | 3.52 | 3.41 | 2.65 |
-| fs_105C_1v95 | 2.92 | 118.6 to 119.1 | 147.8 to 148.2 | 2.89 | 2.68 | 1.91 |
+| tt_27C_1v80 | 3.03 | 126.4 to 127.1 | 155.2 to 155.9 | 2.87 | 2.84 | 2.08 |
+| ss_n40C_1v50 | 4.22 | 126.6 to 127.8 | 161.0 to 162.0 | 4.10 | 3.76 | 2.88 |
+| ff_105C_1v95 | 2.41 | 110.8 to 111.5 | 139.6 to 140.2 | 2.29 | 2.28 | 1.67 |
+| sf_n40C_1v50 | 3.76 | 128.5 to 130.0 | 171.5 to 172.4 | 3.52 | 3.41 | 2.67 |
+| fs_105C_1v95 | 2.90 | 108.2 to 108.7 | 135.7 to 136.1 | 2.89 | 2.68 | 1.91 |
 
-The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 116.0 mV (ff, 105 C, 1.5 V, high capacitance) to 172.4 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.90 ns, in the same run. Against the run on commit 97d05d3, with the kit cells extracted and control changed, the split fell by 3 % to 23 %, most at sf_n40C_1v50 and 1.5 V, and clock to Q rose by 10 % to 13 % at 1.5 V (design note on the supply current). The read bitline falls to at least 1.392 V while its wordline is on and to 1.246 V in the sense amplifier's reset after it, at 1.5 V.
+The split holds 105 mV to 205 mV at every locked point. At the crossings of `signoff/crossings.toml` the read testbench gave 109.0 mV (fs, 105 C, 1.5 V, low capacitance) to 171.7 mV (sf, -40 C, 1.95 V, high capacitance), and clock to Q of at most 2.88 ns, in the same run. Against the run on commit 3b31ff7, before the sense timing's chains were enlarged against mismatch, the split rose from 108.8 mV to 128.5 mV at sf_n40C_1v50, 1.5 V, fell by 1 % to 9 % at the other points at 1.5 V and by up to 8 % at 1.95 V, and clock to Q moved by at most 20 ps (design note on the sense timing). The read bitline falls to at least 1.388 V while its wordline is on and to 1.246 V in the sense amplifier's reset after it, at 1.5 V.
 
-The supply current is 295.08 uA, and the macro pattern drew 231.6 uA to 353.6 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 92.4 nA at tt_27C_1v80, 1.8 V, 22.9 nA to 21.5 uA over the locked corners (datasheet, section 5). With the kit cells simulated from the kit's plain netlists, which carry no junction areas or wiring, the earlier design drew 289.95 uA, and the same design drew 309.74 uA once they were extracted. The 22 kit input latches, each of which buffered its own gate, were replaced by the project's in_latch on a shared two-phase gate, and the PCB and write paths were shortened to bring precharge after a write back inside its row (design note on the supply current). The macro testbench prints each block's charge in a read and a write. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
+The supply current is 298.45 uA, 3.37 uA more than before the sense timing's chains were enlarged (design note on the sense timing), and the macro pattern drew 235.3 uA to 357.4 uA at the other corners, which the specification does not limit. With CEN high and CLK held low the macro draws 92.8 nA at tt_27C_1v80, 1.8 V, 22.9 nA to 21.7 uA over the locked corners (datasheet, section 5). With the kit cells simulated from the kit's plain netlists, which carry no junction areas or wiring, the earlier design drew 289.95 uA, and the same design drew 309.74 uA once they were extracted. The 22 kit input latches, each of which buffered its own gate, were replaced by the project's in_latch on a shared two-phase gate, and the PCB and write paths were shortened to bring precharge after a write back inside its row (design note on the supply current). The macro testbench prints each block's charge in a read and a write. The 250 uA aimed for is not reached: most of the current is the periphery's clocked nets, the replica path and the written bitlines with their bitline load, and the cuts that would reach it move the read timing or need the column redrawn. With mismatch off the sense offset is 0.20 mV to 0.54 mV at the five locked corners (design note on the sense offset). The rows that this pass did not touch (read SNM, write margin, Qcrit, the BIST) are in the datasheet from the same run.
 
 ## 4. Layout
 
@@ -151,7 +152,7 @@ Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 
-The least CLK high time is the slower of read and write completion at the worst corner plus 30 %, and the least CLK low time the slower of precharge completion after a write and after a read (every bitline, RBL and sense output within 10 mV of VDD) plus 30 %. At ss_n40C_1v50 and 1.5 V Q settles 4.24 ns after CLK, the last written cell crosses half the supply 4.10 ns after it and the written bitlines are precharged 3.76 ns after CLK falls, so the high time is 5.6 ns and the low time 5.4 ns, a shortest cycle of 11.0 ns (design note on the cycle time). The read testbench runs at 5.3 ns high and 5.4 ns low, the least times before the kit cells were extracted, which leaves every completion less room.
+The least CLK high time is the slower of read and write completion at the worst corner plus 30 %, and the least CLK low time the slower of precharge completion after a write and after a read (every bitline, RBL and sense output within 10 mV of VDD) plus 30 %. At ss_n40C_1v50 and 1.5 V Q settles 4.22 ns after CLK, the last written cell crosses half the supply 4.10 ns after it and the written bitlines are precharged 3.76 ns after CLK falls. The high time of 5.6 ns was set from 4.24 ns in the run on commit 3b31ff7 and still covers 1.3 times 4.22 ns, and the low time is 5.4 ns, a shortest cycle of 11.0 ns (design note on the cycle time). The read testbench runs at 5.3 ns high and 5.4 ns low, the least times before the kit cells were extracted, which leaves every completion less room.
 
 The read testbench prints, for every read, the later of the selected data wordline's and the replica wordlines' fall after SAE (wl_after_sae_ps), the steepest fall of any read bitline before SAE (slew_mv_per_ps), the read bitline's lowest level while the wordline is on (bl_low_v) and its lowest level in the sense amplifier's reset after it (bl_reset_v), and for every cycle the precharge completion. kresram.toml holds the first at most 150 ps at both supply ends, the second at most 0.8 mV/ps at 1.5 V and the precharge completion at most 4.15 ns, as rows of the design's own. Every transient testbench that judges a row gives the same figures at half its step (design note on the time step).
 

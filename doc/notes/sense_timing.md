@@ -114,4 +114,4 @@ The attempts below enlarged those devices, each tuned to about the same nominal 
 
 Attempt 1 halved the window's spread but drew 305.27 uA, over the 300 uA limit, because the lead and the DONE chain switch in every read. Attempt 2 stretched the lead with a longer copy PMOS, and that slow stage spread by 8.0 ps on its own. Attempt 3 takes the lead's delay from two more inverters instead and keeps the copy PMOS short.
 
-Attempt 3 is kept. No stage of either chain is an inv_1, the detector and its copy have two fingers (MDETP 2 x 1.26/0.15, MDETN and MLEADN 2 x 0.42/0.50, MLEADP 2 x 0.60/0.15), and the lead holds its input inv_4, the copy stage, five inv_2 and an inv_4 into the WLRDB NAND. On the full read testbench with mismatch (`signoff run signoff/sense_mismatch.toml` on a working copy of this design, the same 20 samples) every word of every die was read right at both temperatures, so the BIST keeps TRIM = 15 for each of them. The least split was 103.69 mV at sf_n40C_1v50 and 115.61 mV at sf, 27 C, against 90 mV, and the largest 160.97 mV. The die's mean split varied by 7.8 mV (6.1 %) at -40 C and by 4.4 mV at 27 C. The first-read copy with 6 samples at each of the other corners at 1.5 V (ss_n40C_1v50, ff and fs at 105 C, tt at 27 C; their dies' own 27 C runs were not made) read every word right with least splits of 116.5 mV, 101.3 mV, 99.3 mV and 116.1 mV, and a die's mean split varied by 5.9 mV, 2.3 mV, 2.4 mV and 3.4 mV. The previous design was not run at those corners. Without mismatch the first read's split moved from 109.4 mV to 136.3 mV at sf_n40C_1v50, 1.5 V, and lay between 110.6 mV (fs_105C_1v95 at 1.5 V) and 176.1 mV (sf_n40C_1v50 at 1.95 V) at the tuning points, and the supply current rose by 3.4 uA to 298.45 uA, because the lead and DONE stages now switch larger gates.
+Attempt 3 is kept. No stage of either chain is an inv_1, the detector and its copy have two fingers (MDETP 2 x 1.26/0.15, MDETN and MLEADN 2 x 0.42/0.50, MLEADP 2 x 0.60/0.15), and the lead holds its input inv_4, the copy stage, five inv_2 and an inv_4 into the WLRDB NAND. On the full read testbench with mismatch (`signoff run signoff/sense_mismatch.toml` on a working copy of this design, the same 20 samples) every word of every die was read right at both temperatures, so the BIST keeps TRIM = 15 for each of them. The least split was 103.69 mV at sf_n40C_1v50 and 115.61 mV at sf, 27 C, against 90 mV, and the largest 160.97 mV. The die's mean split varied by 7.8 mV (6.1 %) at -40 C and by 4.4 mV at 27 C. The first-read copy with 6 samples at each of the other corners at 1.5 V (ss_n40C_1v50, ff and fs at 105 C, tt at 27 C; their dies' own 27 C runs were not made) read every word right with least splits of 116.5 mV, 101.3 mV, 99.3 mV and 116.1 mV, and a die's mean split varied by 5.9 mV, 2.3 mV, 2.4 mV and 3.4 mV. The previous design was not run at those corners. Without mismatch the read testbench's split at sf_n40C_1v50, 1.5 V rose from 108.8 mV to 128.5 mV, and the split now lies between 108.2 mV (fs_105C_1v95 at 1.5 V) and 172.4 mV (sf_n40C_1v50 at 1.95 V) at the locked points (clean-clone run on commit d6e7dc0, README, section 3). The first-read copy had put the kept design's first read at 136.3 mV at sf_n40C_1v50, 1.5 V, against 128.5 mV in the read testbench, while on the previous design the two agreed within 0.6 mV. The cause was not found, so the attempts above compare with each other, not with the read testbench. The supply current rose by 3.37 uA to 298.45 uA, because the lead and DONE stages now switch larger gates.
