@@ -167,28 +167,29 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit 3b31ff7 (empty HOME, 8 cores) exited 0 in 69 min 6 s, against a target of 45 minutes and 67 min 25 s on commit fd9e219. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 11, 12 and 16 minutes after the run started. crossings ended after 57 minutes, the core after 66 and kresram after 69. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
+The clean-clone run of `.ci/run` on commit d6e7dc0 (empty HOME, 8 cores) exited 0 in 128 min 40 s, against a target of 45 minutes and 69 min 6 s on commit 3b31ff7. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 13, 14 and 18 minutes after the run started. crossings ended after 67 minutes, the core after 78 and kresram after 86, and sense_mismatch then ran on 7 cores and ended after 129 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 127.0 | 25.4 min | 2890 |
-| kresram | macro | 6 | 74.0 | 12.3 min | 2908 |
-| kresram | read | 10 | 51.0 | 5.1 min | 2886 |
-| kresram | sense_offset | 30 | 8.8 | 18 s | 408 |
-| kresram | bist_bench | 1 | 5.9 | 5.9 min | 2884 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.4 | 0.8 s | 40 |
+| kresram | model_split | 5 | 153.8 | 30.8 min | 2913 |
+| kresram | macro | 6 | 86.5 | 14.4 min | 2932 |
+| kresram | read | 10 | 57.2 | 5.7 min | 2910 |
+| kresram | sense_offset | 30 | 10.5 | 21 s | 408 |
+| kresram | bist_bench | 1 | 8.0 | 8.0 min | 2908 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.7 | 0.9 s | 40 |
 | kresram | bist_flow, bist_reset | 2 | 2.2 | 1.1 min | - |
-| crossings | model_corners | 6 | 67.1 | 11.2 min | 2884 |
-| crossings | model_split | 1 | 19.3 | 19.3 min | 2890 |
-| crossings | read | 4 | 19.0 | 4.8 min | 2886 |
-| crossings | read_ceil | 1 | 5.2 | 5.2 min | 2886 |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.7 | 0.7 s | 39 |
-| column | sense_offset | 30 | 20.0 | 40 s | 408 |
-| core | wordline_far | 3 | 13.0 | 4.3 min | 2258 |
-| replica_column | bitline_cap | 5 | 0.7 | 8 s | 365 |
+| sense_mismatch | read_mismatch | 40 | 282.2 | 7.1 min | 2910 |
+| crossings | model_corners | 6 | 77.3 | 12.9 min | 2908 |
+| crossings | model_split | 1 | 21.7 | 21.7 min | 2913 |
+| crossings | read | 4 | 24.4 | 6.1 min | 2910 |
+| crossings | read_ceil | 1 | 6.2 | 6.2 min | 2910 |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.8 | 0.8 s | 40 |
+| column | sense_offset | 30 | 22.4 | 45 s | 408 |
+| core | wordline_far | 3 | 16.1 | 5.4 min | 2258 |
+| replica_column | bitline_cap | 5 | 1.1 | 13 s | 365 |
 | row_decoder | wordline_rise | 3 | 3.3 | 66 s | 305 |
 
-That is 424 CPU-minutes of testbenches, with the faults and the build on top, against 400 on commit fd9e219. Against that run the testbenches whose circuits did not change took from 6 % less (the core's wordline_far) to 27 % more (the row decoder's wordline_rise) CPU time, so the machine's speed varied between the two runs. The read testbench, whose top level no longer has the supply meters, took 14 % more and the model's runs 5 % to 8 % more; how much of that the meters' removal causes was not measured. Most of the CPU time is in runs of the whole macro (macro, read, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The wall time is set by the kresram configuration, and the 45-minute target is not met (`signoff/pending`, ci-time).
+That is 780 CPU-minutes of testbenches, with the faults and the build on top, against 424 on commit 3b31ff7. The testbenches whose circuits did not change took from as much CPU time as in that run (the row decoder's wordline_rise) to 24 % more (the core's wordline_far), and the replica column's short bitline_cap 1.1 minutes against 0.7, so the machine was slower in this run. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 40 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 
