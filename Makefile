@@ -145,7 +145,7 @@ png: $(DRAWN:%=build/extracted/%.spice)
 # ----------------------------------------------------------------------------
 
 PATTERNS := build/benches/macro_stimulus.inc build/benches/macro_start.inc \
-            build/benches/read_stimulus.inc
+            build/benches/read_stimulus.inc build/benches/mismatch_stimulus.inc
 
 # The macro testbench reads each block's supply current from its own copy of
 # the top level, which has a 1 mohm meter on each block's VDD.

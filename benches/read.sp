@@ -5,6 +5,7 @@ read testbench: near and far rows against opposite data
 
 .include ../spice/kresram.spice
 .include kept_trim.inc
+.include ../build/benches/read_stimulus.inc
 .include read_body.inc
 
 .end

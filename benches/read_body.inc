@@ -1,10 +1,9 @@
 * ============================================================================
-* read_body.inc    the read testbench without its trim code
+* read_body.inc    the read testbench without its trim code and stimulus
 * ============================================================================
-* Included by read.sp (kept code) and read_ceil.sp (CEIL_CODE) after the
-* trim code's .param and sources.
-
-.include ../build/benches/read_stimulus.inc
+* Included by read.sp (kept code), read_ceil.sp (CEIL_CODE) and
+* read_mismatch.sp (kept code, reads only) after the trim code's .param and
+* sources and the stimulus, which sets t_stop.
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -8,6 +8,7 @@ read testbench at CEIL_CODE: near and far rows against opposite data
 
 .include ../spice/kresram.spice
 .include ceil_trim.inc
+.include ../build/benches/read_stimulus.inc
 .include read_body.inc
 
 .end

@@ -62,6 +62,17 @@ def test_read_pattern_has_opposite_background():
     assert all(memory[row] == pattern.READ_WORD ^ pattern.MASK for row in range(15))
 
 
+def test_mismatch_pattern_reads_near_and_far_rows_both_ways():
+    cycles = pattern.mismatch_cycles()
+    assert all(cycle.op == "read" for cycle in cycles)
+    assert [cycle.address for cycle in cycles] == [pattern.READ_NEAR, pattern.READ_FAR]
+    words = pattern.check_cycles(cycles, pattern.read_contents())
+    assert words == [pattern.READ_WORD, pattern.READ_WORD ^ pattern.MASK]
+    # every Q bit changes from the old word in each read
+    assert words[0] ^ (pattern.READ_WORD ^ pattern.MASK) == pattern.MASK
+    assert words[0] ^ words[1] == pattern.MASK
+
+
 def test_check_cycles_refuses_unwritten_data():
     with pytest.raises(ValueError):
         pattern.check_cycles([pattern.Cycle("read", 3, 0x1234)])

@@ -15,15 +15,17 @@ def _ramp(time, start, stop, low, high):
 
 
 def _read_waves(split_mv, q_delay_ns, flip_last_column=False, write_ns=1.5,
-                wl_after_ns=0.12, rwl_after_ns=0.08, reset_dip_v=0.0, recover_ns=None):
-    """Synthetic read testbench: every read develops split_mv by SAE.
+                wl_after_ns=0.12, rwl_after_ns=0.08, reset_dip_v=0.0, recover_ns=None,
+                cycles=None):
+    """Synthetic read testbench (or its mismatch run, given its cycles):
+    every read develops split_mv by SAE.
 
     The read bitline falls from the rising edge at split_mv per ns until the
     data wordline falls, wl_after_ns after SAE, then dips by reset_dip_v more
     as CLK falls. Each line named in recover_ns starts every low phase 0.5 V
     low and ramps back to the supply in that many ns.
     """
-    cycles = pattern.read_cycles()
+    cycles = cycles or pattern.read_cycles()
     period = pattern.READ_PERIOD_NS
     time = np.linspace(0, pattern.stop_ns(cycles, period) * 1e-9, 20001)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
@@ -304,10 +306,10 @@ def test_precharge_without_rbl_fails():
         readback.precharge_times(waves, pattern.read_cycles(), pattern.READ_PERIOD_NS)
 
 
-def _report(tmp_path, capsys, waves, *options):
+def _report(tmp_path, capsys, waves, bench="read", *options):
     path = tmp_path / "read_waves.txt"
     _write(path, waves)
-    status = readback.main(["readback.py", "read", *options, str(path)])
+    status = readback.main(["readback.py", bench, *options, str(path)])
     return status, capsys.readouterr().out
 
 
@@ -315,28 +317,50 @@ def _figures(out, name):
     return [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(name + " =")]
 
 
+def _mismatch_waves():
+    return _read_waves(split_mv=140.0, q_delay_ns=2.5, cycles=pattern.mismatch_cycles())
+
+
 def test_right_reads_count_no_wrong_words(tmp_path, capsys):
-    status, out = _report(tmp_path, capsys, _read_waves(split_mv=140.0, q_delay_ns=2.5), "--count-wrong")
+    status, out = _report(tmp_path, capsys, _mismatch_waves(), "mismatch")
     assert status == 0 and _figures(out, "wrong_words") == [0]
-    assert len(_figures(out, "clk_to_q_ns")) == 3
+    assert len(_figures(out, "clk_to_q_ns")) == 2
+    assert len(_figures(out, "split_mv")) == 4
+    assert all(abs(s - 140.0) < 1.5 for s in _figures(out, "split_mv"))
 
 
 def test_stuck_bit_counts_each_wrong_word(tmp_path, capsys):
-    # q3 held at its old 1: wrong in the reads of 0x5555, right in 0xAAAA's
-    waves = _read_waves(split_mv=140.0, q_delay_ns=2.5)
+    # q3 held at its old 1: wrong in the read of 0x5555, right in 0xAAAA's,
+    # which then shows no change on q3 and so no clock to Q
+    waves = _mismatch_waves()
     waves["v(q3)"] = np.full_like(waves["time"], waves["v(q3)"][0])
-    status, out = _report(tmp_path, capsys, waves, "--count-wrong")
-    assert status == 0 and _figures(out, "wrong_words") == [2]
+    status, out = _report(tmp_path, capsys, waves, "mismatch")
+    assert status == 0 and _figures(out, "wrong_words") == [1]
     assert len(_figures(out, "clk_to_q_ns")) == 0
-    assert len(_figures(out, "split_mv")) == 6
+    assert len(_figures(out, "split_mv")) == 4
 
 
-def test_stuck_bit_fails_without_counting(tmp_path, capsys):
+def test_two_stuck_bits_count_both_words(tmp_path, capsys):
+    # q3 and q2 held at 1: 0x5555 is read wrong in q3, 0xAAAA in q2
+    waves = _mismatch_waves()
+    waves["v(q3)"] = np.full_like(waves["time"], VDD)
+    waves["v(q2)"] = np.full_like(waves["time"], VDD)
+    status, out = _report(tmp_path, capsys, waves, "mismatch")
+    assert status == 0 and _figures(out, "wrong_words") == [2]
+
+
+def test_stuck_bit_fails_in_the_read_testbench(tmp_path, capsys):
     waves = _read_waves(split_mv=140.0, q_delay_ns=2.5)
     waves["v(q3)"] = np.full_like(waves["time"], waves["v(q3)"][0])
     status, out = _report(tmp_path, capsys, waves)
     assert status == 1
 
 
-def test_count_wrong_is_for_the_read_testbench_alone(tmp_path):
-    assert readback.main(["readback.py", "macro", "--count-wrong", str(tmp_path / "none.txt")]) == 2
+def test_read_testbench_counts_no_wrong_word_when_right(tmp_path, capsys):
+    status, out = _report(tmp_path, capsys, _read_waves(split_mv=140.0, q_delay_ns=2.5))
+    assert status == 0 and _figures(out, "wrong_words") == [0]
+
+
+def test_unknown_bench_or_option_is_a_usage_error(tmp_path):
+    assert readback.main(["readback.py", "write", str(tmp_path / "none.txt")]) == 2
+    assert readback.main(["readback.py", "read", "--count-wrong", str(tmp_path / "none.txt")]) == 2

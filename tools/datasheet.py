@@ -3,12 +3,11 @@
 # ============================================================================
 """Writes the datasheet's PNG plots into doc/ and prints its tables.
 
-    python3 tools/datasheet.py [RUN_FOLDER] [CROSSINGS_FOLDER] [MISMATCH_FOLDER]
+    python3 tools/datasheet.py [RUN_FOLDER] [MISMATCH_FOLDER]
 
-RUN_FOLDER defaults to build/signoff/kresram, CROSSINGS_FOLDER to
-build/signoff/crossings and MISMATCH_FOLDER to build/signoff/sense_mismatch,
-the folders that `make signoff` leaves. This script writes doc/butterfly.png,
-doc/split_code.png and doc/cross_section.png.
+RUN_FOLDER defaults to build/signoff/kresram and MISMATCH_FOLDER to
+build/signoff/sense_mismatch, the folders that `make signoff` leaves. This
+script writes doc/butterfly.png, doc/split_code.png and doc/cross_section.png.
 """
 
 import csv
@@ -235,7 +234,7 @@ def main(argv):
         offsets += run_figures(log, "offset_mv")
     if len(offsets) < 2:
         raise SystemExit("no sense_offset samples in %s" % run)
-    mismatch = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "signoff" / "sense_mismatch"
+    mismatch = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "sense_mismatch"
     read_error_table(rows, offsets, timing_spread(mismatch))
     cross_section(run)
     if math.isnan(np.mean(offsets)):

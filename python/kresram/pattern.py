@@ -1,7 +1,7 @@
 # ============================================================================
 # pattern.py    stimulus and expected data of the macro testbenches
 # ============================================================================
-"""Cycle lists of the macro and read testbenches, and their PWL stimulus.
+"""Cycle lists of the macro, read and mismatch testbenches, and their PWL stimulus.
 
 Run as a script to write the stimulus includes that the decks read:
 
@@ -120,6 +120,20 @@ def read_cycles():
         Cycle("write", READ_FAR, READ_WORD),
         Cycle("read", READ_NEAR, READ_WORD ^ MASK),
         Cycle("read", READ_FAR, READ_WORD),
+    ]
+
+
+def mismatch_cycles():
+    """Near row and far row in opposite words, read from the read contents.
+
+    The mismatch run repeats the read testbench's sense timing on many dies,
+    so it keeps its reads and drops its writes: every sense amplifier resolves
+    both ways, on the near row against a background of opposite data and on
+    the far row, whose wordline comes last.
+    """
+    return [
+        Cycle("read", READ_NEAR, READ_WORD),
+        Cycle("read", READ_FAR, READ_WORD ^ MASK),
     ]
 
 
@@ -287,13 +301,13 @@ def write_includes(folder):
     start = initial_conditions({row: 0 for row in range(16)}) + output_conditions(0)
     (folder / "macro_start.inc").write_text(banner + "\n".join(start) + "\n")
 
-    read = read_cycles()
-    check_cycles(read, read_contents())
-    text = banner + "\n".join(stimulus(read, READ_PERIOD_NS, READ_HIGH_NS))
-    text += "\n" + "\n".join(initial_conditions(read_contents()))
-    text += "\n" + "\n".join(output_conditions(READ_WORD ^ MASK))
-    text += "\n.param t_stop=%gn\n" % stop_ns(read, READ_PERIOD_NS)
-    (folder / "read_stimulus.inc").write_text(text)
+    for name, cycles in (("read", read_cycles()), ("mismatch", mismatch_cycles())):
+        check_cycles(cycles, read_contents())
+        text = banner + "\n".join(stimulus(cycles, READ_PERIOD_NS, READ_HIGH_NS))
+        text += "\n" + "\n".join(initial_conditions(read_contents()))
+        text += "\n" + "\n".join(output_conditions(READ_WORD ^ MASK))
+        text += "\n.param t_stop=%gn\n" % stop_ns(cycles, READ_PERIOD_NS)
+        (folder / ("%s_stimulus.inc" % name)).write_text(text)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,12 @@
 # ============================================================================
 """Reads the waveforms that the macro and read decks write and prints figures.
 
-    python3 python/kresram/readback.py macro|read [FILE]
+    python3 python/kresram/readback.py macro|read|mismatch [FILE]
 
-FILE defaults to $SIGNOFF_DIR/macro_waves.txt or read_waves.txt. The decks
-write it with wrdata under wr_singlescale and wr_vecnames.
+FILE defaults to $SIGNOFF_DIR/macro_waves.txt, or read_waves.txt for the read
+testbench and its mismatch run (read_mismatch.sp), which share its body. The
+decks write it with wrdata under wr_singlescale and wr_vecnames. The mismatch
+run counts a wrong word as a result (wrong_words); the others fail on it.
 """
 
 import os
@@ -210,8 +212,7 @@ def report_macro(waves):
     print("correct_bits = %d" % correct_bits(read, expected))
 
 
-def report_read(waves, count_wrong=False):
-    cycles = pattern.read_cycles()
+def report_read(waves, cycles, count_wrong=False):
     expected = pattern.check_cycles(cycles, pattern.read_contents())
     read = read_words(waves, pattern.sample_times(cycles, pattern.READ_PERIOD_NS))
     print("read testbench: %d of %d bits right" % (correct_bits(read, expected), WIDTH * len(expected)))
@@ -247,13 +248,13 @@ def report_read(waves, count_wrong=False):
         print("split_mv = %.2f" % max(result["splits_mv"]))
 
 
+# Waveform file that each bench's deck writes
+WAVES = {"macro": "macro_waves.txt", "read": "read_waves.txt", "mismatch": "read_waves.txt"}
+
+
 def main(argv):
-    argv = list(argv)
-    count_wrong = "--count-wrong" in argv[1:]
-    if count_wrong:
-        argv.remove("--count-wrong")
-    if len(argv) not in (2, 3) or argv[1] not in ("macro", "read") or (count_wrong and argv[1] != "read"):
-        print("usage: readback.py macro|read [--count-wrong] [FILE]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in WAVES:
+        print("usage: readback.py macro|read|mismatch [FILE]", file=sys.stderr)
         return 2
     bench = argv[1]
     if len(argv) == 3:
@@ -263,13 +264,15 @@ def main(argv):
         if not folder:
             print("readback.py: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
             return 2
-        path = os.path.join(folder, "%s_waves.txt" % bench)
+        path = os.path.join(folder, WAVES[bench])
     try:
         waves = load(path)
         if bench == "macro":
             report_macro(waves)
+        elif bench == "read":
+            report_read(waves, pattern.read_cycles())
         else:
-            report_read(waves, count_wrong)
+            report_read(waves, pattern.mismatch_cycles(), count_wrong=True)
     except WaveformError as error:
         print("readback.py: %s" % error, file=sys.stderr)
         return 1

@@ -134,7 +134,7 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | bitcell_qcrit | one bitcell in hold, double-exponential strikes with tr = 5 ps and tf = 20, 50, 100 and 200 ps on each node high and low, bisection to 1 % | qcrit_fc and each node's own |
 | sense_offset | column with its sense amplifier fired on a bisected bitline difference | offset_mv |
 | read | whole macro at CLK high 5.3 ns and low 5.4 ns, under the least cycle (datasheet, section 5), row 0 and row 15 each read against 15 rows of opposite data, 0.02 ns step (0.1 ns while idle) | clk_to_q_ns, split_mv, write_done_ns, precharge_write_ns, precharge_read_ns, wl_after_sae_ps, slew_mv_per_ps, bl_low_v, bl_reset_v |
-| read_mismatch | the read testbench with the kit's mismatch on every device, at TRIM = 15 and 1.5 V, with a source whose breakpoints hold the first steps short (`signoff/sense_mismatch.toml`) | wrong_words and the read testbench's figures |
+| read_mismatch | the read testbench's circuit and step with the kit's mismatch on every device, at TRIM = 15 and 1.5 V, reading row 0 (0x5555 against 15 rows of 0xAAAA) and then row 15 (0xAAAA) with no writes, and a source whose breakpoints hold the first steps short (`signoff/sense_mismatch.toml`) | wrong_words and the read testbench's read figures |
 | macro | whole macro, in the testbench's copy of the top level with a 1 mohm meter on each block's VDD (`python/kresram/metered_top.py`), eight words in both polarities at 50 MHz, each read three writes after its own write, then CEN high with CLK held low and then high, 0.1 ns step (2 ns while idle), gmin 1e-15 | correct_bits, idd_ua, each block's charge in one read and one write (q_read_array_fc and so on), idd_standby_na, idd_standby_clk_high_na |
 | bitline_cap | extracted column and replica column as at sensing, BL and RBL pulled from VDD to half the supply by a source whose charge is integrated (`signoff/replica_column.toml`, row rbl_charge) | c_bl_ff, c_rbl_ff, ratio |
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
@@ -148,7 +148,7 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
 | bist_flow | `flow/bist_flow.sh`, the stock flow for sky130hd to routing with slow and fast corners and a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 
-Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (`xdut.xcol0.xcell0_q`), and `tests/test_column_probes.py` checks that each one exists in `build/extracted/column.spice`. `signoff/crossings.toml` runs the bitcell testbenches and the read testbench at corners that cross the locked ones: sf at 105 C and fs at -40 C, and the MIM and resistor corners against the MOS corner, all inside the specified ranges. `signoff/sense_mismatch.toml` runs read_mismatch on 20 mismatch samples at sf_n40C_1v50, where the split is least, and on the same dies at sf, 27 C, 1.5 V, where the BIST chooses their code, and holds every word right and the least split at 90 mV (design note on the sense timing).
+Probes, `.save` and `.ic` lines into the column name the extracted, flat nodes (`xdut.xcol0.xcell0_q`), and `tests/test_column_probes.py` checks that each one exists in `build/extracted/column.spice`. `signoff/crossings.toml` runs the bitcell testbenches and the read testbench at corners that cross the locked ones: sf at 105 C and fs at -40 C, and the MIM and resistor corners against the MOS corner, all inside the specified ranges. `signoff/sense_mismatch.toml` runs read_mismatch on 20 mismatch samples at sf_n40C_1v50, where the split is least, and holds every word right and the least split at 90 mV. A die that failed the BIST at TRIM = 15 would be kept at a slower code with a larger split, so the run has no 27 C corner (design note on the sense timing).
 
 The macro pattern writes eight words to rows 0, 1, 2, 4, 8, 15, 7 and 11, which toggle every address bit, then the same rows with the complement. Every read returns a word that differs in at least 9 columns from the word written just before it and in at least 6 columns from every other stored word, so a dead or aliased decoder fails (`tests/test_pattern.py`).
 

@@ -50,7 +50,7 @@ FLOOR_CODE is the fastest code whose model split is at least 105 mV at every cor
 
 The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 13, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit b3c7684 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn and the kit cells of control and replica timing extracted. Code 15's least model split is 114.7 mV (sf_n40C_1v50, 1.5 V) and code 13's largest 193.3 mV (sf_n40C_1v50, 1.95 V), while code 12 reaches 207.6 mV there. Earlier runs, whose kit cells came from the kit's plain netlists, gave CEIL_CODE = 14, because their splits were 3 % to 24 % larger. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the clean-clone run on commit d6e7dc0).
 
-The model splits of the run on commit d6e7dc0, after the sense timing's chains were enlarged against mismatch (design note on the sense timing), give FLOOR_CODE = 15 and CEIL_CODE = 12 by the same rule, with code 15's least model split 107.8 mV and code 12's largest 204.3 mV. The header keeps CEIL_CODE = 13, which flags a die one code sooner than the rule allows, and read_ceil stays at code 13.
+The model splits of the run on commit d6e7dc0, after the sense timing's chains were enlarged against mismatch (design note on the sense timing), give FLOOR_CODE = 15 and CEIL_CODE = 12 by the same rule, with code 15's least model split 107.8 mV and code 12's largest 204.3 mV. The header keeps CEIL_CODE = 13, and read_ceil stays at code 13: the read testbench at TRIM = 12 at sf_n40C_1v95 split 207.1 mV to 208.35 mV (`signoff sim signoff/crossings.toml read_ceil` on a working copy with that code, 4.7 CPU-minutes), over the 205 mV that the rule holds for a kept code, though inside the 220 mV limit. So code 12 fails the rule on transistors, where the model puts it 0.7 mV inside, and a die flags one code sooner than the model alone would allow.
 
 CEIL_CODE is held on transistors where the model puts code 13's split highest: the read testbench at TRIM = 13 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 194.1 mV to 195.0 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the run on commit d6e7dc0), with clock to Q of at most 1.83 ns.
 
@@ -78,7 +78,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit d6e7dc0 (
 | Bitline slope at SAE, 1.5 V | at most 0.533 mV/ps (extracted) |
 | BIST after routing | setup slack 1.57 ns, hold slack 0.135 ns, no routing violation, with CEN, WEN, A and D held to the input timing of section 2 (flow at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate, bist_flow in the same run, with the kept codes of section 4) |
 
-The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern, in which eight words and then their complements are written at 50 MHz and each is read three writes after its own write, with 20 fF on each Q (README, section 6). Data that changes every bit in every access draws more, over the specification's 300 uA: with words alternating between 0xFFFF and 0x0000, each written over its complement, so that every write flips all 16 cells of its row and D and Q change in all 16 bits in 15 of 17 writes and 15 of 16 reads, the same testbench gave 312.56 uA at tt_27C_1v80, 1.8 V, with all 256 bits right (`signoff sim` of the macro testbench on a working copy of commit 2c958c9 with those words in `python/kresram/pattern.py`, 13.3 CPU-minutes, 2.9 GB). In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
+The macro has two modes of supply current. Active, the figure above is the macro's VDD over the macro testbench's pattern, in which eight words and then their complements are written at 50 MHz and each is read three writes after its own write, with 20 fF on each Q (README, section 6). Data that changes every bit in every access draws more, over the specification's 300 uA: with words alternating between 0xFFFF and 0x0000, each written over its complement, so that every write flips all 16 cells of its row and D and Q change in all 16 bits in 15 of 17 writes and 15 of 16 reads, the same testbench gave 315.90 uA at tt_27C_1v80, 1.8 V, with all 256 bits right (`signoff sim` of the macro testbench on a working copy of the design with the sense timing mended against mismatch, with those words in `python/kresram/pattern.py` and rows 0, 1, 2, 4, 8, 15, 7 and 11 starting at the complement of their first word, 12.1 CPU-minutes, 2.93 GB). Before that mend it gave 312.56 uA (working copy of commit 2c958c9). In standby, CEN is high, CLK is held low and every other input is held, so precharge keeps every bitline, RBL and sense output at VDD and no wordline is on. The standby figures below come from the same testbench in the same run, averaged over the last 200 ns of 400 ns in that state, with the simulator's junction conductance lowered to 1e-15 S so that it does not stand in for leakage (design note on the supply current). With CLK held high instead the figures are 0.1 % to 54 % lower.
 
 | Corner | Supply | Active, 50 MHz (uA) | Standby, CEN high, CLK low (nA) | Standby, CLK high (nA) |
 |--------|--------|---------------------|---------------------------------|------------------------|

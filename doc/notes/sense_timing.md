@@ -92,7 +92,7 @@ With the kit cells of control and replica timing simulated from the kit's layout
 
 # Sense timing under mismatch
 
-The data wordline and SAE are started by two separately built delays after RWLEN: the lead copy (its input inverter, the copy of the detector and the lead inverters) with the WLRDB NAND, WLEN and the row decoder, and the replica wordline, the RBL discharge and the detector chain up to the three inv_16. The bitlines develop only in the window between them, about 320 ps at sf_n40C_1v50, 1.5 V, out of about 1.6 ns. The read and macro testbenches and the model run without mismatch, so the spread of that window was not seen. The read testbench with the kit's mismatch on every device (`signoff/sense_mismatch.toml`, 20 samples, the same dies at -40 C and at 27 C, where the BIST chooses the code) gave the figures below on the design of the previous section.
+The data wordline and SAE are started by two separately built delays after RWLEN: the lead copy (its input inverter, the copy of the detector and the lead inverters) with the WLRDB NAND, WLEN and the row decoder, and the replica wordline, the RBL discharge and the detector chain up to the three inv_16. The bitlines develop only in the window between them, about 320 ps at sf_n40C_1v50, 1.5 V, out of about 1.6 ns. The read and macro testbenches and the model run without mismatch, so the spread of that window was not seen. The whole read testbench with the kit's mismatch on every device (the first form of `signoff/sense_mismatch.toml`, 20 samples, the same dies at -40 C and at 27 C, where the BIST chooses the code; its present form is in the section after this one) gave the figures below on the design of the previous section.
 
 | Corner | Least split | Largest split | Dies under 90 mV | Words read wrong | Die's mean split, sigma |
 |--------|-------------|---------------|------------------|------------------|-------------------------|
@@ -114,4 +114,23 @@ The attempts below enlarged those devices, each tuned to about the same nominal 
 
 Attempt 1 halved the window's spread but drew 305.27 uA, over the 300 uA limit, because the lead and the DONE chain switch in every read. Attempt 2 stretched the lead with a longer copy PMOS, and that slow stage spread by 8.0 ps on its own. Attempt 3 takes the lead's delay from two more inverters instead and keeps the copy PMOS short.
 
-Attempt 3 is kept. No stage of either chain is an inv_1, the detector and its copy have two fingers (MDETP 2 x 1.26/0.15, MDETN and MLEADN 2 x 0.42/0.50, MLEADP 2 x 0.60/0.15), and the lead holds its input inv_4, the copy stage, five inv_2 and an inv_4 into the WLRDB NAND. On the full read testbench with mismatch (`signoff run signoff/sense_mismatch.toml` on a working copy of this design, the same 20 samples) every word of every die was read right at both temperatures, so the BIST keeps TRIM = 15 for each of them. The least split was 103.69 mV at sf_n40C_1v50 and 115.61 mV at sf, 27 C, against 90 mV, and the largest 160.97 mV. The die's mean split varied by 7.8 mV (6.1 %) at -40 C and by 4.4 mV at 27 C. The first-read copy with 6 samples at each of the other corners at 1.5 V (ss_n40C_1v50, ff and fs at 105 C, tt at 27 C; their dies' own 27 C runs were not made) read every word right with least splits of 116.5 mV, 101.3 mV, 99.3 mV and 116.1 mV, and a die's mean split varied by 5.9 mV, 2.3 mV, 2.4 mV and 3.4 mV. The previous design was not run at those corners. Without mismatch the read testbench's split at sf_n40C_1v50, 1.5 V rose from 108.8 mV to 128.5 mV, and the split now lies between 108.2 mV (fs_105C_1v95 at 1.5 V) and 172.4 mV (sf_n40C_1v50 at 1.95 V) at the locked points (clean-clone run on commit d6e7dc0, README, section 3). The first-read copy had put the kept design's first read at 136.3 mV at sf_n40C_1v50, 1.5 V, against 128.5 mV in the read testbench, while on the previous design the two agreed within 0.6 mV. The cause was not found, so the attempts above compare with each other, not with the read testbench. The supply current rose by 3.37 uA to 298.45 uA, because the lead and DONE stages now switch larger gates.
+Attempt 3 is kept. No stage of either chain is an inv_1, the detector and its copy have two fingers (MDETP 2 x 1.26/0.15, MDETN and MLEADN 2 x 0.42/0.50, MLEADP 2 x 0.60/0.15), and the lead holds its input inv_4, the copy stage, five inv_2 and an inv_4 into the WLRDB NAND. On the whole read testbench with mismatch (`signoff run` of the first form of `signoff/sense_mismatch.toml` on a working copy of this design, the same 20 samples) every word of every die was read right at both temperatures, so the BIST keeps TRIM = 15 for each of them. The least split was 103.69 mV at sf_n40C_1v50 and 115.61 mV at sf, 27 C, against 90 mV, and the largest 160.97 mV. The die's mean split varied by 7.8 mV (6.1 %) at -40 C and by 4.4 mV at 27 C. The first-read copy with 6 samples at each of the other corners at 1.5 V (ss_n40C_1v50, ff and fs at 105 C, tt at 27 C; their dies' own 27 C runs were not made) read every word right with least splits of 116.5 mV, 101.3 mV, 99.3 mV and 116.1 mV, and a die's mean split varied by 5.9 mV, 2.3 mV, 2.4 mV and 3.4 mV. The previous design was not run at those corners. Without mismatch the read testbench's split at sf_n40C_1v50, 1.5 V rose from 108.8 mV to 128.5 mV, and the split now lies between 108.2 mV (fs_105C_1v95 at 1.5 V) and 172.4 mV (sf_n40C_1v50 at 1.95 V) at the locked points (clean-clone run on commit d6e7dc0, README, section 3). The first-read copy had put the kept design's first read at 136.3 mV at sf_n40C_1v50, 1.5 V, against 128.5 mV in the read testbench, while on the previous design the two agreed within 0.6 mV. The cause was not found, so the attempts above compare with each other, not with the read testbench. The supply current rose by 3.37 uA to 298.45 uA, because the lead and DONE stages now switch larger gates.
+
+# The mismatch run's length
+
+The first form of `signoff/sense_mismatch.toml` ran the whole read testbench (three reads and two writes, 64.5 ns) on 20 dies at -40 C and again at 27 C: 40 runs of the whole macro, 282.2 CPU-minutes at 7.1 minutes each. They could only start once the other whole-macro configurations had freed their memory, so `.ci/run` on a clean clone took 128 min 40 s on commit d6e7dc0, against 69 min 6 s before, and CI, which stops at two hours, did not finish.
+
+The run now keeps what bears on the sense window and drops the rest:
+
+- The writes are gone. `benches/read_mismatch.sp` reads the near row (0x5555 against a background of 0xAAAA) and then the far row (0xAAAA), whose wordline comes last, from the read testbench's contents (`mismatch_cycles` in `python/kresram/pattern.py`, 32.4 ns). Each sense amplifier still resolves both ways. The writes set up the precharge after a write, which the read testbench holds at every locked corner.
+- The 27 C corner is gone. A die that failed the BIST at TRIM = 15 would be kept at a slower code, whose split is larger, so the run at TRIM = 15 and -40 C bounds every die that keeps that code.
+
+On the kept design the first read of each of the 20 dies agrees with the same die's first read in the whole testbench within 0.6 mV (the clean-clone run on d6e7dc0). The least split of the short run, 105.43 mV, is in the far row's read of 0xAAAA, a read that the whole testbench does not make; that die's least there was 109.1 mV. A run now takes 2.6 CPU-minutes at 2.9 GB. The same 20 dies at sf_n40C_1v50, 1.5 V (`signoff sim signoff/sense_mismatch.toml read_mismatch --samples 20 -j 7` on working copies) gave:
+
+| Design | Least split | Dies under 90 mV | Words read wrong | Die's mean split, sigma | CPU time, 20 runs |
+|--------|-------------|------------------|------------------|-------------------------|-------------------|
+| design before the mend (previous section) | 66.44 mV (sample 12) | 6 of 20 | 0 | 21.2 mV (18.7 %) | 49.0 min |
+| kept design | 105.43 mV (sample 18) | 0 of 20 | 0 | 7.4 mV (5.8 %) | 52.5 min |
+
+The short run still fails mismatch_split on the design before the mend, and passes on the kept design. The 27 C figures of the kept design (115.61 mV least, every word right) are from the first form, in the clean-clone run on d6e7dc0.
+

@@ -103,4 +103,8 @@ The precharge completion that sets the least CLK low time was checked the same w
 
 ## 6. Read testbench under mismatch
 
-`benches/read_mismatch.sp` runs the read testbench's own body and step, with a source whose breakpoints at 0.1 ps and 0.2 ps hold the first steps short. Without it the trapezoidal rule stopped some mismatch samples at the first step after the uic start (timestep too small at 0.2 ps), which Gear integration also avoided at about a quarter more run time. The deck of the sample with the least split (sf_n40C_1v50, sample 10) from `signoff run signoff/sense_mismatch.toml` on a working copy of the mended sense timing was run again by hand under signoff's start-up file with the step and the maximum step halved (0.01 ns and 0.05 ns). Every word was still read right, the least split moved from 103.69 mV to 104.02 mV and the largest from 126.60 mV to 127.38 mV, and clock to Q by at most 2 ps (5.8 minutes, 2.97 GB).
+`benches/read_mismatch.sp` runs the read testbench's own body and step on two reads with no writes (design note on the sense timing, "The mismatch run's length"), with a source whose breakpoints at 0.1 ps and 0.2 ps hold the first steps short. Without it the trapezoidal rule stopped some mismatch samples at the first step after the uic start (timestep too small at 0.2 ps), which Gear integration also avoided at about a quarter more run time.
+
+The deck of the sample with the least split (sf_n40C_1v50, sample 18) from `signoff sim signoff/sense_mismatch.toml read_mismatch --samples 20` on a working copy of the mended sense timing was run again by hand under signoff's start-up file with the step and the maximum step halved (0.01 ns and 0.05 ns). Every word was still read right. The least split moved from 105.43 mV to 105.97 mV, the other read's least from 111.14 mV to 110.89 mV, and the largest by at most 0.6 mV. Clock to Q moved by at most 0.6 ps (170 s, 2.97 GB).
+
+The first form of the deck ran the whole read testbench. Its least-split sample (sample 10) moved from 103.69 mV to 104.02 mV at half step, and its largest split from 126.60 mV to 127.38 mV (5.8 minutes, 2.97 GB).
