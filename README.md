@@ -51,13 +51,13 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d6e7dc0 on this machine, with an empty HOME, which ran the seven configurations, ended each with SIGNOFF PASS and exited 0 (section 7). The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit be5c09c on this machine, with an empty HOME, which ran the seven configurations, ended each with SIGNOFF PASS and exited 0 (section 7). Every figure of the six configurations other than sense_mismatch is the same as in the run on commit d6e7dc0, whose circuits and their testbenches are the same. The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
 | Clock to Q, 1.5 V | at most 5 ns | 4.22 ns | ss_n40C_1v50 | extracted | met |
 | Bitline split at SAE | 90 mV to 220 mV (105 mV to 205 mV for the kept code) | 108.2 mV and 172.4 mV | fs_105C_1v95 at 1.5 V and sf_n40C_1v50 at 1.95 V | extracted | met |
-| Bitline split and words under mismatch, 20 samples, TRIM = 15, 1.5 V (sense_mismatch.toml) | at least 90 mV, no word wrong | 103.69 mV and 0 words (115.61 mV and 0 words at 27 C, where the BIST chooses the code) | sf_n40C_1v50 | extracted | met |
+| Bitline split and words under mismatch, near and far rows both ways, 20 samples, TRIM = 15, 1.5 V (sense_mismatch.toml) | at least 90 mV, no word wrong | 105.43 mV and 0 words | sf_n40C_1v50 | extracted | met |
 | Wordlines after SAE | at most 150 ps | 106.0 ps | fs_105C_1v95 at 1.5 V | extracted | met |
 | Bitline slope at SAE, 1.5 V | at most 0.8 mV/ps | 0.533 mV/ps | sf_n40C_1v50 | extracted | met |
 | Precharge after a write or a read | at most 4.15 ns | 3.76 ns (after a write) | ss_n40C_1v50 at 1.5 V | extracted | met |
@@ -167,29 +167,29 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit d6e7dc0 (empty HOME, 8 cores) exited 0 in 128 min 40 s, against a target of 45 minutes and 69 min 6 s on commit 3b31ff7. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 13, 14 and 18 minutes after the run started. crossings ended after 67 minutes, the core after 78 and kresram after 86, and sense_mismatch then ran on 7 cores and ended after 129 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
+The clean-clone run of `.ci/run` on commit be5c09c (empty HOME, 8 cores) exited 0 in 91 min 10 s, against a target of 45 minutes. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 10, 11 and 14 minutes after the run started. crossings ended after 63 minutes, the core after 75 and kresram after 79, and sense_mismatch then ran on 7 cores and ended after 91 minutes. On commit d6e7dc0 the mismatch configuration ran the whole read testbench at two temperatures (40 runs, 282.2 CPU-minutes) and the run took 128 min 40 s, longer than CI's two hours (design note on the sense timing, "The mismatch run's length"). The table below is from the run on be5c09c (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 153.8 | 30.8 min | 2913 |
-| kresram | macro | 6 | 86.5 | 14.4 min | 2932 |
-| kresram | read | 10 | 57.2 | 5.7 min | 2910 |
-| kresram | sense_offset | 30 | 10.5 | 21 s | 408 |
-| kresram | bist_bench | 1 | 8.0 | 8.0 min | 2908 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 6.7 | 0.9 s | 40 |
-| kresram | bist_flow, bist_reset | 2 | 2.2 | 1.1 min | - |
-| sense_mismatch | read_mismatch | 40 | 282.2 | 7.1 min | 2910 |
-| crossings | model_corners | 6 | 77.3 | 12.9 min | 2908 |
-| crossings | model_split | 1 | 21.7 | 21.7 min | 2913 |
-| crossings | read | 4 | 24.4 | 6.1 min | 2910 |
-| crossings | read_ceil | 1 | 6.2 | 6.2 min | 2910 |
-| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.8 | 0.8 s | 40 |
-| column | sense_offset | 30 | 22.4 | 45 s | 408 |
-| core | wordline_far | 3 | 16.1 | 5.4 min | 2258 |
-| replica_column | bitline_cap | 5 | 1.1 | 13 s | 365 |
-| row_decoder | wordline_rise | 3 | 3.3 | 66 s | 305 |
+| kresram | model_split | 5 | 146.6 | 29.3 min | 2913 |
+| kresram | macro | 6 | 84.6 | 14.1 min | 2932 |
+| kresram | read | 10 | 50.2 | 5.0 min | 2910 |
+| kresram | sense_offset | 30 | 9.0 | 18 s | 408 |
+| kresram | bist_bench | 1 | 6.2 | 6.2 min | 2908 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.3 | 0.7 s | 40 |
+| kresram | bist_flow, bist_reset | 2 | 2.0 | 1.0 min | - |
+| sense_mismatch | read_mismatch | 20 | 74.7 | 3.7 min | 2906 |
+| crossings | model_corners | 6 | 76.1 | 12.7 min | 2908 |
+| crossings | model_split | 1 | 20.0 | 20.0 min | 2913 |
+| crossings | read | 4 | 21.5 | 5.4 min | 2910 |
+| crossings | read_ceil | 1 | 5.9 | 5.9 min | 2910 |
+| crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.9 | 0.9 s | 40 |
+| column | sense_offset | 30 | 17.4 | 35 s | 408 |
+| core | wordline_far | 3 | 16.2 | 5.4 min | 2258 |
+| replica_column | bitline_cap | 5 | 0.8 | 10 s | 365 |
+| row_decoder | wordline_rise | 3 | 2.6 | 52 s | 305 |
 
-That is 780 CPU-minutes of testbenches, with the faults and the build on top, against 424 on commit 3b31ff7. The testbenches whose circuits did not change took from as much CPU time as in that run (the row decoder's wordline_rise) to 24 % more (the core's wordline_far), and the replica column's short bitline_cap 1.1 minutes against 0.7, so the machine was slower in this run. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 40 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The 45-minute target is not met (`signoff/pending`, ci-time).
+That is 540 CPU-minutes of testbenches, with the faults and the build on top, against 780 on commit d6e7dc0. The read_mismatch runs took 3.7 minutes each here (234 s for sample 1), against 2.6 minutes (161 s) in a hand run of the same 20 samples on 7 cores with nothing else running (design note on the sense timing); the cause of the difference was not looked for. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. kresram's own order leaves most of its five jobs idle after 61 minutes, when its last model run ended: the macro testbench at 1.35 V, which starts only after the model's five runs, ran from 56 to 71 minutes, and the planted faults, which start after every row, from 71 to 79. The 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 

@@ -50,17 +50,17 @@ FLOOR_CODE is the fastest code whose model split is at least 105 mV at every cor
 
 The codes in `rtl/kept_code.svh` are FLOOR_CODE = 15 and CEIL_CODE = 13, derived by `python/kresram/kept_code.py` from the model splits of the clean-clone run of `.ci/run` on commit b3c7684 at the five locked corners (both supply ends) and six crossings, with the replica column and row decoder drawn and the kit cells of control and replica timing extracted. Code 15's least model split is 114.7 mV (sf_n40C_1v50, 1.5 V) and code 13's largest 193.3 mV (sf_n40C_1v50, 1.95 V), while code 12 reaches 207.6 mV there. Earlier runs, whose kit cells came from the kit's plain netlists, gave CEIL_CODE = 14, because their splits were 3 % to 24 % larger. A nominal die passes at TRIM = 15 and keeps it, which is the code at which every timing row is closed on the extracted column (`benches/kept_trim.inc`). A die that needs one or two codes more margin keeps TRIM = 14 or 13 unflagged, and a die that needs more is flagged. bist_bench checks this on dies drawn from the model, and that `benches/kept_trim.inc` holds FLOOR_CODE and `benches/ceil_trim.inc` CEIL_CODE (0 failures in the clean-clone run on commit d6e7dc0).
 
-The model splits of the run on commit d6e7dc0, after the sense timing's chains were enlarged against mismatch (design note on the sense timing), give FLOOR_CODE = 15 and CEIL_CODE = 12 by the same rule, with code 15's least model split 107.8 mV and code 12's largest 204.3 mV. The header keeps CEIL_CODE = 13, and read_ceil stays at code 13: the read testbench at TRIM = 12 at sf_n40C_1v95 split 207.1 mV to 208.35 mV (`signoff sim signoff/crossings.toml read_ceil` on a working copy with that code, 4.7 CPU-minutes), over the 205 mV that the rule holds for a kept code, though inside the 220 mV limit. So code 12 fails the rule on transistors, where the model puts it 0.7 mV inside, and a die flags one code sooner than the model alone would allow.
+The model splits of the runs on commits d6e7dc0 and be5c09c, which are the same, after the sense timing's chains were enlarged against mismatch (design note on the sense timing), give FLOOR_CODE = 15 and CEIL_CODE = 12 by the same rule, with code 15's least model split 107.8 mV and code 12's largest 204.3 mV. The header keeps CEIL_CODE = 13, and read_ceil stays at code 13: the read testbench at TRIM = 12 at sf_n40C_1v95 split 207.1 mV to 208.35 mV (`signoff sim signoff/crossings.toml read_ceil` on a working copy with that code, 4.7 CPU-minutes), over the 205 mV that the rule holds for a kept code, though inside the 220 mV limit. So code 12 fails the rule on transistors, where the model puts it 0.7 mV inside, and a die flags one code sooner than the model alone would allow.
 
 CEIL_CODE is held on transistors where the model puts code 13's split highest: the read testbench at TRIM = 13 (`benches/read_ceil.sp`) on the extracted column at sf_n40C_1v95 gave 194.1 mV to 195.0 mV, inside the 90 mV to 220 mV of the specification (crossings.toml, row bitline_split_ceil, in the run on commit d6e7dc0), with clock to Q of at most 1.83 ns.
 
-On the extracted column TRIM = 15 gives 108.2 mV to 172.4 mV at every locked point and supply end and 109.0 mV to 171.7 mV at the crossings, inside 105 mV to 205 mV (run on commit d6e7dc0).
+On the extracted column TRIM = 15 gives 108.2 mV to 172.4 mV at every locked point and supply end and 109.0 mV to 171.7 mV at the crossings, inside 105 mV to 205 mV (runs on commits d6e7dc0 and be5c09c).
 
-The BIST chooses each die's code at 27 C, while the sense timing of a die moves with its mismatch, most when cold. The read testbench with the kit's mismatch on every device (`signoff/sense_mismatch.toml`, 20 samples at TRIM = 15) read every word right at sf, 27 C, 1.5 V, so the BIST keeps TRIM = 15 on each of those dies, and the same dies at sf_n40C_1v50, 1.5 V read every word right with splits of 103.69 mV to 160.97 mV (clean-clone run of `.ci/run` on commit d6e7dc0).
+The BIST chooses each die's code at 27 C, while the sense timing of a die moves with its mismatch, most when cold. The reads of the read testbench with the kit's mismatch on every device (`signoff/sense_mismatch.toml`, 20 samples at TRIM = 15, row 0 and row 15 each read in opposite words) read every word right at sf_n40C_1v50, 1.5 V, with splits of 105.43 mV to 149.39 mV (clean-clone run of `.ci/run` on commit be5c09c). A die that failed the BIST at TRIM = 15 would keep a slower code, with a larger split. The whole read testbench on the same dies at sf, 27 C, 1.5 V read every word right, so the BIST keeps TRIM = 15 on each of them, and at sf_n40C_1v50 it split 103.69 mV to 160.97 mV (clean-clone run on commit d6e7dc0).
 
 ## 5. Area, current and timing
 
-The figures below come from the clean-clone run of `.ci/run` on commit d6e7dc0 (`make test`, every configuration run whole). The view of each is given in brackets.
+The figures below come from the clean-clone run of `.ci/run` on commit be5c09c (`make test`, every configuration run whole), and are the same as in the run on commit d6e7dc0. The view of each is given in brackets.
 
 | Quantity | Figure |
 |----------|--------|
@@ -93,7 +93,7 @@ Each block's share of a read's and a write's charge is in the design note on the
 
 ## 6. Results at every corner
 
-Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit d6e7dc0 (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
+Every row of the specification at every corner is listed below from the clean-clone run of `.ci/run` on commit be5c09c (`make test`, every configuration run whole), as `tools/datasheet.py` prints it from that run's values.csv. Where a row repeats at one point (several reads, or the least and largest of 30 mismatch samples), the range is given. signoff's values.csv marks every entry of this configuration as schematic, while the timing, split and function rows simulate the column from its extracted netlist, as the flat node names in their decks show.
 
 | Row | Where | Figure | View |
 |---|---|---|---|
@@ -211,28 +211,28 @@ In the plot the lines are the model and the points the extracted column.
 
 ## 8. Read errors
 
-The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit d6e7dc0 (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
+The tables of this section and the next, and the plots, were written by `tools/datasheet.py` from the clean-clone run of `.ci/run` on commit be5c09c (offset mean -1.97 mV and sigma 7.35 mV of its 30 sense_offset samples).
 
-The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated. Every column of a die also shares the die's sense-timing spread, a relative sigma of 6.1 % of the split, which is the spread of the die's mean split over the 20 samples of read_mismatch at sf_n40C_1v50, 1.5 V in the same run (`signoff/sense_mismatch.toml`), and each figure is averaged over it. The spread was not measured at tt_27C_1v80.
+The table gives the probability that one column reads a word wrong, and the yield of a die of 16 columns, against the model's split at tt_27C_1v80 (model, model_split of the same run). The sense offset has the mean and sigma above, and the read cell's current an estimated relative sigma of 5 % from the kit's matching constant, which was not simulated. Every column of a die also shares the die's sense-timing spread, a relative sigma of 5.8 % of the split, which is the spread of the die's mean split over the 20 samples of read_mismatch at sf_n40C_1v50, 1.5 V in the same run (`signoff/sense_mismatch.toml`), and each figure is averaged over it. The spread was not measured at tt_27C_1v80.
 
 | Code | Split 1.5 V (mV) | P(column) 1.5 V | Die yield 1.5 V | Split 1.95 V (mV) | P(column) 1.95 V | Die yield 1.95 V |
 |---|---|---|---|---|---|---|
-| 0 | 1405 | 6.01e-88 | 1.000000 | 1723 | 2.69e-88 | 1.000000 |
-| 1 | 875 | 2.74e-86 | 1.000000 | 1032 | 4.69e-87 | 1.000000 |
-| 2 | 591 | 6.28e-83 | 1.000000 | 714 | 6.69e-85 | 1.000000 |
-| 3 | 451 | 2.46e-77 | 1.000000 | 548 | 7.38e-82 | 1.000000 |
-| 4 | 368 | 9.56e-70 | 1.000000 | 448 | 4.59e-77 | 1.000000 |
-| 5 | 311 | 1.01e-62 | 1.000000 | 379 | 6.21e-71 | 1.000000 |
-| 6 | 270 | 1.69e-56 | 1.000000 | 329 | 3.87e-65 | 1.000000 |
-| 7 | 238 | 4.56e-51 | 1.000000 | 291 | 7.94e-60 | 1.000000 |
-| 8 | 214 | 1.01e-46 | 1.000000 | 263 | 2.33e-55 | 1.000000 |
-| 9 | 194 | 8.11e-43 | 1.000000 | 239 | 2.98e-51 | 1.000000 |
-| 10 | 177 | 1.91e-39 | 1.000000 | 219 | 1.24e-47 | 1.000000 |
-| 11 | 163 | 1.65e-36 | 1.000000 | 202 | 1.94e-44 | 1.000000 |
-| 12 | 151 | 4.69e-34 | 1.000000 | 188 | 1.09e-41 | 1.000000 |
-| 13 | 141 | 7.56e-32 | 1.000000 | 176 | 3.02e-39 | 1.000000 |
-| 14 | 132 | 7.34e-30 | 1.000000 | 166 | 4.60e-37 | 1.000000 |
-| 15 | 124 | 4.71e-28 | 1.000000 | 156 | 4.16e-35 | 1.000000 |
+| 0 | 1405 | 5.96e-88 | 1.000000 | 1723 | 2.68e-88 | 1.000000 |
+| 1 | 875 | 2.62e-86 | 1.000000 | 1032 | 4.59e-87 | 1.000000 |
+| 2 | 591 | 4.84e-83 | 1.000000 | 714 | 6.03e-85 | 1.000000 |
+| 3 | 451 | 2.59e-78 | 1.000000 | 548 | 4.90e-82 | 1.000000 |
+| 4 | 368 | 1.48e-71 | 1.000000 | 448 | 4.25e-78 | 1.000000 |
+| 5 | 311 | 9.70e-65 | 1.000000 | 379 | 1.11e-72 | 1.000000 |
+| 6 | 270 | 1.48e-58 | 1.000000 | 329 | 4.17e-67 | 1.000000 |
+| 7 | 238 | 4.46e-53 | 1.000000 | 291 | 7.08e-62 | 1.000000 |
+| 8 | 214 | 1.22e-48 | 1.000000 | 263 | 2.05e-57 | 1.000000 |
+| 9 | 194 | 1.31e-44 | 1.000000 | 239 | 2.89e-53 | 1.000000 |
+| 10 | 177 | 4.28e-41 | 1.000000 | 219 | 1.42e-49 | 1.000000 |
+| 11 | 163 | 5.21e-38 | 1.000000 | 202 | 2.76e-46 | 1.000000 |
+| 12 | 151 | 2.04e-35 | 1.000000 | 188 | 1.95e-43 | 1.000000 |
+| 13 | 141 | 4.53e-33 | 1.000000 | 176 | 6.92e-41 | 1.000000 |
+| 14 | 132 | 5.96e-31 | 1.000000 | 166 | 1.35e-38 | 1.000000 |
+| 15 | 124 | 5.07e-29 | 1.000000 | 156 | 1.57e-36 | 1.000000 |
 
 ## 9. Single-event upsets
 

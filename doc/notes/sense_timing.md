@@ -132,5 +132,5 @@ On the kept design the first read of each of the 20 dies agrees with the same di
 | design before the mend (previous section) | 66.44 mV (sample 12) | 6 of 20 | 0 | 21.2 mV (18.7 %) | 49.0 min |
 | kept design | 105.43 mV (sample 18) | 0 of 20 | 0 | 7.4 mV (5.8 %) | 52.5 min |
 
-The short run still fails mismatch_split on the design before the mend, and passes on the kept design. The 27 C figures of the kept design (115.61 mV least, every word right) are from the first form, in the clean-clone run on d6e7dc0.
+The short run still fails mismatch_split on the design before the mend, and passes on the kept design. The clean-clone run of `.ci/run` on commit be5c09c gave the kept design's figures again, sample for sample, in 11.5 minutes on 7 cores after the other configurations, and `.ci/run` took 91 min 10 s (README, section 7). The 27 C figures of the kept design (115.61 mV least, every word right) are from the first form, in the clean-clone run on d6e7dc0.
 

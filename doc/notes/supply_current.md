@@ -1,6 +1,6 @@
 # Supply current
 
-The macro testbench draws 298.45 uA from VDD at tt_27C_1v80, 1.8 V, against the specification's 300 uA, with alternating reads and writes at 50 MHz (clean-clone run of `.ci/run` on commit d6e7dc0). The figures of the sections below come from the run on commit b3c7684 (295.08 uA), before the timing chains of replica timing were enlarged against mismatch, which added 3.37 uA (design note on the sense timing). The kit standard cells of control and replica timing are simulated from the kit's layouts of those cells, extracted, and every other block as in the rest of the project. Each block's supply branch is measured, and section 4 sets the branches against a count of the nodes that they switch.
+The macro testbench draws 298.45 uA from VDD at tt_27C_1v80, 1.8 V, against the specification's 300 uA, with alternating reads and writes at 50 MHz (clean-clone runs of `.ci/run` on commits d6e7dc0 and be5c09c). The figures of the sections below come from the run on commit b3c7684 (295.08 uA), before the timing chains of replica timing were enlarged against mismatch, which added 3.37 uA (design note on the sense timing). The kit standard cells of control and replica timing are simulated from the kit's layouts of those cells, extracted, and every other block as in the rest of the project. Each block's supply branch is measured, and section 4 sets the branches against a count of the nodes that they switch.
 
 ## 1. Kit cells' junctions and wiring
 
