@@ -189,7 +189,7 @@ The clean-clone run of `.ci/run` on commit be5c09c (empty HOME, 8 cores) exited 
 | replica_column | bitline_cap | 5 | 0.8 | 10 s | 365 |
 | row_decoder | wordline_rise | 3 | 2.6 | 52 s | 305 |
 
-That is 540 CPU-minutes of testbenches, with the faults and the build on top, against 780 on commit d6e7dc0. The read_mismatch runs took 3.7 minutes each here (234 s for sample 1), against 2.6 minutes (161 s) in a hand run of the same 20 samples on 7 cores with nothing else running (design note on the sense timing); the cause of the difference was not looked for. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. kresram's own order leaves most of its five jobs idle after 61 minutes, when its last model run ended: the macro testbench at 1.35 V, which starts only after the model's five runs, ran from 56 to 71 minutes, and the planted faults, which start after every row, from 71 to 79. The 45-minute target is not met (`signoff/pending`, ci-time).
+That is 540 CPU-minutes of testbenches, with the faults and the build on top, against 780 on commit d6e7dc0. The read_mismatch runs took 3.7 minutes each here (234 s for sample 1), against 2.6 minutes (161 s) in a hand run of the same 20 samples on 7 cores with nothing else running (design note on the sense timing); the cause of the difference was not looked for. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. kresram's own order leaves most of its five jobs idle after 61 minutes, when its last model run ended: the macro testbench at 1.35 V, which starts only after the model's five runs, ran from 56 to 71 minutes, and the planted faults, which start after every row, from 71 to 79. The 45-minute target is not met (`signoff/pending`, ci-time). A second clean-clone run, on commit 83d990b, which changed only documents, exited 0 in 99 min 26 s with every figure the same: its configurations ended 4 to 8 minutes later (kresram after 88 minutes), so the machine's speed alone moved the run by 9 %.
 
 ## 8. Documents
 
