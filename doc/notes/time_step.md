@@ -101,10 +101,12 @@ The read testbench at CEIL_CODE (`benches/read_ceil.sp`, TRIM = 14) runs the rea
 
 The precharge completion that sets the least CLK low time was checked the same way. The read deck that `make signoff` wrote on commit 90581a1 at ss_n40C_1v50, 1.5 V, with the stimulus of the 5.4 ns low phase, was run by hand under signoff's start-up file at its own step (0.02 ns, 0.1 ns maximum) and at half of both. Precharge after a write gave 4.0839 ns and 4.0837 ns, after a read 2.8800 ns and 2.8806 ns, the splits 144.35 mV to 145.62 mV and 144.70 mV to 145.94 mV, and clock to Q 3.7532 ns and 3.7524 ns, with 48 of 48 bits right in both (each run about 4.7 minutes of CPU and 2.95 GB at its peak).
 
-## 6. Read testbench under mismatch
+## 6. Read testbench on the mended sense timing, with and without mismatch
 
 `benches/read_mismatch.sp` runs the read testbench's own body and step on two reads with no writes (design note on the sense timing, "The mismatch run's length"), with a source whose breakpoints at 0.1 ps and 0.2 ps hold the first steps short. Without it the trapezoidal rule stopped some mismatch samples at the first step after the uic start (timestep too small at 0.2 ps), which Gear integration also avoided at about a quarter more run time.
 
 The deck of the sample with the least split (sf_n40C_1v50, sample 18) from `signoff sim signoff/sense_mismatch.toml read_mismatch --samples 20` on a working copy of the mended sense timing was run again by hand under signoff's start-up file with the step and the maximum step halved (0.01 ns and 0.05 ns). Every word was still read right. The least split moved from 105.43 mV to 105.97 mV, the other read's least from 111.14 mV to 110.89 mV, and the largest by at most 0.6 mV. Clock to Q moved by at most 0.6 ps (170 s, 2.97 GB).
+
+The read testbench itself, on the sense timing mended against mismatch, was run again the same way from the decks of the clean-clone run on commit 83d990b at the two points that bind it: fs_105C_1v95 at 1.5 V, the least split, and ss_n40C_1v50 at 1.5 V, the slowest clock to Q. Every word was read right. The split moved by at most 0.01 mV and 0.21 mV, clock to Q by at most 0.2 ps, and precharge and write completion by at most 3 ps (347 s and 402 s, 2.97 GB each).
 
 The first form of the deck ran the whole read testbench. Its least-split sample (sample 10) moved from 103.69 mV to 104.02 mV at half step, and its largest split from 126.60 mV to 127.38 mV (5.8 minutes, 2.97 GB).
