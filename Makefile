@@ -175,7 +175,8 @@ pytest: venv netlists extract patterns
 # side, while the leaf blocks' own configurations, whose runs are small,
 # take the last core one after another. A run of the array core holds
 # 2.3 GB, which beside seven macro runs would fill the machine, so the core
-# follows the crossings in their two jobs. The mismatch samples of the read
+# follows the crossings, with its three runs at once beside the macro
+# configuration's five (21.6 GB). The mismatch samples of the read
 # testbench, all whole-macro runs, take every core but one once the others
 # are done. Only SIGNOFF FAIL or ERROR stops the build, because an open item
 # is already listed in signoff/pending.
@@ -185,9 +186,10 @@ SMALL := $(filter-out $(LARGE),$(basename $(notdir $(CONFIGS))))
 signoff: all
 	@macro=$$(( $(JOBS) > 4 ? $(JOBS) - 3 : 1 )); \
 	share=$$(( $(JOBS) > 4 ? 2 : 1 )); \
+	core=$$(( $(JOBS) > 4 ? 3 : 1 )); \
 	signoff run signoff/kresram.toml -j $$macro >build/kresram.signoff.log 2>&1 & \
 	{ signoff run signoff/crossings.toml -j $$share >build/crossings.signoff.log 2>&1; \
-	  signoff run signoff/core.toml -j $$share >build/core.signoff.log 2>&1; } & \
+	  signoff run signoff/core.toml -j $$core >build/core.signoff.log 2>&1; } & \
 	for name in $(SMALL); do \
 	  signoff run signoff/$$name.toml -j 1 >build/$$name.signoff.log 2>&1; \
 	done; wait; \
@@ -220,6 +222,7 @@ RUN ?= the last make signoff
 kept-code: venv
 	$(PYTHON) python/kresram/kept_code.py "$(RUN)" \
 	  build/signoff/kresram/spec/model_split/*/model_split.csv \
+	  build/signoff/kresram/spec/model_ends/*/model_split.csv \
 	  build/signoff/crossings/spec/model_corners/*/model_split.csv
 
 datasheet: venv

@@ -5,8 +5,9 @@
 
     python3 python/kresram/kept_code.py RUN_NAME CSV [CSV ...]
 
-Each CSV is a model_split.csv that the model_split (locked corners) or
-model_corners (crossings) bench left in its run folder. The rule:
+Each CSV is a model_split.csv that the model_split or model_ends bench
+(locked corners) or the model_corners bench (crossings) left in its run
+folder. The rule:
 
     FLOOR_CODE  fastest code whose model split is at least 105 mV at every
                 corner, supply end and crossing (the 90 mV floor plus the

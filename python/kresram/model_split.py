@@ -9,7 +9,14 @@ the extracted column once at each of the 16 trim codes. This file holds
 which runs are made, their parameters, and how each table is taken from
 their waveforms.
 
-    python3 python/kresram/model_split.py [--model-only] [--own-supply]
+    python3 python/kresram/model_split.py [--model-only | --own-supply | --other-ends]
+
+With no option the model is built at both supply ends and at the corner's
+own supply, and compared with the reference at the latter. --own-supply
+builds it at the own supply alone before the reference, --model-only at
+both ends with no reference, and --other-ends at the ends other than the
+own supply with no reference, so that --own-supply and --other-ends
+together give what a run with no option gives, as two shorter runs.
 """
 
 import argparse
@@ -651,20 +658,36 @@ def environment():
     return env
 
 
+def run_supplies(own, model_only=False, own_supply=False, other_ends=False):
+    """Supplies at which the model is built, in rising order."""
+    if own_supply:
+        return [own]
+    if other_ends:
+        supplies = [vdd for vdd in SUPPLY_ENDS if vdd != own]
+        if not supplies:
+            raise BenchError("no supply end other than the corner's own %g V" % own)
+        return supplies
+    return sorted(set(SUPPLY_ENDS) | (set() if model_only else {own}))
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", action="store_true",
                         help="block simulations and model at both supply ends, no reference")
     parser.add_argument("--own-supply", action="store_true",
-                        help="block simulations at the corner's own supply alone, for a comparison"
-                             " that the kept-code rule does not take")
+                        help="block simulations at the corner's own supply alone, then the reference")
+    parser.add_argument("--other-ends", action="store_true",
+                        help="block simulations and model at the supply ends other than the corner's"
+                             " own supply, no reference")
     args = parser.parse_args(argv)
+    if args.model_only + args.own_supply + args.other_ends > 1:
+        parser.error("--model-only, --own-supply and --other-ends exclude each other")
     env = environment()
     folder = Path(env["dir"])
 
-    supplies = sorted(set(SUPPLY_ENDS) | ({env["vdd"]} if not args.model_only else set()))
-    if args.own_supply:
-        supplies = [env["vdd"]]
+    supplies = run_supplies(env["vdd"], args.model_only, args.own_supply, args.other_ends)
+    if args.other_ends:
+        args.model_only = True
     rows = []
     models, parameters = {}, {}
     for vdd in supplies:

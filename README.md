@@ -140,9 +140,10 @@ Each testbench is a plain ngspice deck in `benches/`, and each block run of the 
 | wordline_charge | extracted column and replica column, WL3 and each replica segment raised in turn (`benches/extra_runs.toml`) | wordline_fc, segment0 to segment4 |
 | wordline_rise | extracted row decoder, each row selected in turn through kit buffers, every wordline carrying the dummy wordline's load (`signoff/row_decoder.toml`, row wordline_rise) | rise_ps |
 | wordline_far | extracted array core, each row read in turn through kit buffers, taken at column 15 (`signoff/core.toml`, row wordline_far) | rise_ps, dummy_rise_ps |
-| model_split | command (`python/kresram/model_split.py`) running the decks in `benches/model/`: block simulations for the split model at both supply ends, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
-| model_corners | the same model without the reference, at the crossings (`signoff/crossings.toml`) | model_codes |
-| model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set, with block simulations at that supply alone (`--own-supply`) | split_error_mv |
+| model_split | command (`python/kresram/model_split.py --own-supply`) running the decks in `benches/model/`: block simulations for the split model at the corner's own supply, then the macro reading row 0 once at each code, TRIM stepped between reads and CLK high until 1.2 times the model's SAE plus 0.4 ns | split_error_mv, and a line for each code |
+| model_ends | the same model without the reference, at the supply ends other than the corner's own (`--other-ends`), for the kept-code rule | model_codes |
+| model_corners | the same model without the reference, at both supply ends of each crossing (`signoff/crossings.toml`, `--model-only`) | model_codes |
+| model_split (crossings) | the same comparison at sf_n40C_1v95, where CEIL_CODE is set | split_error_mv |
 | read_ceil (crossings) | the read testbench at CEIL_CODE (TRIM = 13) at sf_n40C_1v95 | split_mv and the read's other figures |
 | bist_bench | command (`python/kresram/bist_bench.py`): dies drawn from the model at 1.5 V, the BIST run on each in Icarus against a behavioural macro | failures |
 | bist_reset | Icarus, every BIST output checked for X or Z after reset | unknown_outputs |
