@@ -51,7 +51,7 @@ Every timing testbench takes the trim code from `benches/kept_trim.inc`, which h
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit be5c09c on this machine, with an empty HOME, which ran the seven configurations, ended each with SIGNOFF PASS and exited 0 (section 7). Every figure of the six configurations other than sense_mismatch is the same as in the run on commit d6e7dc0, whose circuits and their testbenches are the same. The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
+The figures below come from one run of `.ci/run` on a clean clone of commit be5c09c on this machine, with an empty HOME, which ran the seven configurations, ended each with SIGNOFF PASS and exited 0 (section 7). Every figure of the six configurations other than sense_mismatch is the same as in the run on commit d6e7dc0, whose circuits and their testbenches are the same, and the clean-clone run on commit 1959a30 gave every figure of all seven again, with the model's bench at the locked corners split in two. The column slice, the replica column and the row decoder are simulated from their extracted netlists in every macro testbench, and the kit standard cells of control and replica timing from the kit's layouts of those cells, extracted (`make views`). Every timing figure is at TRIM = 15 but the read at CEIL_CODE. A figure is marked extracted where the drawn blocks were simulated as their extracted netlists, and schematic where the testbench holds leaf cells alone.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |-----|-------|--------------|-------|------|--------|
@@ -168,29 +168,32 @@ Each drawn block and the array core have a configuration of kind analog with one
 
 ## 7. Run times
 
-The clean-clone run of `.ci/run` on commit be5c09c (empty HOME, 8 cores) exited 0 in 91 min 10 s, against a target of 45 minutes. Every configuration ended SIGNOFF PASS, with all seven planted faults caught. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings in their two jobs, while the column, replica column and row decoder configurations took the last core one after another and ended 10, 11 and 14 minutes after the run started. crossings ended after 63 minutes, the core after 75 and kresram after 79, and sense_mismatch then ran on 7 cores and ended after 91 minutes. On commit d6e7dc0 the mismatch configuration ran the whole read testbench at two temperatures (40 runs, 282.2 CPU-minutes) and the run took 128 min 40 s, longer than CI's two hours (design note on the sense timing, "The mismatch run's length"). The table below is from the run on be5c09c (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
+The clean-clone run of `.ci/run` on commit 1959a30 (empty HOME, 8 cores) exited 0 in 112 min 20 s, against a target of 45 minutes. Every configuration ended SIGNOFF PASS, with all seven planted faults caught, and every figure equal to the run on be5c09c, which took 91 min 10 s. kresram ran with 5 parallel runs and crossings with 2, side by side, and the core followed the crossings with its three runs at once, while the column, replica column and row decoder configurations took the last core one after another and ended 21, 22 and 29 minutes after the run started. crossings ended after 92 minutes, the core after 99 and kresram after 100, and sense_mismatch then ran on 7 cores and ended after 112 minutes. The table below is from that run (`tools/run_times.py`, which times a command testbench from its command line to its log and takes the peak memory that each ngspice run prints with `rusage space`).
 
 | Configuration | Testbench | Runs | CPU minutes | Per run | Peak memory (MB) |
 |---------------|-----------|------|-------------|---------|------------------|
-| kresram | model_split | 5 | 146.6 | 29.3 min | 2913 |
-| kresram | macro | 6 | 84.6 | 14.1 min | 2932 |
-| kresram | read | 10 | 50.2 | 5.0 min | 2910 |
-| kresram | sense_offset | 30 | 9.0 | 18 s | 408 |
-| kresram | bist_bench | 1 | 6.2 | 6.2 min | 2908 |
-| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 5.3 | 0.7 s | 40 |
-| kresram | bist_flow, bist_reset | 2 | 2.0 | 1.0 min | - |
-| sense_mismatch | read_mismatch | 20 | 74.7 | 3.7 min | 2906 |
-| crossings | model_corners | 6 | 76.1 | 12.7 min | 2908 |
-| crossings | model_split | 1 | 20.0 | 20.0 min | 2913 |
-| crossings | read | 4 | 21.5 | 5.4 min | 2910 |
-| crossings | read_ceil | 1 | 5.9 | 5.9 min | 2910 |
+| kresram | model_split | 5 | 144.1 | 28.8 min | 2913 |
+| kresram | macro | 6 | 122.7 | 20.5 min | 2932 |
+| kresram | read | 10 | 75.4 | 7.5 min | 2910 |
+| kresram | model_ends | 5 | 54.2 | 10.8 min | 2908 |
+| kresram | sense_offset | 30 | 20.8 | 42 s | 408 |
+| kresram | bist_bench | 1 | 10.0 | 10.0 min | 2908 |
+| kresram | bitcell_write, bitcell_snm, bitcell_qcrit | 455 | 7.3 | 1.0 s | 40 |
+| kresram | bist_flow, bist_reset | 2 | 2.2 | 1.1 min | - |
+| sense_mismatch | read_mismatch | 20 | 78.8 | 3.9 min | 2906 |
+| crossings | model_corners | 6 | 109.6 | 18.3 min | 2908 |
+| crossings | model_split | 1 | 31.1 | 31.1 min | 2913 |
+| crossings | read | 4 | 29.7 | 7.4 min | 2910 |
+| crossings | read_ceil | 1 | 7.6 | 7.6 min | 2910 |
 | crossings | bitcell_write, bitcell_snm, bitcell_qcrit | 62 | 0.9 | 0.9 s | 40 |
-| column | sense_offset | 30 | 17.4 | 35 s | 408 |
-| core | wordline_far | 3 | 16.2 | 5.4 min | 2258 |
-| replica_column | bitline_cap | 5 | 0.8 | 10 s | 365 |
-| row_decoder | wordline_rise | 3 | 2.6 | 52 s | 305 |
+| column | sense_offset | 30 | 37.0 | 74 s | 408 |
+| core | wordline_far | 3 | 18.3 | 6.1 min | 2258 |
+| replica_column | bitline_cap | 5 | 1.3 | 16 s | 365 |
+| row_decoder | wordline_rise | 3 | 5.5 | 1.8 min | 305 |
 
-That is 540 CPU-minutes of testbenches, with the faults and the build on top, against 780 on commit d6e7dc0. The read_mismatch runs took 3.7 minutes each here (234 s for sample 1), against 2.6 minutes (161 s) in a hand run of the same 20 samples on 7 cores with nothing else running (design note on the sense timing); the cause of the difference was not looked for. Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core waits for the crossings' two jobs rather than adding an eighth large run. The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. kresram's own order leaves most of its five jobs idle after 61 minutes, when its last model run ended: the macro testbench at 1.35 V, which starts only after the model's five runs, ran from 56 to 71 minutes, and the planted faults, which start after every row, from 71 to 79. The 45-minute target is not met (`signoff/pending`, ci-time). A second clean-clone run, on commit 83d990b, which changed only documents, exited 0 in 99 min 26 s with every figure the same: its configurations ended 4 to 8 minutes later (kresram after 88 minutes), so the machine's speed alone moved the run by 9 %.
+That is 757 CPU-minutes of testbenches, with the faults and the build on top, against 540 for the same runs on be5c09c. The machine was slower, and unevenly so. Set run by run against the run on be5c09c, the ngspice testbenches took 1.18 to 1.67 times as long in the first 90 minutes, the core's runs 1.08 to 1.17 times, and the 20 read_mismatch runs 0.93 to 1.14 times. Half an hour before the run, a single read run (tt_27C_1v80, 1.5 V) took 385 s of CPU beside at most two other runs, against 312 s beside seven other runs on be5c09c. The run on 83d990b (99 min 26 s) showed the same pattern against be5c09c, less strongly (1.0 to 1.27 times, and 0.88 to 0.98 for read_mismatch). The cause was not found.
+
+Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core's three runs wait for the crossings and then run beside kresram's five (21.6 GB). The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The model's bench at the locked corners is split in two (model_split and model_ends, design note on the split model), so that none of kresram's commands comes near its 40-minute limit. kresram's own order still sets the length of the run: the macro testbench at 1.35 V starts only after the model's five runs, and ran from 72 to 92 minutes, and the planted faults, which start after every row, from 92 to 100. The 45-minute target is not met (`signoff/pending`, ci-time).
 
 ## 8. Documents
 

@@ -151,3 +151,9 @@ The remaining error is the model's split lying 5 mV to 12 mV under the column's 
 ## A runaway while the windows were changed
 
 While the reference's windows were being changed, `reference_clock()` appended each high time to the list it was iterating over, so the wordline run's deck was never written and each Python process that built it (two model_split runs and the test runs of the same code) grew to 10 GB to 19 GB until the kernel ended it for want of memory. The loop now only reads the list, and `test_reference_clock_waits_past_the_model_sae` covers it.
+
+## The command's length
+
+At the locked corners model_split built the model at 1.5 V, at 1.95 V and at the corner's own supply, and then ran the reference, all in one command. At tt_27C_1v80, which has three supplies, that command took 34.3 minutes in the clean-clone run on commit be5c09c and 37.9 minutes on 83d990b, against the bench's limit of 40 minutes, and 26 to 32 minutes at the other corners. The submission of commit 3a257a5 failed CI after 7148 s with the last line of a configuration other than SIGNOFF PASS. CI's printout kept only the mismatch configuration's lines, so the failing row was not seen. Twenty minutes after that CI run ended, a single read run took 385 s of CPU (tt_27C_1v80, 1.5 V, under signoff's start-up file, beside at most two other runs), against 312 s beside seven other runs on be5c09c, and at that speed the command at tt_27C_1v80 would take 42 minutes.
+
+The command is now two benches. model_split (`--own-supply`) builds the model at the corner's own supply and runs the reference, and model_ends (`--other-ends`) builds it at the other supply ends, for the kept-code rule, under a row of its own (model_codes at least 16). Together they make the same runs as before. At tt_27C_1v80 (`signoff sim`, side by side) they gave every field of that corner's model_split.csv in the run on be5c09c, split_error_mv 7.85 mV, in 25.4 and 15.9 minutes. The clean-clone run on commit 1959a30 gave all 176 rows of the five corners again, with model_split taking 27 to 31 minutes and model_ends 8 to 18 minutes on a machine that ran its testbenches up to 1.67 times slower than in the run on be5c09c (README, section 7).
