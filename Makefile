@@ -179,7 +179,9 @@ pytest: venv netlists extract patterns
 # configuration's five (21.6 GB). The mismatch samples of the read
 # testbench, all whole-macro runs, take every core but one once the others
 # are done. Only SIGNOFF FAIL or ERROR stops the build, because an open item
-# is already listed in signoff/pending.
+# is already listed in signoff/pending. Every configuration's verdict, and
+# each failed check, is printed again last, where a shortened copy of the
+# output still shows it.
 LARGE := kresram crossings core sense_mismatch
 SMALL := $(filter-out $(LARGE),$(basename $(notdir $(CONFIGS))))
 
@@ -200,6 +202,12 @@ signoff: all
 	  cat build/$$name.signoff.log; \
 	  $(PYTHON) tools/run_times.py build/signoff/$$name || true; \
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "Verdicts, with each failed check:"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  tail -n 1 build/$$name.signoff.log; \
+	  grep -E -A 6 '^(FAIL|ERROR)' build/$$name.signoff.log || true; \
 	done; exit $$status
 
 pending:
