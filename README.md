@@ -191,7 +191,7 @@ The clean-clone run of `.ci/run` on commit 1959a30 (empty HOME, 8 cores) exited 
 | replica_column | bitline_cap | 5 | 1.3 | 16 s | 365 |
 | row_decoder | wordline_rise | 3 | 5.5 | 1.8 min | 305 |
 
-That is 757 CPU-minutes of testbenches, with the faults and the build on top, against 540 for the same runs on be5c09c. The machine was slower, and unevenly so. Set run by run against the run on be5c09c, the ngspice testbenches took 1.18 to 1.67 times as long in the first 90 minutes, the core's runs 1.08 to 1.17 times, and the 20 read_mismatch runs 0.93 to 1.14 times. Half an hour before the run, a single read run (tt_27C_1v80, 1.5 V) took 385 s of CPU beside at most two other runs, against 312 s beside seven other runs on be5c09c. The run on 83d990b (99 min 26 s) showed the same pattern against be5c09c, less strongly (1.0 to 1.27 times, and 0.88 to 0.98 for read_mismatch). The cause was not found.
+That is 757 CPU-minutes of testbenches, with the faults and the build on top, against 540 for the same runs on be5c09c. The machine was slower, and unevenly so. Set run by run against the run on be5c09c, the ngspice testbenches took 1.18 to 1.67 times as long in the first 90 minutes, the core's runs 1.08 to 1.17 times, and the 20 read_mismatch runs 0.93 to 1.14 times. Half an hour before the run, a single read run (tt_27C_1v80, 1.5 V) took 385 s of CPU beside at most two other runs, against 312 s beside seven other runs on be5c09c. The run on 83d990b (99 min 26 s) showed the same pattern against be5c09c, less strongly (1.0 to 1.27 times, and 0.88 to 0.98 for read_mismatch). The cause was not found. A second clean-clone run, on commit 8848927, which changed only documents, exited 0 in 100 min 29 s with every figure the same.
 
 Most of the CPU time is in runs of the whole macro (macro, read, read_mismatch, read_ceil, the model's reference and its wordline run), each of which holds 2.9 GB because the kit's transistor subcircuits carry their model cards, copied for every instance. Eight of them at once would take 23 GB of the machine's 23 GB, so kresram and crossings take 5 and 2 parallel runs, and sense_mismatch, whose 20 runs are all of the whole macro, waits until both are done and then takes 7. A run of the extracted array core holds 2.3 GB, so the core's three runs wait for the crossings and then run beside kresram's five (21.6 GB). The leaf blocks' configurations, whose runs hold at most 0.41 GB, share the eighth core. The model's bench at the locked corners is split in two (model_split and model_ends, design note on the split model), so that none of kresram's commands comes near its 40-minute limit. kresram's own order still sets the length of the run: the macro testbench at 1.35 V starts only after the model's five runs, and ran from 72 to 92 minutes, and the planted faults, which start after every row, from 92 to 100. The 45-minute target is not met (`signoff/pending`, ci-time).
 
